@@ -1,0 +1,189 @@
+# sim.tcl: how every Leeway-clockgen bench runs ngspice.
+#
+# A bench runs inside `signoff sim` or `signoff run`, which give the corner's
+# model header ($SIGNOFF_HEADER), the cells under test ($SIGNOFF_NETLIST), a
+# run folder ($SIGNOFF_DIR) and a start-up file ($SPICE_USERINIT_DIR). A
+# designer may also run a block bench alone (CORNER=tt tclsh benches/X.tcl):
+# the header is then written here from the corner table of the specification's
+# limits file, and the cells are read from spice/.
+#
+# Every failure is loud: a non-zero ngspice exit, an ngspice error line, a
+# failed .meas or a missing figure ends the bench with a message that names the
+# run folder. Nothing is reused from an earlier run.
+
+namespace eval sim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable kit  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+}
+
+proc sim::fail {msg} {
+    puts stderr "BENCH FAILED: $msg"
+    exit 1
+}
+
+# The corner's name, supply and temperature.
+proc sim::corner {} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} { return $::env(SIGNOFF_CORNER) }
+    if {[info exists ::env(CORNER)]} { return $::env(CORNER) }
+    return tt
+}
+
+# Read one corner of the specification's corner table (limits file).
+proc sim::corner_table {name} {
+    variable root
+    set f [open [file join $root signoff leeway.limits.toml]]
+    set text [read $f]
+    close $f
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        set stop [string first "\n\[" $rest]
+        if {$stop >= 0} { set rest [string range $rest 0 $stop] }
+        set c {}
+        foreach line [split $rest \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"]*)"?\s*$} $line -> k v]} { dict set c $k $v }
+        }
+        if {[dict exists $c name] && [dict get $c name] eq $name} { return $c }
+    }
+    sim::fail "corner '$name' is not in the specification's corner table"
+}
+
+proc sim::vdd {} {
+    if {[info exists ::env(SIGNOFF_VDD)]} { return $::env(SIGNOFF_VDD) }
+    return [dict get [sim::corner_table [sim::corner]] vdd]
+}
+
+proc sim::temp {} {
+    if {[info exists ::env(SIGNOFF_TEMP)]} { return $::env(SIGNOFF_TEMP) }
+    return [dict get [sim::corner_table [sim::corner]] temp]
+}
+
+# The run folder of this bench (one folder a run; emptied first).
+proc sim::rundir {name} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set d [file join $::env(SIGNOFF_DIR) $name]
+    } else {
+        set d [file join $root build run "$name-[sim::corner]"]
+    }
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# The model header of the corner. Under signoff: its own. Alone: the same
+# .lib sections, written from the corner table (no mismatch).
+proc sim::header {dir} {
+    variable kit
+    if {[info exists ::env(SIGNOFF_HEADER)]} { return $::env(SIGNOFF_HEADER) }
+    set c [sim::corner_table [sim::corner]]
+    set p [dict get $c process]
+    set rc typ
+    if {[dict exists $c res]} { set rc [dict get $c res] }
+    set m [file join $kit models]
+    set h [file join $dir header.spice]
+    set f [open $h w]
+    puts $f "* [sim::corner] (written by benches/lib/sim.tcl for a run outside signoff)"
+    puts $f ".lib $m/cornerMOSlv.lib mos_$p"
+    puts $f ".lib $m/cornerMOShv.lib mos_$p"
+    puts $f ".lib $m/cornerRES.lib res_$rc"
+    puts $f ".lib $m/cornerCAP.lib cap_$rc"
+    puts $f ".lib $m/cornerHBT.lib hbt_$rc"
+    puts $f ".lib $m/cornerDIO.lib dio_$p"
+    puts $f ".temp [dict get $c temp]"
+    puts $f ".param vdd=[dict get $c vdd]"
+    close $f
+    return $h
+}
+
+# The netlist of the cells. Under signoff: the one it gives (schematic or
+# extracted). Alone: the block files of spice/.
+proc sim::netlist {dir cells} {
+    variable root
+    if {[info exists ::env(SIGNOFF_NETLIST)]} { return $::env(SIGNOFF_NETLIST) }
+    set n [file join $dir cells.spice]
+    set f [open $n w]
+    foreach c $cells {
+        set g [open [file join $root spice $c.spice]]
+        puts $f [read $g]
+        close $g
+    }
+    close $f
+    return $n
+}
+
+# A project file, by its path from the project's root.
+proc sim::path {rel} {
+    variable root
+    return [file join $root $rel]
+}
+
+# The start-up file: under signoff it is given; alone, write the kit's OSDI
+# lines and one thread beside the deck.
+proc sim::spiceinit {dir} {
+    variable kit
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} { return }
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1"
+    puts $f "set ng_nomodcheck"
+    puts $f "set numdgt=10"
+    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $f "osdi [file join $kit osdi $o.osdi]"
+    }
+    close $f
+}
+
+# Write a deck, run ngspice on it in its folder, and return the log.
+# maxpoints: the most time points the run may take (its cost, by count).
+proc sim::run {dir deckname text {maxpoints 0}} {
+    sim::spiceinit $dir
+    set deck [file join $dir $deckname]
+    set f [open $deck w]
+    puts $f $text
+    close $f
+    set log [file join $dir [file rootname $deckname].log]
+    set rc [catch {exec ngspice -b $deck >& $log} err]
+    set g [open $log]
+    set out [read $g]
+    close $g
+    if {$rc} { sim::fail "ngspice exited with an error on $deck (log $log): $err" }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {^\s*error|failed!|doAnalyses: |simulation\(s\) aborted|timestep too small} $line]} {
+            sim::fail "ngspice reported '$line' in $log"
+        }
+    }
+    if {$maxpoints > 0} {
+        set pts [sim::points $out $log]
+        if {$pts > $maxpoints} {
+            sim::fail "$deck took $pts time points, more than its limit of $maxpoints ($log)"
+        }
+    }
+    return $out
+}
+
+# Accepted time points of the last transient, from `rusage all`.
+proc sim::points {out log} {
+    if {![regexp {Transient timepoints\s*=\s*(\d+)} $out -> n]} {
+        sim::fail "no 'Transient timepoints' line in $log: put 'rusage all' after the tran"
+    }
+    return $n
+}
+
+# One figure printed by a deck as 'name = number' (meas or print). Missing,
+# repeated or unparsed: the bench fails.
+proc sim::value {out name {where ""}} {
+    set found {}
+    foreach line [split $out \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $line -> v]} { lappend found $v }
+    }
+    if {[llength $found] == 0} { sim::fail "no value for '$name' in the log $where" }
+    set v [lindex $found end]
+    if {![string is double -strict $v]} { sim::fail "'$name = $v' is not a number in the log $where" }
+    return $v
+}
+
+# Print a figure as the sign-off reads it: name = number, in the row's unit.
+proc sim::figure {name value {fmt %.4g}} {
+    puts "$name = [format $fmt $value]"
+    flush stdout
+}

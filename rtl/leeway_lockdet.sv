@@ -1,0 +1,47 @@
+// leeway_lockdet: lock and loss-of-lock (architecture, Sequences: Lock).
+//   lock: |e| <= 1.5 (2e in -3 ... +3) for LOCK_CYCLES (16) REF cycles in a row;
+//   lol : outside the masks, e saturated SAT_CYCLES (4) cycles in a row, or FINE
+//         within RAIL_MARGIN (8) of a rail for RAIL_CYCLES (64) cycles in a row.
+// lol clears lock and stays until the next start (clear).
+`timescale 1ps/1ps
+module leeway_lockdet #(
+    parameter int LOCK_CYCLES = 16,
+    parameter int SAT_CYCLES  = 4,
+    parameter int RAIL_MARGIN = 8,
+    parameter int RAIL_CYCLES = 64
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              clear,     // a (re)start of the loop
+    input  logic              active,    // the loop is running
+    input  logic              mask,      // acquisition or tuning: no loss of lock
+    input  logic signed [6:0] e2,
+    input  logic              sat,
+    input  logic [7:0]        fine,
+    output logic              lock,
+    output logic              lol
+);
+    logic [6:0] n_in, n_sat, n_rail;
+    logic near_rail, in_band;
+    assign in_band    = (e2 >= -7'sd3) && (e2 <= 7'sd3);
+    assign near_rail = (fine < 8'(RAIL_MARGIN)) || (fine > 8'(255 - RAIL_MARGIN));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n_in <= '0; n_sat <= '0; n_rail <= '0; lock <= 1'b0; lol <= 1'b0;
+        end else if (clear || !active) begin
+            n_in <= '0; n_sat <= '0; n_rail <= '0; lock <= 1'b0;
+            if (clear) lol <= 1'b0;
+        end else begin
+            n_in   <= in_band ? ((n_in < 7'(LOCK_CYCLES)) ? n_in + 7'd1 : n_in) : '0;
+            n_sat  <= (sat && !mask) ? ((n_sat < 7'(SAT_CYCLES)) ? n_sat + 7'd1 : n_sat) : '0;
+            n_rail <= (near_rail && !mask) ? ((n_rail < 7'(RAIL_CYCLES)) ? n_rail + 7'd1 : n_rail) : '0;
+            if (n_sat >= 7'(SAT_CYCLES) || n_rail >= 7'(RAIL_CYCLES)) begin
+                lol  <= 1'b1;
+                lock <= 1'b0;
+            end else if (!lol && n_in >= 7'(LOCK_CYCLES)) begin
+                lock <= 1'b1;
+            end
+        end
+    end
+endmodule

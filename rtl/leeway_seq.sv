@@ -1,0 +1,79 @@
+// leeway_seq: the start-up sequencer, as far as this build goes.
+// The architecture's cold start is bias -> DCO on -> search (AIC, CAP, AIF)
+// -> restart aligned -> acquisition -> loop-gain tuning -> re-centre -> lock.
+// The search, the tuning and the re-centre come with the next issue of the
+// plan; until then the codes are presets (leeway_regs) and the sequence is
+//   BIAS -> DCO_ON -> ALIGN -> RUN,
+// with standby and wake as the architecture's sequences say:
+//   standby: en_dco, en_div, en_tdc, en_out low; codes, I, s, pre, psel kept;
+//            the bias stays on (it has no enable);
+//   wake   : DCO on for dco_len REF cycles, then the divider restarts from the
+//            stored pre and psel, aligned to a REF edge, and acquisition runs.
+`timescale 1ps/1ps
+module leeway_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       standby,
+    input  logic [7:0] dco_len,
+    input  logic [7:0] bias_len,
+    output logic       en_dco,
+    output logic       en_div,
+    output logic       en_tdc,
+    output logic       en_out,
+    output logic       div_rst_n,
+    output logic       load_i,     // preset I from the registers (cold start, DCO on)
+    output logic       acq_start,  // start the filter's acquisition schedule
+    output logic       run         // the loop filter runs
+);
+    typedef enum logic [2:0] {BIAS = 3'd0, DCO_ON = 3'd1, ALIGN = 3'd2, RUN = 3'd3,
+                              STBY = 3'd4} state_t;
+    state_t     st;
+    logic [7:0] cnt;
+    logic       cold;          // no lock has run since reset: I is preset at DCO on
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st <= BIAS; cnt <= '0; cold <= 1'b1;
+            en_dco <= 1'b0; en_div <= 1'b0; en_tdc <= 1'b0; en_out <= 1'b0;
+            div_rst_n <= 1'b0; load_i <= 1'b0; acq_start <= 1'b0; run <= 1'b0;
+        end else begin
+            load_i    <= 1'b0;
+            acq_start <= 1'b0;
+            if (standby && st != STBY) begin
+                // Standby: everything but the bias and the stored codes stops.
+                st <= STBY; cnt <= '0;
+                en_dco <= 1'b0; en_div <= 1'b0; en_tdc <= 1'b0; en_out <= 1'b0;
+                div_rst_n <= 1'b0; run <= 1'b0;
+            end else begin
+                case (st)
+                    // Cold start, step 1: the bias settles (it is on from power-up).
+                    BIAS: if (cnt + 8'd1 >= bias_len) begin
+                              st <= DCO_ON; cnt <= '0;
+                              en_dco <= 1'b1; en_div <= 1'b1; en_out <= 1'b1;
+                              load_i <= cold;   // FINE at its preset as the DCO starts
+                          end else cnt <= cnt + 8'd1;
+                    // Cold start step 2 / wake step 1: the DCO starts and settles;
+                    // the ÷2 runs, the ÷16 is held at its preset.
+                    DCO_ON: if (cnt + 8'd1 >= dco_len) begin
+                                st <= ALIGN; cnt <= '0;
+                                en_tdc <= 1'b1;
+                            end else cnt <= cnt + 8'd1;
+                    // Restart aligned: div_rst_n rises on this REF edge, so the
+                    // first DIV_RT edge lands a fixed number of CK2 cycles later.
+                    ALIGN: begin
+                               st <= RUN; div_rst_n <= 1'b1;
+                               acq_start <= 1'b1; run <= 1'b1; cold <= 1'b0;
+                           end
+                    // The loop runs (acquisition, then nominal gains).
+                    RUN: ;
+                    // Standby: wait for wake.
+                    STBY: if (!standby) begin
+                              st <= DCO_ON; cnt <= '0;
+                              en_dco <= 1'b1; en_div <= 1'b1; en_out <= 1'b1;
+                          end
+                    default: st <= BIAS;
+                endcase
+            end
+        end
+    end
+endmodule

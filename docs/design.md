@@ -1,0 +1,83 @@
+# Leeway-clockgen: block interfaces and conventions
+
+What every block may assume of its neighbours. The ports, codes and budgets
+are those of the architecture (sections "Blocks" and "Codes and frequency
+plan"); this page fixes the electrical and timing conventions that the
+architecture leaves to the designers. A block file's header repeats the part
+that concerns it.
+
+## Supplies, levels, corners
+
+- `vdd` is the corner's supply (1.14, 1.20 or 1.26 V), `vss` is 0 V. Kit
+  devices only: `sg13_lv_nmos`, `sg13_lv_pmos`, `rsil`, `rppd`, `cap_cmim`.
+  The coil alone is an ideal pi model.
+- Every digital control (codes, enables, `rst_n`, `psel`, `pre0-7`) is a
+  CMOS level from the logic: low 0 V, high `vdd`, edges of about 50 ps. It
+  changes only just after a rising REF edge (codes) or a REF edge (`tdc_rst`).
+- An enable low (`en`) stops the block's current (leakage only) and parks its
+  outputs at a defined level: CMOS outputs low, CML outputs at their common
+  mode with no toggling.
+- Bias: each of `ib_dco`, `ib_ai`, `ib_div`, `ib_buf` is a 50 uA DC current
+  that `leeway_bias` sources (PMOS mirror from `vdd`) into a diode-connected
+  NMOS inside the consumer; the consumer mirrors it by its own ratio. The port
+  node sits at that diode's gate-source voltage (about 0.4 to 0.7 V). A block
+  bench feeds the port from an ideal 50 uA source from `vdd`.
+
+## Codes (sense of each, for the search and the filter)
+
+| code | bits | sense |
+|---|---|---|
+| AIC | aic0-1 | higher code: higher frequency |
+| CAP | cap0-4, binary, cap0 LSB | higher code: more capacitance, lower frequency |
+| AIF | aif0-2 | higher code: higher frequency |
+| FINE | fb0-3 binary LSBs, fu0-14 unary cells of 16 LSB, fu0 first | FINE = fb + 16 * (cells on); higher FINE: higher frequency |
+| GCB | gcb0-3 | higher code: larger KDCO, k(0) = 1.0 up to k(15) >= 2.1 |
+
+## Tank and clocks
+
+- The tank nodes `tp`, `tn` sit at `vdd` in DC (coil centre tap `ct` to
+  `vdd` inside `leeway_dco`). `leeway_dco` (core and coil) has the core's
+  ports. `leeway_div2_cml` and `leeway_outbuf` take `tp`/`tn` as `ip`/`in`,
+  each loading the tank by at most 20 fF a side.
+- CK2 = DCO / 2 (2 GHz): `ck2p`/`ck2n` CML from the ÷2; `ck2c` is the CMOS
+  CK2 that `leeway_div16_tspc` makes and gives to itself and `leeway_retime`.
+- `leeway_div16_tspc`: while `rst_n` is low the Johnson state `j0-7` is held
+  at `pre0-7`; counting starts on the first rising `ck2c` edge that samples
+  `rst_n` high. `divout` is the ÷16 output (50 % duty, 125 MHz at lock).
+- `leeway_retime`: `q` = `d` (`divout`) re-sampled on the rising `ck2c` edge
+  (`psel` low) or the falling one (`psel` high). `q` is DIV_RT.
+
+## Phase detector (TDC) and its timing
+
+- `start` is REF (CMOS, 125 MHz, 50 % duty), `stop` is DIV_RT.
+- Thermometer output: `q_i` goes high when stop lags start by more than the
+  i-th threshold, about (i + 1) Δt minus the stage offset; code = number of
+  ones (0 to 32). Stop before start gives 0, stop more than the range after
+  start gives 32, for any lag within ±T_ref/2 (DIV_RT late: code high).
+- Outputs are valid within 1 ns of the later of the two edges and hold until
+  reset. The logic samples `q0-31` on the falling REF edge and drives
+  `tdc_rst` (port `rst`) high while REF is low. The TDC clears its outputs no
+  earlier than 200 ps after `rst` rises (delayed reset: the logic's sampling
+  has hold margin) and is ready when `rst` falls, before the next rising REF.
+- Error, mid-rise: e = code − 15.5 (odd integers 2 code − 31 in the RTL). DIV_RT
+  late (DCO slow) gives e > 0, which raises FINE and the frequency.
+
+## Logic in the loop deck
+
+- The RTL runs in ngspice's `d_cosim` with Icarus (`simulation="ivlng"`),
+  through `leeway_logic_cosim`: one input vector and one output vector. In a
+  `d_cosim` instance line, each port list is written most significant bit
+  first (seen here: the first node of the list is the vector's top bit).
+- Analog to digital: `adc_bridge` at vdd/2 with 1 ps delays; digital to analog:
+  `dac_bridge` 0 to vdd with 50 ps edges. XSPICE defaults (1 ns) are never used.
+
+## Benches and their cost
+
+- Benches are Tcl drivers (`benches/NAME.tcl`) over plain ngspice decks, run
+  through `benches/lib/sim.tcl`. Under `signoff` they read `$SIGNOFF_HEADER`
+  and `$SIGNOFF_NETLIST`; alone (`CORNER=tt tclsh benches/NAME.tcl`) they
+  write the same corner header from the specification's corner table.
+- One thread a run (`set num_threads=1`), trap integration, a fixed seed
+  where a source is random. Each transient's cost is bounded by a count of
+  time points, checked after the run (`rusage all`); a run over its count
+  fails.
