@@ -17,20 +17,9 @@
 
 source [file join [file dirname [info script]] .. benches lib sim.tcl]
 source [file join [file dirname [info script]] .. benches lib lock.tcl]
+source [file join [file dirname [info script]] .. benches lib logic.tcl]
 
 namespace eval model {}
-
-# Compile the logic for d_cosim, with presets as parameters.
-proc model::compile_logic {dir presets} {
-    set args {}
-    dict for {k v} $presets { lappend args -P leeway_logic_cosim.$k=$v }
-    set vvp [file join $dir logic.vvp]
-    set srcs [lsort [glob [sim::path rtl]/*.sv]]
-    if {[catch {exec -ignorestderr iverilog -g2012 -s leeway_logic_cosim {*}$args -o $vvp {*}$srcs} err]} {
-        sim::fail "iverilog: $err"
-    }
-    return $vvp
-}
 
 # Port lists of leeway_logic_cosim (d_cosim): the byte-wide ports in their
 # declaration order, each most significant bit first. din and dout bit by bit,
@@ -79,13 +68,11 @@ proc model::run {dir p} {
     if {[catch {exec -ignorestderr openvaf [sim::path model/leeway_dco.va] -o $osdi} err]} {
         sim::fail "openvaf: $err"
     }
-    set vvp [model::compile_logic $dir [dict get $p presets]]
+    set vvp [logic::compile $dir [dict get $p presets]]
     lassign [model::logic_ports dq] pin pout
 
     set t0 1.01e-9            ;# REF edge 0: the pulse starts at 1 ns, 20 ps edges
-    set bias_len [dict get $p presets P_BIAS_LEN]
-    set dco_len  [dict get $p presets P_DCO_LEN]
-    set k0 [expr {$bias_len + $dco_len + 1}]     ;# the REF edge that releases the divider
+    set k0 [logic::release_edge [dict get $p presets]]   ;# the REF edge that releases the divider
     set f0 [dict get $p f0]
     set ncyc [dict get $p cycles]
     set tstop [expr {$t0 + ($k0 + $ncyc + 1) * 8e-9}]
@@ -117,8 +104,11 @@ proc model::run {dir p} {
     foreach k {f_mid df_aic df_cap df_aif kdco dk_gcb} { lappend mp "$k=[dict get $p $k]" }
     lappend d ".model dco leeway_dco_va vdd={vdd} [join $mp]"
     lappend d ".ic v(ph)=[expr {-$f0 * $t0}]"
-    lappend d "* lag of the DIV_RT edge behind REF, ps: x = (32 f_ref (t - t0) + ph_d - ph) / f0"
-    lappend d "bx x 0 v = (32*125e6*(time - $t0) + $phd - v(ph)) / $f0 * 1e12"
+    lappend d "* lag of the DIV_RT edge behind REF, ps: x = (32 f_ref (t - t0) + ph_d - ph) / f0 - m(t)"
+    lappend d "* m(t): a phase modulation of REF (its edges late by m), for the loop's response"
+    set pm [dict get $p pm_ps]
+    set fm [dict get $p pm_hz]
+    lappend d "bx x 0 v = (32*125e6*(time - $t0) + $phd - v(ph)) / $f0 * 1e12 - $pm * sin(2*3.141592653589793*$fm*(time - $t0))"
     lappend d "* TDC: thresholds, sampled at the REF edge"
     set step [dict get $p tdc_step_ps]
     for {set i 0} {$i < 32} {incr i} {
@@ -155,6 +145,7 @@ proc model::run {dir p} {
 proc model::defaults {} {
     return [dict create vdd [sim::vdd] f0 4.0e9 f_mid 4.0e9 df_aic 188e6 df_cap -15e6 \
         df_aif 3e6 kdco 57e3 dk_gcb 0.075 tdc_step_ps 12.0 x0_ps 100.0 cycles 72 \
+        pm_ps 0 pm_hz 1e6 \
         dt_ps 50 maxpoints 100000 \
         presets [dict create P_AIC 2 P_CAP 16 P_AIF 4 P_GCB 0 P_FINE 128 P_S 0 \
                      P_BIAS_LEN 1 P_DCO_LEN 2 P_HOLD 8 P_ACQ 24]]

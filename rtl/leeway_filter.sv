@@ -9,6 +9,9 @@
 // In units of 1/256 LSB, with e2 = 2e (an odd integer):
 //   Ki*e = e2 * 2^(s+4),  Kp*e = e2 * 2^(s+10),  acquisition Kp*e = e2 * 2^(s+11).
 //
+// Wake (second review of the plan, case 5): I is kept for a wake only while the
+// loop is locked (save); restore puts that value back.
+//
 // Acquisition schedule (architecture, Loop; design review P2), started by acq_start:
 //   SAT  : I held while the TDC is saturated, Kp = 16 * 2^s;
 //   HOLD : from the first unsaturated sample, hold_len cycles, I held, Kp = 16 * 2^s;
@@ -25,6 +28,8 @@ module leeway_filter (
     input  logic              run,        // filter updates; low: FINE = I, I held
     input  logic              load,       // I <= i_preset (a rising edge of REF)
     input  logic [7:0]        i_preset,   // FINE code to start from
+    input  logic              save,       // keep I for a wake: only while locked
+    input  logic              restore,    // I <= the value kept (wake)
     input  logic signed [2:0] s,          // power-of-two gain shift, -3 ... +3
     input  logic              acq_start,  // begin the acquisition schedule
     input  logic [7:0]        hold_len,   // HOLD cycles (architecture: 8)
@@ -47,6 +52,7 @@ module leeway_filter (
     acq_t        st, st_eff;                         // st_eff: acq_start acts at once
     logic [7:0]  cnt;
     logic signed [19:0] i_fx;                        // I in 1/256 LSB, 0 ... I_MAX
+    logic signed [19:0] i_kept;                      // I at the last locked cycle
 
     // Gain terms: arithmetic shifts of the odd error by s plus a fixed shift.
     function automatic logic signed [23:0] shifted(input logic signed [6:0] v,
@@ -80,15 +86,23 @@ module leeway_filter (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             i_fx <= '0;
+            i_kept <= '0;
             fine <= '0;
             st   <= NOM;
             cnt  <= '0;
         end else if (load) begin
-            i_fx <= 20'({i_preset, 8'd0});
-            fine <= i_preset;
+            i_fx   <= 20'({i_preset, 8'd0});
+            i_kept <= 20'({i_preset, 8'd0});
+            fine   <= i_preset;
+            st     <= NOM;
+            cnt    <= '0;
+        end else if (restore) begin
+            i_fx <= i_kept;
+            fine <= 8'((i_kept + 20'sd128) >>> FRAC);
             st   <= NOM;
             cnt  <= '0;
         end else begin
+            if (save) i_kept <= i_fx;
             i_fx <= i_next;
             if (sum_fx < 0)                    fine <= 8'd0;
             else if ((sum_fx >>> FRAC) > 255)  fine <= 8'd255;

@@ -56,7 +56,7 @@ module leeway_logic #(
     logic [7:0]  fine0, hold_len, acq_len, dco_len, bias_len, fine;
     logic signed [2:0] s;
     logic [15:0] i_acc;
-    logic        load_i, acq_start, run, acq_busy;
+    logic        load_i, restore_i, codes_valid, acq_start, run, acq_busy;
 
     // TDC sample on the falling REF edge (its measurement of the rising edge)
     logic [31:0] q_s;
@@ -77,7 +77,7 @@ module leeway_logic #(
         .P_DCO_LEN(P_DCO_LEN), .P_BIAS_LEN(P_BIAS_LEN)
     ) u_regs (
         .clk(ref_clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we),
-        .status({fine, 3'b000, acq_busy, cal_done, search_fail, lol, lock}),
+        .status({fine, 2'b00, codes_valid, acq_busy, cal_done, search_fail, lol, lock}),
         .i_acc(i_acc), .rdata(rdata),
         .aic(aic), .cap(cap), .aif(aif), .gcb(gcb), .fine0(fine0), .s(s),
         .pre(pre), .psel(psel), .hold_len(hold_len), .acq_len(acq_len),
@@ -85,14 +85,15 @@ module leeway_logic #(
     );
 
     leeway_seq u_seq (
-        .clk(ref_clk), .rst_n(rst_n), .standby(standby), .dco_len(dco_len),
+        .clk(ref_clk), .rst_n(rst_n), .standby(standby), .lock(lock), .dco_len(dco_len),
         .bias_len(bias_len), .en_dco(en_dco), .en_div(en_div), .en_tdc(en_tdc),
-        .en_out(en_out), .div_rst_n(div_rst_n), .load_i(load_i),
-        .acq_start(acq_start), .run(run)
+        .en_out(en_out), .div_rst_n(div_rst_n), .load_i(load_i), .restore_i(restore_i),
+        .codes_valid(codes_valid), .acq_start(acq_start), .run(run)
     );
 
     leeway_filter u_filter (
         .clk(ref_clk), .rst_n(rst_n), .run(run), .load(load_i), .i_preset(fine0),
+        .save(lock), .restore(restore_i),
         .s(s), .acq_start(acq_start), .hold_len(hold_len), .acq_len(acq_len),
         .e2(e2), .sat(sat), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc),
         .acq_busy(acq_busy)

@@ -10,7 +10,7 @@
 //   3 ACQ    : [7:0] HOLD cycles, [15:8] ACQ cycles (acquisition schedule)
 //   4 TIMING : [7:0] DCO-on cycles before the divider starts, [15:8] bias-settle cycles
 //   8 STATUS : read only: [0] lock [1] lol [2] search_fail [3] cal_done
-//              [4] acquisition busy, [15:8] FINE
+//              [4] acquisition busy, [5] codes valid, [15:8] FINE
 //   9 I      : read only: I, 8.8 fixed point
 `timescale 1ps/1ps
 module leeway_regs #(

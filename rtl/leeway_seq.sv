@@ -7,13 +7,19 @@
 // with standby and wake as the architecture's sequences say:
 //   standby: en_dco, en_div, en_tdc, en_out low; codes, I, s, pre, psel kept;
 //            the bias stays on (it has no enable);
-//   wake   : DCO on for dco_len REF cycles, then the divider restarts from the
-//            stored pre and psel, aligned to a REF edge, and acquisition runs.
+//   wake   : DCO on for dco_len REF cycles with I restored to its last locked
+//            value, then the divider restarts from the stored pre and psel,
+//            aligned to a REF edge, and acquisition runs.
+// Codes valid (second review of the plan, case 5): the stored codes are
+// trusted only once the start they came from has locked. codes_valid is set
+// by lock and cleared by reset (and, once it exists, by the start of a
+// search); a wake without it runs the cold-start sequence, presets included.
 `timescale 1ps/1ps
 module leeway_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       standby,
+    input  logic       lock,       // the loop is locked: the codes are valid
     input  logic [7:0] dco_len,
     input  logic [7:0] bias_len,
     output logic       en_dco,
@@ -22,6 +28,8 @@ module leeway_seq (
     output logic       en_out,
     output logic       div_rst_n,
     output logic       load_i,     // preset I from the registers (cold start, DCO on)
+    output logic       restore_i,  // I back to its last locked value (wake)
+    output logic       codes_valid,
     output logic       acq_start,  // start the filter's acquisition schedule
     output logic       run         // the loop filter runs
 );
@@ -29,16 +37,20 @@ module leeway_seq (
                               STBY = 3'd4} state_t;
     state_t     st;
     logic [7:0] cnt;
-    logic       cold;          // no lock has run since reset: I is preset at DCO on
+
+    // I is preset on the edge that turns the DCO on (cold start), and restored
+    // on the edge that wakes it with valid codes, so the DCO starts at its code.
+    assign load_i    = (st == BIAS) && (cnt + 8'd1 >= bias_len) && !standby;
+    assign restore_i = (st == STBY) && !standby && codes_valid;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= BIAS; cnt <= '0; cold <= 1'b1;
+            st <= BIAS; cnt <= '0; codes_valid <= 1'b0;
             en_dco <= 1'b0; en_div <= 1'b0; en_tdc <= 1'b0; en_out <= 1'b0;
-            div_rst_n <= 1'b0; load_i <= 1'b0; acq_start <= 1'b0; run <= 1'b0;
+            div_rst_n <= 1'b0; acq_start <= 1'b0; run <= 1'b0;
         end else begin
-            load_i    <= 1'b0;
             acq_start <= 1'b0;
+            if (lock && st == RUN) codes_valid <= 1'b1;
             if (standby && st != STBY) begin
                 // Standby: everything but the bias and the stored codes stops.
                 st <= STBY; cnt <= '0;
@@ -50,7 +62,6 @@ module leeway_seq (
                     BIAS: if (cnt + 8'd1 >= bias_len) begin
                               st <= DCO_ON; cnt <= '0;
                               en_dco <= 1'b1; en_div <= 1'b1; en_out <= 1'b1;
-                              load_i <= cold;   // FINE at its preset as the DCO starts
                           end else cnt <= cnt + 8'd1;
                     // Cold start step 2 / wake step 1: the DCO starts and settles;
                     // the ÷2 runs, the ÷16 is held at its preset.
@@ -62,14 +73,20 @@ module leeway_seq (
                     // first DIV_RT edge lands a fixed number of CK2 cycles later.
                     ALIGN: begin
                                st <= RUN; div_rst_n <= 1'b1;
-                               acq_start <= 1'b1; run <= 1'b1; cold <= 1'b0;
+                               acq_start <= 1'b1; run <= 1'b1;
                            end
                     // The loop runs (acquisition, then nominal gains).
                     RUN: ;
-                    // Standby: wait for wake.
+                    // Standby: wait for wake. With valid codes, the wake sequence;
+                    // without, the cold start from the bias step.
                     STBY: if (!standby) begin
-                              st <= DCO_ON; cnt <= '0;
-                              en_dco <= 1'b1; en_div <= 1'b1; en_out <= 1'b1;
+                              cnt <= '0;
+                              if (codes_valid) begin
+                                  st <= DCO_ON;
+                                  en_dco <= 1'b1; en_div <= 1'b1; en_out <= 1'b1;
+                              end else begin
+                                  st <= BIAS;
+                              end
                           end
                     default: st <= BIAS;
                 endcase

@@ -25,6 +25,7 @@ module tb_filter;
     logic signed [2:0] s = 3'sd0;
     logic [7:0] fine; logic [3:0] fb; logic [14:0] fu; logic [15:0] i_acc; logic acq_busy;
     leeway_filter u_f (.clk(clk), .rst_n(rst_n), .run(run), .load(load), .i_preset(i_preset),
+        .save(1'b0), .restore(1'b0),
         .s(s), .acq_start(acq_start), .hold_len(hold_len), .acq_len(acq_len), .e2(e2),
         .sat(sat), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy));
 

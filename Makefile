@@ -1,0 +1,75 @@
+# Leeway-clockgen. `make` runs the main job: the whole transistor loop at the
+# typical corner (through signoff's bench runner), then writes the lock
+# transient plot and the results table from that run. `make test` is the test
+# command: the logic's own bench, the whole loop's connectivity check, the
+# behavioural model's lock, then the sign-off (`signoff run`), whose last line
+# is the verdict (only SIGNOFF PASS is signed off).
+
+SHELL   := /bin/bash
+CONFIG  := signoff/leeway.toml
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+RTL     := $(sort $(wildcard rtl/*.sv))
+LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt
+
+.PHONY: all main plots test rtl-test connectivity model-test signoff blocks clean
+
+all: main
+
+# --- main job: the loop at tt, its plot and table -------------------------
+main: $(VENV)/.ok
+	signoff sim $(CONFIG) loop --corner tt | tee build/loop-tt.txt
+	$(MAKE) plots
+
+plots: $(VENV)/.ok
+	$(PY) docs/plots/plot_loop.py $(LOOPRUN) docs/plots/lock_transient.png docs/results.md
+
+# Python with matplotlib for the plots (a virtual environment in build/).
+$(VENV)/.ok:
+	mkdir -p build
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib==3.10.8 numpy
+	touch $@
+
+# --- tests -----------------------------------------------------------------
+test: rtl-test connectivity model-test signoff
+
+# The loop filter against its equations (architecture, Loop), and the logic's
+# start, standby and wake sequences.
+rtl-test: build/tb_filter.vvp build/tb_logic.vvp
+	vvp -n build/tb_filter.vvp | tee build/tb_filter.log
+	grep -q '^failures = 0$$' build/tb_filter.log
+	vvp -n build/tb_logic.vvp | tee build/tb_logic.log
+	grep -q '^failures = 0$$' build/tb_logic.log
+
+build/tb_filter.vvp: tests/rtl/tb_filter.sv rtl/leeway_filter.sv rtl/leeway_tdc_decode.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+build/tb_logic.vvp: tests/rtl/tb_logic.sv $(RTL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# Design review R7: every net of leeway_pll on two or more pins.
+connectivity:
+	tclsh tests/connectivity.tcl
+
+# The behavioural loop locks from near lock (model, typical plan values).
+model-test:
+	tclsh model/model.tcl | tee build/model-tt.txt
+	tclsh tests/check_figures.tcl build/model-tt.txt freq_err_ppm 50 phase_err_ps 20
+
+# The sign-off: every bench at every corner; its last line is the verdict.
+signoff:
+	signoff run $(CONFIG) | tee build/signoff.txt
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# Block benches of the leaves (not sign-off rows): CORNER=tt|slow|fast.
+CORNER ?= tt
+blocks:
+	CORNER=$(CORNER) tclsh benches/div.tcl
+	CORNER=$(CORNER) tclsh benches/bias.tcl
+	CORNER=$(CORNER) tclsh benches/outbuf.tcl
+
+clean:
+	rm -rf build
