@@ -10,9 +10,9 @@ CONFIG  := signoff/leeway.toml
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 RTL     := $(sort $(wildcard rtl/*.sv))
-LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt
+LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt/loop
 
-.PHONY: all main plots test rtl-test connectivity model-test signoff blocks clean
+.PHONY: all main plots test rtl-test connectivity model-test signoff blocks drift clean
 
 all: main
 
@@ -22,7 +22,7 @@ main: $(VENV)/.ok
 	$(MAKE) plots
 
 plots: $(VENV)/.ok
-	$(PY) docs/plots/plot_loop.py $(LOOPRUN) docs/plots/lock_transient.png docs/results.md
+	$(PY) docs/plots/plot_loop.py $(LOOPRUN) docs/plots/lock_transient.png docs/loop_results.md
 
 # Python with matplotlib for the plots (a virtual environment in build/).
 $(VENV)/.ok:
@@ -70,6 +70,11 @@ blocks:
 	CORNER=$(CORNER) tclsh benches/div.tcl
 	CORNER=$(CORNER) tclsh benches/bias.tcl
 	CORNER=$(CORNER) tclsh benches/outbuf.tcl
+
+# The second review's case 2: the DCO's drift with temperature at fixed codes
+# against FINE's reach (tt process; 27, 125 and -40 C).
+drift:
+	tclsh benches/drift.tcl
 
 clean:
 	rm -rf build

@@ -5,8 +5,9 @@
 // plan; until then the codes are presets (leeway_regs) and the sequence is
 //   BIAS -> DCO_ON -> ALIGN -> RUN,
 // with standby and wake as the architecture's sequences say:
-//   standby: en_dco, en_div, en_tdc, en_out low; codes, I, s, pre, psel kept;
-//            the bias stays on (it has no enable);
+//   standby: en_out low first, then one REF cycle later en_dco, en_div and
+//            en_tdc (the output buffer needs a few tank cycles to stop with no
+//            runt); codes, I, s, pre, psel kept; the bias stays on (no enable);
 //   wake   : DCO on for dco_len REF cycles with I restored to its last locked
 //            value, then the divider restarts from the stored pre and psel,
 //            aligned to a REF edge, and acquisition runs.
@@ -34,7 +35,7 @@ module leeway_seq (
     output logic       run         // the loop filter runs
 );
     typedef enum logic [2:0] {BIAS = 3'd0, DCO_ON = 3'd1, ALIGN = 3'd2, RUN = 3'd3,
-                              STBY = 3'd4} state_t;
+                              STOP = 3'd5, STBY = 3'd4} state_t;
     state_t     st;
     logic [7:0] cnt;
 
@@ -51,11 +52,14 @@ module leeway_seq (
         end else begin
             acq_start <= 1'b0;
             if (lock && st == RUN) codes_valid <= 1'b1;
-            if (standby && st != STBY) begin
-                // Standby: everything but the bias and the stored codes stops.
-                st <= STBY; cnt <= '0;
-                en_dco <= 1'b0; en_div <= 1'b0; en_tdc <= 1'b0; en_out <= 1'b0;
-                div_rst_n <= 1'b0; run <= 1'b0;
+            if (standby && st != STBY && st != STOP) begin
+                // Standby, step 1: the output stops while the DCO still runs.
+                st <= STOP; cnt <= '0;
+                en_out <= 1'b0; run <= 1'b0;
+            end else if (st == STOP) begin
+                // Standby, step 2: everything but the bias and the stored codes stops.
+                st <= STBY;
+                en_dco <= 1'b0; en_div <= 1'b0; en_tdc <= 1'b0; div_rst_n <= 1'b0;
             end else begin
                 case (st)
                     // Cold start, step 1: the bias settles (it is on from power-up).

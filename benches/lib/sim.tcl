@@ -90,8 +90,8 @@ proc sim::header {dir} {
     puts $f ".lib $m/cornerCAP.lib cap_$rc"
     puts $f ".lib $m/cornerHBT.lib hbt_$rc"
     puts $f ".lib $m/cornerDIO.lib dio_$p"
-    puts $f ".temp [dict get $c temp]"
-    puts $f ".param vdd=[dict get $c vdd]"
+    puts $f ".temp [sim::temp]"
+    puts $f ".param vdd=[sim::vdd]"
     close $f
     return $h
 }
@@ -101,7 +101,7 @@ proc sim::header {dir} {
 proc sim::netlist {dir cells} {
     variable root
     if {[info exists ::env(SIGNOFF_NETLIST)]} { return $::env(SIGNOFF_NETLIST) }
-    set n [file join $dir cells.spice]
+    set n [file join $dir "cells-[join $cells -].spice"]
     set f [open $n w]
     foreach c $cells {
         set g [open [file join $root spice $c.spice]]
@@ -126,6 +126,7 @@ proc sim::spiceinit {dir} {
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1"
     puts $f "set ng_nomodcheck"
+    puts $f "set norefvalue"
     puts $f "set numdgt=10"
     foreach o {psp103 psp103_nqs r3_cmc mosvar} {
         puts $f "osdi [file join $kit osdi $o.osdi]"
@@ -169,8 +170,9 @@ proc sim::points {out log} {
     return $n
 }
 
-# One figure printed by a deck as 'name = number' (meas or print). Missing,
-# repeated or unparsed: the bench fails.
+# One figure printed by a deck as 'name = number' (meas or print): the last
+# line under that name. Missing or unparsed: the bench fails. (A failed .meas
+# keeps its old value, so sim::run has already failed the run on it.)
 proc sim::value {out name {where ""}} {
     set found {}
     foreach line [split $out \n] {

@@ -88,7 +88,9 @@ module tb_logic;
         read(5'd9); fine_lock = (rd + 128) >> 8;          // I, rounded: FINE at wake
         #100 standby = 1;
         @(posedge ref_clk); #10;
-        check(!en_dco && !en_div && !en_tdc && !en_out && !div_rst_n, "standby: all off");
+        check(!en_out && en_dco, "standby: the output stops first, the DCO still runs");
+        @(posedge ref_clk); #10;
+        check(!en_dco && !en_div && !en_tdc && !en_out && !div_rst_n, "standby: all off a cycle later");
         check(aic == 1 && cap == 19 && aif == 5 && gcb == 3, "standby keeps the codes");
         cycles(0, 10);
         #100 standby = 0;

@@ -15,8 +15,10 @@ that concerns it.
   CMOS level from the logic: low 0 V, high `vdd`, edges of about 50 ps. It
   changes only just after a rising REF edge (codes) or a REF edge (`tdc_rst`).
 - An enable low (`en`) stops the block's current (leakage only) and parks its
-  outputs at a defined level: CMOS outputs low, CML outputs at their common
-  mode with no toggling.
+  outputs at a defined level with no toggling: CMOS outputs low (or held),
+  CML outputs both at `vdd` (with no current, the loads pull both sides up; a
+  common mode would need current). The ÷16 and the retime flop have no enable:
+  with the ÷2 off, ck2c rests high and divout and DIV_RT hold their level.
 - Bias: each of `ib_dco`, `ib_ai`, `ib_div`, `ib_buf` is a 50 uA DC current
   that `leeway_bias` sources (PMOS mirror from `vdd`) into a diode-connected
   NMOS inside the consumer; the consumer mirrors it by its own ratio. The port
@@ -45,7 +47,10 @@ that concerns it.
   at `pre0-7`; counting starts on the first rising `ck2c` edge that samples
   `rst_n` high. `divout` is the ÷16 output (50 % duty, 125 MHz at lock).
 - `leeway_retime`: `q` = `d` (`divout`) re-sampled on the rising `ck2c` edge
-  (`psel` low) or the falling one (`psel` high). `q` is DIV_RT.
+  (`psel` low) or, half a CK2 cycle later, on the falling one (`psel` high):
+  psel high makes DIV_RT about 250 ps later. `q` is DIV_RT.
+- A preset `pre` k Johnson steps on from all zeros brings the first divout
+  edge after the release k CK2 cycles (k × 500 ps) earlier.
 
 ## Phase detector (TDC) and its timing
 
@@ -81,3 +86,28 @@ that concerns it.
   where a source is random. Each transient's cost is bounded by a count of
   time points, checked after the run (`rusage all`); a run over its count
   fails.
+
+## Rules for the parts still to build (second review of the plan)
+
+Taken from the second review's cases; each part, when built, follows its rule
+and its bench shows it. The review table lists each case and its status.
+
+- Bandwidth and peaking (case 1) are measured in lock with about 1 ps of REF
+  phase modulation, not only by a large step or a z-domain sum, since the
+  mid-rise error acts as a bang-bang detector for small errors. A dither of
+  the detector offset over one TDC step is the first fix to try.
+- Temperature tracking (case 2): while locked, when I leaves its middle range
+  the logic steps AIF by one code and offsets I by the same frequency, so
+  FINE follows the oscillator from −40 to 125 °C; AIF keeps room for the whole
+  drift from any search result. A bench locks, then ramps the temperature.
+- Wake after a temperature change (case 3): the I-held phase of the
+  acquisition lasts about 16 REF cycles, then I is loaded with the mean FINE
+  of its last 8; the relock bench stores the codes at one temperature and
+  wakes at another.
+- Search (case 4): AIF is held at code 1 during the CAP search; FINE reaches
+  at least ±7 MHz at GCB = 0 at every corner; search_fail rises whenever the
+  final count lies outside FINE's reach, whatever the rails.
+- Standby and wake (case 5, built): codes_valid is set only when calibration
+  completes (in this first logic, by lock) and cleared when a search starts
+  and by reset; a wake without it runs the cold start; I is saved for the wake
+  only while lock is true.
