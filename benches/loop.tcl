@@ -148,7 +148,8 @@ lappend ctl "while k <= $CYCLES"
 lappend ctl "  meas tran tdiv when v(xpll.div_rt)=$half_vdd rise=\$&k from=$t_rel"
 lappend ctl "  let k = k + 1"
 lappend ctl "end"
-lappend ctl "* FINE at each REF edge, from the logic's code levels (read 1 ns after the edge)"
+lappend ctl "* FINE set at each REF edge, from the logic's code levels, read 2 ns after the edge"
+lappend ctl "* (the logic's outputs reach the deck 1 ns after the edge: d_cosim's output delay)"
 set terms {}
 for {set i 0} {$i < 4} {incr i} { lappend terms "[expr {1 << $i}]*v(xpll.fb$i)" }
 for {set i 0} {$i < 15} {incr i} { lappend terms "16*v(xpll.fu$i)" }
@@ -157,7 +158,7 @@ lappend ctl "* the waveforms the figures come from, for a second look (not commi
 lappend ctl "write [file join $dir loop.raw] v(xpll.div_rt) finev v(out) i(vdd) v(ref)"
 lappend ctl "let k = 0"
 lappend ctl "while k <= $CYCLES"
-lappend ctl "  let tk = $t_rel + k * $T_REF + 1e-9"
+lappend ctl "  let tk = $t_rel + k * $T_REF + 2e-9"
 lappend ctl "  meas tran fine find finev at=\$&tk"
 lappend ctl "  let k = k + 1"
 lappend ctl "end"

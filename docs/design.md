@@ -74,7 +74,13 @@ that concerns it.
   `d_cosim` instance line, each port list is written most significant bit
   first (seen here: the first node of the list is the vector's top bit).
 - Analog to digital: `adc_bridge` at vdd/2 with 1 ps delays; digital to analog:
-  `dac_bridge` 0 to vdd with 50 ps edges. XSPICE defaults (1 ns) are never used.
+  `dac_bridge` 0 to vdd with 50 ps edges. The logic's outputs (codes, enables,
+  `tdc_rst`) reach the deck 1 ns after each REF edge: `d_cosim`'s own output
+  delay, left at its default of 1 ns in this build (found after the first
+  whole-loop run; it stands for the logic's clock-to-output delay and the
+  DAC's settling, and adds an eighth of a REF cycle to the loop's latency).
+  The model and the transistor loop carry the same delay; setting it to the
+  flow's clock-to-output delay comes with the model issue.
 
 ## Benches and their cost
 

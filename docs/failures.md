@@ -1,9 +1,14 @@
 # Design failures
 
 Each failure met while designing, with its cause and its fix, newest last
-within each part. Block notes come from the designers of each block.
+within each part. Block notes come from the designers of each block. Every
+figure here is tagged by its section: schematic (the hand-written transistor
+blocks with estimated wire loads) for the blocks and benches, model for the
+behavioural loop; each section names the runs its figures come from.
 
 ## Logic and co-simulation
+
+Figures: model (the behavioural loop, `model/model.tcl`) and the RTL benches.
 
 - **The co-simulated logic stalled the transient.** Cause: ngspice's Icarus
   bridge (d_cosim with ivlng) passes only bits 0 to 7 of a vector port: an
@@ -114,8 +119,10 @@ corner on its first cut.
 
 ## TDC
 
-From the block designer's report (the designer stopped before the bench was
-finished; the lead finished the run).
+Figures: schematic, from the bench `tdc` (`signoff sim signoff/leeway.toml
+tdc --corner tt|slow`, `--samples 2` at tt) and from single- and two-pair
+decks on the same cell and mismatch sample. The block's designer stopped
+before the bench was finished; it was finished and run afterwards.
 
 - **The plan's twice-minimum line length did not fit the REF cycle.** Cause:
   at 0.26 µm the fast line alone takes 2.4 ns at typical and the slow line more
@@ -136,13 +143,14 @@ finished; the lead finished the run).
   bracket; its flip point is the middle; the count of grey zones is printed,
   and a wider span still stops the bench.
 - **Open: the TDC's codes come in pairs** (typical, nominal: DNL 1.04 LSB
-  against 0.5). The even (rising-edge) and odd (falling-edge) arbiters of each
-  stage pair flip at almost the same lag (81.7 and 81.4 ps, 141.0 and
-  141.0 ps, ...), so the thermometer moves in steps of about two LSB. Cause:
-  with alternating-polarity taps, the two lines' rising-edge and
-  falling-edge stage delays differ, and the vernier difference falls almost
-  wholly on one edge. Fix to try: size each line's inverters so that the
-  rise and fall differences are equal.
+  against 0.5). From q4 on, the even (rising-edge) and odd (falling-edge)
+  arbiters of each stage pair flip at almost the same lag (81.7 and 81.4 ps,
+  141.0 and 141.0 ps, ...), so the thermometer moves in steps of about two
+  LSB. The lines themselves are even: the tap crossings of the timing deck
+  give 10 to 15 ps a stage with no even-odd pattern. Cause: the two arbiter
+  types (NMOS sense amplifier on even taps, PMOS latch on odd taps) differ in
+  built-in offset by about one LSB. Fix to try: match the two types' offsets
+  (their input devices and loads), checked on one arbiter of each type.
 - **Open: the TDC's arbiters remember the last decision.** With the same
   mismatch sample (typical, sample 2), q4 flips at 62 to 64 ps after a cycle
   that read code 32, above 68 ps after one that read code 0, and at 66 to
@@ -162,7 +170,34 @@ finished; the lead finished the run).
 
 ## Benches
 
+Figures: schematic, from the block benches named.
+
 - **The output buffer's stop deck ended in an ngspice error at fast**
   ("timestep too small" on the last time point of the measured window, with
   the block parked). Fix: the transient runs 0.1 ns past the window; the
-  measurement is unchanged.
+  measurement is unchanged (`CORNER=fast tclsh benches/outbuf.tcl`: every
+  check passes).
+
+## Whole loop
+
+Figures: schematic, from the bench `loop` at tt (`CORNER=tt tclsh
+benches/loop.tcl`, run alone before the sign-off's run).
+
+- **Open: the whole loop misses the frequency lock by a little** (51.56 ppm
+  over cycles 24 to 40 against 50; phase 4.4 ps and power 11.03 mW meet their
+  rows). The first DIV_RT edge lands 81 ps above the TDC's middle threshold;
+  the pull-in stops at 204 ps inside code 14, which the TDC's paired flip
+  points make 28 ps wide, so the error stays at −1.5 and only the integral
+  path moves the edge, under 1 ps a cycle. Likely cause: the TDC's DNL (see
+  TDC). Fixes to try: match the TDC's arbiter offsets; land the first edge
+  nearer the middle threshold (the wake's landing correction).
+- **Open: the filter acts on the sample taken at the release edge.** DIV_RT
+  is held high by the divider's preset until its first edge, so the TDC reads
+  code 0 at the release edge; the proportional path drives FINE to 0 for one
+  REF cycle and moves the landing about 18 ps later. Fix to try: the filter
+  runs from the first REF edge after the release.
+- **The logic's outputs reached the deck 1 ns after each REF edge.** Cause:
+  d_cosim's output delay defaults to 1 ns, and the deck did not set it (the
+  design notes said that no XSPICE default was used). Not yet changed: the
+  model and the transistor loop both carry it, and the design notes say so;
+  it is to be set to the flow's clock-to-output delay with the model issue.
