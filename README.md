@@ -26,12 +26,63 @@ next issue of the plan.
 ## Results
 
 <!-- results:begin -->
-No sign-off run has filled this table yet.
+Figures of the last sign-off run (`make test in a clean clone of commit 2ba73d4 (.ci/run; signoff run signoff/leeway.toml)`), written by docs/results.py;
+tag: the netlist simulated (schematic: hand-written transistor blocks with
+estimated wire loads; model: the behavioural loop). A row not met, or with
+no figure, stands in `signoff/pending` with its reason and best figure.
+
+| row | figure | tt | slow | fast | samples (worst) | limit | tag | status |
+|---|---|---|---|---|---|---|---|---|
+| range_low | dco.fmin_ghz | 3.5119 | 3.527 | 3.5007 | — | ≤ 3.9 GHz | schematic | met |
+| range_high | dco.fmax_ghz | 4.5692 | 4.3393 | 4.5616 | — | ≥ 4.1 GHz | schematic | met |
+| band_overlap | dco.overlap_pct | 70.01 | 24.08 | 84.7 | — | ≥ 20 % | schematic | met |
+| tdc_step | tdc.step_ps | — | — | — | — | ≤ 18 ps | — | not measured |
+| tdc_dnl | tdc.dnl_lsb | — | — | — | none of 30 | ≤ 0.5 LSB | — | not measured |
+| loop_gain | model.loop_gain_err_pct | — | — | — | — | -15 … 15 % | — | not measured |
+| bandwidth | model.bw_mhz | — | — | — | — | 2.25 … 3.75 MHz | — | not measured |
+| peaking | model.peaking_db | — | — | — | — | ≤ 2 dB | — | not measured |
+| cold_lock | model.cold_lock_us | — | — | — | — | ≤ 15 us | — | not measured |
+| relock | model.relock_us | — | — | — | — | ≤ 0.6 us | — | not measured |
+| jitter | model.jitter_ps | — | — | — | — | ≤ 2.5 ps | — | not measured |
+| jitter_stretch | model.jitter_ps | — | — | — | — | ≤ 2.0 ps, stretch | — | not measured |
+| loop_lock_freq | loop.freq_err_ppm | 51.56 | — | — | — | ≤ 50 ppm | schematic | unmet |
+| loop_lock_phase | loop.phase_err_ps | 4.4 | — | — | — | ≤ 20 ps | schematic | met |
+| power | loop.power_mw | 11.03 | — | — | — | ≤ 32 mW | schematic | met |
+| model_agreement | loop.step_err_pct | — | — | — | — | ≤ 20 % | — | not measured |
+| ref_spur | loop.spur_dbc | — | — | — | — | ≤ -45 dBc, stretch | — | not measured |
+| duty | loop.duty_pct | 50.19 | — | — | — | 45 … 55 %, stretch | schematic | met (stretch) |
+| logic_failures | logic.failures | — | — | — | — | ≤ 0 | — | not measured |
+| logic_checks | logic.checks | — | — | — | — | ≥ 100 | — | not measured |
+| logic_setup | flow.setup_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
+| logic_hold | flow.hold_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
+| logic_drc | flow.drc_violations | — | — | — | — | ≤ 0 | — | not measured |
+| logic_lvs | flow.lvs_errors | — | — | — | — | ≤ 0 | — | not measured |
+| logic_antenna | flow.antenna_violations | — | — | — | — | ≤ 0 | — | not measured |
+| logic_electrical | flow.electrical_violations | — | — | — | — | ≤ 0 | — | not measured |
+| logic_power | flow.power_mw | — | — | — | — | measured, stretch | — | not measured |
 <!-- results:end -->
 
-The lock transient of the whole transistor loop (schematic, tt; made by
-`make`, which runs `signoff sim signoff/leeway.toml loop --corner tt`) and its
-cycle table are in `docs/plots/lock_transient.png` and `docs/loop_results.md`.
+The sign-off keeps no figure for a row when any of its runs fails, so the
+TDC rows show none. The TDC bench's own figures in the same run (its
+command logs; schematic): step 14.82 ps at tt and 10.05 ps at fast, while at
+slow it stops (q0 not monotonic near zero lag); DNL 1.04 LSB at tt and
+1.15 LSB at fast without mismatch; of the 30 mismatch samples, 7 complete
+with DNL 0.80 to 1.26 LSB and 23 stop (a bit not monotonic in the lag, a
+cycle that remembers the one before, or no convergence). All are unmet and
+listed in `signoff/pending`.
+
+Status of this build: every block is a first-cut transistor circuit on kit
+devices, the logic is RTL co-simulated in the loop, and the whole loop runs
+from near lock at tt. The DCO meets its range and overlap rows at every
+corner; the loop meets its phase and power rows at tt and misses the
+frequency-lock row by a little; the TDC meets its step at tt and fast but not
+at slow, and misses its DNL. The search, loop-gain tuning, the model's rows,
+the logic's flow and the layout come with the next issues of the plan.
+
+The lock transient of the whole transistor loop and its cycle table
+(schematic, tt) are in `docs/plots/lock_transient.png` and
+`docs/loop_results.md`; both name the run they come from (the sign-off run
+of the table above), and `make` remakes them from its own run of the bench.
 What is not met or not built yet, each item with its reason and best figure,
 is the pending list `signoff/pending`; CI prints it. Design failures met so
 far, with cause and fix: `docs/failures.md`. The review table (each finding
@@ -45,9 +96,10 @@ of the plan's design reviews and the test or run that covers it):
 
 `make` sets up what it needs (a Python virtual environment with matplotlib
 under `build/`) and runs the loop through the sign-off's bench runner (about
-85 minutes on one core). `make test` ends in `signoff run` (about 100
-minutes on 8 cores: the loop, the DCO at three corners, the TDC at three
-corners and 30 mismatch samples). `.ci/run` installs the Debian packages the
+85 minutes on one core). `make test` ends in `signoff run` (the loop, the DCO
+at three corners, the TDC at three corners and 30 mismatch samples): the
+clean-clone CI run of this build took 169 minutes on 8 cores, more than CI's
+120, which stands open in the pending list. `.ci/run` installs the Debian packages the
 tests use, prints the pending list and calls `make test`. Block benches
 outside the sign-off: `make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime,
 bias, output buffer) and `make drift` (the DCO's temperature drift at fixed

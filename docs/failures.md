@@ -142,14 +142,21 @@ before the bench was finished; it was finished and run afterwards.
   0.15 LSB (about the bench's resolution), is the arbiter's grey zone and its
   bracket; its flip point is the middle; the count of grey zones is printed,
   and a wider span still stops the bench.
+  A check of the simulator's part (one bisection round of 32 pairs at tt,
+  each pair at an arbiter's expected flip point, 1,024 readings): with a
+  5 ps instead of 10 ps maximum step 3 readings change, with 20 ps 6 and with
+  50 ps 7 (that run needs half the time points). Near a flip point the
+  decision thus depends on the time step at about the 0.1 LSB level; the
+  bench keeps 10 ps, and its flip points carry that uncertainty.
 - **Open: the TDC's codes come in pairs** (typical, nominal: DNL 1.04 LSB
   against 0.5). From q4 on, the even (rising-edge) and odd (falling-edge)
   arbiters of each stage pair flip at almost the same lag (81.7 and 81.4 ps,
   141.0 and 141.0 ps, ...), so the thermometer moves in steps of about two
   LSB. The lines themselves are even: the tap crossings of the timing deck
-  give 10 to 15 ps a stage with no even-odd pattern. Cause: the two arbiter
-  types (NMOS sense amplifier on even taps, PMOS latch on odd taps) differ in
-  built-in offset by about one LSB. Fix to try: match the two types' offsets
+  give 10 to 15 ps a stage with no even-odd pattern. Likely cause, not yet
+  shown on a single arbiter: the two arbiter types (NMOS sense amplifier on
+  even taps, PMOS latch on odd taps) differ in effective offset by about one
+  LSB, with the slow start tap's slew and the kick-back on the taps in it. Fix to try: match the two types' offsets
   (their input devices and loads), checked on one arbiter of each type.
 - **Open: the TDC's arbiters remember the last decision.** With the same
   mismatch sample (typical, sample 2), q4 flips at 62 to 64 ps after a cycle
@@ -188,9 +195,24 @@ benches/loop.tcl`, run alone before the sign-off's run).
   rows). The first DIV_RT edge lands 81 ps above the TDC's middle threshold;
   the pull-in stops at 204 ps inside code 14, which the TDC's paired flip
   points make 28 ps wide, so the error stays at −1.5 and only the integral
-  path moves the edge, under 1 ps a cycle. Likely cause: the TDC's DNL (see
-  TDC). Fixes to try: match the TDC's arbiter offsets; land the first edge
-  nearer the middle threshold (the wake's landing correction).
+  path moves the edge, under 1 ps a cycle. The model (`model/model.tcl` in a
+  scratch copy that takes the measured thresholds; model, tt, 72 cycles)
+  separates two causes: with the first edge 81 ps late and the preset FINE
+  8 LSB (0.72 MHz) high, as in the transistor run, it misses with even
+  14.8 ps thresholds (52.8 ppm) and meets with the measured, paired ones
+  (41.6 ppm); with no preset error it meets with either (20.8 and 22.4 ppm).
+  So the preset's frequency error, absorbed only through the integral path,
+  is the main cause, not the TDC's DNL. Attempt 1 (model only, not kept):
+  the second review's case-3 fix (I held 16 cycles, then loaded with the mean
+  FINE of the last 8) made it worse (44 to 71 ppm), since with the edge
+  landing 5 LSB from the threshold that mean still carries the pull-in.
+  Attempt 2 (whole transistor loop, schematic, tt, a scratch copy run alone
+  while the sign-off ran; not in this build): the filter runs from the first
+  REF edge after the release (the release sample skipped, below) and the DCO
+  runs 8 REF cycles before the release, as the architecture's wake does,
+  instead of 3. It locks: 4.69 ppm and 2.64 ps over cycles 24 to 40 (power
+  11.03 mW, duty 50.19 %), the edge still on code 14 but still. To be taken
+  into the product with the next clean-clone sign-off run.
 - **Open: the filter acts on the sample taken at the release edge.** DIV_RT
   is held high by the divider's preset until its first edge, so the TDC reads
   code 0 at the release edge; the proportional path drives FINE to 0 for one

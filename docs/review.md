@@ -34,6 +34,6 @@ the part's description and the case is on the pending list.
 |---|---|---|---|---|
 | 1 bang-bang bandwidth in lock | with the mid-rise error, any small error gives e = ±0.5, so in lock the loop tracks small phase modulation far above 3 MHz; a large-step bandwidth measurement would pass the row | `model/response.tcl` (model, tt: REF phase modulation, loop locked) | held: 1 ps of modulation at 8 MHz is tracked (+1.2 dB); 10 ps at 3 MHz gives −8 dB, so the figure depends on amplitude | still open, listed; the bandwidth and peaking rows will be measured in lock with about 1 ps of modulation, and the offset dither comes with the model issue |
 | 2 FINE cannot follow temperature drift | the coil's resistance rises with temperature and pulls the tank down by more than FINE reaches, so a link that warms up loses lock | `benches/drift.tcl` (schematic, DCO at fixed mid codes, tt process, 27, 125 and −40 °C) | held: at FINE 128 the DCO moves −45.7 MHz from 27 to 125 °C and −50.3 MHz from 27 to −40 °C, against FINE's reach of ±15.5 MHz at 27 °C, ±7.6 MHz at 125 °C and ±22 MHz at −40 °C | still open, listed; tracking by AIF steps with an equal offset of I, and a lock-then-ramp temperature bench, come with the logic and model issue |
-| 3 relock after a temperature change in standby | codes stored hot and woken cool leave a few MHz that I absorbs too slowly for 0.6 µs | not run: the relock bench is the model's | not built yet | listed; the relock bench will store at one temperature and wake at another; the I-held phase and the loading of I from the mean FINE are in the design notes' wake sequence |
+| 3 relock after a temperature change in standby | codes stored hot and woken cool leave a few MHz that I absorbs too slowly for 0.6 µs | not run: the relock bench is the model's | not built yet | listed; the relock bench will store at one temperature and wake at another; the I-held phase and the loading of I from the mean FINE are in the design notes' rules for the parts still to build; a model attempt at the load of I is in the design-failure notes (whole loop) |
 | 4 search ends outside FINE's reach | a count two high can reject the right CAP code and leave AIF short of the target by more than FINE reaches, with search_fail low | `benches/dco.tcl` (FINE reach at GCB 0 at each corner) | part: FINE reaches ±10.1 MHz at tt, ±19 MHz at fast, only ±4.07 MHz at slow (the rule asks ±7 MHz); the search is not built | not built yet, listed with the slow reach as unmet; the search will hold AIF at code 1 during the CAP search and raise search_fail whenever the final count is outside FINE's reach |
 | 5 standby during calibration | a standby mid-search or mid-tuning stored unfinished codes, and a wake trusted them | `tests/rtl/tb_logic.sv` (standby during the cold start, then wake) | held for the first logic; fixed: a codes-valid flag set by a finished calibration (in this issue: by lock) and cleared by reset; a wake without it runs the cold start; I is kept only while locked | fixed |
