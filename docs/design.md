@@ -48,7 +48,8 @@ that concerns it.
   `rst_n` high. `divout` is the ÷16 output (50 % duty, 125 MHz at lock).
 - `leeway_retime`: `q` = `d` (`divout`) re-sampled on the rising `ck2c` edge
   (`psel` low) or, half a CK2 cycle later, on the falling one (`psel` high):
-  psel high makes DIV_RT about 250 ps later. `q` is DIV_RT.
+  psel high makes DIV_RT half a CK2 period (250 ps at lock) later; measured
+  257 to 265 ps at 4 GHz in (schematic, `benches/div.tcl` at tt, slow and fast). `q` is DIV_RT.
 - A preset `pre` k Johnson steps on from all zeros brings the first divout
   edge after the release k CK2 cycles (k × 500 ps) earlier.
 

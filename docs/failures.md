@@ -185,6 +185,14 @@ Figures: schematic, from the block benches named.
   measurement is unchanged (`CORNER=fast tclsh benches/outbuf.tcl`: every
   check passes).
 
+- **A standalone run ignored a temperature set for it.** Cause: the bench
+  library wrote the corner header's `.temp` and supply from the corner table
+  alone, so the drift run's 125 and −40 °C would have run at 27 °C. Found
+  while writing `benches/drift.tcl`. Fix: the header takes the temperature
+  and supply through the same calls as the benches (`SIGNOFF_TEMP`,
+  `SIGNOFF_VDD` when set); under the sign-off its own header is used, as
+  before.
+
 ## Whole loop
 
 Figures: schematic, from the bench `loop` at tt (`CORNER=tt tclsh
