@@ -60,8 +60,18 @@ model-test:
 	tclsh tests/check_figures.tcl build/model-tt.txt freq_err_ppm 50 phase_err_ps 20
 
 # The sign-off: every bench at every corner; its last line is the verdict.
+# signoff runs its bench runs in the order of the specification's rows, as
+# many at once as it is given cores (-j); the whole-loop run, the longest
+# (about 80 minutes), comes last in that order, after the 36 DCO and TDC runs.
+# With -j $(SIGNOFF_JOBS) every run starts at once: the whole-loop run keeps a
+# core from the start, and the others, run by their benches at the lowest
+# priority (benches/lib/sim.tcl), share the rest. Each run is still one
+# single-threaded ngspice; only the order in which the machine serves them
+# changes, and no figure depends on it.
+SIGNOFF_JOBS ?= 40
 signoff:
-	signoff run $(CONFIG) | tee build/signoff.txt
+	mkdir -p build
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # Block benches of the leaves (not sign-off rows): CORNER=tt|slow|fast.

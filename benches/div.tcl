@@ -469,7 +469,9 @@ check {$setup_min >= $margin_min_ps * 1e-12} "retime setup margin [expr {$setup_
 # internal: ~(psel step) - (B's clock-to-output + setup), so it shrinks as the
 # period does while the step is held near 250 ps at lock. Held to >= 100 ps
 # at lock (4 GHz) and >= 50 ps over the span.
-set b_lock [dict get [lindex $results [expr {[lsearch -exact $results 4.0] + 1}]] b_margin]
+# (no 4 GHz point when the chain fails there: the check then fails, it is not skipped)
+set i4 [lsearch -exact $results 4.0]
+set b_lock [expr {$i4 < 0 ? 0.0 : [dict get [lindex $results [expr {$i4 + 1}]] b_margin]}]
 sim::figure retime_b_margin_lock_ps [expr {$b_lock * 1e12}] %.1f
 check {$b_lock >= $margin_min_ps * 1e-12} "retime flop B margin at 4 GHz [expr {$b_lock * 1e12}] ps < $margin_min_ps ps"
 check {$b_min >= 50e-12} "retime flop B margin [expr {$b_min * 1e12}] ps < 50 ps over the span"

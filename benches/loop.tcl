@@ -11,11 +11,19 @@
 # 2. Alignment: the first DIV_RT edge after the divider's release must fall
 #    inside the TDC's range (the architecture's wake sequence does this with
 #    the stored pre and psel; the search that finds them comes with the next
-#    issue). A first run of the whole deck, stopped after that edge, gives its
-#    lag with pre = 0 and psel = 0; pre (Johnson state, 500 ps a step) and psel
+#    issue). A first run of the deck, stopped after that edge, gives its lag
+#    with pre = 0 and psel = 0; pre (Johnson state, 500 ps a step) and psel
 #    (250 ps) are chosen to bring it to the TDC's mid-range. The DCO starts the
-#    same way in both runs (same deck, same codes), so the landing carries
-#    over; the loop run reports where the first edge really fell (x at cycle 1).
+#    same way in both runs (same codes, same blocks on the tank and the bias),
+#    so the landing carries over; the loop run reports where the first edge
+#    really fell (x at cycle 1). In this run the TDC is stood in for by the
+#    load of its stop input, with its outputs low: before the release the
+#    logic reads no TDC output, the TDC is 59 % of the deck's transistors, and
+#    the run costs 40 % of the whole deck's.
+#    The same run reports the DCO's frequency over the last 29 cycles before
+#    the release (at tt about 20 MHz under its settled value: the DCO, started
+#    from en without a kick, is still settling then; the loop absorbs that in
+#    its first cycles, and the run's FINE record shows it).
 # 3. The loop: the whole deck for `cycles` REF cycles after the release, trap,
 #    at most 5 ps a step (50 steps a DCO cycle), at most 150,000 time points.
 #    Measured: x_k = t(DIV_RT rise k) - t(REF rise k) for every cycle; FINE at
@@ -47,6 +55,8 @@ set F_TARGET   4.0e9
 set TDC_MID_PS 192       ;# lag at mid-range, code 15.5: 16 steps of 12 ps (typical)
 set NL_TSTOP   20e-9     ;# each near-lock DCO transient: 6 ns settling, ~55 cycles counted
 
+# the sign-off's longest run: normal priority (benches/lib/sim.tcl, sim::nice)
+set sim::nice 0
 set dir [sim::rundir loop]
 set header  [sim::header $dir]
 set netlist [sim::netlist $dir $CELLS]
@@ -67,7 +77,8 @@ puts "near_lock: aic [dict get $nl aic] cap [dict get $nl cap] aif [dict get $nl
 
 # ---------------------------------------------------------------------------
 # The whole deck. presets: the logic's parameters; tstop in s; extra: .control lines.
-proc loop_deck {dir presets tstop extra} {
+# pll: the file that defines leeway_pll (the project's, or align_pll's).
+proc loop_deck {dir presets tstop extra pll} {
     global header netlist T_EDGE0 TMAX_PS
     set vvp [logic::compile $dir $presets]
     set d {}
@@ -75,7 +86,7 @@ proc loop_deck {dir presets tstop extra} {
     lappend d ".include $header"
     lappend d ".include $netlist"
     lappend d ".include [sim::path spice/leeway_dco.spice]"
-    lappend d ".include [sim::path spice/leeway_pll.spice]"
+    lappend d ".include $pll"
     lappend d "* supply, REF 125 MHz (20 ps edges), reset released after REF edge 0"
     lappend d "vdd vdd 0 {vdd}"
     lappend d "vref ref 0 pulse(0 {vdd} 1n 20p 20p 3.98n 8n)"
@@ -98,18 +109,59 @@ proc loop_deck {dir presets tstop extra} {
     return [join $d \n]
 }
 
-# Time of the first DIV_RT rise after the release, and its lag behind the
-# nearest REF edge, from a run stopped just after it.
+# leeway_pll for the alignment run, written into the run folder: the
+# project's leeway_pll with its TDC instance replaced by the load of the TDC's
+# stop input (the stop gate's 3 um NMOS and PMOS gates, ~10 fF, and the entry
+# wire) and its 32 outputs held low. Fails if the instance is not found.
+proc align_pll {dir} {
+    set f [open [sim::path spice/leeway_pll.spice]]
+    set lines [split [read $f] \n]
+    close $f
+    set out {}
+    set in_tdc 0
+    set found 0
+    foreach l $lines {
+        if {[regexp {^xtdc\s} $l]} { set in_tdc 1; set found 1; continue }
+        if {$in_tdc && [string match "+*" $l]} continue
+        if {$in_tdc} {
+            set in_tdc 0
+            lappend out "* alignment run: the TDC stood in for by its stop input's load, outputs low"
+            lappend out "cstop_tdc div_rt vss 12f"
+            for {set i 0} {$i < 32} {incr i} { lappend out "vq$i q$i vss 0" }
+        }
+        lappend out $l
+    }
+    if {!$found} { sim::fail "align_pll: no xtdc instance in spice/leeway_pll.spice" }
+    set p [file join $dir leeway_pll_align.spice]
+    set f [open $p w]
+    puts $f [join $out \n]
+    close $f
+    return $p
+}
+
+# From a run of the alignment deck stopped just after the first DIV_RT rise
+# after the release: that rise's lag behind the nearest REF edge (ps), and the
+# DCO's frequency (Hz) over 29 cycles ending 0.3 ns or more before the release.
 proc first_lag {dir tag presets} {
     global T_REF T_EDGE0 PRE_POINTS vdd
     set k0 [logic::release_edge $presets]
     set t_rel [expr {$T_EDGE0 + $k0 * $T_REF}]
-    set tstop [expr {$t_rel + 2 * $T_REF + 1e-9}]
-    set extra [list "meas tran t_first when v(xpll.div_rt)=[expr {$vdd/2}] rise=1 from=$t_rel"]
-    set out [sim::run $dir $tag.cir [loop_deck $dir $presets $tstop $extra] $PRE_POINTS]
-    set t [sim::value $out t_first "($dir/$tag.log)"]
+    # the first rise after the release comes within one REF cycle and the
+    # ÷16's count (8 ns) of it
+    set tstop [expr {$t_rel + $T_REF + 1.5e-9}]
+    set t_f0 [expr {$t_rel - 8e-9}]
+    set extra [list \
+        "meas tran t_first when v(xpll.div_rt)=[expr {$vdd/2}] rise=1 from=$t_rel" \
+        "meas tran tz_a when v(xpll.tp)=v(xpll.tn) rise=1 from=$t_f0" \
+        "meas tran tz_b when v(xpll.tp)=v(xpll.tn) rise=30 from=$t_f0"]
+    set out [sim::run $dir $tag.cir [loop_deck $dir $presets $tstop $extra [align_pll $dir]] $PRE_POINTS]
+    set where "($dir/$tag.log)"
+    set t [sim::value $out t_first $where]
+    set ta [sim::value $out tz_a $where]
+    set tb [sim::value $out tz_b $where]
+    if {$tb > $t_rel - 0.3e-9} { sim::fail "the DCO's 29 cycles end [expr {($tb - $t_rel)*1e9}] ns after the release $where" }
     set n [expr {round(($t - $T_EDGE0) / $T_REF)}]
-    return [expr {($t - ($T_EDGE0 + $n * $T_REF)) * 1e12}]
+    return [list [expr {($t - ($T_EDGE0 + $n * $T_REF)) * 1e12}] [expr {29.0 / ($tb - $ta)}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -118,7 +170,8 @@ set presets [dict create P_AIC [dict get $nl aic] P_CAP [dict get $nl cap] \
     P_AIF [dict get $nl aif] P_GCB [dict get $nl gcb] P_FINE [dict get $nl fine] P_S 0 \
     P_PRE 0 P_PSEL 0 P_HOLD 8 P_ACQ 24 P_BIAS_LEN 1 P_DCO_LEN 3]
 set target_ps $TDC_MID_PS
-set lag0 [first_lag $dir align0 $presets]
+lassign [first_lag $dir align0 $presets] lag0 f_rel
+puts "alignment run: DCO [format %.6f [expr {$f_rel/1e9}]] GHz over the 29 cycles before the release"
 # Each Johnson step of the preset starts the count one CK2 cycle (500 ps) further
 # on, so the first edge comes 500 ps earlier; psel high (the falling ck2c edge)
 # makes it 250 ps later. An advance of `half` 250 ps steps is m Johnson steps
@@ -173,7 +226,7 @@ lappend ctl "  meas tran trise when v(out)=$half_vdd rise=\$&k from=$t_from"
 lappend ctl "  meas tran tfall when v(out)=$half_vdd fall=\$&k from=$t_from"
 lappend ctl "  let k = k + 1"
 lappend ctl "end"
-set out [sim::run $dir loop.cir [loop_deck $dir $presets $tstop $ctl] $MAXPOINTS]
+set out [sim::run $dir loop.cir [loop_deck $dir $presets $tstop $ctl [sim::path spice/leeway_pll.spice]] $MAXPOINTS]
 puts "time_points = [sim::points $out $dir/loop.log]"
 
 set tdiv {}
@@ -221,6 +274,7 @@ close $f
 set f [open [file join $dir loop_summary.txt] w]
 puts $f "corner [sim::corner]"
 puts $f "codes aic [dict get $nl aic] cap [dict get $nl cap] aif [dict get $nl aif] gcb [dict get $nl gcb] fine0 [dict get $nl fine]"
+puts $f "f_before_release_ghz [format %.6f [expr {$f_rel/1e9}]]"
 puts $f "near_lock_f_ghz [format %.6f [expr {[dict get $nl f_hz]/1e9}]]"
 puts $f "kdco_khz [format %.2f [expr {$kdco/1e3}]]"
 puts $f "pre [dict get $presets P_PRE] psel [dict get $presets P_PSEL] predicted_lag_ps [format %.1f $lag1] first_lag_ps [format %.1f [lindex $xs 0]]"

@@ -34,9 +34,10 @@
 #     (checked before each pair). Every pair updates every arbiter's bracket
 #     [lo_k, hi_k] (largest lag read 0, smallest read 1); a bit that reads 1
 #     below a lag where it read 0 fails the bench. Next lag for arbiter k:
-#     round 1 at P_k; then a galloping search from the nearer bound with
-#     steps g, 2g, 4g... (g = 0.1 LSB of the prior) until the flip is
-#     bracketed, then bisection, until hi_k - lo_k <= 0.1 LSB.
+#     round 1 at P_k; round 2 on a straight line refitted to all codes read
+#     in rounds 0 and 1 (if inside the bracket); then a galloping search from the nearer
+#     bound with steps g, 2g, 4g... (g = 0.1 LSB of the prior) until the flip
+#     is bracketed, then bisection, until hi_k - lo_k <= 0.1 LSB.
 #     Resolution: each flip point is known to +-0.05 LSB (half a bracket),
 #     so a code width, and its DNL, to +-0.1 LSB at worst (+-0.04 typical).
 #     An arbiter that reads 0 and 1 across a span of lags (its grey zone: the
@@ -49,9 +50,10 @@
 #  0.3 ns, start high for 1.3x the range plus 0.25 ns, next pair once the
 #  clear is over (from the timing deck's measured delays).
 #
-# Cost: the timing deck is bounded at 3,000 time points; a bisection round
-# at 330 points a pair. About 75-90 pairs in 5-7 rounds: about 25,000 time
-# points in all (the total is printed). One thread; fixed seeds.
+# Cost: the timing deck about 2,500 time points; a bisection round about
+# 230 points a pair at the 20 ps step. About 110-150 pairs in 6-9 rounds:
+# about 28,000-35,000 time points in all at tt nominal (the total is
+# printed). One thread; fixed seeds.
 
 source [file join [file dirname [info script]] lib sim.tcl]
 
@@ -61,6 +63,11 @@ set net [sim::netlist $dir leeway_tdc]
 set vdd [sim::vdd]
 set ntap 32
 set edge 40e-12          ;# 0-100 % ramp of start and stop (~32 ps 10-90 %)
+# Largest time step: 20 ps. Inside every switching event the step control
+# takes far smaller steps anyway; against 10 ps it costs 37 % fewer Newton
+# iterations, and of 1,024 arbiter readings of one round at tt 6 differ, all
+# within the grey-zone tolerance below (at 5 ps, 3 differ from 10 ps).
+set tmax 20p
 set total_points 0
 
 proc fmt {x} { return [format %.6e $x] }
@@ -106,11 +113,11 @@ proc need {vals name where} {
     return [dict get $vals $name]
 }
 
-# Tap node names in the schematic: even tap 2j inside pair j, odd tap 2j+1
-# between pairs.
+# Tap node names in the schematic: even tap 2j is sa<j> / pa<j> (a port of
+# pair j), odd tap 2j+1 is s<j+1> / p<j+1>, between pairs.
 proc tapnode {line k} {
     set j [expr {$k / 2}]
-    if {$k % 2 == 0} { return "xdut.xp$j.[expr {$line eq {s} ? {sa} : {pa}}]" }
+    if {$k % 2 == 0} { return "xdut.${line}a$j" }
     return "xdut.$line[expr {$j + 1}]"
 }
 
@@ -140,7 +147,7 @@ append d [pwl ref start $ref] [pwl rst rst $rst] [pwl stp stop $stp]
 # en: high from 0.2 ns (the cell starts cleared), low after the last cycle
 set ten [expr {$t0 + $ncyc*$T}]
 append d [pwl en en [list {0 0} {0.2e-9 1} [list $ten 0]]]
-append d ".tran 5p [fmt $tend] 0 10p\n.control\nrun\nrusage all\n"
+append d ".tran 5p [fmt $tend] 0 $tmax\n.control\nrun\nrusage all\n"
 # codes, sampled 20 ps before REF falls (the logic samples on that edge)
 for {set c 0} {$c < $ncyc} {incr c} {
     set ts [expr {$t0 + $c*$T + $T/2 - 20e-12}]
@@ -159,19 +166,21 @@ append d "meas tran tref1 when v(start)=$half rise=1 td=$w0\n"
 append d "meas tran tstp1 when v(stop)=$half rise=1 td=$w0\n"
 append d "meas tran tend1 when v(xdut.s16)=$half fall=1 td=$w0\n"
 append d "meas tran tq0_up when v(q0)=$half rise=1 td=$w0\n"
-# no clear while a measurement is on (cycles 1 and 4, REF high)
+# no clear while a measurement is on (cycles 1 and 4, REF high): the
+# lines' holds (clrn high) closed from 0.25 ns after REF rises (rst falls
+# 30 ps after it) to REF's fall; a launch itself needs no clrn
 foreach c {0 3} {
     set tr [expr {$t0 + $c*$T}]
-    append d "meas tran pmax$c max v(xdut.pre) from=[fmt [expr {$tr - 0.2e-9}]] to=[fmt [expr {$tr + $T/2}]]\n"
+    append d "meas tran pmax$c min v(xdut.clrn) from=[fmt [expr {$tr + 0.25e-9}]] to=[fmt [expr {$tr + $T/2}]]\n"
 }
-# reset timing in cycle 1: rst rises at REF fall + 30 ps; clear starts when pre rises
+# reset timing in cycle 1: rst rises at REF fall + 30 ps; the clear starts when clrn falls
 set trst [expr {$t0 + $T/2 + 30e-12}]
-append d "meas tran tpre_up when v(xdut.pre)=$half rise=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
-append d "meas tran tpre_dn when v(xdut.pre)=$half fall=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
+# (the clear: clrn falls and the lines' holds open; re-armed when both
+# lines' ends, tap 31, are back idle)
+append d "meas tran tpre_up when v(xdut.clrn)=$half fall=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
 append d "meas tran tq0_dn when v(q0)=$half fall=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
-append d "meas tran ta_up when v(xdut.a)=$half rise=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
-append d "meas tran tpn_dn when v(xdut.pre_n)=$half fall=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
-append d "meas tran td2_up when v(xdut.d2)=$half rise=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
+append d "meas tran tsi_up when v(xdut.s16)=$half rise=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
+append d "meas tran tpi_up when v(xdut.p16)=$half rise=1 td=[fmt [expr {$trst - 0.05e-9}]]\n"
 # power over cycle 1 (lag L0: REF rise to REF rise, clear and re-arm included)
 set p0 $t0
 append d "meas tran iavg avg i(vvdd) from=[fmt $p0] to=[fmt [expr {$p0 + $T}]]\n"
@@ -213,11 +222,11 @@ set lat [expr {$race31 + $tout - max($tref, $tstp)}]
 puts [format "latency at lag %.0f ps: last race (tap 31) plus decision and output (%.0f ps): q valid %.2f ns after the later edge" \
     [expr {$L0*1e12}] [expr {$tout*1e12}] [expr {$lat*1e9}]]
 set tpu [need $v tpre_up timing.log]
-set tpd [need $v tpre_dn timing.log]
+set tpd [expr {max([need $v tsi_up timing.log], [need $v tpi_up timing.log])}]
 set tq0 [need $v tq0_dn timing.log]
 set clr_delay [expr {$tq0 - $trst}]
 set arm_margin [expr {$t0 + $T - $tpd}]
-puts [format "reset: q0 clears %.0f ps after rst rises (want >= 200); clear ends %.2f ns before REF rises" \
+puts [format "reset: q0 clears %.0f ps after rst rises (want >= 200); lines idle (re-armed) %.2f ns before REF rises" \
     [expr {$clr_delay*1e12}] [expr {$arm_margin*1e9}]]
 if {$clr_delay < 200e-12} { sim::fail "q clears [expr {$clr_delay*1e12}] ps after rst, less than 200 ps" }
 if {$arm_margin < 0.2e-9} { sim::fail "the cell re-arms only [expr {$arm_margin*1e12}] ps before REF rises" }
@@ -225,7 +234,7 @@ set pw [expr {-[need $v iavg timing.log] * $vdd}]
 set pl [expr {-[need $v ileak timing.log] * $vdd}]
 puts [format "power at 125 MHz, lag %.0f ps: %.3f mW; en low: %.2f uW" [expr {$L0*1e12}] [expr {$pw*1e3}] [expr {$pl*1e6}]]
 foreach c {0 3} {
-    if {[need $v pmax$c timing.log] > 0.1*$vdd} { sim::fail "the clear (pre) rose during cycle [expr {$c+1}]'s measurement ($dir/timing.log)" }
+    if {[need $v pmax$c timing.log] < 0.9*$vdd} { sim::fail "the clear (clrn low) came during cycle [expr {$c+1}]'s measurement ($dir/timing.log)" }
 }
 set eq [code $v e]
 if {[regexp -all 1 $eq] != 0} { sim::fail "q not low with en low: $eq" }
@@ -250,18 +259,18 @@ puts [format "prior: step %.2f ps, P0 %.1f ps, P31 %.1f ps" [expr {$lsb0*1e12}] 
 # been traversed (every race is over by then); start high for the lag plus
 # 0.35 ns (stop stays high until start falls, so every arbiter keeps both
 # inputs for 0.35 ns at least); the next pair once the lines are idle and the
-# clear is over (the rise of d2 plus the drivers' delay, measured here,
-# plus 0.15 ns; the arm is checked at every pair).
+# clear is over and both lines are idle again (measured here from rst's
+# rise, plus 0.15 ns; the arm is checked at every pair).
 set tline [expr {[need $v tend1 timing.log] - $tref}]
 set Ts [expr {$tline + 0.3e-9}]
 set dclr [expr {$tpu - $trst}]
-set darm [expr {[need $v td2_up timing.log] - $trst + ([need $v tpn_dn timing.log] - [need $v ta_up timing.log]) + 0.15e-9}]
+set darm [expr {$tpd - $trst + 0.15e-9}]
 puts [format "pairs: sample %.2f ns after start; clear from %.2f ns after rst, re-armed by %.2f ns" [expr {$Ts*1e9}] [expr {$dclr*1e9}] [expr {$darm*1e9}]]
 
 # ---------------------------------------------------------------------------
 # 2. Bisection rounds.
 proc train {round lagl} {
-    global ntap Ts tline darm vdd dir total_points
+    global ntap Ts tline darm vdd dir total_points tmax
     set wmax 0
     foreach L $lagl { set wmax [expr {max($wmax, max($L, 0) + 0.35e-9)}] }
     set P [expr {max($Ts + $darm, $wmax + $tline + 0.25e-9) + 0.15e-9}]
@@ -282,15 +291,21 @@ proc train {round lagl} {
     set d [deckhead "tdc bisection round $round: $np pairs"]
     append d [pwl ref start $ref] [pwl stp stop $stp] [pwl rst rst $rst]
     append d [pwl en en {{0 0} {0.2e-9 1}}]
-    append d ".tran 5p [fmt $tend] 0 10p\n.control\nrun\nrusage all\n"
+    append d ".tran 5p [fmt $tend] 0 $tmax\n.control\nrun\nrusage all\n"
     for {set j 0} {$j < $np} {incr j} {
         set tr [expr {$tp0 + $j*$P}]
-        append d "meas tran a_$j max v(xdut.pre) from=[fmt [expr {$tr - 20e-12}]] to=[fmt [expr {$tr + $Ts - 10e-12}]]\n"
-        append d "meas tran b_$j min v(xdut.pre_n) from=[fmt [expr {$tr - 20e-12}]] to=[fmt [expr {$tr + $Ts - 10e-12}]]\n"
+        # armed: holds closed (clrn high) from start to the sample, and both
+        # lines idle (tap 31 high) when start rises
+        append d "meas tran a_$j min v(xdut.clrn) from=[fmt [expr {$tr - 20e-12}]] to=[fmt [expr {$tr + $Ts - 10e-12}]]\n"
+        append d "meas tran b_$j min v(xdut.s16) from=[fmt [expr {$tr - 0.1e-9}]] to=[fmt [expr {$tr - 20e-12}]]\n"
+        append d "meas tran bp_$j min v(xdut.p16) from=[fmt [expr {$tr - 0.1e-9}]] to=[fmt [expr {$tr - 20e-12}]]\n"
         if {$j > 0} {
-            # the clear after the previous pair did happen
-            append d "meas tran c_$j max v(xdut.pre) from=[fmt [expr {$tr - $P + $Ts}]] to=[fmt $tr]\n"
-            append d "meas tran e_$j min v(xdut.pre_n) from=[fmt [expr {$tr - $P + $Ts}]] to=[fmt $tr]\n"
+            # the clear after the previous pair did happen (clrn low), and it
+            # cleared every arbiter (all q low before this pair)
+            append d "meas tran c_$j min v(xdut.clrn) from=[fmt [expr {$tr - $P + $Ts}]] to=[fmt $tr]\n"
+            for {set i 0} {$i < $ntap} {incr i} {
+                append d "meas tran e_${j}_$i find v(q$i) at=[fmt [expr {$tr - 20e-12}]]\n"
+            }
         }
         for {set i 0} {$i < $ntap} {incr i} {
             append d "meas tran r_${j}_$i find v(q$i) at=[fmt [expr {$tr + $Ts - 10e-12}]]\n"
@@ -303,11 +318,15 @@ proc train {round lagl} {
     set v [values $out]
     set res {}
     for {set j 0} {$j < $np} {incr j} {
-        if {[need $v a_$j round$round.log] > 0.25*$vdd || [need $v b_$j round$round.log] < 0.75*$vdd} {
+        if {[need $v a_$j round$round.log] < 0.75*$vdd || [need $v b_$j round$round.log] < 0.75*$vdd || [need $v bp_$j round$round.log] < 0.75*$vdd} {
             sim::fail "round $round pair $j: the cell was not armed from start to the sample ($dir/round$round.log)"
         }
-        if {$j > 0 && ([need $v c_$j round$round.log] < 0.9*$vdd || [need $v e_$j round$round.log] > 0.1*$vdd)} {
-            sim::fail "round $round pair $j: the cell was not cleared after the previous pair ($dir/round$round.log)"
+        if {$j > 0} {
+            set qhi 0
+            for {set i 0} {$i < $ntap} {incr i} { if {[need $v e_${j}_$i round$round.log] > 0.1*$vdd} { incr qhi } }
+            if {[need $v c_$j round$round.log] > 0.1*$vdd || $qhi > 0} {
+                sim::fail "round $round pair $j: the cell was not cleared after the previous pair ($qhi q high) ($dir/round$round.log)"
+            }
         }
         set b {}
         for {set i 0} {$i < $ntap} {incr i} { lappend b [expr {[need $v r_${j}_$i round$round.log] > $vdd/2 ? 1 : 0}] }
@@ -374,9 +393,10 @@ foreach c $pts_c { lappend xs [expr {$c - 0.5}] }
 lassign [linfit $xs $pts_l] a1 b1
 set ks {}; for {set k 0} {$k < $ntap} {incr k} { lappend ks $k }
 lassign [linfit $ks $prior] aP bP
+set prior_x $prior
 set p2 {}
 for {set k 0} {$k < $ntap} {incr k} {
-    lappend p2 [expr {$a1 + $b1*$k + ([lindex $prior $k] - $aP - $bP*$k)*$b1/$bP}]
+    lappend p2 [expr {$a1 + $b1*$k + ([lindex $prior_x $k] - $aP - $bP*$k)*$b1/$bP}]
 }
 set prior $p2
 set lsb0 $b1
@@ -392,7 +412,7 @@ while 1 {
     for {set k 0} {$k < $ntap} {incr k} {
         set a $lo($k); set b $hi($k)
         if {$b - $a <= $res_target || [info exists grey($k)]} continue
-        if {$round == 1 && [lindex $prior $k] > $a && [lindex $prior $k] < $b} {
+        if {$round <= 2 && [lindex $prior $k] > $a && [lindex $prior $k] < $b} {
             set L [lindex $prior $k]
         } elseif {$a > -$inf && $b < $inf && $b - $a <= 2*$g($k)} {
             set L [expr {($a + $b)/2}]
@@ -409,6 +429,32 @@ while 1 {
     lassign [train $round $lagl] pts res
     puts "round $round: [llength $lagl] pairs, $pts time points"
     update $lagl $res
+    foreach L $lagl b $res { lappend pts_l $L; lappend pts_c [expr {[llength [lsearch -all $b 1]]}] }
+    if {$round == 1} {
+        # Refit the prior to every code read so far (rounds 0 and 1 and
+        # cycle 1: about 37 codes, whose quantization errors average out,
+        # where round 0's 5 codes left the line up to half an LSB off); round
+        # 2 places each open arbiter's pair at this prior, and the galloping
+        # restarts from there with steps of 0.1 LSB. Only the cost depends
+        # on the prior: every flip point is still bracketed by readings.
+        set xs {}; set ys {}
+        foreach L $pts_l c $pts_c {
+            if {$c > 0 && $c < $ntap} { lappend xs [expr {$c - 0.5}]; lappend ys $L }
+        }
+        lassign [linfit $xs $ys] a1 b1
+        if {$b1 < 3e-12 || $b1 > 40e-12} { sim::fail "refitted step [expr {$b1*1e12}] ps is not plausible" }
+        # a straight line: the crossings' deviations are left out here, as
+        # they carry a bow of about +-0.5 LSB (the arbiters' decisions in
+        # cycle 1 load the lines) that the flip points do not show (tt:
+        # within +-0.14 LSB of their line)
+        set p2 {}
+        for {set k 0} {$k < $ntap} {incr k} { lappend p2 [expr {$a1 + $b1*$k}] }
+        set prior $p2
+        set lsb0 $b1
+        for {set k 0} {$k < $ntap} {incr k} { set g($k) [expr {0.1*$lsb0}] }
+        set res_target [expr {0.1*$lsb0}]
+        puts [format "prior refitted to %d codes: step %.2f ps, P0 %.1f ps, P31 %.1f ps" [llength $xs] [expr {$lsb0*1e12}] [expr {[lindex $prior 0]*1e12}] [expr {[lindex $prior end]*1e12}]]
+    }
 }
 
 # ---------------------------------------------------------------------------

@@ -34,8 +34,8 @@ module leeway_seq (
     output logic       acq_start,  // start the filter's acquisition schedule
     output logic       run         // the loop filter runs
 );
-    typedef enum logic [2:0] {BIAS = 3'd0, DCO_ON = 3'd1, ALIGN = 3'd2, RUN = 3'd3,
-                              STOP = 3'd5, STBY = 3'd4} state_t;
+    typedef enum logic [2:0] {BIAS = 3'd0, DCO_ON = 3'd1, ALIGN = 3'd2, FIRST = 3'd6,
+                              RUN = 3'd3, STOP = 3'd5, STBY = 3'd4} state_t;
     state_t     st;
     logic [7:0] cnt;
 
@@ -76,7 +76,15 @@ module leeway_seq (
                     // Restart aligned: div_rst_n rises on this REF edge, so the
                     // first DIV_RT edge lands a fixed number of CK2 cycles later.
                     ALIGN: begin
-                               st <= RUN; div_rst_n <= 1'b1;
+                               st <= FIRST; div_rst_n <= 1'b1;
+                           end
+                    // The first DIV_RT edge after the release falls in this REF
+                    // cycle. The TDC sample of the release edge itself saw
+                    // DIV_RT held by the divider's preset (a full-scale code
+                    // that is no phase error), so the filter runs from the
+                    // next edge on: acquisition starts here.
+                    FIRST: begin
+                               st <= RUN;
                                acq_start <= 1'b1; run <= 1'b1;
                            end
                     // The loop runs (acquisition, then nominal gains).

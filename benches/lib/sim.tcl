@@ -14,6 +14,12 @@
 namespace eval sim {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable kit  [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    # Scheduling priority (nice) of this bench's ngspice runs. The sign-off
+    # starts all its runs at once (the Makefile's SIGNOFF_JOBS); every bench
+    # but the whole loop runs at the lowest priority, so that the whole-loop
+    # run, the longest, keeps a core from the start while the short runs
+    # share the others. The figures do not depend on it.
+    variable nice 19
 }
 
 proc sim::fail {msg} {
@@ -143,7 +149,10 @@ proc sim::run {dir deckname text {maxpoints 0}} {
     puts $f $text
     close $f
     set log [file join $dir [file rootname $deckname].log]
-    set rc [catch {exec ngspice -b $deck >& $log} err]
+    variable nice
+    set cmd [list ngspice -b $deck]
+    if {$nice > 0} { set cmd [linsert $cmd 0 nice -n $nice] }
+    set rc [catch {exec {*}$cmd >& $log} err]
     set g [open $log]
     set out [read $g]
     close $g

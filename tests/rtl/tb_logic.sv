@@ -76,6 +76,12 @@ module tb_logic;
         @(negedge ref_clk); #10;
         check(tdc_rst == 1'b1, "TDC reset while REF is low");
         @(posedge ref_clk); #10;
+        // The sample of the release edge saw DIV_RT held by the preset (here
+        // code 0): the filter must not act on it (the whole-loop run showed
+        // FINE driven to 0 for a cycle by it).
+        check(fine == 8'd140, $sformatf("the release edge's sample leaves FINE at its preset (%0d)", fine));
+        cycle(16);
+        check(fine == 8'd148, $sformatf("the next sample drives it: code 16, e = +0.5, acquisition Kp 16 (%0d, want 148)", fine));
         // --- acquisition from saturation, then lock -------------------------
         cycles(32, 3);                            // DIV late: saturated high
         check(fine == 8'd255, $sformatf("saturated high drives FINE to its top (%0d)", fine));

@@ -96,14 +96,17 @@ of the plan's design reviews and the test or run that covers it):
 
 `make` sets up what it needs (a Python virtual environment with matplotlib
 under `build/`) and runs the loop through the sign-off's bench runner (about
-85 minutes on one core). `make test` ends in `signoff run` (the loop, the DCO
-at three corners, the TDC at three corners and 30 mismatch samples): the
-clean-clone CI run of this build took 169 minutes on 8 cores, more than CI's
-120, which stands open in the pending list. `.ci/run` installs the Debian packages the
-tests use, prints the pending list and calls `make test`. Block benches
-outside the sign-off: `make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime,
-bias, output buffer) and `make drift` (the DCO's temperature drift at fixed
-codes).
+80 minutes on one core). `make test` ends in `signoff run` (the loop, the DCO
+at three corners, the TDC at three corners and 30 mismatch samples, 37 runs
+of single-threaded ngspice). The sign-off serves its runs in the order of the
+specification's rows, and the whole-loop run, the longest, comes last; so the
+Makefile starts every run at once (`-j 40`, `SIGNOFF_JOBS`) and every bench
+but the whole loop runs its ngspice at the lowest priority: the loop keeps a
+core from the start and the others share the rest (no figure depends on
+it). `.ci/run` installs the Debian packages the tests use, prints
+the pending list and calls `make test`. Block benches outside the sign-off:
+`make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime, bias, output buffer)
+and `make drift` (the DCO's temperature drift at fixed codes).
 
 ## Tools the project needs
 

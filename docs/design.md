@@ -60,8 +60,10 @@ that concerns it.
   i-th threshold, about (i + 1) Δt minus the stage offset; code = number of
   ones (0 to 32). Stop before start gives 0, stop more than the range after
   start gives 32, for any lag within ±T_ref/2 (DIV_RT late: code high).
-- Outputs are valid within 1 ns of the later of the two edges and hold until
-  reset. The logic samples `q0-31` on the falling REF edge and drives
+- Outputs are valid about one line traversal after the later of the two
+  edges (measured 1.16 ns at tt, 1.63 ns at slow, 0.85 ns at fast on the
+  redrawn cell, bench `tdc`, schematic; the logic samples 4 ns after REF
+  rises) and hold until reset. The logic samples `q0-31` on the falling REF edge and drives
   `tdc_rst` (port `rst`) high while REF is low. The TDC clears its outputs no
   earlier than 200 ps after `rst` rises (delayed reset: the logic's sampling
   has hold margin) and is ready when `rst` falls, before the next rising REF.

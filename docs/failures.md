@@ -92,6 +92,23 @@ slow and fast; every check of that bench passes) and the blocks' comments.
 - The ÷16's CML-to-CMOS tail draws 0.1 to 0.3 mA in standby: the block has no
   enable port in the architecture's port list. Listed as unmet.
 
+- **The ÷16 bench crashed instead of failing** when the chain missed its
+  4 GHz range point: reading the flop-B margin at 4 GHz raised a Tcl error,
+  and the counting and self-correction sections never ran. Found by the
+  lean ÷16 attempt below. Fix: the margin reads 0 there, so the check fails.
+- **Attempt (not kept): a lean ÷16** (139 transistors against 164: plain
+  9-transistor TSPC bits whose output node is j, the preset written through
+  a transmission gate while the counter's own gated clock is held, rst_n
+  sampled on the falling ck2c, self-correction from two 3-transistor first
+  stages, every one of the 256 states in the Johnson cycle within 10 clocks,
+  found by an exhaustive search; no single 2-input gate does it). Every
+  check of `benches/div.tcl` passed at tt and fast; at slow it divides only
+  up to 3.75 GHz in (span 3.3 to 4.4 GHz) and both self-correction runs fail
+  (j outputs, now dynamic nodes of about 16 fF, fall too slowly). The
+  asynchronous write of pre with CK2 stopped costs about 4 transistors a bit,
+  so about 90 in all is out of reach without dropping it. The 164-transistor
+  cell stays (scratch copy, schematic).
+
 ## Bias and output buffer
 
 From the block designers' reports (`benches/bias.tcl`, `benches/outbuf.tcl`,
@@ -120,9 +137,11 @@ corner on its first cut.
 ## TDC
 
 Figures: schematic, from the bench `tdc` (`signoff sim signoff/leeway.toml
-tdc --corner tt|slow`, `--samples 2` at tt) and from single- and two-pair
-decks on the same cell and mismatch sample. The block's designer stopped
-before the bench was finished; it was finished and run afterwards.
+tdc --corner tt|slow`, `--samples 2` at tt, or `CORNER=... tclsh
+benches/tdc.tcl`) and from single- and two-pair decks on the same cell and
+mismatch sample. The first cell (NMOS sense-amp and PMOS latch arbiters,
+584 transistors) was redrawn as a lean cell of static latches (437); the
+notes say which cell each is about.
 
 - **The plan's twice-minimum line length did not fit the REF cycle.** Cause:
   at 0.26 µm the fast line alone takes 2.4 ns at typical and the slow line more
@@ -146,34 +165,81 @@ before the bench was finished; it was finished and run afterwards.
   each pair at an arbiter's expected flip point, 1,024 readings): with a
   5 ps instead of 10 ps maximum step 3 readings change, with 20 ps 6 and with
   50 ps 7 (that run needs half the time points). Near a flip point the
-  decision thus depends on the time step at about the 0.1 LSB level; the
-  bench keeps 10 ps, and its flip points carry that uncertainty.
-- **Open: the TDC's codes come in pairs** (typical, nominal: DNL 1.04 LSB
-  against 0.5). From q4 on, the even (rising-edge) and odd (falling-edge)
-  arbiters of each stage pair flip at almost the same lag (81.7 and 81.4 ps,
-  141.0 and 141.0 ps, ...), so the thermometer moves in steps of about two
-  LSB. The lines themselves are even: the tap crossings of the timing deck
-  give 10 to 15 ps a stage with no even-odd pattern. Likely cause, not yet
-  shown on a single arbiter: the two arbiter types (NMOS sense amplifier on
-  even taps, PMOS latch on odd taps) differ in effective offset by about one
-  LSB, with the slow start tap's slew and the kick-back on the taps in it. Fix to try: match the two types' offsets
-  (their input devices and loads), checked on one arbiter of each type.
-- **Open: the TDC's arbiters remember the last decision.** With the same
-  mismatch sample (typical, sample 2), q4 flips at 62 to 64 ps after a cycle
-  that read code 32, above 68 ps after one that read code 0, and at 66 to
-  68 ps from a clean start, with 8 ns between the cycles as in the loop
-  (single- and two-pair decks). The bench therefore stops on the mismatch
-  samples. Likely cause: charge left on the arbiters' internal stack nodes
-  across the clear. Fix to try: equalise those nodes during the clear.
-- **Open: at slow the TDC is non-monotonic near zero lag and its step is too
-  large.** q0 reads 0 and 1 over 26 ps of lag around zero: the stop gate
-  (NAND3 of stop, start, en) is slower when start arrives last (stop waiting
-  at the top of the stack, start in the middle) than when stop does, so a
-  stop just after start launches earlier than one just before it. The step
-  is 23.2 ps at slow (the bench's fit to its first codes), against 18 ps.
-  Fixes to try: start at the top of the stop gate's stack (the late input
-  then always takes the slower path, which keeps the launch monotonic), and
-  a smaller slow-line load (a typical step near 11.5 ps).
+  decision thus depends on the time step at about the 0.1 LSB level, and the
+  flip points carry that uncertainty. The bench first kept 10 ps; it now uses
+  20 ps, for the sign-off's time (below, "Sign-off time"): the whole bench at
+  tt nominal on the sense-amp cell with 20 ps gives step 14.6 ps and DNL
+  1.09 LSB against 14.82 ps and 1.04 LSB with 10 ps (flip points within
+  about 1 ps of each other), in 28,930 time points against 56,142 (scratch
+  copy, schematic).
+- **The TDC's codes came in pairs** (sense-amp cell, 584 transistors;
+  typical, nominal: DNL 1.04 LSB). The even (NMOS sense-amp) and odd (PMOS
+  latch) arbiters of a stage pair flipped at almost the same lag: the two
+  types differed in offset by about one LSB. Fix: the cell was redrawn
+  (437 transistors) with static latch arbiters, NAND2 pairs on the rising
+  taps and NOR2 pairs on the falling taps, whose offsets differ by about
+  0.2 LSB (2.2 ps at tt with equal tap MIMs; the NOR2 flips later); the start
+  line's MIM is split 18 % above and below its mean between even and odd
+  stages to offset it. Bench `tdc`, tt: DNL 0.19 LSB, no even-odd pattern.
+  The split tracks the step, the type offset does not quite: a residual
+  pattern of about 0.13 LSB remains at slow (odd early) and at fast (odd late).
+- **The TDC's arbiters remembered the last decision** (sense-amp cell:
+  charge on floating stack nodes across the clear). Fix: in the static
+  latches the tap drives the device at the output node and the cross-coupled
+  device sits at the rail side; it is on in the idle state, so every internal
+  node is tied to a rail between cycles. Bench `tdc`: no grey zone at tt,
+  slow or fast nominal.
+- **At slow the step was 23 ps and q0 was not monotonic near zero lag**
+  (sense-amp cell). Fix: new cell, tap MIM 7.8 fF mean (16.9 ps at slow,
+  10.8 ps at tt); start at the top of both entry stacks.
+- **q0 and q1 read 1 at a lag of -3.5 ns** (new cell, first draft). Cause:
+  the start entry had a stack of 2, the stop entry 3, so start launched
+  18 ps early. Fix: a tied-on device in the start entry's stack.
+- **q0 read 1 with stop 20 ps before start** (new cell, tt: q0's flip at
+  -25 ps). Cause: both latch types favour the slower start edge by about two
+  LSB at tap 0. Fix: a 12 fF MIM on the start entry delays the start launch;
+  q0 now flips at +20 ps (tt), +35 ps (slow), +13 ps (fast).
+- **At slow the holds were not closed when start rose** (clrn at 0.69 V,
+  80 ps after rst fell; the bench's arm check stopped). Cause: the clear
+  inverter's 1 um PMOS. Fix: 3 um.
+- **The clear came later than needed** (q0 cleared 586 ps after rst at fast,
+  re-armed 3.1 ns after rst at slow, which lengthens every bisection pair).
+  Fix: the clear inverter's NMOS at 0.35 um instead of 0.6 um (490 ps at fast,
+  still >= 200).
+- **Open: the redrawn TDC misses DNL under mismatch** (tt, `signoff sim
+  signoff/leeway.toml tdc --samples 2`: 0.69 LSB at code 8 in sample 1,
+  0.62 at code 31 in sample 2, against 0.5; nominal 0.19). Code widths
+  spread about 0.25 LSB rms (2.6 ps) with mismatch. Not yet split between
+  stage mismatch (2.5/5 um line inverters) and arbiter offset (1 um NAND2
+  inputs, 2 um NOR2 inputs). Fixes to try: larger arbiter input devices,
+  then wider or longer line devices within the 0.6 mW budget (0.53 mW tt).
+- **A node named xp0.sa inside the cell was a new node**, not pair 0's
+  tap: ngspice does not resolve instance paths in a subcircuit's netlist.
+  Fix: the even taps are ports of the pair subcircuit (sa<j>, pa<j>).
+- **Attempts on the sense-amp cell before it was redrawn (not kept).**
+  Start at the top of the stop gate's stack, stop second: at slow the bench
+  still stopped on q0 (0 and 1 over 25.95 ps, was 26.33), so that stack
+  order alone was not the cause. An uneven split of the start line's MIM
+  between the two stages of a pair (sides 1.0/3.2, 1.0/2.9, 1.5/2.9 um and
+  none/3.0 um) against the paired codes: every variant stopped the bench at
+  tt and slow, on q2 (0 and 1 over 3.3 to 7 ps) or on the cycle after a
+  +3.5 ns lag (the memory); steps 9.8 to 11.6 ps at tt, 17.4 to 19.6 ps at
+  slow. The arbiters' type offset and memory were in the arbiters, which the
+  redrawn cell replaces.
+- **The bench's prior placed round 2 up to half an LSB off** (redrawn cell):
+  the tap crossings of the timing deck carry a bow of about ±0.5 LSB (the
+  arbiters' decisions in that cycle load the lines) that the flip points do
+  not show (tt: within ±0.14 LSB of a line). Fix (bench, cost only): after
+  round 1, round 2 is placed on a line refitted to every code read so far
+  (about 37); every flip point is still bracketed by readings. tt: 111 pairs
+  and 27,867 time points instead of 172 and 41,982, same flip points to the
+  bench's resolution.
+- **Known and accepted: a short q pulse after the clear** (redrawn cell).
+  On the clear the stop line returns idle first, so an arbiter that read 0
+  shows a short high pulse on q while the start line follows. It comes at
+  least 200 ps after rst rises and ends before REF rises; the logic samples
+  q on the falling REF edge, before rst, and the bench checks that every q
+  is low before each pair.
 
 ## Benches
 
@@ -221,13 +287,51 @@ benches/loop.tcl`, run alone before the sign-off's run).
   instead of 3. It locks: 4.69 ppm and 2.64 ps over cycles 24 to 40 (power
   11.03 mW, duty 50.19 %), the edge still on code 14 but still. To be taken
   into the product with the next clean-clone sign-off run.
-- **Open: the filter acts on the sample taken at the release edge.** DIV_RT
-  is held high by the divider's preset until its first edge, so the TDC reads
-  code 0 at the release edge; the proportional path drives FINE to 0 for one
-  REF cycle and moves the landing about 18 ps later. Fix to try: the filter
-  runs from the first REF edge after the release.
+- **The filter acted on the sample taken at the release edge.** DIV_RT is
+  held high by the divider's preset until its first edge, so the TDC read
+  code 0 at the release edge; the proportional path drove FINE to 0 for one
+  REF cycle and moved the landing about 18 ps later. Fix: the sequencer
+  (`rtl/leeway_seq.sv`) passes through a state FIRST for the release cycle
+  and starts acquisition on the next REF edge; `tests/rtl/tb_logic.sv` checks
+  that the release edge's sample leaves FINE at its preset and that the next
+  sample drives it (it fails on the earlier sequencer).
+- **The alignment run cost as much as the loop's first cycles.** It ran the
+  whole deck to find the first edge's landing (616 s of the whole-loop job in
+  the clean-clone sign-off run). Fix: the alignment run stands the TDC in by
+  the load of its stop input, with its outputs low (the logic reads no TDC
+  output before the release), and stops one REF cycle after the release:
+  260 s, the same landing (lag -2444.4 ps with pre 0 and psel 0, predicted
+  305.6 ps after alignment; schematic, tt).
+- **Tried and dropped: presetting FINE from the alignment run's frequency.**
+  Over the 29 DCO cycles before the release the whole deck's DCO runs at
+  3.9801 GHz at the near-lock codes (FINE 114), about 20 MHz under the
+  frequency it settles to (the loop later holds it near 4.0 GHz at FINE 105
+  to 109): the DCO, started from en with no kick, is still settling then, so
+  the measurement would have set FINE to its rail. The bench now only
+  reports that frequency. The 8 FINE codes between the near-lock preset and
+  the locked FINE come from that settling and the near-lock sweep's ideal
+  bias currents, and the loop absorbs them.
 - **The logic's outputs reached the deck 1 ns after each REF edge.** Cause:
   d_cosim's output delay defaults to 1 ns, and the deck did not set it (the
   design notes said that no XSPICE default was used). Not yet changed: the
   model and the transistor loop both carry it, and the design notes say so;
   it is to be set to the flow's clock-to-output delay with the model issue.
+
+## Sign-off time
+
+- **The sign-off took 169 minutes, over CI's 120** (clean-clone run of commit
+  2ba73d4). Cause: signoff serves its bench runs in the order of the
+  specification's rows, as many at once as it has cores; the whole-loop run
+  (about 85 minutes, the longest) comes after the 3 DCO and 33 TDC runs, so
+  it started 77 minutes in, when the 29th of them had ended. The runs cost
+  what they cost: about 13.6 us of one core a transistor a Newton iteration
+  here (the kit's PSP model; a 502-transistor ring measured alone), and the
+  30 mismatch samples of the TDC are a row of the specification. Fix, in
+  three parts: (1) the Makefile gives the sign-off as many job slots as it
+  has runs (`-j 40`), so every run starts at once, and every bench but the
+  whole loop runs its ngspice at the lowest priority (nice 19): the
+  whole-loop run keeps one core from the start while the others share the
+  rest, and the sign-off ends with the longer of the two; (2) the TDC bench
+  takes a 20 ps largest step (37 % fewer Newton iterations, same figures
+  within its resolution; see "TDC"); (3) the whole loop's alignment run
+  leaves the TDC out (616 to 260 s; see "Whole loop").
