@@ -26,7 +26,7 @@ next issue of the plan.
 ## Results
 
 <!-- results:begin -->
-Figures of the last sign-off run (`make test in a clean clone of commit 2ba73d4 (.ci/run; signoff run signoff/leeway.toml)`), written by docs/results.py;
+Figures of the last sign-off run (`make test in a clean clone of commit 7d90b4f (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by docs/results.py;
 tag: the netlist simulated (schematic: hand-written transistor blocks with
 estimated wire loads; model: the behavioural loop). A row not met, or with
 no figure, stands in `signoff/pending` with its reason and best figure.
@@ -36,7 +36,7 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | range_low | dco.fmin_ghz | 3.5119 | 3.527 | 3.5007 | — | ≤ 3.9 GHz | schematic | met |
 | range_high | dco.fmax_ghz | 4.5692 | 4.3393 | 4.5616 | — | ≥ 4.1 GHz | schematic | met |
 | band_overlap | dco.overlap_pct | 70.01 | 24.08 | 84.7 | — | ≥ 20 % | schematic | met |
-| tdc_step | tdc.step_ps | — | — | — | — | ≤ 18 ps | — | not measured |
+| tdc_step | tdc.step_ps | 10.77 | 16.96 | 7.026 | — | ≤ 18 ps | schematic | met |
 | tdc_dnl | tdc.dnl_lsb | — | — | — | none of 30 | ≤ 0.5 LSB | — | not measured |
 | loop_gain | model.loop_gain_err_pct | — | — | — | — | -15 … 15 % | — | not measured |
 | bandwidth | model.bw_mhz | — | — | — | — | 2.25 … 3.75 MHz | — | not measured |
@@ -45,12 +45,12 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | relock | model.relock_us | — | — | — | — | ≤ 0.6 us | — | not measured |
 | jitter | model.jitter_ps | — | — | — | — | ≤ 2.5 ps | — | not measured |
 | jitter_stretch | model.jitter_ps | — | — | — | — | ≤ 2.0 ps, stretch | — | not measured |
-| loop_lock_freq | loop.freq_err_ppm | 51.56 | — | — | — | ≤ 50 ppm | schematic | unmet |
-| loop_lock_phase | loop.phase_err_ps | 4.4 | — | — | — | ≤ 20 ps | schematic | met |
-| power | loop.power_mw | 11.03 | — | — | — | ≤ 32 mW | schematic | met |
+| loop_lock_freq | loop.freq_err_ppm | 1.562 | — | — | — | ≤ 50 ppm | schematic | met |
+| loop_lock_phase | loop.phase_err_ps | 3.431 | — | — | — | ≤ 20 ps | schematic | met |
+| power | loop.power_mw | 10.93 | — | — | — | ≤ 32 mW | schematic | met |
 | model_agreement | loop.step_err_pct | — | — | — | — | ≤ 20 % | — | not measured |
 | ref_spur | loop.spur_dbc | — | — | — | — | ≤ -45 dBc, stretch | — | not measured |
-| duty | loop.duty_pct | 50.19 | — | — | — | 45 … 55 %, stretch | schematic | met (stretch) |
+| duty | loop.duty_pct | 50.18 | — | — | — | 45 … 55 %, stretch | schematic | met (stretch) |
 | logic_failures | logic.failures | — | — | — | — | ≤ 0 | — | not measured |
 | logic_checks | logic.checks | — | — | — | — | ≥ 100 | — | not measured |
 | logic_setup | flow.setup_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
@@ -63,21 +63,21 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 <!-- results:end -->
 
 The sign-off keeps no figure for a row when any of its runs fails, so the
-TDC rows show none. The TDC bench's own figures in the same run (its
-command logs; schematic): step 14.82 ps at tt and 10.05 ps at fast, while at
-slow it stops (q0 not monotonic near zero lag); DNL 1.04 LSB at tt and
-1.15 LSB at fast without mismatch; of the 30 mismatch samples, 7 complete
-with DNL 0.80 to 1.26 LSB and 23 stop (a bit not monotonic in the lag, a
-cycle that remembers the one before, or no convergence). All are unmet and
-listed in `signoff/pending`.
+DNL row shows none. The TDC bench's own figures in the same run (its command
+logs; schematic): DNL 0.19 LSB at tt, 0.22 at slow and 0.42 at fast without
+mismatch; of the 30 mismatch samples at tt, 29 complete with DNL 0.39 to
+0.83 LSB (13 of them within 0.5), and one stops (its bisection did not
+converge within the bench's 10 rounds). The row is unmet and listed in
+`signoff/pending`.
 
 Status of this build: every block is a first-cut transistor circuit on kit
 devices, the logic is RTL co-simulated in the loop, and the whole loop runs
 from near lock at tt. The DCO meets its range and overlap rows at every
-corner; the loop meets its phase and power rows at tt and misses the
-frequency-lock row by a little; the TDC meets its step at tt and fast but not
-at slow, and misses its DNL. The search, loop-gain tuning, the model's rows,
-the logic's flow and the layout come with the next issues of the plan.
+corner; the TDC, redrawn with static latch arbiters, meets its step at every
+corner and misses its DNL under mismatch; the whole transistor loop locks at
+tt and meets its frequency-lock, phase and power rows. The search,
+loop-gain tuning, the model's rows, the logic's flow and the layout come
+with the next issues of the plan.
 
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `docs/plots/lock_transient.png` and
@@ -103,7 +103,8 @@ specification's rows, and the whole-loop run, the longest, comes last; so the
 Makefile starts every run at once (`-j 40`, `SIGNOFF_JOBS`) and every bench
 but the whole loop runs its ngspice at the lowest priority: the loop keeps a
 core from the start and the others share the rest (no figure depends on
-it). `.ci/run` installs the Debian packages the tests use, prints
+it). The clean-clone CI run of commit 7d90b4f took 105 minutes on 8 cores
+(CI allows 120). `.ci/run` installs the Debian packages the tests use, prints
 the pending list and calls `make test`. Block benches outside the sign-off:
 `make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime, bias, output buffer)
 and `make drift` (the DCO's temperature drift at fixed codes).

@@ -208,7 +208,12 @@ notes say which cell each is about.
   still >= 200).
 - **Open: the redrawn TDC misses DNL under mismatch** (tt, `signoff sim
   signoff/leeway.toml tdc --samples 2`: 0.69 LSB at code 8 in sample 1,
-  0.62 at code 31 in sample 2, against 0.5; nominal 0.19). Code widths
+  0.62 at code 31 in sample 2, against 0.5; nominal 0.19). In the
+  clean-clone sign-off run of commit 7d90b4f: 29 of the 30 samples complete
+  with 0.39 to 0.83 LSB, 13 of them within 0.5; sample 21 stops because the
+  bench allows 10 bisection rounds and its arbiter 31, whose flip lay far
+  from the refitted prior, was still being bisected (brackets of 0.5 ps)
+  when they ran out; nominal 0.19 (tt), 0.22 (slow), 0.42 (fast). Code widths
   spread about 0.25 LSB rms (2.6 ps) with mismatch. Not yet split between
   stage mismatch (2.5/5 um line inverters) and arbiter offset (1 um NAND2
   inputs, 2 um NOR2 inputs). Fixes to try: larger arbiter input devices,
@@ -264,7 +269,7 @@ Figures: schematic, from the block benches named.
 Figures: schematic, from the bench `loop` at tt (`CORNER=tt tclsh
 benches/loop.tcl`, run alone before the sign-off's run).
 
-- **Open: the whole loop misses the frequency lock by a little** (51.56 ppm
+- **The whole loop missed the frequency lock by a little** (51.56 ppm
   over cycles 24 to 40 against 50; phase 4.4 ps and power 11.03 mW meet their
   rows). The first DIV_RT edge lands 81 ps above the TDC's middle threshold;
   the pull-in stops at 204 ps inside code 14, which the TDC's paired flip
@@ -285,8 +290,20 @@ benches/loop.tcl`, run alone before the sign-off's run).
   REF edge after the release (the release sample skipped, below) and the DCO
   runs 8 REF cycles before the release, as the architecture's wake does,
   instead of 3. It locks: 4.69 ppm and 2.64 ps over cycles 24 to 40 (power
-  11.03 mW, duty 50.19 %), the edge still on code 14 but still. To be taken
-  into the product with the next clean-clone sign-off run.
+  11.03 mW, duty 50.19 %), the edge still on code 14 but still.
+  Attempt 3 (whole transistor loop, sense-amp TDC, schematic, tt, scratch
+  copy): the release sample skipped (now in the product) with the DCO on for
+  3 REF cycles as before: 51.56 ppm and 4.38 ps again. FINE no longer drops
+  at the release (114, then 218 on the first real sample), but the pull-in
+  again ends inside the 28 ps wide code 14, where the error stays at -1.5 and
+  the integral path ramps FINE and the edge at a fixed rate; that ramp, not
+  the start, sets the figure. Attempt 2 had the edge settle still in the same
+  code; its longer DCO start changed the landing, not this mechanism.
+  Fix: the redrawn TDC, whose codes are even (DNL 0.19 LSB at tt), with the
+  release sample skipped and the DCO on for 3 REF cycles. The clean-clone
+  sign-off run of commit 7d90b4f (bench `loop`, schematic, tt): 1.562 ppm,
+  3.43 ps, 10.93 mW, duty 50.18 %; the first edge lands at 309.3 ps
+  (predicted 305.6), FINE pulls in by cycle 10 and holds at 105 to 108.
 - **The filter acted on the sample taken at the release edge.** DIV_RT is
   held high by the divider's preset until its first edge, so the TDC read
   code 0 at the release edge; the proportional path drove FINE to 0 for one
@@ -334,4 +351,9 @@ benches/loop.tcl`, run alone before the sign-off's run).
   rest, and the sign-off ends with the longer of the two; (2) the TDC bench
   takes a 20 ps largest step (37 % fewer Newton iterations, same figures
   within its resolution; see "TDC"); (3) the whole loop's alignment run
-  leaves the TDC out (616 to 260 s; see "Whole loop").
+  leaves the TDC out (616 to 260 s; see "Whole loop"). With the redrawn TDC
+  (437 transistors) and its bench's refitted prior, the clean-clone CI run of
+  commit 7d90b4f took 105 minutes (6,322 s): the whole-loop run ended after
+  about 100 minutes on the clock (75 minutes of its own core, 82,787 time
+  points), the TDC runs about 17 core-minutes each. Under CI's 120 minutes
+  with 15 to spare; more room is listed as open (`ci-time`).

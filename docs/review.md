@@ -14,7 +14,7 @@ what it showed.
 | R1 loop-gain tuning rails GCB | G0 at GCB = 0, s from G*/G0, measured k table | the `model` bench's loop_gain at every corner; a logic-bench sweep of native G0 from 0.3 to 2.5 G* | not yet: logic and model issue (no tuning in this build) |
 | R2 tuning ramp out of TDC range | symmetric ±ΔN ramp, fit over \|e\| ≤ 13 | logic-bench cases at G0 = 2.5 G* and Δt = 9 ps; loop_gain at fast | not yet: logic and model issue |
 | R3 count tears by a divider cycle | count from the Johnson state's advance | logic bench with J skewed against REF, samples across the wrap | not yet: logic and model issue (j0-7 reach the logic; the count is not built) |
-| R4 wake landing and loss of lock on wake | retime on either CK2 edge (psel), one 250 ps correction, I held while saturated, loss of lock masked | part: `tests/rtl/tb_logic.sv` (wake restarts the divider from the stored pre and psel, acquisition from the first unsaturated sample, no loss of lock while acquiring); `leeway_retime` has both edges (`benches/div.tcl`); the landing correction and the model's relock sweep over start phase and ÷2 state: not yet, logic and model issue |
+| R4 wake landing and loss of lock on wake | retime on either CK2 edge (psel), one 250 ps correction, I held while saturated, loss of lock masked | part: `tests/rtl/tb_logic.sv` (wake restarts the divider from the stored pre and psel, the release edge's own sample left out, acquisition from the first unsaturated sample, no loss of lock while acquiring); `leeway_retime` has both edges (`benches/div.tcl`); the landing correction and the model's relock sweep over start phase and ÷2 state: not yet, logic and model issue |
 | R5 a rail in AIC taken as search_fail | rails hand on; search_fail only at all three rails | logic bench with the centre ±9 % off, and with an unreachable target | not yet: logic and model issue |
 | R6 GCB moves FINE's lock code | re-centre AIF after tuning | model cold start ends with FINE within 128 ± 48; logic-bench case at GCB 0 and 15 | not yet: logic and model issue |
 | R7 CK2 and bias ports did not connect | ck2p/ck2n into ÷16, ck2c to retime, each bias output to its consumer, en_tdc | `tests/connectivity.tcl` (every net of `leeway_pll` on two or more pins, every instance with its subcircuit's port count), in `make test`; the transistor loop run (bench `loop`) | covered |
