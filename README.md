@@ -96,7 +96,7 @@ of the plan's design reviews and the test or run that covers it):
 
 `make` sets up what it needs (a Python virtual environment with matplotlib
 under `build/`) and runs the loop through the sign-off's bench runner (about
-80 minutes on one core). `make test` ends in `signoff run` (the loop, the DCO
+85 minutes of one core). `make test` ends in `signoff run` (the loop, the DCO
 at three corners, the TDC at three corners and 30 mismatch samples, 37 runs
 of single-threaded ngspice). The sign-off serves its runs in the order of the
 specification's rows, and the whole-loop run, the longest, comes last; so the

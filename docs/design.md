@@ -62,7 +62,8 @@ that concerns it.
   start gives 32, for any lag within ±T_ref/2 (DIV_RT late: code high).
 - Outputs are valid about one line traversal after the later of the two
   edges (measured 1.16 ns at tt, 1.63 ns at slow, 0.85 ns at fast on the
-  redrawn cell, bench `tdc`, schematic; the logic samples 4 ns after REF
+  redrawn cell, bench `tdc` in the clean-clone sign-off run of commit
+  7d90b4f, schematic; the logic samples 4 ns after REF
   rises) and hold until reset. The logic samples `q0-31` on the falling REF edge and drives
   `tdc_rst` (port `rst`) high while REF is low. The TDC clears its outputs no
   earlier than 200 ps after `rst` rises (delayed reset: the logic's sampling

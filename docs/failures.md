@@ -280,8 +280,11 @@ benches/loop.tcl`, run alone before the sign-off's run).
   8 LSB (0.72 MHz) high, as in the transistor run, it misses with even
   14.8 ps thresholds (52.8 ppm) and meets with the measured, paired ones
   (41.6 ppm); with no preset error it meets with either (20.8 and 22.4 ppm).
-  So the preset's frequency error, absorbed only through the integral path,
-  is the main cause, not the TDC's DNL. Attempt 1 (model only, not kept):
+  So the model put the main cause in the preset's frequency error, absorbed
+  only through the integral path, not in the TDC's DNL; the transistor runs
+  below (attempt 3 and the fix) show the reverse: the wide code of the old
+  TDC set the figure, and the loop locks with the preset error unchanged
+  once the codes are even. Attempt 1 (model only, not kept):
   the second review's case-3 fix (I held 16 cycles, then loaded with the mean
   FINE of the last 8) made it worse (44 to 71 ppm), since with the edge
   landing 5 LSB from the threshold that mean still carries the pull-in.
@@ -291,8 +294,8 @@ benches/loop.tcl`, run alone before the sign-off's run).
   runs 8 REF cycles before the release, as the architecture's wake does,
   instead of 3. It locks: 4.69 ppm and 2.64 ps over cycles 24 to 40 (power
   11.03 mW, duty 50.19 %), the edge still on code 14 but still.
-  Attempt 3 (whole transistor loop, sense-amp TDC, schematic, tt, scratch
-  copy): the release sample skipped (now in the product) with the DCO on for
+  Attempt 3 (whole transistor loop, sense-amp TDC, schematic, tt,
+  `CORNER=tt tclsh benches/loop.tcl` in a scratch copy): the release sample skipped (now in the product) with the DCO on for
   3 REF cycles as before: 51.56 ppm and 4.38 ps again. FINE no longer drops
   at the release (114, then 218 on the first real sample), but the pull-in
   again ends inside the 28 ps wide code 14, where the error stays at -1.5 and
@@ -318,16 +321,17 @@ benches/loop.tcl`, run alone before the sign-off's run).
   the load of its stop input, with its outputs low (the logic reads no TDC
   output before the release), and stops one REF cycle after the release:
   260 s, the same landing (lag -2444.4 ps with pre 0 and psel 0, predicted
-  305.6 ps after alignment; schematic, tt).
+  305.6 ps after alignment; schematic, tt; bench `loop` in the clean-clone
+  sign-off run of commit 7d90b4f).
 - **Tried and dropped: presetting FINE from the alignment run's frequency.**
   Over the 29 DCO cycles before the release the whole deck's DCO runs at
   3.9801 GHz at the near-lock codes (FINE 114), about 20 MHz under the
   frequency it settles to (the loop later holds it near 4.0 GHz at FINE 105
   to 109): the DCO, started from en with no kick, is still settling then, so
   the measurement would have set FINE to its rail. The bench now only
-  reports that frequency. The 8 FINE codes between the near-lock preset and
-  the locked FINE come from that settling and the near-lock sweep's ideal
-  bias currents, and the loop absorbs them.
+  reports that frequency. The 8 FINE codes between the near-lock preset and the locked FINE
+  likely come from that settling and from the near-lock sweep's ideal
+  50 uA bias currents (not separated by a run); the loop absorbs them.
 - **The logic's outputs reached the deck 1 ns after each REF edge.** Cause:
   d_cosim's output delay defaults to 1 ns, and the deck did not set it (the
   design notes said that no XSPICE default was used). Not yet changed: the
