@@ -22,7 +22,7 @@ main: $(VENV)/.ok
 	$(MAKE) plots
 
 plots: $(VENV)/.ok
-	$(PY) docs/plots/plot_loop.py $(LOOPRUN) docs/plots/lock_transient.png docs/loop_results.md
+	$(PY) doc/plots/plot_loop.py $(LOOPRUN) doc/plots/lock_transient.png doc/loop_results.md
 
 # Python with matplotlib for the plots (a virtual environment in build/).
 $(VENV)/.ok:

@@ -263,7 +263,7 @@ for {set i 0} {$i < 20} {incr i} {
 }
 set duty [expr {100.0 * $dsum / 20}]
 
-# the per-cycle record, for the lock-transient plot (docs/plots/plot_loop.py)
+# the per-cycle record, for the lock-transient plot (doc/plots/plot_loop.py)
 set f [open [file join $dir loop_cycles.csv] w]
 puts $f "# whole transistor loop, [sim::corner]; cycle k from the divider release: x_k (ps), FINE at REF edge k"
 puts $f "cycle,x_ps,fine"

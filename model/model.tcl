@@ -39,6 +39,7 @@ proc model::logic_ports {qname} {
     for {set i 0} {$i < 8} {incr i} { lappend names pre$i }
     lappend names psel en_tdc tdc_rst en_out lock lol search_fail cal_done
     for {set i 0} {$i < 16} {incr i} { lappend names rdata$i }
+    lappend names d0 d1 d2
     set dout [lmap n $names {string cat d_ $n}]
     return [list [model::bytes_msb_first $din] [model::bytes_msb_first $dout]]
 }

@@ -23,7 +23,8 @@ module leeway_logic #(
     parameter logic [7:0] P_HOLD     = 8'd8,
     parameter logic [7:0] P_ACQ      = 8'd24,
     parameter logic [7:0] P_DCO_LEN  = 8'd16,
-    parameter logic [7:0] P_BIAS_LEN = 8'd125
+    parameter logic [7:0] P_BIAS_LEN = 8'd125,
+    parameter logic [3:0] P_CTRL     = 4'b1111   // [0] search, [1] tuning, [2] tracking, [3] dither
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -51,7 +52,8 @@ module leeway_logic #(
     output logic        lock,
     output logic        lol,
     output logic        search_fail,
-    output logic        cal_done
+    output logic        cal_done,
+    output logic [2:0]  d
 );
     logic [7:0]  fine0, hold_len, acq_len, dco_len, bias_len, fine;
     logic signed [2:0] s;
@@ -107,4 +109,5 @@ module leeway_logic #(
     // Not in this build (next issue): the search and the loop-gain tuning.
     assign search_fail = 1'b0;
     assign cal_done    = 1'b0;
+    assign d           = 3'd0;
 endmodule

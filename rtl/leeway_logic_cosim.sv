@@ -5,9 +5,9 @@
 // changes stalls the run). In the d_cosim instance line the ports come in
 // declaration order (i0 ... i8, then o0 ... o8), each most significant bit first.
 //   din  [64:0] = {wdata[15:0], addr[4:0], we, j[7:0], tdc_q[31:0], standby, rst_n, ref_clk}
-//   dout [67:0] = {rdata[15:0], cal_done, search_fail, lol, lock, en_out, tdc_rst, en_tdc,
-//                  psel, pre[7:0], div_rst_n, en_div, en_dco, gcb[3:0], fu[14:0], fb[3:0],
-//                  aif[2:0], cap[4:0], aic[1:0]}
+//   dout [70:0] = {d[2:0], rdata[15:0], cal_done, search_fail, lol, lock, en_out, tdc_rst,
+//                  en_tdc, psel, pre[7:0], div_rst_n, en_div, en_dco, gcb[3:0], fu[14:0],
+//                  fb[3:0], aif[2:0], cap[4:0], aic[1:0]}
 // The presets are this module's parameters (iverilog -P).
 `timescale 1ps/1ps
 module leeway_logic_cosim #(
@@ -22,23 +22,24 @@ module leeway_logic_cosim #(
     parameter logic [7:0] P_HOLD     = 8'd8,
     parameter logic [7:0] P_ACQ      = 8'd24,
     parameter logic [7:0] P_DCO_LEN  = 8'd16,
-    parameter logic [7:0] P_BIAS_LEN = 8'd125
+    parameter logic [7:0] P_BIAS_LEN = 8'd125,
+    parameter logic [3:0] P_CTRL     = 4'b1111
 ) (
     input  wire [7:0] i0, input wire [7:0] i1, input wire [7:0] i2,
     input  wire [7:0] i3, input wire [7:0] i4, input wire [7:0] i5,
     input  wire [7:0] i6, input wire [7:0] i7, input wire       i8,
     output wire [7:0] o0, output wire [7:0] o1, output wire [7:0] o2,
     output wire [7:0] o3, output wire [7:0] o4, output wire [7:0] o5,
-    output wire [7:0] o6, output wire [7:0] o7, output wire [3:0] o8
+    output wire [7:0] o6, output wire [7:0] o7, output wire [6:0] o8
 );
     wire [64:0] din = {i8, i7, i6, i5, i4, i3, i2, i1, i0};
-    wire [67:0] dout;
+    wire [70:0] dout;
     assign {o8, o7, o6, o5, o4, o3, o2, o1, o0} = dout;
 
     leeway_logic #(
         .P_AIC(P_AIC), .P_CAP(P_CAP), .P_AIF(P_AIF), .P_GCB(P_GCB), .P_FINE(P_FINE),
         .P_S(P_S), .P_PRE(P_PRE), .P_PSEL(P_PSEL), .P_HOLD(P_HOLD), .P_ACQ(P_ACQ),
-        .P_DCO_LEN(P_DCO_LEN), .P_BIAS_LEN(P_BIAS_LEN)
+        .P_DCO_LEN(P_DCO_LEN), .P_BIAS_LEN(P_BIAS_LEN), .P_CTRL(P_CTRL)
     ) u_logic (
         .ref_clk(din[0]), .rst_n(din[1]), .standby(din[2]), .tdc_q(din[34:3]),
         .j(din[42:35]), .we(din[43]), .addr(din[48:44]), .wdata(din[64:49]),
@@ -46,6 +47,6 @@ module leeway_logic_cosim #(
         .fu(dout[28:14]), .gcb(dout[32:29]), .en_dco(dout[33]), .en_div(dout[34]),
         .div_rst_n(dout[35]), .pre(dout[43:36]), .psel(dout[44]), .en_tdc(dout[45]),
         .tdc_rst(dout[46]), .en_out(dout[47]), .lock(dout[48]), .lol(dout[49]),
-        .search_fail(dout[50]), .cal_done(dout[51]), .rdata(dout[67:52])
+        .search_fail(dout[50]), .cal_done(dout[51]), .rdata(dout[67:52]), .d(dout[70:68])
     );
 endmodule

@@ -59,20 +59,20 @@ alogic [d_q4 d_q3 d_q2 d_q1 d_q0 d_standby d_rst_n d_ref d_q12 d_q11 d_q10 d_q9 
 + d_fu14 d_fu13 d_fu12 d_fu11 d_fu10 d_pre3 d_pre2 d_pre1 d_pre0 d_div_rst_n d_en_div
 + d_en_dco d_gcb3 d_en_out d_tdc_rst d_en_tdc d_psel d_pre7 d_pre6 d_pre5 d_pre4 d_rdata3
 + d_rdata2 d_rdata1 d_rdata0 d_cal_done d_search_fail d_lol d_lock d_rdata11 d_rdata10
-+ d_rdata9 d_rdata8 d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata15 d_rdata14 d_rdata13
-+ d_rdata12] leeway_logic_model
++ d_rdata9 d_rdata8 d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_d2 d_d1 d_d0 d_rdata15 d_rdata14
++ d_rdata13 d_rdata12] leeway_logic_model
 adac [d_aic0 d_aic1 d_cap0 d_cap1 d_cap2 d_cap3 d_cap4 d_aif0 d_aif1 d_aif2 d_fb0 d_fb1 d_fb2
 + d_fb3 d_fu0 d_fu1 d_fu2 d_fu3 d_fu4 d_fu5 d_fu6 d_fu7 d_fu8 d_fu9 d_fu10 d_fu11 d_fu12
 + d_fu13 d_fu14 d_gcb0 d_gcb1 d_gcb2 d_gcb3 d_en_dco d_en_div d_div_rst_n d_pre0 d_pre1
 + d_pre2 d_pre3 d_pre4 d_pre5 d_pre6 d_pre7 d_psel d_en_tdc d_tdc_rst d_en_out d_lock
 + d_lol d_search_fail d_cal_done d_rdata0 d_rdata1 d_rdata2 d_rdata3 d_rdata4 d_rdata5
 + d_rdata6 d_rdata7 d_rdata8 d_rdata9 d_rdata10 d_rdata11 d_rdata12 d_rdata13 d_rdata14
-+ d_rdata15]
++ d_rdata15 d_d0 d_d1 d_d2]
 + [aic0 aic1 cap0 cap1 cap2 cap3 cap4 aif0 aif1 aif2 fb0 fb1 fb2 fb3 fu0 fu1 fu2 fu3 fu4
 + fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 gcb0 gcb1 gcb2 gcb3 en_dco en_div div_rst_n
 + pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 psel en_tdc tdc_rst en_out lock lol search_fail
 + cal_done rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10
-+ rdata11 rdata12 rdata13 rdata14 rdata15] leeway_dac
++ rdata11 rdata12 rdata13 rdata14 rdata15 d0 d1 d2] leeway_dac
 .model leeway_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model leeway_dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .ends leeway_pll

@@ -49,7 +49,7 @@
 * Timing (the bench): q valid about one line traversal after the later edge;
 * sampled by the logic on the falling REF edge; held >= 200 ps after rst rises.
 * Lines at minimum length, as before (twice the minimum did not fit the REF
-* cycle; docs/failures.md).
+* cycle; doc/failures.md).
 *
 * Transistors: lines 128, rising-tap arbiters 16 x 10, falling-tap arbiters
 * 16 x 8, entry latches 19, clear delay 2: 437 in all (584 before).

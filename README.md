@@ -26,7 +26,7 @@ next issue of the plan.
 ## Results
 
 <!-- results:begin -->
-Figures of the last sign-off run (`make test in a clean clone of commit 7d90b4f (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by docs/results.py;
+Figures of the last sign-off run (`make test in a clean clone of commit 7d90b4f (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
 tag: the netlist simulated (schematic: hand-written transistor blocks with
 estimated wire loads; model: the behavioural loop). A row not met, or with
 no figure, stands in `signoff/pending` with its reason and best figure.
@@ -80,14 +80,14 @@ loop-gain tuning, the model's rows, the logic's flow and the layout come
 with the next issues of the plan.
 
 The lock transient of the whole transistor loop and its cycle table
-(schematic, tt) are in `docs/plots/lock_transient.png` and
-`docs/loop_results.md`; both name the run they come from (the sign-off run
+(schematic, tt) are in `doc/plots/lock_transient.png` and
+`doc/loop_results.md`; both name the run they come from (the sign-off run
 of the table above), and `make` remakes them from its own run of the bench.
 What is not met or not built yet, each item with its reason and best figure,
 is the pending list `signoff/pending`; CI prints it. Design failures met so
-far, with cause and fix: `docs/failures.md`. The review table (each finding
+far, with cause and fix: `doc/failures.md`. The review table (each finding
 of the plan's design reviews and the test or run that covers it):
-`docs/review.md`.
+`doc/review.md`.
 
 ## Commands
 
@@ -124,6 +124,6 @@ and `make drift` (the DCO's temperature drift at fixed codes).
 `spice/` blocks (one hand-written subcircuit each), `rtl/` logic, `model/`
 behavioural loop, `benches/` Tcl drivers of plain ngspice decks, `signoff/`
 the sign-off configuration (the locked limits and the project's benches) and
-the pending list, `docs/` datasheet material, review table, design-failure
+the pending list, `doc/` datasheet material, review table, design-failure
 notes and plots, `tests/` the project's own tests, `layout/` and `flow/` for
 the issues that draw the DCO core and place the logic.
