@@ -36,17 +36,24 @@ test: rtl-test connectivity model-test signoff
 
 # The loop filter against its equations (architecture, Loop), and the logic's
 # start, standby and wake sequences.
-rtl-test: build/tb_filter.vvp build/tb_logic.vvp
+rtl-test: build/tb_filter.vvp build/tb_logic.vvp build/tb_reset.vvp
 	vvp -n build/tb_filter.vvp | tee build/tb_filter.log
 	grep -q '^failures = 0$$' build/tb_filter.log
 	vvp -n build/tb_logic.vvp | tee build/tb_logic.log
 	grep -q '^failures = 0$$' build/tb_logic.log
+	vvp -n build/tb_reset.vvp | tee build/tb_reset.log
+	grep -q '^failures = 0$$' build/tb_reset.log
+	verilator --lint-only -Wall --top-module leeway_logic_cosim $(RTL)
 
 build/tb_filter.vvp: tests/rtl/tb_filter.sv rtl/leeway_filter.sv rtl/leeway_tdc_decode.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
 build/tb_logic.vvp: tests/rtl/tb_logic.sv $(RTL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+build/tb_reset.vvp: tests/rtl/tb_reset.sv $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 

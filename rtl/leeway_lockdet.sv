@@ -1,8 +1,6 @@
-// leeway_lockdet: lock and loss-of-lock (architecture, Sequences: Lock).
-//   lock: |e| <= 1.5 (2e in -3 ... +3) for LOCK_CYCLES (16) REF cycles in a row;
-//   lol : outside the masks, e saturated SAT_CYCLES (4) cycles in a row, or FINE
-//         within RAIL_MARGIN (8) of a rail for RAIL_CYCLES (64) cycles in a row.
-// lol clears lock and stays until the next start (clear).
+// leeway_lockdet: lock after |e| <= 1.5 for 16 REF cycles in a row; loss of lock,
+// outside the masks, after 4 saturated samples or 64 cycles with FINE within 8
+// of a rail while AIF and CAP are at their rails on the same side.
 `timescale 1ps/1ps
 module leeway_lockdet #(
     parameter int LOCK_CYCLES = 16,
@@ -12,19 +10,22 @@ module leeway_lockdet #(
 ) (
     input  logic              clk,
     input  logic              rst_n,
-    input  logic              clear,     // a (re)start of the loop
-    input  logic              active,    // the loop is running
-    input  logic              mask,      // acquisition or tuning: no loss of lock
-    input  logic signed [6:0] e2,
+    input  logic              clear,       // a (re)start of the loop
+    input  logic              active,      // the loop is running
+    input  logic              mask,        // acquisition or calibration: no loss of lock
+    input  logic signed [9:0] e16,
     input  logic              sat,
     input  logic [7:0]        fine,
+    input  logic              codes_top,   // AIF and CAP at their highest frequency
+    input  logic              codes_bottom,
     output logic              lock,
     output logic              lol
 );
     logic [6:0] n_in, n_sat, n_rail;
-    logic near_rail, in_band;
-    assign in_band    = (e2 >= -7'sd3) && (e2 <= 7'sd3);
-    assign near_rail = (fine < 8'(RAIL_MARGIN)) || (fine > 8'(255 - RAIL_MARGIN));
+    logic       near_rail, in_band;
+    assign in_band   = (e16 >= -10'sd24) && (e16 <= 10'sd24);
+    assign near_rail = (fine < 8'(RAIL_MARGIN) && codes_bottom)
+                    || (fine > 8'(255 - RAIL_MARGIN) && codes_top);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -1,30 +1,33 @@
-// leeway_logic: the PLL's logic in the REF domain (architecture, Logic).
-// Ports as the architecture lists them. This build holds the start sequence
-// (leeway_seq), the TDC decode (leeway_tdc_decode), the PI filter with its
-// acquisition schedule (leeway_filter), lock and loss-of-lock
-// (leeway_lockdet) and the registers (leeway_regs). The 15-bit count, the
-// three-step search and loop-gain tuning come with the next issue of the plan:
-// until then j[7:0] is not read, AIC, CAP, AIF and GCB are presets, and
-// search_fail and cal_done stay low.
-//
-// TDC timing (docs: block interfaces): the thermometer is sampled on the
-// falling REF edge, and tdc_rst is high while REF is low (the TDC delays the
-// clear by >= 200 ps, so the sample holds), low while REF is high.
+// leeway_logic: the PLL's logic, all in the REF domain. The sequencer runs the
+// cold start (search, aligned restart, acquisition, calibration) and the wake;
+// the PI filter closes the loop on the dithered TDC error, and tracking moves
+// AIF and CAP in lock. The TDC word is sampled on the falling REF edge and the
+// TDC is reset while REF is low; every other output changes on the rising edge.
 `timescale 1ps/1ps
 module leeway_logic #(
-    parameter logic [1:0] P_AIC      = 2'd2,
-    parameter logic [4:0] P_CAP      = 5'd16,
-    parameter logic [2:0] P_AIF      = 3'd4,
-    parameter logic [3:0] P_GCB      = 4'd0,
-    parameter logic [7:0] P_FINE     = 8'd128,
-    parameter logic [2:0] P_S        = 3'd0,
-    parameter logic [7:0] P_PRE      = 8'd0,
-    parameter logic       P_PSEL     = 1'b0,
-    parameter logic [7:0] P_HOLD     = 8'd8,
-    parameter logic [7:0] P_ACQ      = 8'd24,
-    parameter logic [7:0] P_DCO_LEN  = 8'd16,
-    parameter logic [7:0] P_BIAS_LEN = 8'd125,
-    parameter logic [3:0] P_CTRL     = 4'b1111   // [0] search, [1] tuning, [2] tracking, [3] dither
+    parameter logic [1:0]   P_AIC        = 2'd2,
+    parameter logic [4:0]   P_CAP        = 5'd16,
+    parameter logic [2:0]   P_AIF        = 3'd4,
+    parameter logic [3:0]   P_GCB        = 4'd0,
+    parameter logic [7:0]   P_FINE       = 8'd128,
+    parameter logic [2:0]   P_S          = 3'd0,
+    parameter logic [7:0]   P_PRE        = 8'd0,
+    parameter logic         P_PSEL       = 1'b0,
+    parameter logic [7:0]   P_HOLD       = 8'd8,
+    parameter logic [7:0]   P_ACQ        = 8'd24,
+    parameter logic [7:0]   P_DCO_LEN    = 8'd16,
+    parameter logic [7:0]   P_BIAS_LEN   = 8'd125,
+    parameter logic [3:0]   P_CTRL       = 4'b1111,   // {dither, tracking, tuning, search}
+    parameter logic [2:0]   P_N          = 3'd4,
+    parameter logic [3:0]   P_REACH      = 4'd4,
+    parameter logic [3:0]   P_AIF_COUNTS = 4'd4,
+    parameter logic [7:0]   P_WAKE_LEN   = 8'd8,
+    parameter logic [3:0]   P_WAKE_N     = 4'd12,
+    parameter logic [15:0]  P_GSTAR      = 16'd14156,
+    parameter logic [159:0] P_KTAB       = 160'h8820_d7e9_e674_dc06_b59a_6197_3581_4d4e_9264_4d00,
+    parameter logic [15:0]  P_G          = 16'd14156,
+    parameter logic [11:0]  P_A          = 12'd768,
+    parameter logic [15:0]  P_C          = 16'd3280
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -55,17 +58,11 @@ module leeway_logic #(
     output logic        cal_done,
     output logic [2:0]  d
 );
-    logic [7:0]  fine0, hold_len, acq_len, dco_len, bias_len, fine;
-    logic signed [2:0] s;
-    logic [15:0] i_acc;
-    logic        load_i, restore_i, codes_valid, acq_start, run, acq_busy;
-
-    // TDC sample on the falling REF edge (its measurement of the rising edge)
+    // TDC sample on the falling REF edge; reset while REF is low
     logic [31:0] q_s;
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) q_s <= '0;
         else        q_s <= tdc_q;
-    // Reset while REF is low; held in reset while the TDC is off.
     assign tdc_rst = !(ref_clk && en_tdc);
 
     logic [5:0]        code;
@@ -73,41 +70,156 @@ module leeway_logic #(
     logic              sat;
     leeway_tdc_decode u_dec (.therm(q_s), .code(code), .e2(e2), .sat(sat));
 
+    // e = code - 15.5 + (d - 3.5)/8, in 1/16 TDC steps
+    logic [3:0]        ctrl;
+    logic [2:0]        d_applied;
+    logic signed [9:0] e16;
+    assign e16 = ctrl[3] ? 10'($signed({1'b0, code, 4'b0}) + $signed({7'b0, d_applied, 1'b0}) - 11'sd255)
+                         : 10'(e2) * 10'sd8;
+    leeway_dither u_dither (.clk(ref_clk), .rst_n(rst_n), .enable(ctrl[3]), .d(d),
+                            .d_applied(d_applied));
+
+    // registers
+    logic [7:0]         fine0, hold_len, acq_len, dco_len, bias_len, wake_len, fine, pre_reg;
+    logic               psel_reg, refused;
+    logic signed [2:0]  s;
+    logic [2:0]         n;
+    logic [3:0]         reach, aif_counts, wake_n;
+    logic signed [7:0]  fine_ofs;
+    logic [15:0]        gstar, i_acc, g0, g, c, status;
+    logic [159:0]       ktab;
+    logic [11:0]        a;
+    logic signed [13:0] r;
+    logic [14:0]        count;
+    logic               upd;
+    logic [1:0]         upd_aic;
+    logic [4:0]         upd_cap;
+    logic [2:0]         upd_aif;
+    logic [3:0]         upd_gcb;
+    logic signed [2:0]  upd_s;
+    logic               codes_valid, acq_busy, fail_slow, lock_raw;
+
+    assign status = {fine, acq_busy, refused, codes_valid, cal_done, fail_slow, search_fail, lol, lock};
+
     leeway_regs #(
         .P_AIC(P_AIC), .P_CAP(P_CAP), .P_AIF(P_AIF), .P_GCB(P_GCB), .P_FINE(P_FINE),
         .P_S(P_S), .P_PRE(P_PRE), .P_PSEL(P_PSEL), .P_HOLD(P_HOLD), .P_ACQ(P_ACQ),
-        .P_DCO_LEN(P_DCO_LEN), .P_BIAS_LEN(P_BIAS_LEN)
+        .P_DCO_LEN(P_DCO_LEN), .P_BIAS_LEN(P_BIAS_LEN), .P_CTRL(P_CTRL), .P_N(P_N),
+        .P_REACH(P_REACH), .P_AIF_COUNTS(P_AIF_COUNTS), .P_WAKE_LEN(P_WAKE_LEN),
+        .P_WAKE_N(P_WAKE_N), .P_GSTAR(P_GSTAR), .P_KTAB(P_KTAB)
     ) u_regs (
         .clk(ref_clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we),
-        .status({fine, 2'b00, codes_valid, acq_busy, cal_done, search_fail, lol, lock}),
-        .i_acc(i_acc), .rdata(rdata),
+        .upd(upd), .upd_aic(upd_aic), .upd_cap(upd_cap), .upd_aif(upd_aif),
+        .upd_gcb(upd_gcb), .upd_s(upd_s),
+        .status(status), .i_acc(i_acc), .count(count), .g0(g0), .g(g), .a(a), .c(c),
+        .rdata(rdata), .refused(refused),
         .aic(aic), .cap(cap), .aif(aif), .gcb(gcb), .fine0(fine0), .s(s),
-        .pre(pre), .psel(psel), .hold_len(hold_len), .acq_len(acq_len),
-        .dco_len(dco_len), .bias_len(bias_len)
+        .pre(pre_reg), .psel(psel_reg), .hold_len(hold_len), .acq_len(acq_len),
+        .dco_len(dco_len), .bias_len(bias_len), .ctrl(ctrl), .n(n), .reach(reach),
+        .aif_counts(aif_counts), .wake_len(wake_len), .wake_n(wake_n), .fine_ofs(fine_ofs),
+        .gstar(gstar), .ktab(ktab)
     );
 
+    // sequencer
+    logic load_i, restore_i, acq_start, run, search_start, cal_start, wake_start, abort;
+    logic final_lock, tracking, search_done, kcal_done, kcal_again, kcal_none, wake_first;
+    logic steer_later, steer_earlier, later_ok, earlier_ok;
     leeway_seq u_seq (
-        .clk(ref_clk), .rst_n(rst_n), .standby(standby), .lock(lock), .dco_len(dco_len),
-        .bias_len(bias_len), .en_dco(en_dco), .en_div(en_div), .en_tdc(en_tdc),
-        .en_out(en_out), .div_rst_n(div_rst_n), .load_i(load_i), .restore_i(restore_i),
-        .codes_valid(codes_valid), .acq_start(acq_start), .run(run)
+        .clk(ref_clk), .rst_n(rst_n), .standby(standby), .ctrl(ctrl[2:0]), .dco_len(dco_len),
+        .bias_len(bias_len), .wake_len(wake_len), .pre_reg(pre_reg), .psel_reg(psel_reg),
+        .locked(lock_raw), .sat(sat), .e16(e16), .search_done(search_done),
+        .search_fail(search_fail), .kcal_done(kcal_done), .kcal_again(kcal_again), .kcal_none(kcal_none), .wake_first(wake_first),
+        .steer_later(steer_later), .steer_earlier(steer_earlier), .later_ok(later_ok),
+        .earlier_ok(earlier_ok),
+        .en_dco(en_dco), .en_div(en_div), .en_tdc(en_tdc), .en_out(en_out),
+        .div_rst_n(div_rst_n), .pre(pre), .psel(psel), .load_i(load_i), .restore_i(restore_i),
+        .codes_valid(codes_valid), .cal_done(cal_done), .acq_start(acq_start), .run(run),
+        .search_start(search_start), .cal_start(cal_start), .wake_start(wake_start),
+        .abort(abort), .final_lock(final_lock), .tracking(tracking)
+    );
+    assign lock = final_lock;
+
+    // frequency count and search
+    logic       count_start, count_done, s_upd;
+    logic [7:0] wlen;
+    logic [1:0] s_aic;
+    logic [4:0] s_cap;
+    logic [2:0] s_aif;
+    leeway_count u_count (
+        .clk(ref_clk), .rst_n(rst_n), .j(j), .start(count_start), .abort(abort), .wlen(wlen),
+        .done(count_done), .count(count)
+    );
+    leeway_search u_search (
+        .clk(ref_clk), .rst_n(rst_n), .start(search_start), .abort(abort), .n(n),
+        .reach(reach), .aif_counts(aif_counts), .count_done(count_done), .count(count),
+        .count_start(count_start), .wlen(wlen), .upd(s_upd), .aic(s_aic), .cap(s_cap),
+        .aif(s_aif), .done(search_done), .fail(search_fail),
+        .fail_slow(fail_slow)
     );
 
+    // calibration and wake
+    logic               force_fine, lock_clear, kcal_mask, k_upd, k_move;
+    logic signed [6:0]  force_ofs;
+    logic [4:0]         k_cap;
+    logic [2:0]         k_aif;
+    logic [3:0]         k_gcb;
+    logic signed [2:0]  k_s;
+    logic signed [19:0] k_delta;
+    leeway_kcal #(.P_G(P_G), .P_A(P_A), .P_C(P_C)) u_kcal (
+        .clk(ref_clk), .rst_n(rst_n), .start_cal(cal_start), .start_wake(wake_start),
+        .abort(abort), .e16(e16), .sat(sat), .locked(lock_raw), .cap(cap), .aif(aif),
+        .gcb(gcb), .s(s), .n(n), .gstar(gstar), .ktab(ktab), .wake_n(wake_n), .i_acc(i_acc),
+        .later_ok(later_ok), .earlier_ok(earlier_ok), .steer_later(steer_later),
+        .steer_earlier(steer_earlier),
+        .force_fine(force_fine), .force_ofs(force_ofs), .lock_clear(lock_clear),
+        .mask(kcal_mask), .upd(k_upd), .cap_o(k_cap), .aif_o(k_aif), .gcb_o(k_gcb),
+        .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done), .again(kcal_again), .none(kcal_none), .wake_first(wake_first),
+        .g0(g0), .g(g), .a(a), .c(c), .r(r)
+    );
+
+    // tracking in lock
+    logic               t_upd, t_move;
+    logic [4:0]         t_cap;
+    logic [2:0]         t_aif;
+    logic signed [19:0] t_delta;
+    leeway_track u_track (
+        .clk(ref_clk), .rst_n(rst_n), .enable(tracking), .i_acc(i_acc), .cap(cap), .aif(aif),
+        .n(n), .a(a), .r(r), .upd(t_upd), .cap_o(t_cap), .aif_o(t_aif), .i_move(t_move),
+        .i_delta(t_delta)
+    );
+
+    // code updates: calibration, then search, then tracking
+    always_comb begin
+        upd = k_upd || s_upd || t_upd;
+        upd_aic = aic; upd_cap = cap; upd_aif = aif; upd_gcb = gcb; upd_s = s;
+        if (k_upd) begin
+            upd_cap = k_cap; upd_aif = k_aif; upd_gcb = k_gcb; upd_s = k_s;
+        end else if (s_upd) begin
+            upd_aic = s_aic; upd_cap = s_cap; upd_aif = s_aif;
+            if (ctrl[1]) upd_gcb = 4'd0;
+        end else if (t_upd) begin
+            upd_cap = t_cap; upd_aif = t_aif;
+        end
+    end
+
+    // loop filter
+    logic signed [19:0] i_delta;
+    logic               i_move;
+    assign i_move  = k_move || t_move;
+    assign i_delta = k_move ? k_delta : t_delta;
     leeway_filter u_filter (
         .clk(ref_clk), .rst_n(rst_n), .run(run), .load(load_i), .i_preset(fine0),
-        .save(lock), .restore(restore_i),
-        .s(s), .acq_start(acq_start), .hold_len(hold_len), .acq_len(acq_len),
-        .e2(e2), .sat(sat), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc),
-        .acq_busy(acq_busy)
+        .save(final_lock || t_move), .restore(restore_i), .s(s), .acq_start(acq_start),
+        .hold_len(hold_len), .acq_len(acq_len), .e16(e16), .sat(sat),
+        .force_fine(force_fine), .force_ofs(force_ofs), .i_move(i_move), .i_delta(i_delta),
+        .fine_ofs(fine_ofs), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy)
     );
 
+    // lock and loss of lock
     leeway_lockdet u_lock (
-        .clk(ref_clk), .rst_n(rst_n), .clear(acq_start), .active(run),
-        .mask(acq_busy), .e2(e2), .sat(sat), .fine(fine), .lock(lock), .lol(lol)
+        .clk(ref_clk), .rst_n(rst_n), .clear(acq_start || lock_clear), .active(run),
+        .mask(acq_busy || kcal_mask), .e16(e16), .sat(sat), .fine(fine),
+        .codes_top(aif == 3'd7 && cap == 5'd0), .codes_bottom(aif == 3'd0 && cap == 5'd31),
+        .lock(lock_raw), .lol(lol)
     );
-
-    // Not in this build (next issue): the search and the loop-gain tuning.
-    assign search_fail = 1'b0;
-    assign cal_done    = 1'b0;
-    assign d           = 3'd0;
 endmodule

@@ -1,13 +1,4 @@
-// tb_filter: RTL bench of the loop filter, the TDC decode and the start
-// sequence (Icarus). Every REF cycle it compares the filter with a reference
-// written from the architecture's equations (section Loop):
-//   I += Ki*e, FINE = clamp(round(I + Kp*e), 0, 255), Kp = 8*2^s, Ki = 2^-3*2^s,
-//   e = code - 15.5, one REF cycle of latency, I within 0 ... 255,
-//   acquisition: I held while saturated, then HOLD cycles with I held and
-//   Kp doubled, then ACQ cycles with Kp doubled, then nominal.
-// Stimulus: random TDC codes with a fixed seed, clean and with bubbles, at
-// s = -1, 0, +1, from several presets, saturated runs and rail runs.
-// Prints "checks = N" and "failures = M"; exits non-zero on a failure.
+// tb_filter: the loop filter and the TDC decode against the filter's equations
 `timescale 1ps/1ps
 module tb_filter;
     localparam real T_REF = 8000.0;            // 125 MHz, ps
@@ -24,10 +15,14 @@ module tb_filter;
     logic [7:0] i_preset = 8'd128, hold_len = 8'd8, acq_len = 8'd24;
     logic signed [2:0] s = 3'sd0;
     logic [7:0] fine; logic [3:0] fb; logic [14:0] fu; logic [15:0] i_acc; logic acq_busy;
+    // without dither the error in 1/16 steps is 8·e2
+    logic signed [9:0] e16;
+    assign e16 = 10'(e2) * 10'sd8;
     leeway_filter u_f (.clk(clk), .rst_n(rst_n), .run(run), .load(load), .i_preset(i_preset),
         .save(1'b0), .restore(1'b0),
-        .s(s), .acq_start(acq_start), .hold_len(hold_len), .acq_len(acq_len), .e2(e2),
-        .sat(sat), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy));
+        .s(s), .acq_start(acq_start), .hold_len(hold_len), .acq_len(acq_len), .e16(e16),
+        .sat(sat), .force_fine(1'b0), .force_ofs(7'sd0), .i_move(1'b0), .i_delta(20'sd0),
+        .fine_ofs(8'sd0), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy));
 
     int checks = 0, failures = 0;
     task automatic check(input bit ok, input string what);

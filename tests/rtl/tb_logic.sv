@@ -1,10 +1,4 @@
-// tb_logic: RTL bench of leeway_logic as this build holds it (Icarus): the
-// start sequence, the TDC's sample and reset timing, registers, lock and loss
-// of lock, standby and wake (architecture, Sequences), and the codes-valid
-// rule (second review of the plan, case 5: a standby before the first lock
-// must not let the wake trust unfinished codes). The TDC is stood in for by a
-// thermometer word that the bench sets after each rising REF edge.
-// Prints "checks = N" and "failures = M"; exits non-zero on a failure.
+// tb_logic: the start from preset codes, TDC timing, registers, lock, standby and wake
 `timescale 1ps/1ps
 module tb_logic;
     localparam int T_REF = 8000;
@@ -18,8 +12,10 @@ module tb_logic;
     wire [7:0] pre; wire [15:0] rdata;
     always #(T_REF/2) ref_clk = ~ref_clk;
 
+    // search, tuning, tracking and dither off: the start from preset codes
     leeway_logic #(.P_AIC(2'd1), .P_CAP(5'd19), .P_AIF(3'd5), .P_GCB(4'd3), .P_FINE(8'd140),
-                   .P_PRE(8'h0F), .P_PSEL(1'b1), .P_BIAS_LEN(8'd4), .P_DCO_LEN(8'd3)) dut (
+                   .P_PRE(8'h0F), .P_PSEL(1'b1), .P_BIAS_LEN(8'd4), .P_DCO_LEN(8'd3),
+                   .P_WAKE_LEN(8'd3), .P_CTRL(4'b0000)) dut (
         .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .tdc_q(tdc_q), .j(j),
         .addr(addr), .wdata(wdata), .we(we), .aic(aic), .cap(cap), .aif(aif), .fb(fb),
         .fu(fu), .gcb(gcb), .en_dco(en_dco), .en_div(en_div), .div_rst_n(div_rst_n),
@@ -57,7 +53,7 @@ module tb_logic;
     initial begin
         repeat (2) @(posedge ref_clk);
         #10 rst_n = 1;
-        // --- cold start: bias, DCO on, align, run ---------------------------
+        // cold start: bias, DCO on, align, run
         check(!en_dco && !en_div && !en_tdc && !en_out && !div_rst_n, "all off after reset");
         check(aic == 1 && cap == 19 && aif == 5 && gcb == 3, "codes at their presets");
         check(pre == 8'h0F && psel == 1'b1, "pre and psel at their presets");
@@ -82,13 +78,13 @@ module tb_logic;
         check(fine == 8'd140, $sformatf("the release edge's sample leaves FINE at its preset (%0d)", fine));
         cycle(16);
         check(fine == 8'd148, $sformatf("the next sample drives it: code 16, e = +0.5, acquisition Kp 16 (%0d, want 148)", fine));
-        // --- acquisition from saturation, then lock -------------------------
+        // acquisition from saturation, then lock
         cycles(32, 3);                            // DIV late: saturated high
         check(fine == 8'd255, $sformatf("saturated high drives FINE to its top (%0d)", fine));
         check(!lol, "no loss of lock while acquiring");
         for (k = 0; k < 80; k++) cycle(15 + (k % 2));   // in lock: 15, 16, 15, ...
         check(lock, "lock after acquisition and 16 in-band cycles");
-        // --- standby keeps the codes, wake restores I -----------------------
+        // standby keeps the codes, wake restores I
         cycles(15, 5);
         read(5'd8); check((rd & 16'h0020) != 0, $sformatf("codes valid once locked (status %h)", rd));
         read(5'd9); fine_lock = (rd + 128) >> 8;          // I, rounded: FINE at wake
@@ -109,18 +105,43 @@ module tb_logic;
         check(n == 4, $sformatf("wake: divider released after 3 DCO cycles and one align cycle (took %0d)", n));
         for (k = 0; k < 60; k++) cycle(15 + (k % 2));
         check(lock, "relock after wake");
-        // --- loss of lock: saturated 4 cycles after acquisition -------------
+        // loss of lock: saturated 4 cycles after acquisition
         cycles(0, 6);
         check(lol && !lock, "loss of lock after 4 saturated cycles");
-        // --- registers: write and read back --------------------------------
+        // registers: write and read back
         write(5'd0, {2'b0, 4'd9, 3'd2, 5'd7, 2'd3});
         check(aic == 3 && cap == 7 && aif == 2 && gcb == 9, "codes written through the register bus");
         read(5'd0); check(rd == {2'b0, 4'd9, 3'd2, 5'd7, 2'd3}, "codes read back");
         write(5'd2, {7'b0, 1'b0, 8'hF0});
         check(pre == 8'hF0 && psel == 1'b0, "pre and psel written");
         read(5'd2); check(rd == 16'h00F0, "pre and psel read back");
-        check(search_fail == 0 && cal_done == 0, "search and tuning not in this build: flags low");
-        // --- case 5: standby during the cold start, before any lock ---------
+        check(search_fail == 0 && cal_done == 1, "no search: search_fail low; cal_done set by the first lock");
+        // registers: range checks, the refused flag, the FINE offset
+        read(5'd8); check((rd & 16'h0040) == 0, "no write refused yet");
+        write(5'd1, {5'b0, 3'b100, 8'd60});       // s = -4 is out of range
+        read(5'd1); check(rd[10:8] != 3'b100, "a write of s = -4 is refused");
+        read(5'd8); check((rd & 16'h0040) != 0, "and flagged in the status");
+        write(5'd2, {7'b0, 1'b0, 8'h05});         // 00000101 is no Johnson state
+        check(pre == 8'hF0, "a preset that is no Johnson state is refused");
+        write(5'd4, 16'h0100);                    // DCO-on cycles 0
+        read(5'd4); check(rd[7:0] != 8'd0, "zero DCO-on cycles refused");
+        write(5'd20, 16'd255);                    // k below 1.0
+        read(5'd20); check(rd == 16'd333, $sformatf("k(4) below 1.0 refused (reads %0d)", rd));
+        write(5'd20, 16'd300);
+        read(5'd20); check(rd == 16'd300, "k(4) written");
+        read(5'd8); check((rd & 16'h0040) == 0, "an accepted write clears the refused flag");
+        write(5'd9, 16'd1);                       // read-only
+        read(5'd8); check((rd & 16'h0040) != 0, "a write to a read-only register is refused");
+        write(5'd15, 16'd20000);
+        read(5'd15); check(rd == 16'd20000, "G* written");
+        write(5'd5, {1'b0, 4'd6, 4'd5, 3'd3, 4'b0000});
+        read(5'd5); check(rd == {1'b0, 4'd6, 4'd5, 3'd3, 4'b0000}, "control register read back");
+        write(5'd7, 16'hFF80);                    // -128
+        read(5'd7); check(rd == 16'hFF80, "FINE offset -128 written");
+        write(5'd7, 16'h0080);                    // +128 is out of range
+        read(5'd7); check(rd == 16'hFF80, "FINE offset +128 refused");
+        write(5'd7, 16'd0);
+        // standby during the cold start, before any lock
         #100 rst_n = 0;
         @(posedge ref_clk); #10 rst_n = 1;
         cycles(0, 5);                             // DCO on, codes not yet valid

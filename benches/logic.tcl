@@ -1,0 +1,131 @@
+# logic.tcl: the logic's reset test and its cases around the behavioural loop
+
+source [file join [file dirname [info script]] lib sim.tcl]
+source [file join [file dirname [info script]] lib logic.tcl]
+
+# Keys a case file may set: the bench's loop and expectations (plusargs of
+# tb_loop), and parameters of the logic (P_..., compiled in).
+set CASE_KEYS {
+    about center_off aic_step cap_step aif_step kdco k_list k_scale cap_mismatch
+    dt_ps tdc_ofs_ps t0_ps dither_ratio t_div_ps od_ps j_skew_ps j_bit_skew_ps
+    temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
+    standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
+    fine_step expect_fail expect_gcb expect_carry expect_lol n_wakes seed fine_window
+}
+set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
+set STANDBY_AT {none search tuning carry}
+set VVP_SECONDS 300   ;# a case that runs longer has hung
+
+set dir [sim::rundir logic]
+
+# Run a compiled bench; its output, or a loud failure. A bench that found
+# failures may exit non-zero, as long as it printed its counts.
+proc run_vvp {dir vvp plusargs log} {
+    global VVP_SECONDS
+    set cmd [list timeout $VVP_SECONDS vvp -n $vvp {*}$plusargs]
+    if {$sim::nice > 0} { set cmd [linsert $cmd 0 nice -n $sim::nice] }
+    set rc [catch {exec {*}$cmd >& $log} err opts]
+    set f [open $log]
+    set out [read $f]
+    close $f
+    if {$rc && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"
+        && [lindex [dict get $opts -errorcode] 2] == 124} {
+        sim::fail "$vvp hung (no end within $VVP_SECONDS s; log $log)"
+    }
+    if {![regexp -line {^checks = (\d+)$} $out -> checks] ||
+        ![regexp -line {^failures = (\d+)$} $out -> failures]} {
+        sim::fail "no 'checks' and 'failures' lines from $vvp (log $log, run folder $dir)"
+    }
+    if {$rc && $failures == 0} { sim::fail "$vvp exited with an error (log $log): $err" }
+    return [list $checks $failures $out]
+}
+
+proc compile {dir top tb params out} {
+    set args {}
+    dict for {k v} $params { lappend args -P $top.$k=$v }
+    set log [file rootname $out].iverilog.log
+    if {[catch {exec iverilog -g2012 -s $top {*}$args -o $out {*}[logic::sources] $tb 2> $log} err]} {
+        sim::fail "iverilog ($top) failed: see $log"
+    }
+}
+
+# A case file: 'key = value' lines and '#' comments; anything else fails.
+proc read_case {path} {
+    global CASE_KEYS CASE_PARAMS STANDBY_AT
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set plus {}
+    set params {}
+    set seen {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            sim::fail "$path:$n: cannot read '$line'"
+        }
+        set value [string trim $value]
+        if {$key in $seen} { sim::fail "$path:$n: '$key' is set twice" }
+        lappend seen $key
+        if {$key in $CASE_PARAMS} {
+            if {![regexp {^(\d+'[bdh][0-9a-fA-F_]+|\d+)$} $value]} {
+                sim::fail "$path:$n: $key = '$value' is not a parameter value"
+            }
+            dict set params $key $value
+        } elseif {$key in $CASE_KEYS} {
+            if {$key eq "about"} continue
+            if {$key eq "standby_at"} {
+                if {$value ni $STANDBY_AT} { sim::fail "$path:$n: standby_at = '$value' unknown" }
+            } elseif {$key eq "k_list"} {
+                set ks [split [string map {" " ""} $value] ,]
+                if {[llength $ks] != 16 || [lsearch -not [lmap k $ks {string is double -strict $k}] 1] >= 0} {
+                    sim::fail "$path:$n: k_list needs 16 numbers, comma-separated"
+                }
+                set value [join $ks ,]
+            } elseif {![string is double -strict $value]} {
+                sim::fail "$path:$n: $key = '$value' is not a number"
+            }
+            lappend plus "+$key=$value"
+        } else {
+            sim::fail "$path:$n: unknown key '$key'"
+        }
+    }
+    return [list $params $plus]
+}
+
+set total_checks 0
+set total_failures 0
+
+# reset test: no unknown output
+set vvp [file join $dir tb_reset.vvp]
+compile $dir tb_reset [sim::path tests/rtl/tb_reset.sv] {} $vvp
+lassign [run_vvp $dir $vvp {} [file join $dir tb_reset.log]] c f
+puts [format "%-28s checks %6d  failures %d" reset $c $f]
+incr total_checks $c
+incr total_failures $f
+
+# closed-loop cases
+set cases [lsort [glob -nocomplain [sim::path tests/cases/logic]/*.case]]
+if {[llength $cases] == 0} { sim::fail "no case files in tests/cases/logic (run folder $dir)" }
+set tb [sim::path tests/rtl/tb_loop.sv]
+foreach path $cases {
+    set name [file rootname [file tail $path]]
+    lassign [read_case $path] params plus
+    set vvp [file join $dir $name.vvp]
+    compile $dir tb_loop $tb $params $vvp
+    lassign [run_vvp $dir $vvp [linsert $plus 0 +name=$name] [file join $dir $name.log]] c f out
+    if {![regexp -line "^case $name: checks = $c failures = $f\$" $out]} {
+        sim::fail "case $name printed no summary line (log $dir/$name.log)"
+    }
+    puts [format "%-28s checks %6d  failures %d" $name $c $f]
+    foreach line [split $out \n] {
+        if {[string match "FAIL *" $line] || [string match "case $name: *" $line]} { puts "    $line" }
+    }
+    incr total_checks $c
+    incr total_failures $f
+}
+
+puts "failures = $total_failures"
+puts "checks = $total_checks"

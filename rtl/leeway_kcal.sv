@@ -1,0 +1,539 @@
+// Calibration after the first lock, and the frequency step of a wake. With I
+// held at GCB 0, a -16/+16/-16 LSB FINE ramp and a least-squares fit of the TDC
+// error give G0, from which s and GCB are chosen and then verified by a second
+// ramp. The AIF step A and the residual r = nA - C of trading one CAP code for
+// n AIF codes come from TDC slopes with FINE held, and re-centring moves
+// round((I - 128)/A) AIF codes out of I. On a wake the TDC slope with FINE held
+// at the stored I gives the frequency offset, which goes into AIF and CAP at
+// once and leaves the remainder in I.
+`timescale 1ps/1ps
+module leeway_kcal #(
+    parameter logic [15:0] P_G = 16'd14156,   // G, Q20, until measured
+    parameter logic [11:0] P_A = 12'd768,     // A, Q4
+    parameter logic [15:0] P_C = 16'd3280     // C, Q4
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               start_cal,
+    input  logic               start_wake,
+    input  logic               abort,
+    input  logic signed [9:0]  e16,
+    input  logic               sat,
+    input  logic               locked,       // lock detector (cleared through lock_clear)
+    input  logic [4:0]         cap,
+    input  logic [2:0]         aif,
+    input  logic [3:0]         gcb,
+    input  logic signed [2:0]  s,
+    input  logic [2:0]         n,
+    input  logic [15:0]        gstar,        // Q20
+    input  logic [159:0]       ktab,         // k(GCB), Q8, 10 bits each
+    input  logic [3:0]         wake_n,
+    input  logic               wake_first,   // the wake's first look
+    input  logic [15:0]        i_acc,        // I, 8.8
+    input  logic               later_ok,     // the landing may still move 250 ps later
+    input  logic               earlier_ok,   // ... or earlier
+    output logic               steer_later,  // move it now (combinational)
+    output logic               steer_earlier,
+    output logic               force_fine,
+    output logic signed [6:0]  force_ofs,
+    output logic               lock_clear,
+    output logic               mask,         // loss of lock masked
+    output logic               upd,
+    output logic [4:0]         cap_o,
+    output logic [2:0]         aif_o,
+    output logic [3:0]         gcb_o,
+    output logic signed [2:0]  s_o,
+    output logic               i_move,
+    output logic signed [19:0] i_delta,
+    output logic               done,
+    output logic               again,        // the wake's slope stopped short or moved codes
+    output logic               none,         // ... or found no sample in range
+    output logic [15:0]        g0,
+    output logic [15:0]        g,
+    output logic [11:0]        a,
+    output logic [15:0]        c,
+    output logic signed [13:0] r
+);
+    typedef enum logic [4:0] {
+        IDLE, GCB0, WAIT, RAMP, FIT1, FIT2, FIT3, FIT4, FIT5, RDIV, SEL, SETG, CHECK, KDIV, GMUL, INV,
+        INVW, STEP, SDIV, RECEN, RT1, RT2, FIN, CDONE, WMEAS, WCALC, WMUL
+    } state_t;
+    state_t st, after_wait;
+
+    logic [9:0]  cnt;
+    logic        verify, recomputed, wake_mode, step_c;
+    logic [15:0] g1, ginv;
+    logic [4:0]  cap_base;
+    logic [2:0]  aif_base;
+    logic signed [1:0] step_dir;
+
+    // error in range for a fit: |e| <= 13, not saturated
+    logic usable;
+    assign usable = !sat && (e16 >= -10'sd208) && (e16 <= 10'sd208);
+
+    // FINE offset in ramp cycle cnt. ucum is the offset (in 16 LSB, sign
+    // flipped) summed over the cycles that the sample read at this edge has
+    // seen. The verifying ramp at s >= 0 (G at G* or below) steps 32 LSB, for
+    // about the same swing of the TDC error as the first ramp at G*.
+    logic signed [6:0] ramp_ofs;
+    logic signed [6:0] ucum, ramp_unit;
+    assign ramp_unit = (verify && s >= 0) ? 7'sd2 : 7'sd1;
+    assign ramp_ofs  = ((cnt < 10'd12 || cnt >= 10'd36) ? -7'sd16 : 7'sd16) * ((verify && s >= 0) ? 7'sd2 : 7'sd1);
+
+    // least-squares fit
+    logic               ls_clear, ls_add, ls_first, ls_calc;
+    logic signed [6:0]  ls_k, ls_x;
+    logic [5:0]         ls_n;
+    logic signed [61:0] num3;
+    logic signed [57:0] den3;
+    logic signed [31:0] num2;
+    leeway_lsfit u_fit (
+        .clk(clk), .rst_n(rst_n), .clear(ls_clear), .add(ls_add), .first(ls_first), .k(ls_k), .x(ls_x),
+        .e(e16), .calc(ls_calc), .n(ls_n), .num3(num3), .den3(den3), .num2(num2));
+    logic [50:0] num_mag;
+    logic [47:0] den_mag;
+    assign num_mag = (num3 < 0) ? ((-num3 > 62'sh7_FFFF_FFFF_FFFF) ? '1 : 51'(-num3))
+                                : (( num3 > 62'sh7_FFFF_FFFF_FFFF) ? '1 : 51'(num3));
+    assign den_mag = (den3 <= 0) ? 48'd0 : (den3 > 58'sh7FFF_FFFF_FFFF) ? '1 : 48'(den3);
+
+    // shared divider
+    logic        dv_start, dv_done;
+    logic [63:0] dv_num;
+    logic [47:0] dv_den;
+    logic [16:0] dv_q;
+    leeway_div #(.NW(64), .DW(48), .QW(17)) u_div (
+        .clk(clk), .rst_n(rst_n), .start(dv_start), .dividend(dv_num), .divisor(dv_den),
+        .done(dv_done), .quotient(dv_q));
+    logic [15:0] dv_q16;
+    assign dv_q16 = (dv_q > 17'hFFFF) ? 16'hFFFF : (dv_q == '0) ? 16'd1 : dv_q[15:0];
+
+    // s from G0: the largest s in -3..3 with G0·2^s <= G*
+    function automatic logic [22:0] scaled(input logic [15:0] v, input logic signed [2:0] sh);
+        if (sh >= 0) return 23'(v) << sh;
+        else         return 23'(v) >> (-sh);
+    endfunction
+    logic [15:0]       gsel;
+    logic signed [2:0] s_pick;
+    always_comb begin
+        s_pick = -3'sd3;
+        for (int k = -3; k <= 3; k++)
+            if (scaled(gsel, 3'(k)) <= 23'(gstar)) s_pick = 3'(k);
+    end
+    logic [9:0] k_of [16];
+    always_comb for (int i = 0; i < 16; i++) k_of[i] = ktab[10*i +: 10];
+    logic [32:0] prod, tgt, err_now, err_best;
+    logic [3:0]  gidx, gbest;
+    assign prod    = 33'(scaled(gsel, s_o)) * 33'(k_of[gidx]);
+    assign tgt     = 33'(gstar) << 8;
+    assign err_now = (prod > tgt) ? prod - tgt : tgt - prod;
+
+    // verification: |G1·2^s - G*| <= 9/128 G* (7 %)
+    logic [22:0] g1s;
+    logic [23:0] g_err;
+    logic        g_ok;
+    assign g1s   = scaled(g1, s);
+    assign g_err = (24'(g1s) > 24'(gstar)) ? 24'(g1s) - 24'(gstar) : 24'(gstar) - 24'(g1s);
+    assign g_ok  = (31'(g_err) << 7) <= 31'(gstar) * 31'd9;
+
+    // step patterns: AIF offset (A) or trade on (r) in pattern cycle i
+    function automatic logic signed [1:0] pat(input logic [9:0] i);
+        if (!step_c) return (i < 10'd8 || (i >= 10'd24 && i < 10'd32)) ? 2'sd1
+                          : (i < 10'd24) ? -2'sd1 : 2'sd0;
+        else         return (i >= 10'd8 && i < 10'd24) ? 2'sd1 : 2'sd0;
+    endfunction
+    logic [4:0] step_cap, cap_ref;
+    logic [2:0] step_aif, aif_ref;
+    logic signed [1:0] p_now;
+    always_comb begin
+        cap_ref = (cnt == 10'd0) ? cap : cap_base;
+        aif_ref = (cnt == 10'd0) ? aif : aif_base;
+        p_now   = pat(cnt);
+        step_cap = cap_ref;
+        step_aif = aif_ref;
+        if (!step_c) begin
+            step_aif = 3'($signed({1'b0, aif_ref}) + 4'(p_now));
+        end else if (p_now != 2'sd0) begin
+            if (4'(aif_ref) + 4'(n) <= 4'd7 && cap_ref != 5'd31) begin
+                step_cap = cap_ref + 5'd1; step_aif = aif_ref + n;
+            end else if (aif_ref >= n && cap_ref != 5'd0) begin
+                step_cap = cap_ref - 5'd1; step_aif = aif_ref - n;
+            end
+        end
+    end
+
+    // step measurements: |num3|·(1/G)/256 / den3, Q4; the sign says which way
+    logic        num_neg;
+    logic [19:0] q_mag;
+    assign q_mag = {3'b0, dv_q};
+
+    // retune: D into AIF (and one CAP trade), I keeps x - change
+    logic signed [19:0] rt_d, rt_x, rt_d2, rt_ex;
+    logic signed [4:0]  rt_q;
+    logic [4:0]         rt_cap;
+    logic signed [5:0]  rt_base, rt_from, rt_a1;
+    logic [2:0]         rt_anew;
+    logic signed [19:0] rt_change;
+    // 0.15 TDC step a cycle, about three times the rms error of a 12-sample
+    // slope (e is uniform over a step with the dither, 0.29 steps rms)
+    localparam logic signed [53:0] SLOPE_DEAD = 54'sd2516582;
+    logic signed [63:0] wake_prod;
+    logic signed [53:0] slope_q;
+    logic signed [19:0] wake_df;
+    assign wake_df = (wake_prod >>> 28 > 64'sd262143)  ?  20'sd262143
+                   : (wake_prod >>> 28 < -64'sd262143) ? -20'sd262143 : 20'(wake_prod >>> 28);
+
+    // a wake's ΔF goes straight from the product into the retune
+    logic signed [19:0] rt_din, rt_xin;
+    assign rt_din = wake_mode ? wake_df : rt_d;
+    assign rt_xin = wake_mode ? wake_df : rt_x;
+    leeway_retune u_rt (.d((st == RT2) ? rt_d2 : rt_din), .a(a), .q(rt_q));
+    always_comb begin
+        rt_from   = (st == RT2) ? rt_base : $signed({3'b0, aif});
+        rt_a1     = rt_from + 6'(rt_q);
+        rt_anew   = (rt_a1 < 0) ? 3'd0 : (rt_a1 > 6'sd7) ? 3'd7 : 3'(rt_a1);
+        rt_change = ((st == RT2) ? rt_ex : 20'sd0)
+                  + 20'($signed({1'b0, a})) * 20'($signed({3'b0, rt_anew}) - rt_from);
+    end
+
+    // wake: 1 / (n·Σk² - (Σk)²) for k = 0 ... n-1, Q20
+    function automatic logic [20:0] inv_den(input logic [5:0] m);
+        case (m)
+            6'd2: return 21'd1048576;    // 1/1
+            6'd3: return 21'd174763;    // 1/6
+            6'd4: return 21'd52429;    // 1/20
+            6'd5: return 21'd20972;    // 1/50
+            6'd6: return 21'd9986;    // 1/105
+            6'd7: return 21'd5350;    // 1/196
+            6'd8: return 21'd3121;    // 1/336
+            6'd9: return 21'd1942;    // 1/540
+            6'd10: return 21'd1271;   // 1/825
+            6'd11: return 21'd867;   // 1/1210
+            6'd12: return 21'd611;   // 1/1716
+            6'd13: return 21'd443;   // 1/2366
+            6'd14: return 21'd329;   // 1/3185
+            6'd15: return 21'd250;   // 1/4200
+            default: return 21'd193;  // 1/5440
+        endcase
+    endfunction
+    // After two samples, if the drift (two TDC steps a cycle or more, clear of
+    // the noise of two samples) will carry the phase out of the TDC before the
+    // slope has its samples, the landing moves 250 ps the other way (one psel
+    // switch) and the fit starts again; the next sample predates the switch
+    // and is skipped.
+    logic               skip, retuned;
+    logic signed [9:0]  e_last;
+    logic signed [10:0] room_low, room_high, drift_span;
+    assign room_low   = 11'(e_last) + 11'sd208;
+    assign room_high  = 11'sd208 - 11'(e_last);
+    logic [5:0] n_max;
+    assign n_max      = wake_first ? {2'b0, wake_n} : 6'd8;
+    assign drift_span = 11'(num2) * 11'($signed(n_max) - 7'sd1);
+    assign steer_later   = (st == WMEAS) && !skip && ls_n == 6'd2 && later_ok
+                        && num2 <= -32'sd32 && -drift_span > room_low;
+    assign steer_earlier = (st == WMEAS) && !skip && ls_n == 6'd2 && earlier_ok
+                        && num2 >= 32'sd32 && drift_span > room_high;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                  e_last <= '0;
+        else if (ls_add || ls_first) e_last <= e16;
+
+
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st <= IDLE; after_wait <= IDLE; cnt <= '0; verify <= 1'b0; recomputed <= 1'b0;
+            wake_mode <= 1'b0; step_c <= 1'b0; g0 <= P_G; g1 <= P_G; g <= P_G;
+            ginv <= 16'd18962; a <= P_A; c <= P_C;
+            r <= 14'($signed(32'(4 * 32'(P_A)) - 32'(P_C)));
+            cap_base <= '0; aif_base <= '0; step_dir <= 2'sd1;
+            ucum <= '0; gsel <= P_G; gidx <= '0; gbest <= '0; err_best <= '1;
+            upd <= 1'b0; cap_o <= '0; aif_o <= '0; gcb_o <= '0; s_o <= '0;
+            i_move <= 1'b0; i_delta <= '0; lock_clear <= 1'b0; done <= 1'b0;
+            dv_start <= 1'b0; dv_num <= '0; dv_den <= '0; ls_clear <= 1'b0; ls_calc <= 1'b0;
+            rt_d <= '0; rt_x <= '0; rt_d2 <= '0; rt_ex <= '0; rt_cap <= '0; rt_base <= '0;
+            wake_prod <= '0; slope_q <= '0; num_neg <= 1'b0; again <= 1'b0; none <= 1'b0; skip <= 1'b0; retuned <= 1'b0;
+        end else begin
+            upd <= 1'b0; i_move <= 1'b0; lock_clear <= 1'b0; done <= 1'b0;
+            dv_start <= 1'b0; ls_clear <= 1'b0; ls_calc <= 1'b0;
+            if (abort) begin
+                // a measurement step is undone; settled choices stay
+                if (st == STEP) begin
+                    upd <= 1'b1; cap_o <= cap_base; aif_o <= aif_base; gcb_o <= gcb; s_o <= s;
+                end
+                st <= IDLE;
+            end else case (st)
+                IDLE: begin
+                    cap_o <= cap; aif_o <= aif; gcb_o <= gcb; s_o <= s;
+                    if (start_cal) begin
+                        verify <= 1'b0; recomputed <= 1'b0; wake_mode <= 1'b0;
+                        st <= GCB0;
+                    end else if (start_wake) begin
+                        wake_mode <= 1'b1; cnt <= 10'd1; skip <= 1'b0;
+                        if (wake_first) retuned <= 1'b0;
+                        st <= WMEAS;
+                    end
+                end
+
+                // the first ramp runs at GCB 0
+                GCB0: begin
+                    cnt <= '0; ucum <= '0; ls_clear <= 1'b1;
+                    if (gcb != 4'd0) begin
+                        upd <= 1'b1; gcb_o <= 4'd0; cap_o <= cap; aif_o <= aif; s_o <= s;
+                        lock_clear <= 1'b1; after_wait <= RAMP; st <= WAIT;
+                    end else st <= RAMP;
+                end
+
+                // wait for the lock detector after a change (or give up)
+                WAIT: begin
+                    cnt <= cnt + 10'd1;
+                    if ((locked && cnt > 10'd1) || cnt == 10'd1023) begin
+                        cnt <= '0; ucum <= '0; ls_clear <= 1'b1;
+                        st <= after_wait;
+                    end
+                end
+
+                // FINE offset ramp, 48 cycles; samples 1 ... 49
+                RAMP: begin
+                    cnt <= cnt + 10'd1;
+                    if (cnt >= 10'd1)
+                        ucum <= ucum + (((cnt - 10'd1) < 10'd12 || (cnt - 10'd1) >= 10'd36) ? ramp_unit : -ramp_unit);
+                    if (cnt == 10'd49) st <= FIT1;
+                end
+                FIT1: begin ls_calc <= 1'b1; st <= FIT2; end
+                FIT2: st <= FIT3;
+                FIT3: st <= FIT4;
+                FIT4: st <= FIT5;
+                FIT5: begin
+                    // G, Q20: num3 / den3 in 1/16 TDC step per 16 LSB-cycles
+                    dv_num   <= (num3 <= 0) ? 64'd0 : 64'(num_mag) << 12;
+                    dv_den   <= den_mag;
+                    dv_start <= 1'b1;
+                    st <= RDIV;
+                end
+                RDIV: if (dv_done) begin
+                    if (verify) begin
+                        g1 <= dv_q16; st <= CHECK;
+                    end else begin
+                        g0 <= dv_q16; gsel <= dv_q16; st <= SEL; cnt <= '0;
+                    end
+                end
+
+                // s, then the GCB whose k brings G0·2^s·k nearest G*
+                SEL: begin
+                    if (cnt == 10'd0) begin
+                        s_o <= s_pick; gidx <= '0; err_best <= '1; gbest <= '0;
+                        cnt <= 10'd1;
+                    end else begin
+                        if (err_now < err_best) begin err_best <= err_now; gbest <= gidx; end
+                        gidx <= gidx + 4'd1;
+                        if (gidx == 4'd15) st <= SETG;
+                    end
+                end
+                SETG: begin
+                    upd <= 1'b1; gcb_o <= gbest; cap_o <= cap; aif_o <= aif;
+                    lock_clear <= 1'b1; cnt <= '0;
+                    if (!recomputed) begin verify <= 1'b1; after_wait <= RAMP; end
+                    else after_wait <= GMUL;
+                    st <= WAIT;
+                end
+
+                CHECK: begin
+                    if (g_ok) begin
+                        g <= g1; st <= INV;
+                    end else begin
+                        // recompute once from the verified gain: G0' = G1 / k(GCB)
+                        recomputed <= 1'b1;
+                        dv_num <= 64'(g1) << 8; dv_den <= 48'(k_of[gcb]); dv_start <= 1'b1;
+                        st <= KDIV;
+                    end
+                end
+                KDIV: if (dv_done) begin
+                    gsel <= dv_q16; st <= SEL; cnt <= '0;
+                end
+                GMUL: begin
+                    g <= 16'((32'(gsel) * 32'(k_of[gcb])) >> 8);
+                    st <= INV;
+                end
+
+                // 1/G, Q8
+                INV: begin
+                    dv_num <= 64'd1 << 28; dv_den <= 48'(g); dv_start <= 1'b1;
+                    st <= INVW;
+                end
+                INVW: if (dv_done) begin
+                    ginv <= dv_q16; step_c <= 1'b0;
+                    after_wait <= STEP; lock_clear <= 1'b1; cnt <= '0; st <= WAIT;
+                    // the AIF pattern needs a code on either side
+                    if (aif == 3'd0 || aif == 3'd7) begin
+                        upd <= 1'b1; cap_o <= cap; gcb_o <= gcb; s_o <= s;
+                        aif_o <= (aif == 3'd0) ? 3'd1 : 3'd6;
+                    end
+                end
+
+                // A, FINE held: AIF +1, -1, +1 for 8, 16 and 8 cycles around a
+                // code off the rails. r, FINE held: the CAP-for-n-AIF trade for
+                // 16 cycles between 8 at the base codes.
+                STEP: begin
+                    cnt <= cnt + 10'd1;
+                    if (cnt == 10'd0) begin
+                        cap_base <= cap; aif_base <= aif;
+                        if (!step_c) step_dir <= 2'sd1;
+                        else if (4'(aif) + 4'(n) <= 4'd7 && cap != 5'd31) step_dir <= 2'sd1;
+                        else if (aif >= n && cap != 5'd0) step_dir <= -2'sd1;
+                        else step_dir <= 2'sd0;
+                    end
+                    if (cnt >= 10'd2) ucum <= ucum + 7'(pat(cnt - 10'd2));
+                    if (cnt <= 10'd32) begin
+                        upd <= 1'b1; gcb_o <= gcb; s_o <= s;
+                        cap_o <= step_cap; aif_o <= step_aif;
+                    end
+                    if (cnt == 10'd34) begin
+                        ls_calc <= 1'b1;
+                        st <= SDIV;
+                    end
+                end
+                SDIV: begin
+                    cnt <= cnt + 10'd1;
+                    if (cnt == 10'd38) begin
+                        num_neg  <= num3 < 0;
+                        dv_num   <= 64'((128'(num_mag) * 128'(ginv)) >> 8);
+                        dv_den   <= den_mag;
+                        dv_start <= (ls_n >= 6'd24) && (step_dir != 2'sd0) && (den_mag != '0);
+                        if (!((ls_n >= 6'd24) && (step_dir != 2'sd0) && (den_mag != '0))) begin
+                            step_c <= 1'b1; cnt <= '0; lock_clear <= 1'b1;
+                            if (step_c) after_wait <= RECEN; else after_wait <= STEP;
+                            st <= WAIT;
+                        end
+                    end
+                    if (dv_done) begin
+                        // A = -slope / G per AIF code; r = -slope / G per trade
+                        if (!step_c) begin
+                            if (num_neg && dv_q != '0)
+                                a <= (dv_q > 17'd4095) ? 12'd4095 : dv_q[11:0];
+                        end else begin
+                            if (q_mag > 20'd8191) r <= (num_neg == (step_dir > 0)) ? 14'sd8191 : -14'sd8191;
+                            else r <= (num_neg == (step_dir > 0)) ? 14'(q_mag) : -14'(q_mag);
+                        end
+                        step_c <= 1'b1; cnt <= '0; lock_clear <= 1'b1;
+                        if (step_c) after_wait <= RECEN; else after_wait <= STEP;
+                        st <= WAIT;
+                    end
+                end
+
+                // re-centre: AIF by round((I - 128)/A), I by the same
+                RECEN: begin
+                    c <= 16'($signed(32'(n) * 32'(a)) - 32'(r));
+                    rt_d <= 20'(($signed({4'b0, i_acc}) - 20'sd32768) >>> 4);
+                    rt_x <= '0;
+                    st <= RT1;
+                end
+
+                // retune, step 1: AIF alone, or one CAP trade (not on a wake's
+                // refining look, whose few samples must not move CAP)
+                RT1: begin
+                    rt_cap <= cap;
+                    rt_x <= rt_xin;
+                    if (rt_a1 > 6'sd7 && cap != 5'd0 && !(wake_mode && retuned)) begin
+                        rt_cap <= cap - 5'd1; rt_ex <= -20'(r);
+                        rt_d2 <= rt_din + 20'(r);
+                        rt_base <= $signed({3'b0, aif}) - $signed({3'b0, n});
+                        st <= RT2;
+                    end else if (rt_a1 < 0 && cap != 5'd31 && !(wake_mode && retuned)) begin
+                        rt_cap <= cap + 5'd1; rt_ex <= 20'(r);
+                        rt_d2 <= rt_din - 20'(r);
+                        rt_base <= $signed({3'b0, aif}) + $signed({3'b0, n});
+                        st <= RT2;
+                    end else begin
+                        upd <= 1'b1; cap_o <= cap; aif_o <= rt_anew; gcb_o <= gcb; s_o <= s;
+                        i_move <= 1'b1; i_delta <= (rt_xin - rt_change) <<< 4;
+                        st <= FIN;
+                        if (wake_mode) begin
+                            done <= 1'b1; st <= IDLE; retuned <= 1'b1;
+                            if (rt_anew != aif) again <= 1'b1;
+                        end
+                    end
+                end
+                RT2: begin
+                    upd <= 1'b1; cap_o <= rt_cap; aif_o <= rt_anew; gcb_o <= gcb; s_o <= s;
+                    i_move <= 1'b1; i_delta <= (rt_x - rt_change) <<< 4;
+                    st <= FIN;
+                    if (wake_mode) begin done <= 1'b1; st <= IDLE; again <= 1'b1; retuned <= 1'b1; end
+                end
+                FIN: begin
+                    if (wake_mode) begin
+                        done <= 1'b1; st <= IDLE;
+                    end else begin
+                        after_wait <= CDONE; lock_clear <= 1'b1; cnt <= '0;
+                        st <= WAIT;
+                    end
+                end
+                CDONE: begin
+                    done <= 1'b1; st <= IDLE;
+                end
+
+                // wake: FINE held at the stored I, slope of the first usable samples
+                WMEAS: begin
+                    cnt <= cnt + 10'd1;
+                    skip <= steer_later || steer_earlier;
+                    if (steer_later || steer_earlier) cnt <= '0;
+                    else if (!skip && ((!usable && ls_n != 6'd0) || ls_n == n_max
+                                       || (cnt >= 10'd4 && ls_n == 6'd0)))
+                        st <= WCALC;
+                end
+                WCALC: begin
+                    // slope, 1/16 TDC step per cycle, Q20
+                    slope_q <= 54'(num2) * 54'($signed({1'b0, inv_den(ls_n)}));
+                    again <= ls_n < n_max;
+                    none  <= ls_n == 6'd0;
+                    // a look after a retune only refines: it needs 6 samples
+                    if (ls_n >= (retuned ? 6'd6 : 6'd2)) st <= WMUL;
+                    else begin done <= 1'b1; st <= IDLE; end
+                end
+                WMUL: begin
+                    // ΔF, Q4 = slope · (1/G) / 2^28. Before any retune a slope
+                    // inside the fit's own noise is left to the loop: the
+                    // stored I is exact for a wake at the storing temperature.
+                    wake_prod <= 64'(slope_q) * 64'($signed({1'b0, ginv}));
+                    if (!retuned && slope_q < SLOPE_DEAD && slope_q > -SLOPE_DEAD) begin
+                        done <= 1'b1; st <= IDLE;
+                    end else st <= RT1;
+                end
+                default: st <= IDLE;
+            endcase
+        end
+    end
+
+    // samples into the fits
+    always_comb begin
+        ls_add   = 1'b0;
+        ls_first = 1'b0;
+        ls_k     = '0;
+        ls_x     = '0;
+        case (st)
+            IDLE:  begin
+                       ls_first = start_wake;
+                       ls_add   = start_wake && usable;
+                   end
+            RAMP:  begin
+                       ls_add = (cnt >= 10'd1) && usable;
+                       ls_k = 7'(cnt) - 7'sd25; ls_x = ucum;
+                   end
+            STEP:  begin
+                       ls_add = (cnt >= 10'd1) && usable;
+                       ls_k = 7'(cnt) - 7'sd17;
+                       ls_x = ucum;
+                   end
+            WMEAS: begin
+                       ls_first = steer_later || steer_earlier;
+                       ls_add   = usable && ls_n < n_max && !skip && !ls_first;
+                       ls_k     = 7'(ls_n);
+                   end
+            default: ;
+        endcase
+    end
+
+    assign force_fine = (st == RAMP && cnt < 10'd48) || st == STEP
+                     || st == WMEAS || st == WCALC || st == WMUL
+                     || (wake_mode && (st == RT1 || st == RT2));
+    assign force_ofs  = (st == RAMP && cnt < 10'd48) ? ramp_ofs : 7'sd0;
+    assign mask       = (st != IDLE);
+endmodule

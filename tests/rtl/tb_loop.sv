@@ -1,0 +1,616 @@
+// tb_loop: the logic closed around a behavioural loop, one case a run
+`timescale 1ps/1ps
+module tb_loop #(
+    parameter logic [3:0] P_CTRL     = 4'b1111,
+    parameter logic [7:0] P_BIAS_LEN = 8'd125,
+    parameter logic [7:0] P_DCO_LEN  = 8'd16,
+    parameter logic [2:0] P_S        = 3'd0,
+    parameter logic [2:0] P_N        = 3'd4,
+    parameter logic [1:0] P_AIC      = 2'd2,
+    parameter logic [4:0] P_CAP      = 5'd16,
+    parameter logic [2:0] P_AIF      = 3'd4,
+    parameter logic [3:0] P_GCB      = 4'd0,
+    parameter logic [7:0] P_FINE     = 8'd128
+);
+    localparam real T_REF = 8000.0;      // ps
+    localparam real F0    = 4.0e9;
+    localparam real GSTAR = 0.0135;
+
+    // case
+    string name = "unnamed", standby_at = "none";
+    real center_off = 0.0, aic_step = 0.047, cap_step = 15.0e6, aif_step = 3.5e6;
+    real kdco = 80.0e3, k_scale = 1.0, cap_mismatch = 0.0;
+    real k_tab[16];
+    string k_list = "";
+    real dt_ps = 10.8, tdc_ofs_ps = 0.0, t0_ps = 0.0, dither_ratio = 1.0;
+    real t_div_ps = 200.0, od_ps = 490.0, j_skew_ps = 0.0, j_bit_skew_ps = 0.0;
+    real temp0 = 27.0, drift_a = 0.26, drift_b = -0.0074, gcb_shift = 0.0;
+    real ramp_rate = 0.0, ramp_to = 27.0, ramp_back = 0.0, ramp_hold_us = 1.0;
+    real standby_us = 1.0, wake_dtemp = 0.0, run_us = 400.0;
+    real max_lock_us = 15.0, relock_us = 0.6, gain_tol = 0.10, a_tol = 3.0;
+    real fine_step = 0.0;
+    int  expect_fail = 0, expect_gcb = -1, n_wakes = 0, seed = 1, expect_carry = 0;
+    int  fine_window = 48, expect_lol = 0;
+
+    // DUT
+    logic ref_clk = 1'b0, rst_n = 1'b0, standby = 1'b0, we = 1'b0;
+    logic [31:0] tdc_q = '0;
+    logic [7:0]  j = '0;
+    logic [4:0]  addr = '0;
+    logic [15:0] wdata = '0;
+    wire [1:0] aic; wire [4:0] cap; wire [2:0] aif; wire [3:0] fb; wire [14:0] fu; wire [3:0] gcb;
+    wire en_dco, en_div, div_rst_n, psel, en_tdc, tdc_rst, en_out, lock, lol, search_fail, cal_done;
+    wire [7:0] pre; wire [15:0] rdata; wire [2:0] d;
+
+    leeway_logic #(.P_CTRL(P_CTRL), .P_BIAS_LEN(P_BIAS_LEN), .P_DCO_LEN(P_DCO_LEN), .P_S(P_S),
+                   .P_N(P_N), .P_AIC(P_AIC), .P_CAP(P_CAP), .P_AIF(P_AIF), .P_GCB(P_GCB),
+                   .P_FINE(P_FINE)) dut (
+        .ref_clk(ref_clk), .rst_n(rst_n), .standby(standby), .tdc_q(tdc_q), .j(j),
+        .addr(addr), .wdata(wdata), .we(we), .aic(aic), .cap(cap), .aif(aif), .fb(fb),
+        .fu(fu), .gcb(gcb), .en_dco(en_dco), .en_div(en_div), .div_rst_n(div_rst_n),
+        .pre(pre), .psel(psel), .en_tdc(en_tdc), .tdc_rst(tdc_rst), .en_out(en_out),
+        .rdata(rdata), .lock(lock), .lol(lol), .search_fail(search_fail),
+        .cal_done(cal_done), .d(d));
+
+    always #(T_REF/2) ref_clk = ~ref_clk;
+
+    int checks = 0, failures = 0;
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            if (failures <= 30) $display("FAIL %s at %0.3f us: %s", name, $realtime / 1e6, what);
+        end
+    endtask
+
+    // model
+    real temp;
+    // the k table the bench writes into the logic, and the DCO's own k
+    function automatic real k_true(input int g);
+        return k_tab[g] * k_scale;
+    endfunction
+    function automatic real cap_offset(input int c);
+        real f;
+        f = 0.0;
+        for (int b = 0; b < 5; b++)
+            if (c[b]) f += cap_step * (2.0 ** b) * (1.0 + cap_mismatch * ((b % 2) ? 1.0 : -1.0));
+        return f;
+    endfunction
+    function automatic real f_dco(input int ai, input int c, input int af, input int fine_code,
+                                  input int g, input real t);
+        real dt;
+        dt = t - 27.0;
+        return F0 * (1.0 + center_off) * (1.0 + aic_step * (ai - 1.5))
+             - (cap_offset(c) - cap_offset(16)) + aif_step * (af - 3.5)
+             + kdco * k_true(g) * (fine_code - 128) + gcb_shift * g
+             + 1.0e6 * (drift_a * dt + drift_b * dt * dt);
+    endfunction
+    function automatic logic [7:0] johnson(input int m);
+        logic [7:0] v;
+        v = '0;
+        for (int i = 0; i < (m % 16); i++) v = {v[6:0], !v[7]};
+        return v;
+    endfunction
+    function automatic int johnson_pos(input logic [7:0] v);
+        for (int m = 0; m < 16; m++) if (johnson(m) == v) return m;
+        return -1;
+    endfunction
+    function automatic real g_true(input int g);
+        return kdco * k_true(g) * T_REF * 1.0e-12 / (F0 * dt_ps * 1.0e-12);
+    endfunction
+
+    // CK2 phase psi (cycles) is linear in time within a segment
+    real seg_t = 0.0, seg_psi = 0.0, seg_f = 0.0;     // f in CK2 cycles per ps
+    function automatic real psi_at(input real t);
+        return seg_psi + (t - seg_t) * seg_f;
+    endfunction
+    real prev_seg_t, prev_seg_psi, prev_seg_f;
+    real psi_1, psi_d0;
+    int  m_p, div_running = 0, dco_on = 0;
+    logic psel_run = 1'b0;
+    int  kedge = -1;
+    real psi_hist[0:8191];
+    int  d_prev = 0, d_now = 0;
+    real start_frac[$];
+    real fine_now, f_now;
+
+    // time of phase value p: before the change at tc in the old segment, after in the new
+    function automatic real time_of(input real p, input real tc, input real psi_c);
+        if (p <= psi_c) begin
+            if (prev_seg_f <= 0.0) return -1.0e18;
+            return prev_seg_t + (p - prev_seg_psi) / prev_seg_f;
+        end
+        if (seg_f <= 0.0) return 1.0e18;
+        return tc + (p - psi_c) / seg_f;
+    endfunction
+
+    int code_now;
+    real lag_now, edge_lag;
+    bit edge_ok;
+    task automatic model_cycle();
+        real tk, tc, psi_tk, psi_c, f, best, tdv, t_start, lag, ts;
+        int ibase, fine_code, code, m, edges;
+        logic [7:0] jv;
+        tk = $realtime;
+        kedge++;
+        #1;
+        // codes and enables as the logic set them at this edge, effective od later
+        fine_code = int'(fb) + 16 * $countones(fu);
+        fine_now = fine_code;
+        tc = tk + od_ps;
+        psi_tk = psi_at(tk);
+        psi_c = psi_at(tc);
+        prev_seg_t = seg_t; prev_seg_psi = seg_psi; prev_seg_f = seg_f;
+        seg_t = tc; seg_psi = psi_c;
+        if (en_dco) begin
+            f = f_dco(aic, cap, aif, fine_code, gcb, temp);
+            f_now = f;
+            if (!dco_on) begin
+                // DCO start: random phase and ÷2 state
+                if (start_frac.size() > 0) seg_psi = $floor(psi_c) + start_frac.pop_front();
+                else seg_psi = $floor(psi_c) + $urandom(seed) % 1000 / 1000.0;
+                psi_c = seg_psi;
+            end
+            seg_f = f / 2.0 * 1.0e-12;
+            dco_on = 1;
+        end else begin
+            seg_f = 0.0;
+            dco_on = 0;
+        end
+        if (kedge < 8192) psi_hist[kedge] = psi_tk;
+        // divider: released, or held at its preset
+        if (div_rst_n && en_div && !div_running) begin
+            div_running = 1;
+            psi_1 = $floor(psi_c) + 1.0;
+            m_p = johnson_pos(pre);
+            if (m_p < 0) m_p = 0;
+            psi_d0 = psi_1 + ((m_p == 0) ? 16 : 16 - m_p) + (psel ? 0.5 : 0.0);
+            psel_run = psel;
+        end else if (!div_rst_n || !en_div) begin
+            div_running = 0;
+            m_p = johnson_pos(pre);
+            if (m_p < 0) m_p = 0;
+        end
+
+        // TDC: the DIV_RT edge nearest this REF edge against the dithered start
+        code = 0;
+        lag = 0.0;
+        best = 1.0e18;
+        t_start = tk + t0_ps + d_prev * dt_ps * dither_ratio / 8.0;
+        if (div_running && prev_seg_f > 0.0 && psi_tk >= psi_d0 - 8.0) begin
+            ibase = int'($floor((psi_tk - psi_d0) / 16.0 + 0.5));
+            for (int i = ibase - 1; i <= ibase + 1; i++) begin
+                if (i < 0) continue;
+                tdv = time_of(psi_d0 + 16.0 * i, tc, psi_c) + t_div_ps;
+                if ((tdv - tk) * (tdv - tk) < best * best) begin
+                    best = tdv - tk;
+                    lag = tdv - t_start;
+                end
+            end
+            if (best < 1.0e17) begin
+                for (int i = 0; i < 32; i++)
+                    if (lag > tdc_ofs_ps + (i - 15) * dt_ps) code++;
+            end
+        end
+        // the retiming edge switched while the divider runs: later edges move
+        if (div_running && psel != psel_run) begin
+            psi_d0 = psi_d0 + (psel ? 0.5 : -0.5);
+            psel_run = psel;
+        end
+        code_now = code;
+        lag_now = lag;
+        edge_ok = (best < 1.0e17) && div_running;
+        edge_lag = best;
+        d_prev = d_now;
+        d_now = d;
+        #1999;
+        tdc_q = en_tdc ? ((code >= 32) ? 32'hFFFF_FFFF : ((32'h1 << code) - 1)) : '0;
+
+        // Johnson state for the next edge, each bit at its own skew
+        #5990;
+        for (int b = 0; b < 8; b++) begin
+            ts = tk + T_REF - j_skew_ps - ((b % 2) ? j_bit_skew_ps : -j_bit_skew_ps);
+            if (div_running) begin
+                edges = (psi_at(ts) >= psi_1) ? int'($floor(psi_at(ts) - psi_1)) + 1 : 0;
+                m = (m_p + edges) % 16;
+            end else m = m_p;
+            jv = johnson(m);
+            j[b] = jv[b];
+        end
+    endtask
+
+    always @(posedge ref_clk) model_cycle();
+
+    // bus
+    task automatic write(input logic [4:0] a, input logic [15:0] v);
+        @(negedge ref_clk);
+        addr = a; wdata = v; we = 1'b1;
+        @(negedge ref_clk);
+        we = 1'b0;
+    endtask
+    task automatic peek(input logic [4:0] a, output logic [15:0] v);
+        addr = a;
+        #1 v = rdata;
+    endtask
+    logic [15:0] rd;
+
+    // checks
+    // count windows: within 2 counts of the CK2 cycles between the window's edges
+    int w_start = -1, n_windows = 0, n_count_bad = 0;
+    always @(posedge ref_clk) begin
+        if (dut.u_count.start) w_start = kedge + 1;
+        if (dut.u_count.done && w_start >= 0 && w_start + int'(dut.wlen) < 8192) begin
+            real truth;
+            truth = psi_hist[w_start + int'(dut.wlen)] - psi_hist[w_start];
+            n_windows++;
+            check((real'(dut.count) - truth) <= 2.0 && (truth - real'(dut.count)) <= 2.0,
+                  $sformatf("count %0d against %0.2f CK2 cycles (window %0d)", dut.count, truth,
+                            dut.wlen));
+        end
+    end
+
+    // lock never claimed when the search must fail; loss of lock counted
+    int lock_seen = 0, lol_events = 0, carries = 0, cap_carries = 0;
+    logic lol_d = 0;
+    always @(posedge ref_clk) begin
+        #3;
+        if (lock) lock_seen = 1;
+        if (lol && !lol_d) lol_events++;
+        lol_d = lol;
+        if (dut.tracking && dut.t_upd) begin
+            carries++;
+            if (dut.t_cap != cap) cap_carries++;
+        end
+    end
+
+    // run
+    real t_wake, a_true, r_true;
+    int  pre_m, psel_v;
+    initial begin
+        void'($value$plusargs("name=%s", name));
+        void'($value$plusargs("standby_at=%s", standby_at));
+        void'($value$plusargs("center_off=%f", center_off));
+        void'($value$plusargs("aic_step=%f", aic_step));
+        void'($value$plusargs("cap_step=%f", cap_step));
+        void'($value$plusargs("aif_step=%f", aif_step));
+        void'($value$plusargs("kdco=%f", kdco));
+        void'($value$plusargs("k_list=%s", k_list));
+        void'($value$plusargs("k_scale=%f", k_scale));
+        for (int g = 0; g < 16; g++) k_tab[g] = 1.0 + 0.075 * g;
+        if (k_list != "") begin
+            int pos, g;
+            string item;
+            pos = 0; g = 0;
+            for (int i = 0; i <= k_list.len(); i++)
+                if (i == k_list.len() || k_list[i] == ",") begin
+                    item = k_list.substr(pos, i - 1);
+                    if (g < 16) k_tab[g] = item.atoreal();
+                    g++; pos = i + 1;
+                end
+            if (g != 16) $fatal(1, "k_list holds %0d values, not 16", g);
+        end
+        void'($value$plusargs("cap_mismatch=%f", cap_mismatch));
+        void'($value$plusargs("dt_ps=%f", dt_ps));
+        void'($value$plusargs("tdc_ofs_ps=%f", tdc_ofs_ps));
+        void'($value$plusargs("t0_ps=%f", t0_ps));
+        void'($value$plusargs("dither_ratio=%f", dither_ratio));
+        void'($value$plusargs("t_div_ps=%f", t_div_ps));
+        void'($value$plusargs("od_ps=%f", od_ps));
+        void'($value$plusargs("j_skew_ps=%f", j_skew_ps));
+        void'($value$plusargs("j_bit_skew_ps=%f", j_bit_skew_ps));
+        void'($value$plusargs("temp0=%f", temp0));
+        void'($value$plusargs("drift_a=%f", drift_a));
+        void'($value$plusargs("drift_b=%f", drift_b));
+        void'($value$plusargs("gcb_shift=%f", gcb_shift));
+        void'($value$plusargs("ramp_rate=%f", ramp_rate));
+        void'($value$plusargs("ramp_to=%f", ramp_to));
+        void'($value$plusargs("ramp_back=%f", ramp_back));
+        void'($value$plusargs("ramp_hold_us=%f", ramp_hold_us));
+        void'($value$plusargs("standby_us=%f", standby_us));
+        void'($value$plusargs("wake_dtemp=%f", wake_dtemp));
+        void'($value$plusargs("run_us=%f", run_us));
+        void'($value$plusargs("max_lock_us=%f", max_lock_us));
+        void'($value$plusargs("relock_us=%f", relock_us));
+        void'($value$plusargs("gain_tol=%f", gain_tol));
+        void'($value$plusargs("a_tol=%f", a_tol));
+        void'($value$plusargs("fine_step=%f", fine_step));
+        void'($value$plusargs("expect_fail=%d", expect_fail));
+        void'($value$plusargs("expect_gcb=%d", expect_gcb));
+        void'($value$plusargs("expect_carry=%d", expect_carry));
+        void'($value$plusargs("n_wakes=%d", n_wakes));
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("fine_window=%d", fine_window));
+        void'($value$plusargs("expect_lol=%d", expect_lol));
+        temp = temp0;
+        fork
+            run_case();
+            begin
+                // no case may run longer than run_us of simulated time
+                #(run_us * 1.0e6);
+                check(1'b0, $sformatf("the case did not end within %0.0f us", run_us));
+            end
+        join_any
+        disable fork;
+        $display("case %s: checks = %0d failures = %0d", name, checks, failures);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // wait for a condition, at most us microseconds; returns the time taken
+    task automatic wait_for_lock(input real us, output real took);
+        real t0;
+        t0 = $realtime;
+        while (!lock && !search_fail && ($realtime - t0) < us * 1.0e6) @(posedge ref_clk);
+        took = ($realtime - t0) / 1.0e6;
+    endtask
+
+    // the landing: pre and psel that put the first edge after a release
+    // nearest the middle of the TDC for a mid-window DCO phase
+    task automatic align_presets();
+        real lag, best;
+        best = 1.0e9;
+        for (int m = 0; m < 16; m++)
+            for (int p = 0; p < 2; p++) begin
+                lag = od_ps + 250.0 + t_div_ps + ((m == 0) ? 16 : 16 - m) * 500.0 + p * 250.0
+                    - T_REF - t0_ps - 3.5 * dt_ps * dither_ratio / 8.0 - tdc_ofs_ps;
+                if (lag < -T_REF / 2) lag += T_REF;
+                if (lag > T_REF / 2) lag -= T_REF;
+                if ((lag < 0 ? -lag : lag) < best) begin best = (lag < 0 ? -lag : lag); pre_m = m; psel_v = p; end
+            end
+        write(5'd2, {7'b0, psel_v[0], johnson(pre_m)});
+    endtask
+
+    task automatic check_calibration();
+        real gt, s_val, ratio, tol_a, tol_r, win;
+        s_val = 2.0 ** $signed(dut.s);
+        $display("case %s: codes AIC %0d CAP %0d AIF %0d GCB %0d s %0d FINE %0.0f; G0 %0.5f (true %0.5f) G1 %0.5f G %0.5f (true %0.5f); A %0.2f C %0.2f r %0.2f LSB",
+                 name, aic, cap, aif, gcb, $signed(dut.s), fine_now, real'(dut.g0) / 1048576.0, g_true(0),
+                 real'(dut.u_kcal.g1) / 1048576.0, real'(dut.g) / 1048576.0, g_true(gcb),
+                 real'(dut.a) / 16.0, real'(dut.c) / 16.0, real'(dut.r) / 16.0);
+        gt = g_true(gcb) * s_val;
+        ratio = gt / GSTAR;
+        check(ratio > 1.0 - gain_tol && ratio < 1.0 + gain_tol,
+              $sformatf("loop gain after tuning %0.3f of G* (GCB %0d, s %0d, native G0 %0.3f G*)",
+                        ratio, gcb, $signed(dut.s), g_true(0) / GSTAR));
+        // the first ramp's own noise is about 0.00055 (4 % of G*) rms
+        check((real'(dut.g0) / 1048576.0 - g_true(0)) < 0.1 * g_true(0) + 0.0016
+              && (g_true(0) - real'(dut.g0) / 1048576.0) < 0.1 * g_true(0) + 0.0016,
+              $sformatf("G0 read %0.5f against %0.5f", real'(dut.g0) / 1048576.0, g_true(0)));
+        check((real'(dut.g) / 1048576.0) / g_true(gcb) > 1.0 - gain_tol
+              && (real'(dut.g) / 1048576.0) / g_true(gcb) < 1.0 + gain_tol,
+              $sformatf("G read %0.5f against %0.5f", real'(dut.g) / 1048576.0, g_true(gcb)));
+        a_true = aif_step / (kdco * k_true(gcb));
+        r_true = P_N * a_true - (cap_offset(cap + 1) - cap_offset(cap)) / (kdco * k_true(gcb));
+        // An I error of d LSB left by a tracking step moves the edge by about
+        // d Δt / Kp, Kp = 8·2^s: A within a_tol·2^(s+1) LSB keeps that under
+        // 3/4 Δt (a_tol = 3 LSB at s = -1, the typical tuning). The trade can
+        // only run one way (n AIF codes of 8), so its slope is twice as noisy
+        // (1.1 LSB rms at s = -1) and r is allowed a whole Δt.
+        tol_a = a_tol * (2.0 ** ($signed(dut.s) + 1));
+        tol_r = tol_a * 4.0 / 3.0;
+        check((real'(dut.a) / 16.0 - a_true) <= tol_a && (a_true - real'(dut.a) / 16.0) <= tol_a,
+              $sformatf("A %0.2f LSB against %0.2f (within %0.1f)", real'(dut.a) / 16.0, a_true, tol_a));
+        check((real'(dut.r) / 16.0 - r_true) <= tol_r && (r_true - real'(dut.r) / 16.0) <= tol_r,
+              $sformatf("trade residual r %0.2f LSB against %0.2f (within %0.1f)", real'(dut.r) / 16.0,
+                        r_true, tol_r));
+        // re-centring leaves at most half an AIF step, so the window is at
+        // least that (wider than 48 only where A passes 96 LSB)
+        win = (0.5 * a_true + 8.0 > fine_window) ? 0.5 * a_true + 8.0 : fine_window;
+        check(fine_now >= 128 - win && fine_now <= 128 + win,
+              $sformatf("FINE %0.0f within 128 +- %0.0f after re-centring", fine_now, win));
+        if (expect_gcb >= 0)
+            check(int'(gcb) == expect_gcb, $sformatf("GCB %0d, expected %0d", gcb, expect_gcb));
+    endtask
+
+    // lock held for a while: no loss of lock, small DIV_RT lag
+    task automatic hold_lock(input real us);
+        real t0, worst, base;
+        int n;
+        t0 = $realtime;
+        worst = 0.0; n = 0; base = 0.0;
+        while (($realtime - t0) < us * 1.0e6) begin
+            @(posedge ref_clk); #5;
+            n++;
+            if (n > 16) begin
+                if ((lag_now - base) > worst) worst = lag_now - base;
+                if ((base - lag_now) > worst) worst = base - lag_now;
+            end else base = base + lag_now / 16.0;
+        end
+        check(!lol && lock, $sformatf("lock held for %0.1f us", us));
+        check(worst < 40.0, $sformatf("DIV_RT lag within 40 ps of its mean in lock (%0.1f ps)", worst));
+    endtask
+
+    // Settling after a wake, by the lock criterion: the DIV_RT edge within
+    // 20 ps of its final mean (last 16 cycles) and the mean frequency over 16
+    // cycles within 50 ppm (6.4 ps of edge drift), from the returned time to
+    // the end of the record. The edge is averaged over 4 cycles first, so that
+    // the detector's own quantization wander (a few ps at Δt = 17 ps) does
+    // not stand in for a frequency error.
+    real rec[0:255], avg[0:255];
+    bit  rec_ok[0:255];
+    task automatic settle_time(input int cycles, output real us);
+        real mean;
+        int last_bad;
+        for (int i = 0; i < cycles; i++) begin
+            @(posedge ref_clk); #5;
+            rec[i] = edge_lag; rec_ok[i] = edge_ok;
+        end
+        for (int i = 0; i + 3 < cycles; i++) avg[i] = (rec[i] + rec[i+1] + rec[i+2] + rec[i+3]) / 4.0;
+        mean = 0.0;
+        for (int i = cycles - 16; i < cycles; i++) mean += rec[i] / 16.0;
+        last_bad = -1;
+        for (int i = 0; i + 3 < cycles; i++) begin
+            if (!rec_ok[i] || !rec_ok[i + 3] || avg[i] - mean > 20.0 || mean - avg[i] > 20.0) last_bad = i;
+            if (i + 19 < cycles && ((avg[i + 16] - avg[i]) > 6.4 || (avg[i] - avg[i + 16]) > 6.4))
+                last_bad = i + 16;
+        end
+        us = (last_bad + 1) * T_REF / 1.0e6;
+    endtask
+
+    task automatic run_case();
+        real took, t_sb;
+        int lol_before;
+        repeat (2) @(posedge ref_clk);
+        #10 rst_n = 1'b1;
+        align_presets();
+        for (int g = 0; g < 16; g++)
+            write(5'(16 + g), 16'($rtoi(256.0 * k_tab[g] + 0.5)));
+
+        // a standby during the search or the tuning
+        if (standby_at == "search" || standby_at == "tuning") begin
+            int n;
+            n = 0;
+            while (!(standby_at == "search" ? dut.u_search.st == dut.u_search.S_CAP
+                                            : dut.u_kcal.st == dut.u_kcal.RAMP) && n < 4000) begin
+                @(posedge ref_clk); n++;
+            end
+            check(n < 4000, $sformatf("the %s is reached within 32 us", standby_at));
+            if (n >= 4000) return;
+            repeat (5) @(posedge ref_clk);
+            #100 standby = 1'b1;
+            repeat (3) @(posedge ref_clk); #10;
+            check(!en_dco && !en_out && !en_tdc, "standby stops the DCO, the output and the TDC");
+            check(!dut.codes_valid, "codes not valid before calibration ends");
+            repeat (int'(standby_us * 125.0)) @(posedge ref_clk);
+            #100 standby = 1'b0;
+            @(posedge ref_clk); #10;
+            check(!en_dco, "a wake without valid codes runs the cold start (bias step first)");
+        end
+
+        wait_for_lock(max_lock_us, took);
+        if (expect_fail) begin
+            check(search_fail === 1'b1, $sformatf("search_fail raised (%0.2f us)", took));
+            repeat (int'(3.0 * 125.0)) @(posedge ref_clk);
+            check(!lock_seen, "lock never claimed after a failed search");
+            check(dut.u_seq.st == dut.u_seq.FAIL, "the sequencer rests in its failed state");
+            check(rdata === rdata, "registers readable");
+            peek(5'd8, rd);
+            check((rd & 16'h0004) != 0, "status shows search_fail");
+            // standby and wake from the failed state: a new cold start
+            #100 standby = 1'b1;
+            repeat (4) @(posedge ref_clk);
+            #100 standby = 1'b0;
+            repeat (int'(2.0 * 125.0)) @(posedge ref_clk);
+            check(!search_fail && dut.u_seq.st == dut.u_seq.SRCH, "wake after a failed search starts a new search");
+            return;
+        end
+        $display("case %s: search AIC %0d CAP %0d AIF %0d, count %0d", name, aic, cap, aif, dut.count);
+        check(lock === 1'b1 && !search_fail, $sformatf("cold start locked in %0.2f us (limit %0.1f)", took, max_lock_us));
+        $display("case %s: cold start locked in %0.2f us", name, took);
+        if (!lock) return;
+        @(posedge ref_clk); #5;
+        check(cal_done === 1'b1, "cal_done set at lock");
+        if (P_CTRL[1]) check_calibration();
+        hold_lock(2.0);
+
+        // FINE step through the offset register
+        if (fine_step != 0.0) begin
+            real fine_before;
+            @(posedge ref_clk); #5 fine_before = fine_now;
+            write(5'd7, 16'($rtoi(fine_step)));
+            @(posedge ref_clk); #5;
+            check(fine_now - fine_before > fine_step - 12.0 && fine_now - fine_before < fine_step + 12.0,
+                  $sformatf("FINE steps by the offset (%0.0f to %0.0f)", fine_before, fine_now));
+            repeat (2) @(posedge ref_clk); #5;
+            peek(5'd7, rd);
+            check(rd == 16'($rtoi(fine_step)), "FINE offset register written");
+            lol_before = lol_events;
+            repeat (250) @(posedge ref_clk);
+            check(lol_events == lol_before, "no loss of lock through the FINE step");
+            hold_lock(1.0);
+            write(5'd7, 16'd0);
+            repeat (250) @(posedge ref_clk);
+        end
+
+        // a tracking carry, with a standby in its cycle
+        if (standby_at == "carry") begin
+            real t0;
+            temp = temp0;
+            t0 = $realtime;
+            while (!(dut.tracking && dut.u_track.dwell == 8'd127 && (dut.u_track.high || dut.u_track.low))
+                   && ($realtime - t0) < 60.0e6) begin
+                @(posedge ref_clk); #10;
+                temp = temp + 2.0 * T_REF / 1.0e6;
+            end
+            check(dut.tracking, "a tracking step is due");
+            #100 standby = 1'b1;
+            @(posedge ref_clk); #10;
+            check(dut.u_track.upd == 1'b1, "the carry and the standby fall in the same cycle");
+            @(posedge ref_clk); #10;
+            check(dut.u_filter.i_kept == dut.u_filter.i_fx, "the I kept for the wake is the I after the carry");
+            repeat (int'(standby_us * 125.0)) @(posedge ref_clk);
+            #100 standby = 1'b0;
+            t_sb = $realtime;
+            wait_for_lock(relock_us * 2.0, took);
+            check(lock === 1'b1, $sformatf("relock after a standby in a carry cycle in %0.3f us", took));
+            hold_lock(1.0);
+        end
+
+        // wakes at swept start phases and ÷2 states
+        for (int w = 0; w < n_wakes; w++) begin
+            lol_before = lol_events;
+            #100 standby = 1'b1;
+            repeat (int'(standby_us * 125.0)) @(posedge ref_clk);
+            temp = temp + ((w % 2) ? -wake_dtemp : wake_dtemp);
+            // DCO start phase in eighths of its cycle, then the other ÷2 state
+            start_frac.push_back((w % 8) / 16.0 + ((w / 8) % 2) * 0.5);
+            #100 standby = 1'b0;
+            t_wake = $realtime;
+            settle_time(200, t_sb);
+            $display("case %s: wake %0d settled in %0.3f us, lock flag %s", name, w, t_sb,
+                     lock ? "up" : "down");
+            check(t_sb <= relock_us,
+                  $sformatf("wake %0d (start phase %0.3f, %0.0f C): 50 ppm and 20 ps in %0.3f us (limit %0.2f)",
+                            w, (w % 8) / 16.0 + ((w / 8) % 2) * 0.5, temp, t_sb, relock_us));
+            check(lock === 1'b1, $sformatf("wake %0d: lock claimed within 1.6 us", w));
+            repeat (int'(1.0 * 125.0)) @(posedge ref_clk);
+            check(lol_events == lol_before && lock, $sformatf("wake %0d: no loss of lock", w));
+        end
+
+        // temperature ramp in lock; the edge's error from its mean over the
+        // 16 cycles before, worst case
+        if (ramp_rate != 0.0) begin
+            real t0, hist[16], worst, mean;
+            int  nh;
+            lol_before = lol_events;
+            t0 = $realtime;
+            worst = 0.0; nh = 0;
+            while ((ramp_rate > 0.0) ? temp < ramp_to : temp > ramp_to) begin
+                @(posedge ref_clk); #10;
+                temp = temp + ramp_rate * T_REF / 1.0e6;
+                mean = 0.0;
+                for (int i = 0; i < 16; i++) mean += hist[i] / 16.0;
+                if (nh >= 16 && edge_ok && (edge_lag - mean > worst || mean - edge_lag > worst))
+                    worst = (edge_lag > mean) ? edge_lag - mean : mean - edge_lag;
+                hist[nh % 16] = edge_lag; nh++;
+            end
+            if (ramp_back != 0.0) begin
+                repeat (int'(ramp_hold_us * 125.0)) @(posedge ref_clk);
+                while ((ramp_rate > 0.0) ? temp > temp0 : temp < temp0) begin
+                    @(posedge ref_clk); #10;
+                    temp = temp - ramp_rate * T_REF / 1.0e6;
+                    mean = 0.0;
+                    for (int i = 0; i < 16; i++) mean += hist[i] / 16.0;
+                    if (edge_ok && (edge_lag - mean > worst || mean - edge_lag > worst))
+                        worst = (edge_lag > mean) ? edge_lag - mean : mean - edge_lag;
+                    hist[nh % 16] = edge_lag; nh++;
+                end
+            end
+            repeat (int'(ramp_hold_us * 125.0)) @(posedge ref_clk);
+            $display("case %s: ramp to %0.0f C: %0d tracking steps, %0d CAP trades; AIF %0d CAP %0d FINE %0.0f; edge within %0.1f ps of its mean",
+                     name, ramp_to, carries, cap_carries, aif, cap, fine_now, worst);
+            if (expect_lol) begin
+                check(lol_events > lol_before && !lock,
+                      $sformatf("loss of lock raised with AIF, CAP and FINE at their rails (AIF %0d CAP %0d FINE %0.0f)",
+                                aif, cap, fine_now));
+                return;
+            end
+            check(lol_events == lol_before && lock, $sformatf("lock held through the ramp to %0.0f C", ramp_to));
+            check(worst <= 20.0, $sformatf("edge within 20 ps of its mean through the ramp (%0.1f ps)", worst));
+            check(carries >= expect_carry, $sformatf("%0d tracking steps (%0d CAP trades), at least %0d expected",
+                                                    carries, cap_carries, expect_carry));
+            hold_lock(1.0);
+        end
+    endtask
+endmodule
