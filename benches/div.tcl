@@ -1,27 +1,4 @@
-# benches/div.tcl: block bench of the divider chain, CML /2 -> TSPC /16 ->
-# retiming flop (leeway_div2_cml, leeway_div16_tspc, leeway_retime).
-#
-#   CORNER=fast tclsh benches/div.tcl      (alone; run folder build/run/div-fast)
-#
-# What it sets up: the three blocks as the loop wires them, the tank as an
-# ideal differential sine at vdd, ib_div as 50 uA from vdd, the logic's
-# controls as 50 ps CMOS edges, the TDC's stop input as 10 fF on q.
-# What it measures, in this order:
-#   1. input load of the /2 on one tank node (AC at the bias point), 3.3-5.2 GHz
-#   2. standby (en low, rst_n low): currents, parked levels, j = pre
-#   3. setup and hold of the retime flop (bisection on d's edge, ideal ck2c)
-#   4. range: the chain from 4 GHz up and down in steps until it stops dividing
-#      correctly (ck2c period and duty, the Johnson sequence cycle by cycle,
-#      divout period and duty, q following divout), with the retime margins
-#      at every frequency (d's edges against the rising and falling ck2c)
-#   5. reset and counting at 4 GHz: wake from en, j = pre while rst_n is low,
-#      the first counting edge, delay to the first rising divout (pre = 0),
-#      psel's step, block currents over one divout period
-#   6. self-correction: the two slowest illegal states (13 clocks, from the
-#      exhaustive check of the next-state logic here) loaded as pre and
-#      released, the sequence compared cycle by cycle with the logic
-# It prints every figure as `name = number` and exits non-zero (naming the
-# run folder) when a simulation, a measure or a check fails.
+# div.tcl: the divider chain, CML /2 to TSPC /16 to the retiming flop
 
 source [file join [file dirname [info script]] lib sim.tcl]
 
@@ -52,6 +29,7 @@ set amp_large 0.8
 set budget_cin_ff 20.0
 set budget_div2_ma 2.5
 set budget_div16_ma 1.5
+set budget_div16_off_ua 10.0
 set budget_retime_mw 0.3
 set margin_min_ps 100.0
 
@@ -60,7 +38,7 @@ proc check {cond what} {
     if {![uplevel 1 [list expr $cond]]} { lappend ::failures $what; puts stderr "CHECK FAILED: $what" }
 }
 
-# --- deck filling and waveform reading ------------------------------------
+# deck filling and waveform reading
 
 proc fill {name map} {
     set f [open [file join $::tpl $name]]
@@ -140,7 +118,7 @@ proc last_before {lst x} {
     return $r
 }
 
-# --- the counter's logic: what the transistors must follow -----------------
+# the counter's logic: what the transistors must follow
 # Johnson counter j0 <= ~j7, j(i) <= j(i-1), with bit 5 taking MAJ(j4, j0, j5)
 # (leeway_div16_tspc's self-correction). States are lists j0..j7 of 0/1.
 proc jnext {s} {
@@ -166,7 +144,7 @@ for {set n 0} {$n < 256} {incr n} {
     if {$k > $worst_steps} { set worst_steps $k; set worst_states [list $s] } elseif {$k == $worst_steps} { lappend worst_states $s }
 }
 
-# --- chain run and its analysis ---------------------------------------------
+# chain run and its analysis
 
 # Run the chain deck. ctl: dict of pwl lists for en, rst, psel, pre0..7.
 proc chain_run {tag fin amp tstop t1 t2 ctl} {
@@ -320,13 +298,13 @@ proc analyse {w fin trel pre tend} {
     return $r
 }
 
-# --- 1. input load of the /2 on the tank ------------------------------------
+# input load of the /2 on the tank
 set out [sim::run $dir ac.cir [fill ac.cir [list @F1@ 3.3e9 @F2@ 5.2e9]]]
 set cin [expr {max([sim::value $out cin_lo], [sim::value $out cin_mid], [sim::value $out cin_hi]) * 1e15}]
 sim::figure div2_cin_ff $cin %.2f
 check {$cin <= $budget_cin_ff} "input load $cin fF > $budget_cin_ff fF"
 
-# --- 2. standby ---------------------------------------------------------------
+# standby
 set out [sim::run $dir off.cir [fill off.cir {}]]
 set off_d2 [expr {[sim::value $out off_i_d2] * 1e6}]
 set off_bs [expr {[sim::value $out off_i_bs] * 1e6}]
@@ -341,14 +319,17 @@ set p [sim::value $out off_ck2p]
 set n [sim::value $out off_ck2n]
 check {abs($p - $n) < 0.01 * $vdd} "ck2p/ck2n not parked equal with en low ($p, $n)"
 set c [sim::value $out off_ck2c]
-check {$c > 0.95 * $vdd} "ck2c not parked high with the /2 off ($c V)"
+check {$c < 0.05 * $vdd} "ck2c not parked low in standby ($c V)"
+set c [sim::value $out off_divout]
+check {$c > 0.95 * $vdd} "divout not parked high in standby ($c V)"
+check {$off_16 <= $budget_div16_off_ua} "/16 draws $off_16 uA in standby (budget $budget_div16_off_ua uA)"
 set pre_off {0 0 1 0 1 1 0 1}
 for {set b 0} {$b < 8} {incr b} {
     set v [expr {[sim::value $out off_j$b] / $vdd}]
     check {abs($v - [lindex $pre_off $b]) < 0.05} "j$b = [format %.2f $v] vdd in standby, pre$b = [lindex $pre_off $b]"
 }
 
-# --- 3. setup and hold of the retime flop -----------------------------------
+# setup and hold of the retime flop
 # Ideal ck2c at the CK2 period of 4 GHz in, 40 ps edges (0-100 %; the
 # driver gives 30-60 ps 10-90 % over the corners). Setup: the latest d edge before the
 # rising ck2c for which clock-to-q stays within 1.1x its value with d settled
@@ -395,7 +376,7 @@ foreach pol {rise fall} old {0 1} {
     sim::figure retime_tcq_${pol}_ps [expr {$tcq * 1e12}] %.1f
 }
 
-# --- 4. range ---------------------------------------------------------------
+# range
 # Each run: en high, pre = 0, psel low, rst_n released at 5 ns (the /2 starts
 # from its symmetric point in 2-4 ns), then 26 CK2 periods (two divout rises).
 # Up from 4 GHz and down from 3.75 GHz in steps until the first failure.
@@ -476,7 +457,7 @@ sim::figure retime_b_margin_lock_ps [expr {$b_lock * 1e12}] %.1f
 check {$b_lock >= $margin_min_ps * 1e-12} "retime flop B margin at 4 GHz [expr {$b_lock * 1e12}] ps < $margin_min_ps ps"
 check {$b_min >= 50e-12} "retime flop B margin [expr {$b_min * 1e12}] ps < 50 ps over the span"
 
-# --- 5. reset, counting, psel and currents at 4 GHz --------------------------
+# reset, counting, psel and currents at 4 GHz
 # en low until 1 ns (wake), pre = 00001111 (j0..j3 high) until 4 ns, then 0;
 # rst_n released at 6.1 ns; psel high from 12 ns (between q's first rise and
 # divout's first fall); to 20.5 ns (divout's second rise and its q edge).
@@ -541,7 +522,7 @@ if {$corner eq "tt"} {
     check {$p_rt <= $budget_retime_mw} "retime power $p_rt mW > $budget_retime_mw mW"
 }
 
-# --- 6. self-correction ------------------------------------------------------
+# self-correction
 set nA [lindex $worst_states 0]
 set nB [lindex $worst_states end]
 sim::figure div16_selfcorrect_max_clocks $worst_steps %d
@@ -562,7 +543,7 @@ foreach {tr0 pre tend} [list $ta $nA [expr {$tb - 0.2e-9}] $tc $nB $tstop] {
 sim::figure div2_vgs_max_v [sim::value $out vgs_max] %.3f
 sim::figure div2_vgd_max_v [sim::value $out vgd_max] %.3f
 
-# --- transistor count (what the whole-loop transient pays for) ---------------
+# transistor count (what the whole-loop transient pays for)
 proc mos_count {file} {
     set f [open $file]
     set text [read $f]

@@ -1,33 +1,4 @@
-# outbuf.tcl: block bench of leeway_outbuf at one corner.
-#
-# Run alone:  CORNER=tt tclsh benches/outbuf.tcl   (also slow, fast)
-# Stimulus: the tank nodes tp/tn as two ideal sines around vdd (the design notes:
-# the tank sits at vdd in DC), ib_buf an ideal 50 uA from its own supply, en
-# an ideal CMOS level with 50 ps edges, 100 fF on out (the link's driver).
-# Decks (benches/outbuf/):
-#   dc.cir     input load a side at 4 GHz (small signal, en high)
-#   off.cir    parked operating point (en low): leakage, out level
-#   run.cir    steady clock, one per (frequency, amplitude) of the matrix
-#              3.5 / 4.0 / 4.6 GHz x 0.3 / 0.8 V peak a side: power, input-pair
-#              gate voltages, the duty loop's node; out's waveform, from which
-#              this script takes duty and 20-80 % edges over every cycle
-#   stop.cir   en falls at 12 phases of one 4 GHz period (0.3 V) and at
-#              6 phases of one 4.6 GHz period (0.8 V), 18 ns into the run:
-#              every high pulse of out is measured from its waveform; after
-#              the last one out must stay below 0.1 vdd
-#   start.cir  en rises from the parked state at 4 GHz, 0.3 V
-# Figures (name = number): outbuf.cin_ff, outbuf.ioff_ua,
-#   outbuf.duty_pct_f<GHz>_a<V>, outbuf.tr_ps_..., outbuf.tf_ps_... (dots as p),
-#   outbuf.duty_min_pct, outbuf.duty_max_pct, outbuf.edge_max_ps,
-#   outbuf.power_mw (4 GHz, 0.3 V), outbuf.power_mw_a0p8, outbuf.vgs_max_v,
-#   outbuf.vgd_max_v, outbuf.vgb_max_v, outbuf.stop_*, outbuf.start_*.
-# Checks (non-zero exit on a miss): duty 45..55 % (cycle-to-cycle spread
-#   <= 2 %, frequency = the input's) and edges <= 40 ps in every case of the
-#   matrix; input load <= 20 fF a side; power <= 4.8 mW at tt;
-#   parked supply current <= 1 uA and out low; on every en fall, no high pulse
-#   shorter than 95 % of the shortest normal one (nor than 45 % of the period)
-#   and no glitch above 0.1 vdd after the last pulse, out still within 2 ns;
-#   supply current 3-4 ns after a stop <= 5 % of the running current.
+# outbuf.tcl: leeway_outbuf at one corner
 
 source [file join [file dirname [info script]] lib sim.tcl]
 
@@ -45,6 +16,109 @@ proc deck {name subst} {
     close $f
     return [string map [concat [list @HEADER@ $header @NETLIST@ $cells @VDD@ $vdd] $subst] $t]
 }
+
+# Gate rating of the kit's low-voltage MOS: |VGS| <= 1.65 V at 125 C (SG13G2
+# Process Specification Rev. 1.2, sections 2.1 and 2.2), held here for the
+# gate against source, drain and bulk alike. The largest |VDS| is printed
+# beside the models' stated maximum drain-source voltage of 1.5 V (header of
+# cornerMOSlv.lib), a model-validity statement that is not checked.
+set rating_gate_v 1.65
+
+# Every MOS of the block as {name d g s b}, read from the netlist under test.
+proc mos_list {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set inside 0
+    set devs {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+leeway_outbuf\s} $line]} { set inside 1; continue }
+        if {$inside && [regexp -nocase {^\.ends} $line]} break
+        if {!$inside} continue
+        set toks [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        if {[llength $toks] >= 6 && [string match -nocase sg13_lv_?mos [lindex $toks 5]]} {
+            lappend devs [lrange $toks 0 4]
+        }
+    }
+    if {[llength $devs] == 0} { sim::fail "no MOS devices of leeway_outbuf in $file" }
+    return $devs
+}
+# A block node as the bench's decks name it (X1 vdd 0 ip in en ibb out).
+proc top_node {n} {
+    switch -- $n {
+        vdd { return "v(vdd)" }
+        vss { return "0" }
+        ip - in - en - out { return "v($n)" }
+        ib_buf { return "v(ibb)" }
+        default { return "v(x1.$n)" }
+    }
+}
+# Control lines that print, for every device, the largest |VGS|, |VGD|, |VGB|
+# and |VDS| after time t0: "stress NAME KIND = value".
+proc stress_lines {devs t0 tstop} {
+    set l {}
+    set i 0
+    foreach dev $devs {
+        lassign $dev name d g s b
+        foreach {kind x y} [list gs $g $s gd $g $d gb $g $b ds $d $s] {
+            lappend l "let st$i = abs([top_node $x] - [top_node $y])"
+            lappend l "meas tran mst$i max st$i from=$t0 to=$tstop"
+            lappend l "echo \"stress $name $kind = \$&mst$i\""
+            incr i
+        }
+    }
+    return [join $l \n]
+}
+# The largest gate and drain-source voltages in a log: {gate {v what} ds {v
+# what}}. A garbled value or a count other than four a device is an error.
+proc stress_scan {out ndev} {
+    set worst [dict create gate {-1 none} ds {-1 none}]
+    set n 0
+    foreach line [split $out \n] {
+        if {![regexp {^stress (\S+) (\w+) = (\S+)} $line -> name kind v]} continue
+        if {![string is double -strict $v]} { error "unparsed stress line '$line'" }
+        incr n
+        set k [expr {$kind eq "ds" ? "ds" : "gate"}]
+        if {$v > [lindex [dict get $worst $k] 0]} { dict set worst $k [list $v "$name $kind"] }
+    }
+    if {$n != 4 * $ndev} { error "$n device voltages, expected [expr {4 * $ndev}]" }
+    return $worst
+}
+proc stress_read {out log} {
+    global stress
+    if {[catch {stress_scan $out [llength $::devices]} w]} { sim::fail "$w in $log" }
+    foreach k {gate ds} {
+        lassign [dict get $w $k] v what
+        if {$v > [lindex $stress($k) 0]} { set stress($k) [list $v $what $log] }
+    }
+}
+
+# stress measurement self-test
+# The worst is kept in either order, and a garbled or missing figure fails.
+set w1 [stress_scan "stress XA gs = 1.2\nstress XA gd = 0.1\nstress XA gb = 0.2\nstress XA ds = 0.3\nstress XB gs = 0.9\nstress XB gd = 0.1\nstress XB gb = 0.2\nstress XB ds = 0.6" 2]
+set w2 [stress_scan "stress XB gs = 0.9\nstress XB gd = 0.1\nstress XB gb = 0.2\nstress XB ds = 0.6\nstress XA gs = 1.2\nstress XA gd = 0.1\nstress XA gb = 0.2\nstress XA ds = 0.3" 2]
+foreach w [list $w1 $w2] {
+    if {[dict get $w gate] ne {1.2 {XA gs}} || [dict get $w ds] ne {0.6 {XB ds}}} { sim::fail "stress self-test: worst picked as $w" }
+}
+if {![catch {stress_scan "stress XA gs = nan-ish\nstress XA gd = 0\nstress XA gb = 0\nstress XA ds = 0" 1}]} { sim::fail "stress self-test: a garbled value passed" }
+if {![catch {stress_scan "stress XA gs = 1\nstress XA gd = 0\nstress XA gb = 0" 1}]} { sim::fail "stress self-test: a missing value passed" }
+# Known answer: two NMOS stand in for the block, gates on a 0.6 +- 0.5 V sine
+# at ip, drains on out at 0.2 V; |VGS| peaks at 1.1 V, |VDS| at 0.2 V.
+set tdir [file join $dir selftest]
+file mkdir $tdir
+set f [open [file join $tdir block.spice] w]
+puts $f ".subckt leeway_outbuf vdd vss ip in en ib_buf out\nXA out ip vss vss sg13_lv_nmos w=1u l=0.13u\nXB out in vss vss sg13_lv_nmos w=1u l=0.13u\n.ends"
+close $f
+set tdevs [mos_list [file join $tdir block.spice]]
+set out [sim::run $tdir known.cir ".include $header\n.include [file join $tdir block.spice]\nVdd vdd 0 {vdd}\nVip ip 0 sin(0.6 0.5 1e9)\nVin in 0 0.3\nVout out 0 0.2\nX1 vdd 0 ip in 0 0 out leeway_outbuf\n.control\ntran 5p 2n 0 5p\nrusage all\n[stress_lines $tdevs 0.1e-9 2e-9]\n.endc\n.end" 2000]
+set w [stress_scan $out 2]
+lassign [dict get $w gate] v what
+if {abs($v - 1.1) > 0.01 || $what ne "XA gs"} { sim::fail "stress self-test: [dict get $w gate], expected 1.1 V on XA gs ($tdir)" }
+lassign [dict get $w ds] v what
+if {abs($v - 0.2) > 0.01} { sim::fail "stress self-test: [dict get $w ds], expected 0.2 V ($tdir)" }
+
+set devices [mos_list $cells]
+array set stress {gate {-1 none none} ds {-1 none none}}
 
 # A waveform written by wrdata (time, value): the crossings of a threshold,
 # linearly interpolated, as a list of {time sign} (sign +1 rising, -1 falling).
@@ -148,7 +222,7 @@ proc clock_figures {tv t0 vdd} {
     return [list $duty $spread [expr {1.0 / $per}] [expr {1e12 * $a / [llength $tr]}] [expr {1e12 * $b / [llength $tfl]}]]
 }
 
-# ---- (1) input load and parked state
+# input load and parked state
 set out [sim::run $dir dc.cir [deck dc.cir {}]]
 set cp [sim::value $out cin_p_ff "($dir/dc.log)"]
 set cn [sim::value $out cin_n_ff "($dir/dc.log)"]
@@ -164,7 +238,7 @@ sim::figure outbuf.vout_off_v $voff %.3g
 if {$ioff > 1.0} { lappend failures "parked supply current $ioff uA > 1 uA" }
 if {$voff > 0.1 * $vdd} { lappend failures "parked out at $voff V, not low" }
 
-# ---- (2) steady clock over the matrix: 30 ns each at <= 2 ps steps; duty
+# steady clock over the matrix: 30 ns each at <= 2 ps steps; duty
 # and edges from every cycle of out in 22..30 ns (the loop has settled)
 set tstop 30e-9
 set tm1 22e-9
@@ -177,8 +251,9 @@ foreach freq {3.5e9 4e9 4.6e9} {
         set tag [string map {. p} "f[format %g [expr {$freq / 1e9}]]_a$amp"]
         set name run_$tag.cir
         set wave [file join $dir run_$tag.txt]
-        set out [sim::run $dir $name [deck run.cir [list @FREQ@ $freq @AMP@ $amp @TSTOP@ $tstop @TM1@ $tm1 @WAVE@ $wave]] 40000]
+        set out [sim::run $dir $name [deck run.cir [list @FREQ@ $freq @AMP@ $amp @TSTOP@ $tstop @TM1@ $tm1 @WAVE@ $wave @STRESS@ [stress_lines $devices 1e-9 $tstop]]] 40000]
         set log "($dir/[file rootname $name].log)"
+        stress_read $out $log
         set fic($freq,$amp) [sim::value $out f_final_v $log]
         set cl [clock_figures [wave_read $wave] $tm1 $vdd]
         if {$cl eq ""} {
@@ -207,31 +282,26 @@ foreach freq {3.5e9 4e9 4.6e9} {
                 sim::figure outbuf.power_mw_a0p8 $pw
             }
         }
-        if {$freq == 4.6e9 && $amp == 0.8} {
-            # largest swing and frequency: the input pair's oxide stress
-            sim::figure outbuf.vgs_max_v [sim::value $out vgs_max_v $log]
-            sim::figure outbuf.vgd_max_v [sim::value $out vgd_max_v $log]
-            sim::figure outbuf.vgb_max_v [sim::value $out vgb_max_v $log]
-        }
     }
 }
 sim::figure outbuf.duty_min_pct $dmin
 sim::figure outbuf.duty_max_pct $dmax
 sim::figure outbuf.edge_max_ps $emax
 
-# ---- (3) en falls at every phase of the clock: 22 ns each; the duty loop's
+# en falls at every phase of the clock: 22 ns each; the duty loop's
 # node starts settled and the rest settles by ~12 ns (slow); en falls at 18 ns
 set stopmin 1e9
 set glitch 0
 set iend_max 0
 set idd_run [expr {$pw_run / $vdd * 1e3}]
-foreach {freq amp nph} {4e9 0.3 12 4.6e9 0.8 6} {
+foreach {freq amp nph} {3.5e9 0.3 6 4e9 0.3 12 4.6e9 0.3 6 4.6e9 0.8 6} {
     set per [expr {1.0 / $freq}]
     for {set k 0} {$k < $nph} {incr k} {
         set ten [expr {18e-9 + $k * $per / $nph}]
-        set tag [string map {. p} "f[format %g [expr {$freq / 1e9}]]_$k"]
+        set tag [string map {. p} "f[format %g [expr {$freq / 1e9}]]_a${amp}_$k"]
         set wave [file join $dir stop_$tag.txt]
-        set out [sim::run $dir stop_$tag.cir [deck stop.cir [list @FREQ@ $freq @AMP@ $amp @TEN@ $ten @TEN2@ [expr {$ten + 50e-12}] @TSTOP@ 22e-9 @TEND@ 22.1e-9 @TI1@ 21e-9 @FIC@ $fic($freq,$amp) @WAVE@ $wave]] 25000]
+        set out [sim::run $dir stop_$tag.cir [deck stop.cir [list @FREQ@ $freq @AMP@ $amp @TEN@ $ten @TEN2@ [expr {$ten + 50e-12}] @TSTOP@ 22e-9 @TEND@ 22.1e-9 @TI1@ 21e-9 @FIC@ $fic($freq,$amp) @WAVE@ $wave @STRESS@ [stress_lines $devices 1e-9 22e-9]]] 25000]
+        stress_read $out "($dir/stop_$tag.log)"
         set iend [sim::value $out iend_ua "($dir/stop_$tag.log)"]
         set iend_max [expr {max($iend_max, $iend)}]
         set tv [wave_read $wave]
@@ -267,9 +337,10 @@ sim::figure outbuf.stop_glitch_v $glitch %.3g
 sim::figure outbuf.stop_iend_ua $iend_max %.3g
 if {$iend_max > 0.05 * $idd_run} { lappend failures "supply current $iend_max uA 3 ns after a stop, > 5 % of the running current" }
 
-# ---- (4) start from the parked state: en rises at 5 ns, 60 ns at 4 GHz
+# start from the parked state: en rises at 5 ns, 60 ns at 4 GHz
 set wave [file join $dir start.txt]
-set out [sim::run $dir start.cir [deck start.cir [list @FREQ@ 4e9 @AMP@ 0.3 @TSTOP@ 60e-9 @WAVE@ $wave]] 60000]
+set out [sim::run $dir start.cir [deck start.cir [list @FREQ@ 4e9 @AMP@ 0.3 @TSTOP@ 60e-9 @WAVE@ $wave @STRESS@ [stress_lines $devices 1e-9 60e-9]]] 60000]
+stress_read $out "($dir/start.log)"
 set cr [crossings [wave_read $wave] [expr {$vdd / 2}]]
 set first -1
 set settle 0
@@ -289,6 +360,15 @@ if {$first < 0} { lappend failures "out never started after en rose" } else {
     sim::figure outbuf.start_settle_ns [expr {$settle * 1e9}]
     if {$settle > 50e-9} { lappend failures "duty not in 45..55 % 50 ns after en rose" }
 }
+
+# largest device voltages of every run against the kit's ratings
+lassign $stress(gate) v what log
+sim::figure outbuf.vgate_max_v $v %.3f
+puts "# largest gate voltage: $what $log"
+if {$v > $rating_gate_v} { lappend failures "$what sees [format %.3f $v] V, over the rating of $rating_gate_v V" }
+lassign $stress(ds) v what log
+sim::figure outbuf.vds_max_v $v %.3f
+puts "# largest drain-source voltage: $what $log (model maximum 1.5 V)"
 
 if {[llength $failures]} {
     foreach f $failures { puts stderr "CHECK FAILED: $f" }

@@ -1,25 +1,4 @@
-* leeway_div16_tspc: CK2 (CML, from leeway_div2_cml) to the CMOS clock ck2c,
-* and an 8-flop TSPC Johnson counter that divides ck2c by 16: divout is the
-* divider's output (125 MHz, 50 % duty at lock), j0-7 the Johnson state for the
-* logic's counter (one bit changes a CK2 cycle).
-* Budget (the architecture): <= 1.5 mA with the CK2 buffer at typical, 4 GHz in;
-* self-correcting from any state; while rst_n is low the state is pre0-7;
-* counting starts on the first rising ck2c that samples rst_n high.
-* How: each bit is a 9-transistor TSPC flop (inverting, qb = ~d at the rising
-* ck2c) followed by an output stage that gives j = ~qb while run is high and
-* passes pre while run is low. run = rst_n AND (rst_n sampled on ck2c): rst_n
-* low forces j = pre at once (asynchronous), its release is synchronous. The
-* flops keep sampling while run is low, so they hold next(pre); at the edge
-* that samples rst_n high run rises and j steps from pre to next(pre): that
-* edge is the first count. Self-correction: bit 5 takes MAJ(j4, j0, j5)
-* instead of j4 (same as j4 on the 16 Johnson states; every one of the 256
-* states reaches the Johnson cycle within 13 clocks, checked exhaustively).
-* divout = j7's flop through three inverters: its edges sit ~110 ps (fast) to
-* ~260 ps (slow) after the rising ck2c, inside leeway_retime's window.
-* With CK2 stopped (leeway_div2_cml off: ck2p = ck2n = vdd) ck2c rests high:
-* the converter's mirror is skewed 0.9:1 so equal inputs read as co low. The
-* converter's tail still draws 0.1-0.3 mA then (no enable port on this block).
-* Ports: vdd vss ck2p ck2n rst_n pre0 ... pre7 ck2c j0 ... j7 divout
+* leeway_div16_tspc: CK2 to the CMOS clock ck2c and a TSPC Johnson divide-by-16
 
 * One TSPC flop (Yuan-Svensson), positive edge: qb = ~d sampled at the rising
 * ck; qb is driven while ck is high and held (dynamic) while ck is low.
@@ -79,25 +58,29 @@ XP5 j run pre vdd sg13_lv_pmos w=0.3u l=0.13u       ; pass gate for pre while ru
 XN5 j run_b pre vss sg13_lv_nmos w=0.3u l=0.13u     ; same
 .ends leeway_div16_tspc_bitmaj
 
-.subckt leeway_div16_tspc vdd vss ck2p ck2n rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c j0 j1 j2 j3 j4 j5 j6 j7 divout
-* --- CML to CMOS: NMOS pair on CK2 (CM ~vdd-0.2 V), PMOS mirror, three inverters.
-* Tried and dropped at slow (CK2 of +-0.13 V a side at 2.3-2.5 GHz): push-pull
-* mirrors, R-loaded preamp, cross-coupled PMOS loads, AC-coupled self-biased
-* inverters; this one gives 50-55 % duty to 4.4 GHz in at slow, 6 GHz at tt.
-XMT t vdd vss vss sg13_lv_nmos w=1u l=0.5u          ; tail, gate at vdd (no bias port): ~0.1 mA running; long L for less spread
-XMA da ck2p t vss sg13_lv_nmos w=2u l=0.13u         ; input pair: ~40 uA/um, steered by +-0.13 V a side of CK2
-XMB co ck2n t vss sg13_lv_nmos w=2u l=0.13u         ; same
-XMPD da da vdd vdd sg13_lv_pmos w=2u l=0.13u        ; mirror diode
-XMPO co da vdd vdd sg13_lv_pmos w=1.8u l=0.13u      ; mirror output 0.9x: equal inputs (CK2 stopped) read low, so ck2c rests high
-XI1P c1 co vdd vdd sg13_lv_pmos w=1u l=0.13u        ; first inverter: squares co (swing t..vdd)
-XI1N c1 co vss vss sg13_lv_nmos w=0.5u l=0.13u      ; same
-XI2P c2 c1 vdd vdd sg13_lv_pmos w=3u l=0.13u        ; taper x3 to the driver
-XI2N c2 c1 vss vss sg13_lv_nmos w=1.5u l=0.13u      ; same
-XI3P ck2c c2 vdd vdd sg13_lv_pmos w=10u l=0.13u     ; ck2c driver: ~60 fF (9 flops here, 2 in leeway_retime, wire) in ~45 ps 10-90 % at tt
-XI3N ck2c c2 vss vss sg13_lv_nmos w=5u l=0.13u      ; same
-* --- run: asynchronous assert, synchronous release of rst_n on ck2c. The flop
-* samples ~rst_n, so its output rises (the flop's fast edge) at the release,
-* and one NAND makes run_b: the release path fits a CK2 period at slow.
+.subckt leeway_div16_tspc vdd vss en ck2p ck2n rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c j0 j1 j2 j3 j4 j5 j6 j7 divout
+* CML to CMOS
+* An NMOS pair with a PMOS mirror and three inverters: the push-pull mirrors,
+* R-loaded preamplifier, cross-coupled loads and AC-coupled inverters we tried
+* each lost the duty or the toggle at slow, where CK2 is only +-0.13 V a side.
+XMT t en vss vss sg13_lv_nmos w=1u l=0.5u            ; tail on en: ~0.1 mA running, off in standby; long L for less spread
+XMA da ck2p t vss sg13_lv_nmos w=2u l=0.13u           ; input pair: ~40 uA/um, steered by +-0.13 V a side of CK2
+XMB co ck2n t vss sg13_lv_nmos w=2u l=0.13u           ; same
+XMPD da da vdd vdd sg13_lv_pmos w=2u l=0.13u          ; mirror diode
+XMPO co da vdd vdd sg13_lv_pmos w=1.8u l=0.13u        ; mirror output 0.9x: equal inputs read low, so ck2c sits high while the ÷2 starts
+XMPU da en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; standby: mirror off
+XMPK co en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; standby: co high, so ck2c rests low and every flop's first two stages are static
+XI1P c1 co vdd vdd sg13_lv_pmos w=1u l=0.13u          ; first inverter: squares co (swing t..vdd)
+XI1N c1 co vss vss sg13_lv_nmos w=0.5u l=0.13u        ; same
+XI2P c2 c1 vdd vdd sg13_lv_pmos w=3u l=0.13u          ; taper x3 to the driver
+XI2N c2 c1 vss vss sg13_lv_nmos w=1.5u l=0.13u        ; same
+XI3P ck2c c2 vdd vdd sg13_lv_pmos w=10u l=0.13u       ; ck2c driver: ~60 fF (9 flops here, 2 in leeway_retime, wire) in ~45 ps 10-90 % at tt
+XI3N ck2c c2 vss vss sg13_lv_nmos w=5u l=0.13u        ; same
+
+* run
+* rst_n low sets run low at once; its release is sampled on ck2c. The flop
+* samples ~rst_n, so its fast rising edge makes the release, and one NAND
+* gives run_b within a CK2 period at slow.
 XR1P rnb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; rnb = ~rst_n
 XR1N rnb rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
 XS vdd vss ck2c rnb sq leeway_div16_tspc_ff         ; sq = rst_n sampled at the rising ck2c; its dip (to ~70 % of vdd) stays above the NAND's threshold
@@ -108,7 +91,9 @@ XR2D r1 rst_n vss vss sg13_lv_nmos w=4u l=0.13u     ; same
 XR3P run run_b vdd vdd sg13_lv_pmos w=5u l=0.13u    ; run to 8 tristate NMOS and 8 pass PMOS (~20 fF)
 XR3N run run_b vss vss sg13_lv_nmos w=2.5u l=0.13u  ; same
 
-* --- Johnson counter: j0 <= ~j7, j(i) <= j(i-1); bit 5 takes MAJ(j4, j0, j5)
+* Johnson counter
+* Bit 5 takes MAJ(j4, j0, j5) for j4: the same on the 16 Johnson states, and
+* every one of the 256 states reaches the cycle within 13 clocks.
 XJ7I j7n j7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; ~j7 for bit 0
 XJ7J j7n j7 vss vss sg13_lv_nmos w=0.3u l=0.13u     ; same
 XB0 vdd vss ck2c j7n run run_b pre0 j0 q0 leeway_div16_tspc_bit
@@ -120,18 +105,21 @@ XB5 vdd vss ck2c j4 j0 j5 run run_b pre5 j5 q5 leeway_div16_tspc_bitmaj
 XB6 vdd vss ck2c j5 run run_b pre6 j6 q6 leeway_div16_tspc_bit
 XB7 vdd vss ck2c j6 run run_b pre7 j7 q7 leeway_div16_tspc_bit
 
-* --- divout: q7 (~j7 in the flop) through three inverters to leeway_retime. Its
-* edges sit ~110 ps (fast) to ~260 ps (slow) after the rising ck2c, inside
-* leeway_retime's window (it samples d on rising edges only): hold >= 100 ps
-* at fast, setup >= 100 ps at the top of the range at slow.
-XD1P d1 q7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; d1 = j7 as held in flop 7; small load on q7
-XD1N d1 q7 vss vss sg13_lv_nmos w=0.3u l=0.13u      ; same
-XD2P d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; delay stage, ~20 ps at fast (hold at fast)
-XD2N d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u      ; same
-XD3P divout d2 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; divout driver: retime's flop A and ~10 um of wire (~4 fF)
-XD3N divout d2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; same
+* divout
+* q7 through three stages puts divout's edges ~110 ps (fast) to ~260 ps
+* (slow) after the rising ck2c, inside the retime flop's window. In standby
+* the flops' outputs float (ck2c low), so the first stage is a NAND with en
+* and divout rests high.
+XD1P d1 q7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; d1 = j7 as held in flop 7; small load on q7
+XD1E d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; standby: d1 high
+XD1N d1 q7 d0 vss sg13_lv_nmos w=0.6u l=0.13u         ; 2 NMOS in series at 2x
+XD1M d0 en vss vss sg13_lv_nmos w=0.6u l=0.13u        ; same
+XD2P d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u        ; delay stage, ~20 ps at fast (hold at fast)
+XD2N d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u        ; same
+XD3P divout d2 vdd vdd sg13_lv_pmos w=1u l=0.13u      ; divout driver: retime's flop A and ~10 um of wire (~4 fF)
+XD3N divout d2 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; same
 
-* --- wire loads (0.2 fF/um)
+* wire loads, 0.2 fF/um
 Ccw_ck2c ck2c vss 12f                               ; ck2c along 9 flops and to leeway_retime, ~60 um
 Ccw_j0 j0 vss 10f                                   ; each j to the logic's synchroniser and the next bit, ~50 um
 Ccw_j1 j1 vss 10f                                   ; same

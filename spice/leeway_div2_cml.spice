@@ -1,39 +1,30 @@
-* leeway_div2_cml: CML master-slave divide-by-2 on the DCO tank. It gives CK2
-* (DCO/2, 2 GHz at lock) as a CML pair to leeway_div16_tspc, which turns it
-* into the CMOS clock of the divider and the retiming flop.
-* Budget (the architecture): divides over the DCO's whole range at its corner
-* (3.3 to 5.2 GHz in); <= 2.5 mA at typical, 4 GHz; input load on the tank
-* <= 20 fF a side; input as low as 0.3 V peak a side at slow, DC level vdd.
-* Interfaces (the design notes): ib_div is 50 uA into a diode here; en low stops
-* every current (leakage only): tails, clock bias and the ib_div leg are off,
-* ck2p = ck2n = vdd through the loads, no toggling.
-* Ports: vdd vss ip in ck2p ck2n en ib_div
+* leeway_div2_cml: CML master-slave divide-by-2 on the DCO tank
 .subckt leeway_div2_cml vdd vss ip in ck2p ck2n en ib_div
 
-* --- enable: en_b for the switches that park the bias when en is low
+* enable
 XMEP en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; static logic, size only for a clean edge
 XMEN en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum width
 
-* --- tail reference: ib_div (50 uA) into a diode, mirrored x10 into each latch tail
+* tail reference, x10 into each latch tail
 XMSN ib_div en nd vss sg13_lv_nmos w=1u l=0.13u    ; series switch (NMOS half): en low opens the 50 uA leg
 XMSP ib_div en_b nd vdd sg13_lv_pmos w=2u l=0.13u  ; series switch (PMOS half): passes the ~0.6 V port at slow where the NMOS alone is weak
 XMD nd nd vss vss sg13_lv_nmos w=2u l=0.26u        ; diode, 50 uA at ~25 uA/um; 2x L for mirror matching and tail output resistance
 XMDO nd en_b vss vss sg13_lv_nmos w=0.3u l=0.13u   ; en low: tail gates to vss, tails off
-* --- clock bias: Vb = Vgs(replica at the clock pair's density) + Ib*R, AC-coupled inputs
-* The tank sits at vdd; the clock pair needs its gates near 0.9 V (the tails sit
-* at ~0.2 V), so the tank is AC-coupled (cap_cmim) and the gates are biased here
-* through rppd. Vb tracks the clock devices' Vgs over the corners (0.87-0.92 V).
+* clock bias
+* The tank sits at vdd and the clock pair needs its gates near 0.9 V, so we
+* AC-couple the tank and bias the gates from a replica of a clock device,
+* which tracks their Vgs over the corners (0.87-0.92 V).
 XRB1 vdd vbr vss rppd w=0.5u l=11u b=0                 ; ~5.7 kohm: sets the replica current, about 60 uA at tt
 XMB vbr vbr vbl vss sg13_lv_nmos w=1u l=0.13u      ; replica of a clock device (6 um at 0.25 mA) at a similar current density
 XRB2 vbl vbs vss rppd w=0.5u l=5u b=0                  ; ~2.6 kohm: lifts Vb by ~0.15 V, the tails' Vds
 XMBS vbs en vss vss sg13_lv_nmos w=2u l=0.13u      ; en low: no current in the bias leg (Vb floats to vdd, tails are off)
 XRGP vbr gp vss rppd w=0.5u l=38u b=0                  ; ~20 kohm to the clock gates: high-pass corner ~0.1 GHz, loss < 3 % at 3.3 GHz
 XRGN vbr gn vss rppd w=0.5u l=38u b=0                  ; same, other side
-* --- input coupling: top plate (PLUS) on the tank to keep the bottom-plate parasitic off it
+* input coupling, top plate (PLUS) on the tank
 XCCP ip gp cap_cmim w=5.5u l=5.5u                  ; 45 fF: ~0.6 of the tank swing reaches the gates (28 fF behind it); the tank sees ~16 fF + 2 fF wire
 XCCN in gn cap_cmim w=5.5u l=5.5u                  ; same, other side
 
-* --- master latch: tracks while gp is high, holds while gn is high; D = slave output inverted
+* master latch, tracks while gp is high
 XM1 m1 gp t1 vss sg13_lv_nmos w=6u l=0.13u         ; clock switch (track): steers 0.5 mA from 0.37 V diff at the gate (slow); 9 fF gate
 XM2 m2 gn t1 vss sg13_lv_nmos w=6u l=0.13u         ; clock switch (hold): same
 XM3 qmn ck2n m1 vss sg13_lv_nmos w=24u l=0.13u     ; track pair: gain = (gm/Id)*swing/2 must be ~2: 24 um puts it near weak inversion (gm/Id ~ 10) and leaves headroom at 1.14 V
@@ -44,7 +35,7 @@ XMT1 t1 nd vss vss sg13_lv_nmos w=20u l=0.26u      ; tail 0.5 mA (x10 of the dio
 XRL1 vdd qmp vss rppd w=1u l=3u b=0                    ; load ~850 ohm: 0.43 V swing a side at 0.5 mA (gain needs the swing)
 XRL2 vdd qmn vss rppd w=1u l=3u b=0                    ; load ~850 ohm
 
-* --- slave latch: tracks while gn is high, holds while gp is high; D = master output
+* slave latch, tracks while gn is high
 XM7 s1 gn t2 vss sg13_lv_nmos w=6u l=0.13u         ; clock switch (track)
 XM8 s2 gp t2 vss sg13_lv_nmos w=6u l=0.13u         ; clock switch (hold)
 XM9 ck2n qmp s1 vss sg13_lv_nmos w=24u l=0.13u     ; track pair
@@ -55,7 +46,7 @@ XMT2 t2 nd vss vss sg13_lv_nmos w=20u l=0.26u      ; tail 0.5 mA (x10 of the dio
 XRL3 vdd ck2p vss rppd w=1u l=3u b=0                   ; load ~850 ohm
 XRL4 vdd ck2n vss rppd w=1u l=3u b=0                   ; load ~850 ohm
 
-* --- wire loads (0.2 fF/um)
+* wire loads, 0.2 fF/um
 Ccw_ip ip vss 2f                                   ; tank tap to the coupling cap, ~10 um
 Ccw_in in vss 2f                                   ; same, other side
 Ccw_gp gp vss 1f                                   ; coupling cap to both clock gates, ~5 um

@@ -1,20 +1,4 @@
-* leeway_retime: re-samples the divider's output on CK2, so the TDC's stop
-* (DIV_RT) is one flop after a clean ck2c edge, not the whole divider's delay;
-* psel moves DIV_RT by half a CK2 period (250 ps at lock).
-* Budget (the architecture): setup and hold margin >= 100 ps at every corner
-* over the DCO's range; <= 0.3 mW at typical.
-* How: flop A samples d on the rising ck2c. Flop B re-samples A's output on
-* the falling ck2c (the rising edge of ckb, ~ck2c through three inverters),
-* half a period later. psel low: q from A (q follows the rising ck2c after d's
-* edge); psel high: q from B, the same data one falling edge later, so DIV_RT
-* moves LATER by about T_CK2/2 (the ck2c high time plus one inverter; 257-265
-* ps at 4 GHz in). d is sampled on rising edges only, so its margins are set
-* against the rising ck2c; the falling edge never samples d. (Sampling d on
-* both edges cannot give 100 ps on both sides at 5.2 GHz in: the half period
-* is 192 ps.) B's own margin (a1 against ckb) is internal.
-* Interfaces: q drives the TDC's stop (estimated 10 fF). With ck2c parked
-* (standby) q holds its last value.
-* Ports: vdd vss ck2c d psel q
+* leeway_retime: DIV_RT from the divider on either CK2 edge
 
 * One TSPC flop (Yuan-Svensson), positive edge: qb = ~d sampled at the rising
 * ck; qb is driven while ck is high and held (dynamic) while ck is low.
@@ -31,7 +15,7 @@ XN3B c y vss vss sg13_lv_nmos w=0.6u l=0.13u        ; same
 .ends leeway_retime_ff
 
 .subckt leeway_retime vdd vss ck2c d psel q
-* --- flop A on the rising ck2c
+* flop A, rising ck2c
 XA vdd vss ck2c d qa leeway_retime_ff               ; qa = ~d
 XIAP a1 qa vdd vdd sg13_lv_pmos w=1u l=0.13u        ; a1 = d as sampled: a static copy of the dynamic qa (drives B and the delay to the mux)
 XIAN a1 qa vss vss sg13_lv_nmos w=0.5u l=0.13u      ; same
@@ -39,9 +23,10 @@ XA2P a2 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; A's way to the mux: two in
 XA2N a2 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u      ; same
 XA3P a3 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; a3 = d as sampled, ~40 ps (slow) after a1
 XA3N a3 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u      ; same
-* --- flop B on the falling ck2c, through three inverters (ckb). The two extra
-* inverters here and the two on A's way to the mux (a3) cancel in psel's step
-* (still ~T/2) and give B's setup (a1 -> ckb) their delay, ~40 ps at slow.
+* flop B, falling ck2c
+* B's clock (ckb) passes three inverters. The two extra ones here and the two
+* on A's way to the mux (a3) cancel in psel's step and give B's setup from a1
+* their delay, ~40 ps at slow.
 XCK1P ck1 ck2c vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; ck1 = ~ck2c
 XCK1N ck1 ck2c vss vss sg13_lv_nmos w=0.3u l=0.13u  ; same
 XCK2P ck2 ck1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; delay stage, matched to A's (XA2)
@@ -51,7 +36,7 @@ XCKN ckb ck2 vss vss sg13_lv_nmos w=0.6u l=0.13u    ; same
 XB vdd vss ckb a1 qbb leeway_retime_ff              ; qbb = ~d, half a period after qa
 XIBP b1 qbb vdd vdd sg13_lv_pmos w=1u l=0.13u       ; b1 = d as re-sampled: static copy of the dynamic qbb
 XIBN b1 qbb vss vss sg13_lv_nmos w=0.5u l=0.13u     ; same
-* --- psel: one of two small tristate inverters drives m, q = ~m drives the TDC
+* psel select
 XPSP pselb psel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; pselb = ~psel: holds the tristate gates against m's coupling
 XPSN pselb psel vss vss sg13_lv_nmos w=0.3u l=0.13u ; same
 XTA1 ta a3 vdd vdd sg13_lv_pmos w=2u l=0.13u        ; A path, on while psel is low: m (~7 fF) in ~30 ps at tt
@@ -64,7 +49,7 @@ XTB3 m psel td vss sg13_lv_nmos w=1u l=0.13u        ; same
 XTB4 td b1 vss vss sg13_lv_nmos w=1u l=0.13u        ; same
 XQP q m vdd vdd sg13_lv_pmos w=2u l=0.13u           ; DIV_RT driver: the TDC's stop (~10 fF) and ~20 um of wire
 XQN q m vss vss sg13_lv_nmos w=1u l=0.13u           ; same
-* --- wire loads (0.2 fF/um)
+* wire loads, 0.2 fF/um
 Ccw_q q vss 4f                                      ; DIV_RT to the TDC's stop input, ~20 um
 Ccw_ckb ckb vss 1f                                  ; local, ~5 um
 Ccw_a1 a1 vss 1f                                    ; local, ~5 um

@@ -1,6 +1,4 @@
-* div bench, input-load deck: leeway_div2_cml on the tank, en high, the load
-* one tank node sees at the DCO's frequencies (small signal at the bias point).
-* Filled in by benches/div.tcl.
+* leeway_div2_cml, input load of one tank node (small signal, en high)
 .include @HEADER@
 .include @NETLIST@
 Vdd vdd 0 {vdd}

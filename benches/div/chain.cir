@@ -1,5 +1,4 @@
-* div bench, chain deck: leeway_div2_cml -> leeway_div16_tspc -> leeway_retime,
-* driven by a tank-like sine. Filled in by benches/div.tcl (@...@ fields).
+* divider chain: leeway_div2_cml, leeway_div16_tspc and leeway_retime on a tank sine
 .include @HEADER@
 .include @NETLIST@
 
@@ -12,25 +11,40 @@ Vrt vdd_rt 0 {vdd}
 Vbs vdd_bs 0 {vdd}
 Bib vdd_bs ib_div I=50u*tanh(max(v(vdd_bs)-v(ib_div),0)/0.05)
 
-* the tank: DC at vdd, sine of @AMP@ V a side at @FIN@ Hz, differential
-Vtp tp 0 sin({vdd} @AMP@ @FIN@ 0 0 0)
-Vtn tn 0 sin({vdd} @AMP@ @FIN@ 0 0 180)
+* the tank: DC at vdd, sine of @AMP@ V a side at @FIN@ Hz, differential,
+* through the tap's wire (~50 um)
+Vtp tps 0 sin({vdd} @AMP@ @FIN@ 0 0 0)
+Vtn tns 0 sin({vdd} @AMP@ @FIN@ 0 0 180)
+Rtp tps tp 10
+Rtn tns tn 10
 
-* controls from the logic: CMOS levels, 50 ps edges (times in the pwl lists)
-Ven en 0 pwl(@EN@)
-Vrst rst_n 0 pwl(@RST@)
-Vpsel psel 0 pwl(@PSEL@)
-Vpre0 pre0 0 pwl(@PRE0@)
-Vpre1 pre1 0 pwl(@PRE1@)
-Vpre2 pre2 0 pwl(@PRE2@)
-Vpre3 pre3 0 pwl(@PRE3@)
-Vpre4 pre4 0 pwl(@PRE4@)
-Vpre5 pre5 0 pwl(@PRE5@)
-Vpre6 pre6 0 pwl(@PRE6@)
-Vpre7 pre7 0 pwl(@PRE7@)
+* controls from the logic: CMOS levels, 50 ps edges (times in the pwl lists),
+* each through the ~1 kohm of a small logic driver
+Ven en_s 0 pwl(@EN@)
+Ren en_s en 1k
+Vrst rst_n_s 0 pwl(@RST@)
+Rrst_n rst_n_s rst_n 1k
+Vpsel psel_s 0 pwl(@PSEL@)
+Rpsel psel_s psel 1k
+Vpre0 pre0_s 0 pwl(@PRE0@)
+Rpre0 pre0_s pre0 1k
+Vpre1 pre1_s 0 pwl(@PRE1@)
+Rpre1 pre1_s pre1 1k
+Vpre2 pre2_s 0 pwl(@PRE2@)
+Rpre2 pre2_s pre2 1k
+Vpre3 pre3_s 0 pwl(@PRE3@)
+Rpre3 pre3_s pre3 1k
+Vpre4 pre4_s 0 pwl(@PRE4@)
+Rpre4 pre4_s pre4 1k
+Vpre5 pre5_s 0 pwl(@PRE5@)
+Rpre5 pre5_s pre5 1k
+Vpre6 pre6_s 0 pwl(@PRE6@)
+Rpre6 pre6_s pre6 1k
+Vpre7 pre7_s 0 pwl(@PRE7@)
+Rpre7 pre7_s pre7 1k
 
 X1 vdd_d2 0 tp tn ck2p ck2n en ib_div leeway_div2_cml
-X2 vdd_16 0 ck2p ck2n rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c j0 j1 j2 j3 j4 j5 j6 j7 divout leeway_div16_tspc
+X2 vdd_16 0 en ck2p ck2n rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c j0 j1 j2 j3 j4 j5 j6 j7 divout leeway_div16_tspc
 X3 vdd_rt 0 ck2c divout psel q leeway_retime
 * the TDC's stop input on DIV_RT (estimate: one arbiter input and its wire)
 Cstop q 0 10f

@@ -1,6 +1,4 @@
-* div bench, standby deck: en low, rst_n low, pre = 10110100: the operating
-* point of the /2 (no current), of the /16 (ck2c parked, j = pre) and retime.
-* Filled in by benches/div.tcl.
+* div bench: standby operating point, en low, rst_n low, pre = 10110100
 .include @HEADER@
 .include @NETLIST@
 Vd2 vdd_d2 0 {vdd}
@@ -22,7 +20,7 @@ Vpre5 pre5 0 {vdd}
 Vpre6 pre6 0 0
 Vpre7 pre7 0 {vdd}
 X1 vdd_d2 0 tp tn ck2p ck2n en ib_div leeway_div2_cml
-X2 vdd_16 0 ck2p ck2n rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c j0 j1 j2 j3 j4 j5 j6 j7 divout leeway_div16_tspc
+X2 vdd_16 0 en ck2p ck2n rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c j0 j1 j2 j3 j4 j5 j6 j7 divout leeway_div16_tspc
 X3 vdd_rt 0 ck2c divout psel q leeway_retime
 .control
 option numdgt=8
@@ -35,7 +33,8 @@ let off_ck2p = v(ck2p)
 let off_ck2n = v(ck2n)
 let off_ck2c = v(ck2c)
 let off_q = v(q)
-print off_i_d2 off_i_16 off_i_rt off_i_bs off_ck2p off_ck2n off_ck2c off_q
+let off_divout = v(divout)
+print off_i_d2 off_i_16 off_i_rt off_i_bs off_ck2p off_ck2n off_ck2c off_divout off_q
 let off_j0 = v(j0)
 let off_j1 = v(j1)
 let off_j2 = v(j2)

@@ -1,7 +1,4 @@
-* div bench, retime deck: setup and hold of leeway_retime's rising-edge flop
-* (psel low: q follows flop A) with an ideal ck2c of the corner's edge rate and
-* one edge of d placed @DELTA@ s from the rising ck2c edge at @TE@ s.
-* Filled in by benches/div.tcl.
+* leeway_retime, flop A with d @DELTA@ s from the rising ck2c at @TE@ s
 .include @HEADER@
 .include @NETLIST@
 Vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
-* leeway_outbuf, input load a side at 4 GHz: en high, differential small
-* signal at the tank's DC level vdd, C = Im(I) / (w * 0.5 V).
+* leeway_outbuf, input load a side at 4 GHz (C = Im(I) / (w * 0.5 V))
 .include @HEADER@
 .include @NETLIST@
 .param vsup=@VDD@

@@ -1,5 +1,4 @@
-* leeway_outbuf, parked: en low, the flop holding 0 (as after a stop). The
-* supply current must be leakage only; out must sit at vss.
+* leeway_outbuf, parked with en low and the flop holding 0
 .include @HEADER@
 .include @NETLIST@
 .param vsup=@VDD@
