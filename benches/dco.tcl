@@ -1,54 +1,51 @@
-# dco.tcl: the `dco` bench. Transistor DCO core with its coil (leeway_dco) at
-# the corner it is run, loaded by 20 fF a side for each of the CML /2 and the
-# output buffer. Rows: range_low (dco.fmin_ghz <= 3.90), range_high
-# (dco.fmax_ghz >= 4.10), band_overlap (dco.overlap_pct >= 20). It also prints
-# the span against the frequency plan (the architecture: Codes and frequency
-# plan; design review R8) and the figures of the code banks.
-#
-# Procedure (every frequency: one kicked transient, benches/lib/dco.tcl):
-#   1. coil Q at the corner's temperature (AC, differential, ct grounded)
-#   2. fmin: AIC 0, CAP 31, AIF 0, FINE 0; fmax: AIC 3, CAP 0, AIF 7, FINE 255
-#      (GCB 0 for both: the codes the search reaches)
-#   3. AIC: f at AIC 0..3 with CAP 16, AIF 4, FINE 128 -> the AIC the search
-#      takes for each target in 3.90..4.10 GHz (the largest with f <= target)
-#   4. bands at that AIC: band(CAP) = [f(AIF 0, FINE 0), f(AIF 7, FINE 255)],
-#      GCB 0, for every CAP whose band meets the AIC's share of 3.90..4.10;
-#      overlap of CAP c and c+1 = (hi(c+1) - lo(c)) / narrower width; the
-#      figure is the worst pair (architecture: Codes and frequency plan)
-#   5. at the band holding 4.0 GHz: KDCO, FINE reach, unary-cell step, GCB k
-#      (local slope over FINE 112..144 against GCB 0), AIF span
-#   6. startup loop gain at the lowest-Q setting (AC: tank admittance with the
-#      cross-coupled pair on and off); supply current with en low (op)
-# Cost: 2 transients a CAP band (10 ns, ~2000 time points; 40-50 when the
-# window spans two AIC codes) and ~22 others (16 ns, ~3200 points) at 5 ps;
-# the counts are printed (transients, points): ~12-13 min a corner here.
+# dco.tcl: range, band overlap and the core's budgets of the DCO with its coil and bias
 
 source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] lib dco.tcl]
 
 set dir [sim::rundir dco]
 set corner [sim::corner]
-set tmax 16e-9
-set tband 10e-9
 set dco::step 5e-12
 set t0 [clock seconds]
+
+# Settling times (s). The first window after the kick waits longest; a
+# CAP change leaves the switched cells' inner nodes to their weak pulls, so
+# every CAP code gets its own run. AIF and FINE settle within a few cycles; a
+# GCB step moves the DAC reference vfp for a few ns. The frequency still
+# creeps by a few hundred ppm over the first ~30 ns after start-up, so slopes
+# are taken late in a long run and as 112/144/112 sandwiches, which cancel a
+# linear drift.
+set t_kick 6e-9
+set t_code 1.5e-9
+set t_gcb 6e-9
+set t_count 1.3e-9
 
 proc codes {aic cap aif fine {gcb 0}} {
     return [dict create aic $aic cap $cap aif $aif fine $fine gcb $gcb]
 }
-proc f {tag c {tm ""}} {
-    global dir tmax swings
-    if {$tm eq ""} { set tm $tmax }
-    set r [dco::measure $dir $tag $c "" $tm]
-    lappend swings [list [dict get $r swing] $c [dict get $r idd]]
-    return [dict get $r f]
+proc window {c settle {count ""}} {
+    if {$count eq ""} { set count $::t_count }
+    return [dict create codes $c settle $settle count $count]
 }
-set swings {}
 
-# ---- 1. coil Q (AC run of leeway_coil alone)
+# every window's swing and supply current, for the worst over the bench
+set seen {}
+proc run {tag windows {en_at ""}} {
+    global dir seen
+    set r [dco::sweep $dir $tag $windows "" $en_at]
+    foreach x [lindex $r 0] w $windows {
+        lappend seen [list [dict get $x swing] [dict get $x idd] [dict get $w codes]]
+    }
+    return $r
+}
+proc freqs {r} { return [lmap x [lindex $r 0] {dict get $x f}] }
+
+dco::selftest $dir
+
+# coil Q
 set coil [sim::run $dir coil_q.cir "* coil Q at the corner
 .include [sim::header $dir]
-.include [sim::netlist $dir {leeway_dco_core leeway_coil}]
+.include [sim::netlist $dir {leeway_dco_core leeway_coil leeway_bias}]
 X1 tp tn 0 0 leeway_coil
 I1 tn tp dc 0 ac 1
 .control
@@ -64,20 +61,22 @@ meas ac coil_lh find lh at=4e9
 sim::figure coil_q [sim::value $coil coil_q] %.2f
 sim::figure coil_l_nh [expr {[sim::value $coil coil_lh] * 1e9}] %.2f
 
-# ---- 2. range
-set fmin [f fmin [codes 0 31 0 0]]
-set fmax [f fmax [codes 3 0 7 255]]
+# range
+set fmax [lindex [freqs [run fmax [list [window [codes 3 0 7 255] 8e-9 2e-9]]]] 0]
+set fmin [lindex [freqs [run fmin [list [window [codes 0 31 0 0] 8e-9 2e-9]]]] 0]
 sim::figure fmin_ghz [expr {$fmin / 1e9}] %.4f
 sim::figure fmax_ghz [expr {$fmax / 1e9}] %.4f
 sim::figure reach [expr {$fmax / $fmin}] %.4f
 
-# ---- 3. AIC at mid-codes, and the AIC the search takes across 3.90..4.10
-set fa {}
-for {set a 0} {$a < 4} {incr a} { lappend fa [f aic$a [codes $a 16 4 128]] }
+# AIC at mid-codes
+set fa [freqs [run aic [list [window [codes 0 16 4 128] $t_kick] [window [codes 1 16 4 128] $t_code] \
+    [window [codes 2 16 4 128] $t_code] [window [codes 3 16 4 128] $t_code]]]]
 for {set a 0} {$a < 3} {incr a} {
     sim::figure aic_step${a}_pct [expr {100.0 * ([lindex $fa [expr {$a + 1}]] / [lindex $fa $a] - 1)}] %.2f
 }
 sim::figure aic_span_pct [expr {100.0 * ([lindex $fa 3] / [lindex $fa 0] - 1)}] %.2f
+
+# the AIC the search takes for each target: the largest with f <= target
 set wlo 3.90e9
 set whi 4.10e9
 proc search_aic {target} {
@@ -86,7 +85,6 @@ proc search_aic {target} {
     for {set a 0} {$a < 4} {incr a} { if {[lindex $fa $a] <= $target} { set aic $a } }
     return $aic
 }
-# each AIC's share of the window: [lo, hi)
 set shares {}
 set a [search_aic $wlo]
 set lo $wlo
@@ -100,122 +98,160 @@ for {set b [expr {$a + 1}]} {$b < 4} {incr b} {
 }
 lappend shares [list $a $lo $whi]
 
-# ---- 4. bands and their overlap
+# bands: band(CAP) = [f(AIF 0, FINE 0), f(AIF 7, FINE 255)], one run a CAP code
+proc band {a c} {
+    global lo_ hi_ t_kick t_code
+    if {[dict exists $lo_ $a,$c]} return
+    lassign [freqs [run band_a${a}_c$c [list [window [codes $a $c 0 0] $t_kick] [window [codes $a $c 7 255] $t_code]]]] lo hi
+    dict set lo_ $a,$c $lo
+    dict set hi_ $a,$c $hi
+}
+set lo_ [dict create]
+set hi_ [dict create]
 set worst {}
 set capstep {}
 foreach share $shares {
     lassign $share a slo shi
-    set lo_ [dict create]
-    set hi_ [dict create]
-    proc band {a c} {
-        upvar 1 lo_ lo_ hi_ hi_
-        if {![dict exists $lo_ $c]} {
-            dict set lo_ $c [f band_a${a}_c${c}_lo [codes $a $c 0 0] $::tband]
-            dict set hi_ $c [f band_a${a}_c${c}_hi [codes $a $c 7 255] $::tband]
-        }
-    }
-    # start at the CAP code whose mid-point the plan puts at the share's centre
-    # (15 MHz a CAP step from CAP 16), then widen both ways until the bands
-    # leave the share
-    set fm [lindex $fa $a]
-    set c [expr {int(round(16 + ($fm - ($slo + $shi) / 2.0) / 15e6))}]
-    if {$c < 0} { set c 0 }
-    if {$c > 31} { set c 31 }
+    # start at the CAP code the plan puts at the share's centre (15 MHz a
+    # step from CAP 16), then widen both ways until the bands leave the share
+    set c [expr {int(round(16 + ([lindex $fa $a] - ($slo + $shi) / 2.0) / 15e6))}]
+    set c [expr {min(31, max(0, $c))}]
     band $a $c
     set cmin $c
-    while {$cmin > 0 && [dict get $lo_ $cmin] <= $shi} { incr cmin -1; band $a $cmin }
+    while {$cmin > 0 && [dict get $lo_ $a,$cmin] <= $shi} { incr cmin -1; band $a $cmin }
     set cmax $c
-    while {$cmax < 31 && [dict get $hi_ $cmax] >= $slo} { incr cmax; band $a $cmax }
+    while {$cmax < 31 && [dict get $hi_ $a,$cmax] >= $slo} { incr cmax; band $a $cmax }
     set inside {}
     for {set k $cmin} {$k <= $cmax} {incr k} {
-        if {[dict get $hi_ $k] >= $slo && [dict get $lo_ $k] <= $shi} { lappend inside $k }
+        if {[dict get $hi_ $a,$k] >= $slo && [dict get $lo_ $a,$k] <= $shi} { lappend inside $k }
     }
     if {[llength $inside] == 0} { sim::fail "no CAP band at AIC $a meets [expr {$slo/1e9}]..[expr {$shi/1e9}] GHz ($dir)" }
     puts "# AIC $a covers [format %.4f [expr {$slo/1e9}]]..[format %.4f [expr {$shi/1e9}]] GHz with CAP [lindex $inside 0]..[lindex $inside end]"
     foreach k $inside {
-        lappend capstep [list $a $k [dict get $lo_ $k] [dict get $hi_ $k]]
+        set lo [dict get $lo_ $a,$k]
+        set hi [dict get $hi_ $a,$k]
+        lappend capstep [list $a $k $lo $hi]
         set k1 [expr {$k + 1}]
-        if {[lsearch $inside $k1] < 0} { continue }
-        set w0 [expr {[dict get $hi_ $k] - [dict get $lo_ $k]}]
-        set w1 [expr {[dict get $hi_ $k1] - [dict get $lo_ $k1]}]
-        set ov [expr {100.0 * ([dict get $hi_ $k1] - [dict get $lo_ $k]) / min($w0, $w1)}]
+        if {$k1 ni $inside} { continue }
+        set lo1 [dict get $lo_ $a,$k1]
+        set hi1 [dict get $hi_ $a,$k1]
+        set ov [expr {100.0 * ($hi1 - $lo) / min($hi - $lo, $hi1 - $lo1)}]
         puts [format "# AIC %d CAP %2d: %.4f..%.4f GHz; overlap with CAP %2d: %.1f %%" $a $k \
-            [expr {[dict get $lo_ $k]/1e9}] [expr {[dict get $hi_ $k]/1e9}] $k1 $ov]
+            [expr {$lo/1e9}] [expr {$hi/1e9}] $k1 $ov]
         if {$worst eq "" || $ov < $worst} { set worst $ov }
     }
 }
 if {$worst eq ""} { sim::fail "fewer than two adjacent CAP bands over 3.90..4.10 GHz ($dir)" }
 sim::figure overlap_pct $worst %.2f
-# mean CAP step (band bottoms) at each AIC whose share holds bands
+set steps {}
 foreach a [lsort -unique [lmap b $capstep {lindex $b 0}]] {
     set mine [lsearch -all -inline -index 0 $capstep $a]
     if {[llength $mine] < 2} { continue }
     set first [lindex $mine 0]
     set last [lindex $mine end]
-    sim::figure cap_step_aic${a}_mhz [expr {([lindex $first 2] - [lindex $last 2]) / ([lindex $last 1] - [lindex $first 1]) / 1e6}] %.2f
+    set s [expr {([lindex $first 2] - [lindex $last 2]) / ([lindex $last 1] - [lindex $first 1])}]
+    lappend steps $s
+    sim::figure cap_step_aic${a}_mhz [expr {$s / 1e6}] %.2f
 }
 
-# ---- 5. the band holding 4.0 GHz: FINE, GCB, AIF
+# the band holding 4.0 GHz: nearest band centre among the search's AIC
 set a4 [search_aic 4.0e9]
 set c4 {}
 foreach b $capstep {
     lassign $b a k lo hi
     if {$a == $a4 && $lo <= 4.0e9 && $hi >= 4.0e9} {
-        if {$c4 eq "" || abs(($lo + $hi) / 2 - 4.0e9) < $dc} { set c4 $k; set dc [expr {abs(($lo + $hi) / 2 - 4.0e9)}] }
+        set d [expr {abs(($lo + $hi) / 2 - 4.0e9)}]
+        if {$c4 eq "" || $d < $dc} { set c4 $k; set dc $d }
     }
 }
 if {$c4 eq ""} { sim::fail "no band holds 4.0 GHz ($dir)" }
 puts "# band for the FINE figures: AIC $a4, CAP $c4, AIF 4"
-set f0   [f fine0   [codes $a4 $c4 4 0]]
-set f112 [f fine112 [codes $a4 $c4 4 112]]
-set f127 [f fine127 [codes $a4 $c4 4 127]]
-set f128 [f fine128 [codes $a4 $c4 4 128]]
-set f255 [f fine255 [codes $a4 $c4 4 255]]
+
+# start-up from en at that band, then FINE, AIF and the GCB table
+# en rises at 1 ns with no kick; the first window starts 100 ns after en.
+# The last window returns to the first one's codes and is the settled
+# frequency the 100 ns figure is judged against. k(g) is the FINE slope over
+# 112..144 at GCB g over the same at GCB 0 (the slope the loop-gain tuning
+# measures around mid-code), GCB stepped up one code at a time.
+set en_at 1e-9
+set w [list [window [codes $a4 $c4 4 128] [expr {$en_at + 100e-9}] 2e-9]]
+foreach fine {112 127 128 144 0 255} { lappend w [window [codes $a4 $c4 4 $fine] $t_code] }
+foreach aif {0 7} { lappend w [window [codes $a4 $c4 $aif 128] $t_code] }
+for {set g 0} {$g < 16} {incr g} {
+    lappend w [window [codes $a4 $c4 4 112 $g] $t_gcb]
+    lappend w [window [codes $a4 $c4 4 144 $g] $t_code]
+    lappend w [window [codes $a4 $c4 4 112 $g] $t_code]
+}
+lappend w [window [codes $a4 $c4 4 128] 20e-9 2e-9]
+set r [run fine $w $en_at]
+set fs [freqs $r]
+lassign [lrange $fs 0 8] f100 f112 f127 f128 f144 f0 f255 faif0 faif7
+set fset [lindex $fs end]
+sim::figure f_100ns_ppm [expr {1e6 * ($f100 / $fset - 1)}] %.1f
+sim::figure f_return_ppm [expr {1e6 * ($f128 / $fset - 1)}] %.1f
+# start-up time: en to the first rising crossing of half the swing at 100 ns
+set half [expr {[dict get [lindex $r 0 0] swing] / 2.0}]
+if {[catch {dco::level_time [file join $dir dco_fine.vd] $half} tl]} {
+    sim::fail "start-up: $tl ($dir)"
+}
+sim::figure startup_ns [expr {($tl - $en_at) * 1e9}] %.2f
+
 set kdco [expr {($f255 - $f0) / 255.0}]
 sim::figure kdco_khz [expr {$kdco / 1e3}] %.2f
-sim::figure kdco_mid_khz [expr {($f127 - $f112) / 15.0 / 1e3}] %.2f
+sim::figure kdco_mid_khz [expr {($f144 - $f112) / 32.0 / 1e3}] %.2f
 sim::figure fine_reach_mhz [expr {min($f255 - $f128, $f128 - $f0) / 1e6}] %.3f
 set lsb16 [expr {16.0 * ($f127 - $f112) / 15.0}]
 sim::figure unary_step_err_pct [expr {100.0 * (($f128 - $f112) - $lsb16) / $lsb16}] %.2f
-# GCB: k(g) = local FINE slope over 112..144 at GCB g / the same at GCB 0
-# (the slope the loop-gain tuning measures around mid-code)
-set f144 [f fine144 [codes $a4 $c4 4 144]]
-set s0 [expr {($f144 - $f112) / 32.0}]
-set k {}
-foreach g {1 14 15} {
-    set lo [f gcb${g}_112 [codes $a4 $c4 4 112 $g]]
-    set hi [f gcb${g}_144 [codes $a4 $c4 4 144 $g]]
-    dict set k $g [expr {($hi - $lo) / 32.0 / $s0}]
-}
-sim::figure gcb_kmax [dict get $k 15] %.3f
-sim::figure gcb_step_first_pct [expr {100.0 * ([dict get $k 1] - 1)}] %.2f
-sim::figure gcb_step_last_pct [expr {100.0 * ([dict get $k 15] / [dict get $k 14] - 1)}] %.2f
-set faif0 [f aif0 [codes $a4 $c4 0 128]]
-set faif7 [f aif7 [codes $a4 $c4 7 128]]
 sim::figure aif_step_mhz [expr {($faif7 - $faif0) / 7.0 / 1e6}] %.3f
 sim::figure aif_span_mhz [expr {($faif7 - $faif0) / 1e6}] %.2f
+set cstep [expr {[llength $steps] ? [tcl::mathfunc::max {*}[lmap s $steps {expr {abs($s)}}]] : 0}]
+if {$cstep <= 0} { sim::fail "no CAP step measured for the AIF span ($dir)" }
+sim::figure aif_span_cap_steps [expr {($faif7 - $faif0) / $cstep}] %.2f
 
-# ---- 6. startup loop gain at the lowest-Q setting, and en low
+set slopes {}
+for {set g 0} {$g < 16} {incr g} {
+    lassign [lrange $fs [expr {9 + 3*$g}] [expr {11 + 3*$g}]] la hi lb
+    lappend slopes [expr {($hi - ($la + $lb) / 2.0) / 32.0}]
+}
+set s0 [lindex $slopes 0]
+if {$s0 <= 0} { sim::fail "FINE slope at GCB 0 is not positive ($dir)" }
+set k [lmap s $slopes {expr {$s / $s0}}]
+puts "# k(0..15) at AIC $a4 CAP $c4: [join [lmap x $k {format %.3f $x}]]"
+for {set g 0} {$g < 16} {incr g} { sim::figure gcb_k$g [lindex $k $g] %.4f }
+sim::figure gcb_kmax [lindex $k 15] %.3f
+sim::figure gcb_step_first_pct [expr {100.0 * ([lindex $k 1] - 1)}] %.2f
+set steps_k {}
+for {set g 1} {$g < 16} {incr g} {
+    lappend steps_k [expr {100.0 * ([lindex $k $g] / [lindex $k [expr {$g - 1}]] - 1)}]
+}
+sim::figure gcb_step_min_pct [tcl::mathfunc::min {*}$steps_k] %.2f
+sim::figure gcb_step_max_pct [tcl::mathfunc::max {*}$steps_k] %.2f
+
+# startup loop gain at the lowest-Q setting, and en low
 # Loop gain = (negative conductance of the pair) / (tank loss), both the real
 # part of the differential admittance at the tank's resonance, small signal at
 # the DC operating point: Re Y with the pair's tail off minus Re Y with it on,
-# over Re Y with it off.
-proc acdeck {tailsrc} {
+# over Re Y with it off. The tail goes off by holding its diode's input at 0 V.
+proc acdeck {pair} {
     global dir
+    if {$pair} { set tail "Vtail ib_dco_b ib_dco 0" } else { set tail "Vtail ib_dco 0 0\nXLdco ib_dco_b ib_dco_b 0 0 sg13_lv_nmos w=2u l=0.5u" }
     return "* small-signal tank admittance, lowest-Q setting
 .include [sim::header $dir]
-.include [sim::netlist $dir {leeway_dco_core leeway_coil}]
+.include [sim::netlist $dir {leeway_dco_core leeway_coil leeway_bias}]
 .include [sim::path spice/leeway_dco.spice]
 Vdd vdd 0 \{vdd\}
 Ven en 0 \{vdd\}
-$tailsrc
-Iib_ai vdd ib_ai 50u
+Vddb vddb 0 \{vdd\}
+Xbias vddb 0 ib_dco_b ib_ai ib_div ib_buf leeway_bias
+XLdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u
+XLbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+$tail
 [dco::code_sources [codes 3 31 0 0]]
 Xdco $dco::ports leeway_dco
 $dco::loads
 Iac tn tp dc 0 ac 1
 .control
-ac lin 401 3.0e9 5.0e9
+ac lin 701 2.5e9 6.0e9
 let yd = 1/(v(tp) - v(tn))
 let yi = imag(yd)
 let yr = real(yd)
@@ -225,8 +261,8 @@ meas ac g_res find yr when yi=0
 .end
 "
 }
-set on  [sim::run $dir ac_on.cir  [acdeck "Iib_dco vdd ib_dco 50u"]]
-set off [sim::run $dir ac_off.cir [acdeck "Iib_dco vdd ib_dco 0"]]
+set on  [sim::run $dir ac_on.cir  [acdeck 1]]
+set off [sim::run $dir ac_off.cir [acdeck 0]]
 set gon [sim::value $on g_res]
 set goff [sim::value $off g_res]
 if {$goff <= 0} { sim::fail "tank loss not positive with the pair off ($dir)" }
@@ -234,28 +270,27 @@ sim::figure startup_gain [expr {($goff - $gon) / $goff}] %.3f
 
 set enoff [sim::run $dir en_off.cir "* supply current with en low
 .include [sim::header $dir]
-.include [sim::netlist $dir {leeway_dco_core leeway_coil}]
+.include [sim::netlist $dir {leeway_dco_core leeway_coil leeway_bias}]
 .include [sim::path spice/leeway_dco.spice]
 Vdd vdd 0 \{vdd\}
 Ven en 0 0
-Iib_dco vdd ib_dco 50u
-Iib_ai vdd ib_ai 50u
+[dco::bias_lines]
 [dco::code_sources [codes 1 16 4 128]]
 Xdco $dco::ports leeway_dco
 .control
 op
-let idd_off = -i(vdd) - 100e-6
+let idd_off = -i(vdd)
 print idd_off
 .endc
 .end
 "]
 sim::figure idd_off_ua [expr {[sim::value $enoff idd_off] * 1e6}] %.3f
 
-# ---- swing and current over every transient of this bench
+# swing and current over every window of this bench
 set smin {}
 set imax 0
-foreach s $swings {
-    lassign $s sw c i
+foreach s $seen {
+    lassign $s sw i c
     if {$smin eq "" || $sw < [lindex $smin 0]} { set smin [list $sw $c] }
     if {$i > $imax} { set imax $i }
 }
@@ -263,51 +298,9 @@ sim::figure swing_min_vpk [lindex $smin 0] %.3f
 puts "# lowest swing at codes [lindex $smin 1]"
 sim::figure idd_max_ma [expr {$imax * 1e3}] %.3f
 
-# ---- optional (DCO_STARTUP=1): start-up after en and frequency 100 ns later
-# en rises at 5 ns (50 ps edge) with the mid-codes; t_start is the time from en
-# to the first crossing of half the final swing; f_100ns over 105..115 ns is
-# compared with the settled frequency over 145..160 ns.
-if {[info exists ::env(DCO_STARTUP)] && $::env(DCO_STARTUP)} {
-    set c [codes 1 16 4 128]
-    set ncyc1 [expr {int(10e-9 * $dco::fslow) - 1}]
-    set ncyc2 [expr {int(15e-9 * $dco::fslow) - 1}]
-    set st [sim::run $dir startup.cir "* start-up after en
-.include [sim::header $dir]
-.include [sim::netlist $dir {leeway_dco_core leeway_coil}]
-.include [sim::path spice/leeway_dco.spice]
-Vdd vdd 0 \{vdd\}
-Ven en 0 pwl(0 0 5n 0 5.05n \{vdd\})
-Iib_dco vdd ib_dco 50u
-Iib_ai vdd ib_ai 50u
-[dco::code_sources $c]
-Xdco $dco::ports leeway_dco
-$dco::loads
-.control
-tran $dco::step 160n 0 $dco::step
-rusage all
-let vd = v(tp) - v(tn)
-meas tran sf max vd from=140n to=160n
-let half = sf/2
-set hv = \"\$&half\"
-meas tran t_half when vd=\$hv rise=1
-meas tran ta1 when vd=0 rise=1 from=105n
-meas tran tb1 when vd=0 rise=[expr {$ncyc1 + 1}] from=105n
-meas tran ta2 when vd=0 rise=1 from=145n
-meas tran tb2 when vd=0 rise=[expr {$ncyc2 + 1}] from=145n
-let f1 = $ncyc1/(tb1 - ta1)
-let f2 = $ncyc2/(tb2 - ta2)
-let ppm = 1e6*(f1 - f2)/f2
-let t_start = t_half - 5e-9
-print t_start f1 f2 ppm
-.endc
-.end
-" [expr {int(1.25 * 160e-9 / $dco::step) + 400}]]
-    sim::figure startup_ns [expr {[sim::value $st t_start] * 1e9}] %.2f
-    sim::figure f_100ns_ppm [sim::value $st ppm] %.1f
-}
-
-# ---- span against the plan
+# cost
 sim::figure transients $dco::transients %d
+sim::figure windows $dco::nwindows %d
 sim::figure points $dco::points %d
 if {$corner eq "tt"} {
     set ok [expr {$fmin <= 3.55e9 && $fmax >= 4.55e9 ? "met" : "MISSED"}]
