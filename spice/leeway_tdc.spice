@@ -1,61 +1,5 @@
-* leeway_tdc: vernier time-to-digital converter, the loop's phase detector. It
-* measures the lag of DIV_RT (stop) behind REF (start) on a 32-threshold
-* thermometer: q_i high when stop lags start by more than the i-th threshold,
-* about (i + 1) * dt plus a common offset; code = number of ones, 0 to 32.
-* Budget (the architecture, the design notes): dt ~ 12 ps typical, <= 18 ps slow;
-* DNL <= 0.5 LSB under mismatch, untrimmed; right sign for any lag within
-* +-4 ns; outputs held until >= 200 ps after rst rises; <= 0.6 mW at 125 MHz.
-*
-* How it works
-* - Two inverter lines of 32 stages: start runs on the slow line (each tap
-*   loaded by a MIM capacitor), stop on the fast one; at tap k stop has gained
-*   (k + 1) * dt on start. Taps alternate polarity: even taps rise on an
-*   event, odd taps fall.
-* - One static latch arbiter per tap, no precharge: cross-coupled NAND2s on
-*   the rising taps (idle low: both nodes high; the first input to rise pulls
-*   its node low and holds the other high), cross-coupled NOR2s on the falling
-*   taps (idle high: both nodes low; the first input to fall pulls its node
-*   high). In each gate the tap drives the device at the output node and the
-*   cross-coupled device sits at the rail side; in the idle state that device
-*   is on, so every internal node is tied to a rail between cycles: the
-*   arbiter keeps no charge from the last decision (no memory).
-*   The decision holds while both taps stay in their event state.
-* - The lines are held launched until the clear: each entry gate is a static
-*   latch closed through its own line's tap 0 (s0 = not(en and (start or
-*   (tap0 and clrn))); p0 = not(en and ((start and stop) or (tap0' and clrn)))).
-*   clrn falls >= 200 ps after rst rises (a slow-fall inverter), the holds
-*   open, the lines return idle and every arbiter clears with them: q falls.
-*   A launch needs no clrn, so a late rst fall never delays start, and the
-*   cell re-arms by itself once the idle edge has run down both lines.
-* - Stop enters only while start is high (start at the top of the stop gate's
-*   stack, so a later stop never launches earlier): a stop before start reads
-*   lag 0 (code 0); a stop after REF fell is never launched (code 32); a
-*   DIV_RT still high when REF rises again launches with REF (code 0).
-* - en low: both entries held idle by their en PMOS, lines and arbiters idle:
-*   leakage only, q low.
-* - On the clear the stop line (fast) returns idle before the start line at
-*   every tap, so an arbiter that read 0 shows a short high pulse on q after
-*   the clear (before REF rises; the logic samples on falling REF).
-*
-* Offsets. Both arbiter types favour the slower (start) edge: q0 read 1
-* with stop 20 ps ahead, so a 12 fF MIM on the start entry (XCS0) delays the
-* start launch to put q0's flip at a positive lag (a stop before start reads
-* code 0). The NOR2 latch (falling taps, PMOS inputs) flips about 2.2 ps
-* (0.2 LSB) later than the NAND2 latch (rising taps, NMOS inputs) at tt with
-* equal tap MIMs: the MIM of the start line is split 18 % above and below its
-* mean between even and odd stages (XCSA, XCSB) so the odd thresholds sit
-* midway between the even ones.
-*
-* Timing (the bench): q valid about one line traversal after the later edge;
-* sampled by the logic on the falling REF edge; held >= 200 ps after rst rises.
-* Lines at minimum length, as before (twice the minimum did not fit the REF
-* cycle; doc/failures.md).
-*
-* Transistors: lines 128, rising-tap arbiters 16 x 10, falling-tap arbiters
-* 16 x 8, entry latches 19, clear delay 2: 437 in all (584 before).
-* Ports: vdd vss en start stop rst q0 ... q31
+* leeway_tdc: 32-stage vernier TDC, DIV_RT (stop) against REF (start)
 
-* ---------------------------------------------------------------------------
 * Rising-tap arbiter (even taps): a = start tap, b = stop tap, idle low.
 * x = nand(a, y), y = nand(b, x); q = not x: high when start rose first.
 .subckt leeway_tdc_arbr vdd vss a b q
@@ -76,19 +20,25 @@ Ccw_q q vss 6f                                    ; output wire to the block edg
 .ends leeway_tdc_arbr
 
 * Falling-tap arbiter (odd taps): a = start tap, b = stop tap, idle high.
-* x = nor(a, y), y = nor(b, x); q = x: high when start fell first.
+* x = nor(a, y), y = nor(b, x); q = x through two inverters: high when start fell first.
 .subckt leeway_tdc_arbf vdd vss a b q
-XMPA q a px vdd sg13_lv_pmos w=2u l=0.13u         ; input at the node; 2 um in a 2-stack: about the NAND side's pull-down
+XMPA x a px vdd sg13_lv_pmos w=2u l=0.13u         ; input at the node; in a 2-stack: about the NAND side's pull-down
 XMPY px y vdd vdd sg13_lv_pmos w=2u l=0.13u       ; cross-coupled, rail side: on when idle (px tied to vdd, no memory)
-XMNA q a vss vss sg13_lv_nmos w=0.5u l=0.13u      ; pull-down of the NOR; only restores q on the clear
-XMNY q y vss vss sg13_lv_nmos w=0.5u l=0.13u      ; holds the loser's side low
+XMNA x a vss vss sg13_lv_nmos w=0.5u l=0.13u      ; pull-down of the NOR; only restores x on the clear
+XMNY x y vss vss sg13_lv_nmos w=0.5u l=0.13u      ; holds the loser's side low
 XMPB y b py vdd sg13_lv_pmos w=2u l=0.13u         ; mirror of XMPA (stop side)
-XMPX py q vdd vdd sg13_lv_pmos w=2u l=0.13u       ; mirror of XMPY
+XMPX py x vdd vdd sg13_lv_pmos w=2u l=0.13u       ; mirror of XMPY
 XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u      ; mirror of XMNA
-XMNX y q vss vss sg13_lv_nmos w=0.5u l=0.13u      ; mirror of XMNY
-XCY y vss cap_cmim w=2u l=2u                      ; 5.9 fF MIM: stands for the output wire on q (Ccw_q), so neither side is favoured
-Ccw_q q vss 6f                                    ; latch node = output: wire to the block edge, ~30 um
-Ccw_y y vss 0.5f                                  ; latch node wire, ~3 um
+XMNX y x vss vss sg13_lv_nmos w=0.5u l=0.13u      ; mirror of XMNY
+XMB1N xb x vss vss sg13_lv_nmos w=0.3u l=0.13u     ; output buffer: the logic's load and the output wire stay off the latch
+XMB1P xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMB2N q xb vss vss sg13_lv_nmos w=0.3u l=0.13u     ; drives ~8 fF in ~40 ps
+XMB2P q xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XCY y vss cap_cmim w=1.14u l=1.14u                ; 1.9 fF MIM (minimum size): stands for the buffer's gate on x, as in the rising-tap arbiter
+Ccw_x x vss 0.5f                                  ; latch node wire, ~3 um
+Ccw_y y vss 0.5f                                  ; latch node wire, ~3 um (mirror)
+Ccw_xb xb vss 0.3f                                ; ~2 um
+Ccw_q q vss 6f                                    ; output wire to the block edge, ~30 um
 .ends leeway_tdc_arbf
 
 * Two stages of both lines with their arbiters. si, pi: start and stop taps
