@@ -66,10 +66,9 @@ noise-test:
 connectivity:
 	tclsh tests/connectivity.tcl
 
-# The behavioural loop locks from near lock (model, typical plan values).
+# The model's measurements (lock criterion, response, fit, samples) on known answers.
 model-test:
-	tclsh model/model.tcl | tee build/model-tt.txt
-	tclsh tests/check_figures.tcl build/model-tt.txt freq_err_ppm 50 phase_err_ps 20
+	for t in tests/model/test_*.tcl; do tclsh $$t || exit 1; done
 
 # The sign-off: every bench at every corner; its last line is the verdict.
 # signoff runs its bench runs in the order of the specification's rows, as
