@@ -1,12 +1,7 @@
-* leeway_pll: the whole Leeway-clockgen loop, every block as transistors and
-* the logic (rtl/, leeway_logic_cosim) in ngspice's d_cosim. Not a listed cell:
-* benches .include it after the netlist of the leaf cells. The bench defines the
-* d_cosim model `leeway_logic_model` (simulation="ivlng", the compiled logic with
-* its presets) and the parameter vdd.
-* Connections follow the architecture's block diagram and port lists
-* (design review R7: ck2p/ck2n into the ÷16, ck2c to the retime flop, each bias
-* output to its consumer, en_tdc to the TDC).
-* Ports: vdd vss ref rst_n standby we addr0 addr1 addr2 addr3 addr4 wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15 lock lol search_fail cal_done out
+* leeway_pll: the whole loop, every block as transistors and the logic in d_cosim
+* The bench that includes it defines the d_cosim model leeway_logic_model (the
+* compiled logic with its presets, delay = the logic's clock-to-output
+* estimate, logic::out_delay) and the parameter vdd.
 .subckt leeway_pll vdd vss ref rst_n standby we addr0 addr1 addr2 addr3 addr4 wdata0 wdata1 wdata2 wdata3
 + wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14
 + wdata15 rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10
@@ -23,12 +18,15 @@ xdco vdd vss tp tn en_dco ib_dco ib_ai
 
 * CML ÷2 on the tank, then the TSPC ÷16 (it makes ck2c), then the retiming flop
 xdiv2 vdd vss tp tn ck2p ck2n en_div ib_div leeway_div2_cml
-xdiv16 vdd vss ck2p ck2n div_rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c
+xdiv16 vdd vss en_div ck2p ck2n div_rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 ck2c
 + j0 j1 j2 j3 j4 j5 j6 j7 divout leeway_div16_tspc
 xrt vdd vss ck2c divout psel div_rt leeway_retime
 
-* vernier TDC: start = REF, stop = DIV_RT
-xtdc vdd vss en_tdc ref div_rt tdc_rst
+* dither delay on the TDC's start: REF delayed by T0 + d dt/8
+xdither vdd vss en_tdc ref d0 d1 d2 tdc_start leeway_dither
+
+* vernier TDC: start = the dithered REF, stop = DIV_RT
+xtdc vdd vss en_tdc tdc_start div_rt tdc_rst
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
 + q24 q25 q26 q27 q28 q29 q30 q31
 + leeway_tdc

@@ -32,7 +32,7 @@ def main(run_dir: Path, png: Path, md: Path, run_name: str = RUN_NAME) -> None:
     for line in (run_dir / "loop_summary.txt").read_text().splitlines():
         key, _, value = line.partition(" ")
         summary[key] = value
-    if not rows or "freq_err_ppm" not in summary:
+    if not rows or any(k not in summary for k in ("freq_err_ppm", "spur_dbc")):
         sys.exit(f"plot_loop: no loop record in {run_dir}")
 
     k = [r[0] for r in rows]
@@ -66,7 +66,8 @@ def main(run_dir: Path, png: Path, md: Path, run_name: str = RUN_NAME) -> None:
         f"| loop.freq_err_ppm | {summary['freq_err_ppm']} ppm | ≤ 50 ppm |\n"
         f"| loop.phase_err_ps | {summary['phase_err_ps']} ps | ≤ 20 ps |\n"
         f"| loop.power_mw | {summary['power_mw']} mW | ≤ 32 mW |\n"
-        f"| loop.duty_pct | {summary['duty_pct']} % | 45 … 55 % (stretch) |\n\n"
+        f"| loop.duty_pct | {summary['duty_pct']} % | 45 … 55 % (stretch) |\n"
+        f"| loop.spur_dbc | {summary['spur_dbc']} dBc | ≤ −45 dBc (stretch) |\n\n"
         f"Near-lock codes from the run's own DCO sweep: {summary['codes']}; "
         f"{summary['near_lock_f_ghz']} GHz; KDCO {summary['kdco_khz']} kHz/LSB. "
         f"Divider preset and edge: {summary['pre']}. "
