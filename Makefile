@@ -12,7 +12,7 @@ PY      := $(VENV)/bin/python
 RTL     := $(sort $(wildcard rtl/*.sv))
 LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt/loop
 
-.PHONY: all main plots test rtl-test connectivity model-test noise-test signoff blocks drift clean
+.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff blocks drift clean
 
 all: main
 
@@ -32,7 +32,7 @@ $(VENV)/.ok:
 	touch $@
 
 # --- tests -----------------------------------------------------------------
-test: rtl-test connectivity model-test noise-test signoff
+test: rtl-test connectivity model-test noise-test loop-test signoff
 
 # The loop filter against its equations (architecture, Loop), and the logic's
 # start, standby and wake sequences.
@@ -56,6 +56,10 @@ build/tb_logic.vvp: tests/rtl/tb_logic.sv $(RTL)
 build/tb_reset.vvp: tests/rtl/tb_reset.sv $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
+
+# The loop benches' measurements (count, sign, step error, spur) on known answers.
+loop-test:
+	tclsh tests/loop/measure.tcl
 
 # The noise budget's own tests (its integrator, loop transfer and inputs).
 noise-test:
