@@ -2,8 +2,10 @@
 // Kp = 8·2^s and Ki = 2^-3·2^s, I in 8.8 fixed point, and one REF cycle from the
 // TDC sample to FINE. After a (re)start, I is held while the TDC is saturated,
 // then for hold_len cycles with Kp doubled, then acq_len cycles run with Kp
-// doubled before the nominal gains. The calibration can hold FINE at I plus an
-// offset, and move I in the same edge as a code change.
+// doubled before the nominal gains; a start with the phase and I already in
+// place (after a wake's last look) runs at the nominal gains at once. The
+// calibration can hold FINE at I plus an offset, and move I in the same edge
+// as a code change.
 `timescale 1ps/1ps
 module leeway_filter (
     input  logic               clk,
@@ -15,12 +17,13 @@ module leeway_filter (
     input  logic               restore,    // I <= the value kept
     input  logic signed [2:0]  s,
     input  logic               acq_start,
+    input  logic               acq_settled, // with acq_start: phase and I are in place
     input  logic [7:0]         hold_len,
     input  logic [7:0]         acq_len,
     input  logic signed [9:0]  e16,        // e in 1/16 TDC steps
     input  logic               sat,
     input  logic               force_fine, // FINE = round(I) + force_ofs, I held
-    input  logic signed [6:0]  force_ofs,
+    input  logic signed [7:0]  force_ofs,
     input  logic               i_move,     // I += i_delta (8.8) on this edge
     input  logic signed [19:0] i_delta,
     input  logic signed [7:0]  fine_ofs,   // register offset, added after the filter
@@ -55,8 +58,9 @@ module leeway_filter (
     logic               i_held;
     logic [7:0]         fine_next;
     always_comb begin
-        if (acq_start) st_eff = SAT;
-        else           st_eff = st;
+        if (acq_start && acq_settled && !sat) st_eff = NOM;
+        else if (acq_start)                   st_eff = SAT;
+        else                                  st_eff = st;
         i_held  = (st_eff == SAT) || (st_eff == HOLD) || !run || force_fine;
         ki_term = shifted(e16, KI_SHIFT, s);
         kp_term = (st_eff == NOM) ? shifted(e16, KP_SHIFT, s) : shifted(e16, KA_SHIFT, s);

@@ -22,7 +22,7 @@ module leeway_logic #(
     parameter logic [3:0]   P_REACH      = 4'd4,
     parameter logic [3:0]   P_AIF_COUNTS = 4'd4,
     parameter logic [7:0]   P_WAKE_LEN   = 8'd8,
-    parameter logic [3:0]   P_WAKE_N     = 4'd12,
+    parameter logic [3:0]   P_WAKE_N     = 4'd8,
     parameter logic [15:0]  P_GSTAR      = 16'd14156,
     parameter logic [159:0] P_KTAB       = 160'h8820_d7e9_e674_dc06_b59a_6197_3581_4d4e_9264_4d00,
     parameter logic [15:0]  P_G          = 16'd14156,
@@ -97,7 +97,7 @@ module leeway_logic #(
     logic [2:0]         upd_aif;
     logic [3:0]         upd_gcb;
     logic signed [2:0]  upd_s;
-    logic               codes_valid, acq_busy, fail_slow, lock_raw;
+    logic               codes_valid, acq_busy, fail_slow, lock_raw, land_upd;
 
     assign status = {fine, acq_busy, refused, codes_valid, cal_done, fail_slow, search_fail, lol, lock};
 
@@ -110,7 +110,7 @@ module leeway_logic #(
     ) u_regs (
         .clk(ref_clk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we),
         .upd(upd), .upd_aic(upd_aic), .upd_cap(upd_cap), .upd_aif(upd_aif),
-        .upd_gcb(upd_gcb), .upd_s(upd_s),
+        .upd_gcb(upd_gcb), .upd_s(upd_s), .upd_div(land_upd), .upd_pre(pre), .upd_psel(psel),
         .status(status), .i_acc(i_acc), .count(count), .g0(g0), .g(g), .a(a), .c(c),
         .rdata(rdata), .refused(refused),
         .aic(aic), .cap(cap), .aif(aif), .gcb(gcb), .fine0(fine0), .s(s),
@@ -121,19 +121,18 @@ module leeway_logic #(
     );
 
     // sequencer
-    logic load_i, restore_i, acq_start, run, search_start, cal_start, wake_start, abort;
-    logic final_lock, tracking, search_done, kcal_done, kcal_again, kcal_none, wake_first;
-    logic steer_later, steer_earlier, later_ok, earlier_ok;
+    logic load_i, restore_i, acq_start, acq_settled, run, search_start, cal_start, wake_start, abort;
+    logic final_lock, tracking, search_done, kcal_done, kcal_again, kcal_none, wake_begin, pulled, fix_ok;
     leeway_seq u_seq (
         .clk(ref_clk), .rst_n(rst_n), .standby(standby), .ctrl(ctrl[2:0]), .dco_len(dco_len),
         .bias_len(bias_len), .wake_len(wake_len), .pre_reg(pre_reg), .psel_reg(psel_reg),
         .locked(lock_raw), .sat(sat), .e16(e16), .search_done(search_done),
-        .search_fail(search_fail), .kcal_done(kcal_done), .kcal_again(kcal_again), .kcal_none(kcal_none), .wake_first(wake_first),
-        .steer_later(steer_later), .steer_earlier(steer_earlier), .later_ok(later_ok),
-        .earlier_ok(earlier_ok),
+        .search_fail(search_fail), .kcal_done(kcal_done), .kcal_again(kcal_again), .kcal_none(kcal_none), .wake_begin(wake_begin), .pulled(pulled), .fix_ok(fix_ok),
+        .land_upd(land_upd),
         .en_dco(en_dco), .en_div(en_div), .en_tdc(en_tdc), .en_out(en_out),
         .div_rst_n(div_rst_n), .pre(pre), .psel(psel), .load_i(load_i), .restore_i(restore_i),
-        .codes_valid(codes_valid), .cal_done(cal_done), .acq_start(acq_start), .run(run),
+        .codes_valid(codes_valid), .cal_done(cal_done), .acq_start(acq_start),
+        .acq_settled(acq_settled), .run(run),
         .search_start(search_start), .cal_start(cal_start), .wake_start(wake_start),
         .abort(abort), .final_lock(final_lock), .tracking(tracking)
     );
@@ -159,7 +158,7 @@ module leeway_logic #(
 
     // calibration and wake
     logic               force_fine, lock_clear, kcal_mask, k_upd, k_move;
-    logic signed [6:0]  force_ofs;
+    logic signed [7:0]  force_ofs;
     logic [4:0]         k_cap;
     logic [2:0]         k_aif;
     logic [3:0]         k_gcb;
@@ -169,11 +168,9 @@ module leeway_logic #(
         .clk(ref_clk), .rst_n(rst_n), .start_cal(cal_start), .start_wake(wake_start),
         .abort(abort), .e16(e16), .sat(sat), .locked(lock_raw), .cap(cap), .aif(aif),
         .gcb(gcb), .s(s), .n(n), .gstar(gstar), .ktab(ktab), .wake_n(wake_n), .i_acc(i_acc),
-        .later_ok(later_ok), .earlier_ok(earlier_ok), .steer_later(steer_later),
-        .steer_earlier(steer_earlier),
         .force_fine(force_fine), .force_ofs(force_ofs), .lock_clear(lock_clear),
         .mask(kcal_mask), .upd(k_upd), .cap_o(k_cap), .aif_o(k_aif), .gcb_o(k_gcb),
-        .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done), .again(kcal_again), .none(kcal_none), .wake_first(wake_first),
+        .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done), .again(kcal_again), .none(kcal_none), .wake_begin(wake_begin), .pull_in(pulled), .fix_ok(fix_ok),
         .g0(g0), .g(g), .a(a), .c(c), .r(r)
     );
 
@@ -210,6 +207,7 @@ module leeway_logic #(
     leeway_filter u_filter (
         .clk(ref_clk), .rst_n(rst_n), .run(run), .load(load_i), .i_preset(fine0),
         .save(final_lock || t_move), .restore(restore_i), .s(s), .acq_start(acq_start),
+        .acq_settled(acq_settled),
         .hold_len(hold_len), .acq_len(acq_len), .e16(e16), .sat(sat),
         .force_fine(force_fine), .force_ofs(force_ofs), .i_move(i_move), .i_delta(i_delta),
         .fine_ofs(fine_ofs), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy)

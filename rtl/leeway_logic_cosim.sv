@@ -27,7 +27,7 @@ module leeway_logic_cosim #(
     parameter logic [3:0]   P_REACH      = 4'd4,
     parameter logic [3:0]   P_AIF_COUNTS = 4'd4,
     parameter logic [7:0]   P_WAKE_LEN   = 8'd8,
-    parameter logic [3:0]   P_WAKE_N     = 4'd12,
+    parameter logic [3:0]   P_WAKE_N     = 4'd8,
     parameter logic [15:0]  P_GSTAR      = 16'd14156,
     parameter logic [159:0] P_KTAB       = 160'h8820_d7e9_e674_dc06_b59a_6197_3581_4d4e_9264_4d00,
     parameter logic [15:0]  P_G          = 16'd14156,

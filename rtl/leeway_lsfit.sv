@@ -1,6 +1,7 @@
 // leeway_lsfit: least-squares sums of the TDC error e against a regressor x and
 // the cycle index k. The fit e = e0 + b·k + c·x gives c = num3 / den3, with the
-// drift b taken out; e against k alone gives the slope num2 / (n·Σk² - (Σk)²).
+// drift b taken out; e against k alone gives the slope num2 / (n·Σk² - (Σk)²)
+// and, with the sum of e, the fitted line.
 `timescale 1ps/1ps
 module leeway_lsfit (
     input  logic               clk,
@@ -15,7 +16,8 @@ module leeway_lsfit (
     output logic [5:0]         n,
     output logic signed [61:0] num3,
     output logic signed [57:0] den3,
-    output logic signed [31:0] num2
+    output logic signed [31:0] num2,
+    output logic signed [16:0] sum_e
 );
     logic signed [13:0] sk, sx;
     logic signed [16:0] se;
@@ -84,5 +86,6 @@ module leeway_lsfit (
         end
     end
 
-    assign num2 = 32'(nn) * 32'(ske) - 32'(sk) * 32'(se);
+    assign num2  = 32'(nn) * 32'(ske) - 32'(sk) * 32'(se);
+    assign sum_e = se;
 endmodule

@@ -21,7 +21,7 @@ module leeway_regs #(
     parameter logic [3:0]   P_REACH      = 4'd4,
     parameter logic [3:0]   P_AIF_COUNTS = 4'd4,
     parameter logic [7:0]   P_WAKE_LEN   = 8'd8,
-    parameter logic [3:0]   P_WAKE_N     = 4'd12,
+    parameter logic [3:0]   P_WAKE_N     = 4'd8,
     parameter logic [15:0]  P_GSTAR      = 16'd14156,
     parameter logic [159:0] P_KTAB       = 160'h8820_d7e9_e674_dc06_b59a_6197_3581_4d4e_9264_4d00
 ) (
@@ -37,6 +37,10 @@ module leeway_regs #(
     input  logic [2:0]         upd_aif,
     input  logic [3:0]         upd_gcb,
     input  logic signed [2:0]  upd_s,
+    // pre and psel found by the landing search
+    input  logic               upd_div,
+    input  logic [7:0]         upd_pre,
+    input  logic               upd_psel,
     // read-backs
     input  logic [15:0]        status,
     input  logic [15:0]        i_acc,
@@ -113,6 +117,9 @@ module leeway_regs #(
         end else begin
             if (upd) begin
                 aic <= upd_aic; cap <= upd_cap; aif <= upd_aif; gcb <= upd_gcb; s <= upd_s;
+            end
+            if (upd_div) begin
+                pre <= upd_pre; psel <= upd_psel;
             end
             if (we) begin
                 refused <= !in_range;

@@ -30,7 +30,7 @@ module tb_loop #(
     real max_lock_us = 15.0, relock_us = 0.6, gain_tol = 0.10, a_tol = 3.0;
     real fine_step = 0.0;
     int  expect_fail = 0, expect_gcb = -1, n_wakes = 0, seed = 1, expect_carry = 0;
-    int  fine_window = 48, expect_lol = 0;
+    int  fine_window = 48, expect_lol = 0, div_preset = 1, phases = 0;
 
     // DUT
     logic ref_clk = 1'b0, rst_n = 1'b0, standby = 1'b0, we = 1'b0;
@@ -110,7 +110,7 @@ module tb_loop #(
     logic psel_run = 1'b0;
     int  kedge = -1;
     real psi_hist[0:8191];
-    int  d_prev = 0, d_now = 0;
+    int  d_now = 0;
     real start_frac[$];
     real fine_now, f_now;
 
@@ -176,7 +176,9 @@ module tb_loop #(
         code = 0;
         lag = 0.0;
         best = 1.0e18;
-        t_start = tk + t0_ps + d_prev * dt_ps * dither_ratio / 8.0;
+        // d_now is the code the logic set on the previous edge, the one that
+        // delays this edge's start
+        t_start = tk + t0_ps + d_now * dt_ps * dither_ratio / 8.0;
         if (div_running && prev_seg_f > 0.0 && psi_tk >= psi_d0 - 8.0) begin
             ibase = int'($floor((psi_tk - psi_d0) / 16.0 + 0.5));
             for (int i = ibase - 1; i <= ibase + 1; i++) begin
@@ -201,7 +203,6 @@ module tb_loop #(
         lag_now = lag;
         edge_ok = (best < 1.0e17) && div_running;
         edge_lag = best;
-        d_prev = d_now;
         d_now = d;
         #1999;
         tdc_q = en_tdc ? ((code >= 32) ? 32'hFFFF_FFFF : ((32'h1 << code) - 1)) : '0;
@@ -246,6 +247,17 @@ module tb_loop #(
             check((real'(dut.count) - truth) <= 2.0 && (truth - real'(dut.count)) <= 2.0,
                   $sformatf("count %0d against %0.2f CK2 cycles (window %0d)", dut.count, truth,
                             dut.wlen));
+        end
+    end
+
+    // the cold start's landings (the sample each landing check reads)
+    int n_landings = 0;
+    real land_lag = 0.0;
+    always @(posedge ref_clk) begin
+        #4;
+        if (dut.u_seq.st == dut.u_seq.CHK && !dut.u_seq.waking) begin
+            n_landings++;
+            land_lag = lag_now;
         end
     end
 
@@ -321,6 +333,8 @@ module tb_loop #(
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("fine_window=%d", fine_window));
         void'($value$plusargs("expect_lol=%d", expect_lol));
+        void'($value$plusargs("div_preset=%d", div_preset));
+        void'($value$plusargs("phases=%d", phases));
         temp = temp0;
         fork
             run_case();
@@ -453,7 +467,7 @@ module tb_loop #(
         int lol_before;
         repeat (2) @(posedge ref_clk);
         #10 rst_n = 1'b1;
-        align_presets();
+        if (div_preset) align_presets();
         for (int g = 0; g < 16; g++)
             write(5'(16 + g), 16'($rtoi(256.0 * k_tab[g] + 0.5)));
 
@@ -499,6 +513,15 @@ module tb_loop #(
         check(lock === 1'b1 && !search_fail, $sformatf("cold start locked in %0.2f us (limit %0.1f)", took, max_lock_us));
         $display("case %s: cold start locked in %0.2f us", name, took);
         if (!lock) return;
+        // with pre and psel at their reset values the landing search must end
+        // with the first DIV_RT edge inside the TDC's range
+        if (!div_preset && P_CTRL[0]) begin
+            peek(5'd2, rd);
+            $display("case %s: landing search: %0d samples, last %0.1f ps from the TDC's start, pre %b psel %0d stored",
+                     name, n_landings, land_lag, rd[7:0], rd[8]);
+            check(land_lag > tdc_ofs_ps - 15.0 * dt_ps && land_lag < tdc_ofs_ps + 15.0 * dt_ps,
+                  $sformatf("the landing search ends inside the TDC's range (%0.1f ps)", land_lag));
+        end
         @(posedge ref_clk); #5;
         check(cal_done === 1'b1, "cal_done set at lock");
         if (P_CTRL[1]) check_calibration();
@@ -554,7 +577,9 @@ module tb_loop #(
             repeat (int'(standby_us * 125.0)) @(posedge ref_clk);
             temp = temp + ((w % 2) ? -wake_dtemp : wake_dtemp);
             // DCO start phase in eighths of its cycle, then the other ÷2 state
-            start_frac.push_back((w % 8) / 16.0 + ((w / 8) % 2) * 0.5);
+            // (or, with phases set, that many start phases, each woken both ways)
+            if (phases > 0) start_frac.push_back(real'((w / 2) % phases) / phases + 0.013);
+            else start_frac.push_back((w % 8) / 16.0 + ((w / 8) % 2) * 0.5);
             #100 standby = 1'b0;
             t_wake = $realtime;
             settle_time(200, t_sb);
@@ -562,7 +587,8 @@ module tb_loop #(
                      lock ? "up" : "down");
             check(t_sb <= relock_us,
                   $sformatf("wake %0d (start phase %0.3f, %0.0f C): 50 ppm and 20 ps in %0.3f us (limit %0.2f)",
-                            w, (w % 8) / 16.0 + ((w / 8) % 2) * 0.5, temp, t_sb, relock_us));
+                            w, (phases > 0) ? real'((w / 2) % phases) / phases + 0.013
+                                            : (w % 8) / 16.0 + ((w / 8) % 2) * 0.5, temp, t_sb, relock_us));
             check(lock === 1'b1, $sformatf("wake %0d: lock claimed within 1.6 us", w));
             repeat (int'(1.0 * 125.0)) @(posedge ref_clk);
             check(lol_events == lol_before && lock, $sformatf("wake %0d: no loss of lock", w));

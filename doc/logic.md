@@ -50,10 +50,28 @@ sequencer rests until standby or reset. The search takes 6.1 µs, and about
 1 µs more on the path with a trade.
 
 After the search the divider is held at its preset for a cycle and released
-on a REF edge (pre, psel), the release sample is skipped, and a saturated
-first sample switches the retiming edge once (below). Acquisition then runs
-at GCB 0 with the preset s, and when the lock detector has seen 16 cycles
-with |e| ≤ 1.5 the calibration starts.
+on a REF edge (pre, psel), and the release sample is skipped. The first
+DIV_RT edge then lands wherever the divider and retiming delays put it,
+which differ by corner and die, so the logic searches for the landing rather
+than trusting a preset. A saturated first sample (given one more cycle to
+come into range) restarts the divider with the preset one Johnson state on
+(500 ps earlier) when DIV_RT is late, or one back when early. Once the
+saturated side flips, the range lies between the last two landings, and one
+restart half a step back (the other retiming flop) lands between them. A
+landing in range but more than 6 TDC steps off the centre tries the half
+step toward the centre once and keeps whichever lands nearer. The preset
+found is written to the DIV register for the wakes and the next cold start.
+With pre and psel at their reset values this takes 5 to 12 samples and
+about 0.1 µs in the bench (tt, slow and fast divider delays). A first
+landing in range keeps the preset as it is. Acquisition then runs at GCB 0
+with the preset s, and when the lock detector has seen 16 cycles with
+|e| ≤ 1.5 the calibration starts.
+
+The landing of any one restart falls in a 500 ps window set by the preset,
+at a place set by the DCO's phase, which the logic cannot see. The search
+therefore centres the landing it saw, not the window, and the window the
+wakes then meet can sit up to 250 ps off the TDC's centre. The wake's own
+landing checks below cover both sides.
 
 ## Calibration
 
@@ -66,9 +84,10 @@ the first lock I can still be 10 LSB off, which a two-term fit reads as a
 G0 more than twice too high). s is the largest value in −3 … 3 with
 G0·2^s ≤ G*, and GCB the code whose k brings G0·2^s·k nearest G*. A second
 ramp at the chosen GCB (32 LSB when s ≥ 0, so that it swings the TDC as far
-as the first one) checks the gain; if G·2^s is more than 7 % from G* the
-choice is made once more from G0' = G1/k(GCB) and not checked again. 1/G is
-then formed for the later steps.
+as the first one) checks the gain; if G·2^s is more than 4.7 % (6/128) from
+G* the choice is made once more from G0' = G1/k(GCB) and not checked again.
+The band is narrower than the 10 % the loop allows because the second ramp
+itself reads G only to about 3 %. 1/G is then formed for the later steps.
 
 The AIF step A comes from a second fit with FINE held: AIF +1, −1, +1 code
 for 8, 16 and 8 cycles about its code (moved one code off a rail first), so
@@ -81,19 +100,21 @@ sets codes_valid and cal_done, and lock is claimed. In the bench the search
 takes 6.1 µs, the aligned restart and acquisition 0.3 to 1.2 µs and the
 calibration 3.3 to 4.3 µs (tuning, A and C, re-centring and lock, which the
 architecture's budget puts at 3.7 µs), so a cold start locks in 10.4 to
-13.7 µs.
+12.6 µs.
 
 ## Loop filter and dither
 
 The dither LFSR (x^15 + x^14 + 1, fixed seed) gives three fresh bits d each
-REF cycle, set on the rising edge before the edge they delay. The error is
-e = code − 15.5 + (d − 3.5)/8, with the d that delayed the sample being read,
-and the filter runs in 1/16 TDC steps: I += Ki·e, FINE = clamp(I + Kp·e, 0,
-255), Kp = 8·2^s, Ki = 2^−3·2^s, I with 8 fractional bits, one REF cycle from
-sample to FINE. The acquisition schedule is the first build's (I held while
-saturated, `hold_len` cycles with I held and Kp doubled, `acq_len` cycles
-with Kp doubled, then nominal). The signed FINE offset register is added
-after the filter, so a bench can step FINE by +64 LSB with a register write.
+REF cycle, set on the rising edge before the edge they delay. The error is e =
+code − 15.5 + (d − 3.5)/8, with the d that delayed the sample being read, and
+the filter runs in 1/16 TDC steps: I += Ki·e, FINE = clamp(I + Kp·e, 0, 255),
+Kp = 8·2^s, Ki = 2^−3·2^s, I with 8 fractional bits, one REF cycle from sample
+to FINE. The acquisition schedule is the first build's (I held while
+saturated, `hold_len` cycles with I held and Kp doubled, `acq_len` cycles with
+Kp doubled, then nominal), except after a wake's last look, which leaves I and
+the phase in place, so the loop starts at its nominal gains. The signed FINE
+offset register is added after the filter, so a bench can step FINE by +64 LSB
+with a register write.
 
 ## Tracking, lock and loss of lock
 
@@ -116,29 +137,52 @@ without it runs the cold start.
 A wake with valid codes runs the DCO for `wake_len` cycles (64 ns) at the
 stored codes and I, and restarts the divider from the stored pre and psel.
 The landing falls anywhere in a 500 ps window (random DCO phase, ÷2 state),
-against a TDC range of ±112 ps at fast. If the first sample is saturated and
-the next one too, the retiming edge is switched: from the falling-edge flop
-to the rising-edge one when DIV_RT is late, the other way when early. We
-switch psel while the divider runs and do not restart with a new pre,
-because a restart whose first sample is saturated has its ck2c edge at the
-release and lands a whole CK2 cycle either way (seen in the bench: +182 ps
-corrected to −541 ps). Only one direction is available at a time; the other
-half of the landings is pulled in by the acquisition.
+against a TDC range of ±112 ps at fast, and a wake 40 °C from the storing
+temperature moves the edge by up to 3.7 TDC steps a cycle (13.3 MHz, beyond
+FINE's reach at fast). The wake brings the edge into range, measures the
+frequency offset in two looks, moves it into the codes, places the edge in
+the centre and hands over to the loop at its nominal gains.
 
-With FINE held at the stored I, the least-squares slope of up to `wake_n`
-(12) unsaturated samples gives the frequency offset ΔF = slope/G; AIF moves
-by round(ΔF/A) at once (with a CAP trade past a rail) and I takes the rest.
-Before any retune, a slope under 0.15 TDC step a cycle (three times the
-fit's own noise) is left to the loop, since the stored I is exact at the
-storing temperature. If, after two samples, a drift of two steps a cycle or
-more would carry the phase out of the TDC before the slope has its samples,
-the retiming edge is switched to move the phase 250 ps the other way and the
-fit starts again. When the slope was cut short or the codes moved, the
-divider is restarted and a second look of 8 samples refines I (it needs 6,
-so that a few noisy samples do not move the codes back); when the phase is
-out of range after the move, one more restart lands it again, which is
-quicker than pulling it in; then acquisition. The refining look moves AIF
-at most to its rail and never trades a CAP code.
+Landing. The edge moves in steps of 250 ps: by switching the retiming edge
+while the divider runs (DIV_RT is high from both flops when psel changes, so
+there is no runt), which goes one way only from each flop, or by a restart
+with the other flop and the preset one Johnson state on or back, which goes
+either way. A saturated first sample gets one more cycle, then the switch or
+the shifted restart. If the phase is still saturated on the same side after
+the switch, it has moved more than the TDC's span in two cycles and drifts
+away, so the divider is restarted (once). If it is saturated on the far
+side, it either drifted across meanwhile or sits in the gap between the two
+flops' ranges (at fast the TDC spans less than 250 ps), and the switch back
+tells which. A phase that stays in the gap, or near the end of the range, is
+pulled in by a look with FINE offset by 63 LSB toward the range, since a
+restart would land a static phase in the same place.
+
+First look. With FINE held at the stored I, a least-squares slope of 4
+samples (|e| ≤ 14, where every dither code leaves the sample unsaturated)
+gives a coarse ΔF = slope/G. It ends early when the phase leaves the range;
+two samples are not used when a psel switch can bring the phase back for a
+fresh look instead. AIF moves by round(ΔF/A) at once (with a CAP trade past
+a rail) and I takes the rest. Under 0.3 TDC step a cycle no code moves
+(quiet), because at the storing temperature the stored I is exact.
+
+Second look. FINE is held at I + X, where X = e·(1/G)/(n + 5) LSB pulls the
+phase e toward the centre over the n samples of the look and the cycles
+around it. Since X is known, the slope still gives the frequency, and the
+move is ΔF + X. The look runs straight on after the first move when the
+phase is within 11 steps of the centre (one sample skipped), and after a
+restart otherwise. It takes `wake_n` samples (8), or `wake_n` + 4 after a
+quiet first look; then a quiet wake keeps the stored I when the move is
+under 0.08 TDC step a cycle. A look cut short by the phase leaving the range
+gets one more. The later looks move AIF at most to its rail and never trade
+a CAP code.
+
+Landing in the centre. The fitted line gives the phase where the move acts
+(the mean of e plus slope·(n − 1)/2, carried six cycles on), and FINE is
+offset by e·(1/G)/m for the shortest m of 2, 4, 8 or 16 cycles that keeps
+the offset within ±127 LSB. The loop then starts at its nominal gains, with
+no hold or doubled gain, since both I and the phase are in place. Seven
+restarts at most are made in a wake; a phase still out of range after the
+last move is landed again by a restart, and the loop takes what it has.
 
 ## Registers
 
@@ -151,11 +195,11 @@ status bit 6 until the next accepted write. Reset values are parameters of
 |---|---|---|---|
 | 0 | CODES | [1:0] AIC (P_AIC), [6:2] CAP (P_CAP), [9:7] AIF (P_AIF), [13:10] GCB (P_GCB) | [15:14] zero |
 | 1 | LOOP | [7:0] FINE preset (P_FINE), [10:8] s (P_S) | s −3 … 3 |
-| 2 | DIV | [7:0] pre (P_PRE), [8] psel (P_PSEL) | pre a Johnson state |
+| 2 | DIV | [7:0] pre (P_PRE), [8] psel (P_PSEL); written by the landing search | pre a Johnson state |
 | 3 | ACQ | [7:0] hold_len (P_HOLD, 8), [15:8] acq_len (P_ACQ, 24) | any |
 | 4 | TIMING | [7:0] dco_len (P_DCO_LEN, 16), [15:8] bias_len (P_BIAS_LEN, 125) | not 0 |
 | 5 | CTRL | [3:0] {dither, tracking, tuning, search} (P_CTRL, 1111), [6:4] n (P_N, 4), [10:7] reach in counts (P_REACH, 4), [14:11] AIF step in half counts (P_AIF_COUNTS, 4) | n, reach, step not 0 |
-| 6 | WAKE | [7:0] wake_len (P_WAKE_LEN, 8), [11:8] wake_n (P_WAKE_N, 12) | wake_len not 0, wake_n ≥ 3 |
+| 6 | WAKE | [7:0] wake_len (P_WAKE_LEN, 8), [11:8] wake_n, samples of the wake's second look (P_WAKE_N, 8) | wake_len not 0, wake_n ≥ 3 |
 | 7 | FINE_OFS | signed FINE offset | −128 … 127 |
 | 8 | STATUS | [0] lock, [1] lol, [2] search_fail, [3] missed low (target above the codes), [4] cal_done, [5] codes_valid, [6] write refused, [7] acquisition busy, [15:8] FINE | read only |
 | 9 | I | I, 8.8 | read only |
@@ -195,12 +239,17 @@ around a behavioural loop: the DCO frequency from the codes (AIC steps of
 4.7 %, a binary CAP bank, AIF steps, KDCO with the k table, a temperature
 drift), the CK2 phase integrated per REF cycle, the ÷16 started on the first
 CK2 edge after the release, retimed by psel, j sampled with per-bit skews,
-the dither delay, a TDC of 32 thresholds, and standby with a random DCO
+the dither delay (each REF edge's start delayed by the code the logic set on
+the edge before), a TDC of 32 thresholds, and standby with a random DCO
 phase and ÷2 state on each start. It checks every count window (within 2
 counts of the CK2 cycles between its edges), the search's outcome, the loop
 gain, G0, G, A and r against the model's own values, FINE after re-centring,
-lock held, wakes (50 ppm and 20 ps, the edge averaged over 4 cycles), and
-tracking through temperature ramps. It prints `failures` and `checks` and a
+lock held, wakes (50 ppm and 20 ps, the edge averaged over 4 cycles), the
+landing search's last landing inside the TDC's range, and tracking through
+temperature ramps. A case may set `div_preset = 0` to leave pre and psel at
+their reset values (otherwise the bench writes the ones that centre the
+landing window for its own delays), and `phases` to wake from that many
+start phases, each woken both ways. It prints `failures` and `checks` and a
 line for each case; a compile error, a missing case file, an unreadable line
 or a case that runs 300 s stops it with an error. The Icarus benches
 `tests/rtl/tb_filter.sv` and `tests/rtl/tb_logic.sv` check the filter
@@ -213,21 +262,35 @@ one core):
 
 | item | figure |
 |---|---|
-| cold start to lock, 46 cases with search and tuning | 10.4 … 13.7 µs |
-| start from preset codes (P_CTRL 0, and 4'b1100) | 1.06 µs, 1.79 µs |
-| loop gain after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.94 … 1.07 (0.90 with a k table whose first step is 50 %) |
+| cold start to lock, 49 cases with search and tuning | 10.4 … 12.6 µs |
+| start from preset codes (P_CTRL 0, and 4'b1100) | 1.06 µs, 1.16 µs |
+| landing search from pre 0, psel 0 (DIV_RT 287, 436, 224 ps after ck2c) | tt 5, slow 8, fast 12 samples; cold start 10.5, 10.6, 10.7 µs |
+| loop gain after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.96 … 1.07 (0.90 with a k table whose first step is 50 %) |
 | count error, every window of every case | ≤ 2 counts |
-| wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.21 … 0.42 µs, fast 0.21 … 0.60 µs, slow 0.34 … 0.46 µs |
-| wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.38 … 0.56 µs, fast 0.34 … 0.57 µs, slow 0.50 … 0.74 µs |
-| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, tt | 51 AIF steps and 7 CAP trades, no loss of lock, edge within 19.3 ps of its 16-cycle mean |
+| wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.39 … 0.47 µs, fast 0.27 … 0.52 µs, slow 0.38 … 0.53 µs |
+| wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.39 … 0.49 µs, fast 0.44 … 0.57 µs, slow 0.41 … 0.48 µs |
+| wake 40 °C away after the landing search, 8 start phases | tt 0.36 … 0.45 µs, fast 0.37 … 0.58 µs, slow 0.39 … 1.21 µs |
+| A, every cold start, error against the model | within 1.6 LSB at s = −1, 1.9 LSB at s = 0 |
+| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, tt | 51 AIF steps and 7 CAP trades, no loss of lock, edge within 19.0 ps of its 16-cycle mean |
 
-One landing of the eight at slow 40 °C away (start phase 0.31) takes
-0.74 µs, and the bench counts it as a failure. Over 16 start phases per
-corner (run by hand on the same bench) the 40 °C wake exceeds 0.6 µs in 0 of
-16 landings at tt, 1 of 16 at fast (1.58 µs: the offset there is 13.3 MHz
-against FINE's 11.8 MHz reach, and the phase leaves the TDC before a slope
-is read) and 1 of 16 at slow (0.74 µs).
+One of the wakes after the landing search at slow (start phase 0.38) takes
+1.21 µs, and the bench counts it as a failure: the edge is in place by
+0.4 µs, and the locked loop's own wander (the 4-cycle mean of the edge moves
+by up to about 7 ps over 16 cycles at 17 ps steps) trips the 50 ppm test
+about 1.1 µs after the wake. The same happens to a few percent of records
+at slow with any wake procedure, and not at tt or fast.
 
-A is measured to about ±3 LSB at s = −1 (the fit's noise and G's error
-together), where the architecture asked about ±2 LSB; the bench holds it to
+Swept over 24 start phases, each woken 40 °C up and down (the same cases
+with `n_wakes = 48` and `phases = 24`), the wake settles in a mean of 0.44
+µs at tt (worst 0.58 µs), 0.48 µs at slow (worst 1.53 µs, 2 of 48 over 0.6
+µs: one from that wander, one 0.72 µs from a pulse that left the edge 14 ps
+off) and 0.50 µs at fast (worst 0.81 µs, 5 of 48 over 0.6 µs). At fast the
+offset is 13.3 MHz against FINE's 11.8 MHz reach and the TDC spans 224 ps,
+so the phase often crosses it in two or three samples, and some landings
+take several restarts. At the storing temperature the means are 0.43, 0.46
+and 0.46 µs (worst 0.51, 1.26 and 0.60 µs). After the landing search the
+stored window sits off centre: 40 °C away, 2 of 48 wakes exceed 0.6 µs at tt
+(worst 0.97 µs), 1 at slow (0.66 µs) and 9 at fast (0.90 µs).
+
+A's error is the fit's noise and G's error together; the bench holds it to
 an error that moves the edge by less than 3/4 Δt at the next tracking step.
