@@ -1,10 +1,9 @@
 # Leeway-clockgen: block interfaces and conventions
 
-What every block may assume of its neighbours. The ports, codes and budgets
-are those of the architecture (sections "Blocks" and "Codes and frequency
-plan"); this page fixes the electrical and timing conventions that the
-architecture leaves to the designers. A block file's header repeats the part
-that concerns it.
+What every block may assume of its neighbours: the electrical and timing
+conventions between the blocks. The ports, codes and budgets are those of the
+architecture (sections Blocks and Codes and frequency plan). The logic's
+sequences and register map are in its own notes, `doc/logic.md`.
 
 ## Supplies, levels, corners
 
@@ -17,13 +16,16 @@ that concerns it.
 - An enable low (`en`) stops the block's current (leakage only) and parks its
   outputs at a defined level with no toggling: CMOS outputs low (or held),
   CML outputs both at `vdd` (with no current, the loads pull both sides up; a
-  common mode would need current). The ÷16 and the retime flop have no enable:
-  with the ÷2 off, ck2c rests high and divout and DIV_RT hold their level.
+  common mode would need current). The ÷16 has its own en (the logic's en_div, shared with the ÷2); with en
+  low it draws leakage only, ck2c rests low and divout high. The retime flop
+  has no enable and DIV_RT holds its level.
 - Bias: each of `ib_dco`, `ib_ai`, `ib_div`, `ib_buf` is a 50 uA DC current
   that `leeway_bias` sources (PMOS mirror from `vdd`) into a diode-connected
   NMOS inside the consumer; the consumer mirrors it by its own ratio. The port
-  node sits at that diode's gate-source voltage (about 0.4 to 0.7 V). A block
-  bench feeds the port from an ideal 50 uA source from `vdd`.
+  node sits at that diode's gate-source voltage (about 0.4 to 0.7 V). The DCO
+  benches take ib_dco and ib_ai from `leeway_bias` itself, since the DCO's
+  frequency follows those currents closely; the core's own swing deck and
+  the other block benches feed each port from an ideal 50 uA source.
 
 ## Codes (sense of each, for the search and the filter)
 
@@ -53,38 +55,46 @@ that concerns it.
 - A preset `pre` k Johnson steps on from all zeros brings the first divout
   edge after the release k CK2 cycles (k × 500 ps) earlier.
 
-## Phase detector (TDC) and its timing
+## Phase detector (dither and TDC) and its timing
 
-- `start` is REF (CMOS, 125 MHz, 50 % duty), `stop` is DIV_RT.
-- Thermometer output: `q_i` goes high when stop lags start by more than the
-  i-th threshold, about (i + 1) Δt minus the stage offset; code = number of
-  ones (0 to 32). Stop before start gives 0, stop more than the range after
-  start gives 32, for any lag within ±T_ref/2 (DIV_RT late: code high).
-- Outputs are valid about one line traversal after the later of the two
-  edges (measured 1.16 ns at tt, 1.63 ns at slow, 0.85 ns at fast on the
-  redrawn cell, bench `tdc` in the clean-clone sign-off run of commit
-  7d90b4f, schematic; the logic samples 4 ns after REF
-  rises) and hold until reset. The logic samples `q0-31` on the falling REF edge and drives
+- REF reaches the TDC's `start` through `leeway_dither`, which delays it by
+  T0 + d·Δt_d/8. The dither block is the start line's own stage (a NAND with
+  en, three binary units of a PMOS pass device and a 2.1 fF MIM), so its
+  step follows the TDC's step over the corners. `stop` is DIV_RT.
+- The logic draws d from a 15-bit LFSR (x^15 + x^14 + 1, fixed seed), a fresh
+  value each REF cycle, set on the rising edge before the edge it delays, and
+  subtracts it: e = code − 15.5 + (d − 3.5)/8. The filter works in 1/16 of a
+  TDC step.
+- Thermometer output: `q_i` goes high when stop lags the TDC's own start by
+  more than the i-th threshold, about (i + 1) Δt plus the entry offset; code
+  = number of ones (0 to 32). Stop before start gives 0, stop more than the
+  range after start gives 32, for any lag within ±T_ref/2 (DIV_RT late: code
+  high). The thresholds are referred to the TDC's start port, so the lock
+  point seen from REF is T0 + 3.5 dither steps + the flip point between codes
+  15 and 16 (239 ps at tt and 369 ps at slow, bench `tdc`, schematic).
+- Outputs are valid about one line traversal after the later of the two edges
+  (1.19 ns at tt, 1.67 ns at slow, bench `tdc`, schematic) and hold until
+  reset. The logic samples `q0-31` on the falling REF edge and drives
   `tdc_rst` (port `rst`) high while REF is low. The TDC clears its outputs no
-  earlier than 200 ps after `rst` rises (delayed reset: the logic's sampling
-  has hold margin) and is ready when `rst` falls, before the next rising REF.
-- Error, mid-rise: e = code − 15.5 (odd integers 2 code − 31 in the RTL). DIV_RT
-  late (DCO slow) gives e > 0, which raises FINE and the frequency.
+  earlier than 200 ps after `rst` rises (710 ps at tt, 487 ps at fast) and is
+  re-armed before the next rising REF.
+- DIV_RT late (DCO slow) gives e > 0, which raises FINE and the frequency.
 
 ## Logic in the loop deck
 
 - The RTL runs in ngspice's `d_cosim` with Icarus (`simulation="ivlng"`),
-  through `leeway_logic_cosim`: one input vector and one output vector. In a
-  `d_cosim` instance line, each port list is written most significant bit
-  first (seen here: the first node of the list is the vector's top bit).
-- Analog to digital: `adc_bridge` at vdd/2 with 1 ps delays; digital to analog:
-  `dac_bridge` 0 to vdd with 50 ps edges. The logic's outputs (codes, enables,
-  `tdc_rst`) reach the deck 1 ns after each REF edge: `d_cosim`'s own output
-  delay, left at its default of 1 ns in this build (found after the first
-  whole-loop run; it stands for the logic's clock-to-output delay and the
-  DAC's settling, and adds an eighth of a REF cycle to the loop's latency).
-  The model and the transistor loop carry the same delay; setting it to the
-  flow's clock-to-output delay comes with the model issue.
+  through `leeway_logic_cosim`: one input vector and one output vector in
+  ports of at most 8 bits. In a `d_cosim` instance line each port list is
+  written most significant bit first.
+- Analog to digital: `adc_bridge` at vdd/2 with 1 ps delays; digital to
+  analog: `dac_bridge` 0 to vdd with 50 ps edges. The logic's outputs reach
+  the deck 0.49 ns after each REF edge (the d_cosim `delay`, from
+  `logic::out_delay`): the clock-to-output estimate of the logic's design
+  notes (`doc/logic.md`), to be replaced by the flow's figure once the logic
+  is placed. The model and every transistor deck carry the same delay.
+- Benches start from preset codes through the logic's parameters (P_AIC to
+  P_BIAS_LEN) with the search and the tuning off (P_CTRL = 4'b1100, tracking
+  and dither on); the model's cold start runs with every enable on.
 
 ## Benches and their cost
 
@@ -96,28 +106,3 @@ that concerns it.
   where a source is random. Each transient's cost is bounded by a count of
   time points, checked after the run (`rusage all`); a run over its count
   fails.
-
-## Rules for the parts still to build (second review of the plan)
-
-Taken from the second review's cases; each part, when built, follows its rule
-and its bench shows it. The review table lists each case and its status.
-
-- Bandwidth and peaking (case 1) are measured in lock with about 1 ps of REF
-  phase modulation, not only by a large step or a z-domain sum, since the
-  mid-rise error acts as a bang-bang detector for small errors. A dither of
-  the detector offset over one TDC step is the first fix to try.
-- Temperature tracking (case 2): while locked, when I leaves its middle range
-  the logic steps AIF by one code and offsets I by the same frequency, so
-  FINE follows the oscillator from −40 to 125 °C; AIF keeps room for the whole
-  drift from any search result. A bench locks, then ramps the temperature.
-- Wake after a temperature change (case 3): the I-held phase of the
-  acquisition lasts about 16 REF cycles, then I is loaded with the mean FINE
-  of its last 8; the relock bench stores the codes at one temperature and
-  wakes at another.
-- Search (case 4): AIF is held at code 1 during the CAP search; FINE reaches
-  at least ±7 MHz at GCB = 0 at every corner; search_fail rises whenever the
-  final count lies outside FINE's reach, whatever the rails.
-- Standby and wake (case 5, built): codes_valid is set only when calibration
-  completes (in this first logic, by lock) and cleared when a search starts
-  and by reset; a wake without it runs the cold start; I is saved for the wake
-  only while lock is true.
