@@ -74,20 +74,27 @@ connectivity:
 model-test:
 	for t in tests/model/test_*.tcl; do tclsh $$t || exit 1; done
 
-# The sign-off: every bench at every corner; its last line is the verdict.
-# signoff runs its bench runs in the order of the specification's rows, as
-# many at once as it is given cores (-j); the whole-loop run, the longest
-# (about 80 minutes), comes last in that order, after the 36 DCO and TDC runs.
-# With -j $(SIGNOFF_JOBS) every run starts at once: the whole-loop run keeps a
-# core from the start, and the others, run by their benches at the lowest
-# priority (benches/lib/sim.tcl), share the rest. Each run is still one
-# single-threaded ngspice; only the order in which the machine serves them
-# changes, and no figure depends on it.
+# The sign-off: every configuration in signoff/ (the loop's in the
+# foreground, the others beside it), each printing its verdict last. Each runs its bench runs in the order of the specification's rows, as
+# many at once as it is given cores (-j); with -j $(SIGNOFF_JOBS) every run
+# starts at once. The two whole-loop runs at tt (loop, and inlock's FINE
+# step), the longest, run at normal priority and keep a core each from the
+# start; every other run is niced (benches/lib/sim.tcl) and shares the rest.
+# Each run is one single-threaded ngspice; only the order in which the
+# machine serves them changes, and no figure depends on it.
 SIGNOFF_JOBS ?= 40
+OTHERS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) | tee build/signoff.txt
-	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	for c in $(OTHERS); do \
+	    signoff run $$c -j $(SIGNOFF_JOBS) > build/signoff-$$(basename $$c .toml).txt 2>&1 & \
+	done; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) | tee build/signoff.txt; \
+	wait
+	for c in $(OTHERS); do echo "== signoff run $$c"; cat build/signoff-$$(basename $$c .toml).txt; done
+	for f in build/signoff.txt $(foreach c,$(OTHERS),build/signoff-$(basename $(notdir $(c))).txt); do \
+	    tail -n 1 $$f | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$f: not signed off"; exit 1; }; \
+	done
 
 # Block benches of the leaves (not sign-off rows): CORNER=tt|slow|fast.
 CORNER ?= tt

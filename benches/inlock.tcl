@@ -15,6 +15,9 @@ set MAXPOINTS   [dict create tt 100000 slow 45000 fast 45000]
 
 set corner [sim::corner]
 set at_tt [expr {$corner eq "tt"}]
+# at tt the run, with its FINE step, is as long as the 40-cycle loop: it
+# keeps a core from the start too (benches/lib/sim.tcl, sim::nice)
+if {$at_tt} { set sim::nice 0 }
 set dir [sim::rundir inlock]
 set header  [sim::header $dir]
 set netlist [sim::netlist $dir $loopdeck::cells]

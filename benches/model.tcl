@@ -14,8 +14,8 @@ set WAKE_CYC  250         ;# each wake's span, 2 us
 set STBY_CYC  20          ;# each standby; the die moves 40 C inside it
 set PM_FREQS  {0.5e6 1e6 2e6 3e6 4e6 6e6}
 set PM_SKIP   300         ;# cycles from the start to the first one read
-set PM_CYC    2400        ;# cycles read at each modulation frequency
-set RAMP_RATE 1.0         ;# C/us
+set PM_CYC    5000        ;# cycles read: whole periods of every tone
+set RAMP_RATE 2.0         ;# C/us
 set RUN_MEAN  128         ;# running mean of the edge in the ramp, cycles
 
 set dir [sim::rundir model]
@@ -31,12 +31,14 @@ proc spent {what n} {
     dict set points $what $n
     note "$what: $n time points"
 }
-# A section that cannot give its figure says why; the others still run and
-# the bench exits non-zero at the end.
+# A section that cannot measure its figure says why and prints none, so that
+# its row fails as not measured; the others still run. A failed simulation
+# ends the bench (sim::fail).
 proc miss {text} {
     global misses dir
     lappend misses $text
-    puts stderr "BENCH FAILED: $text ($dir)"
+    puts "# NOT MEASURED: $text ($dir)"
+    puts stderr "NOT MEASURED: $text ($dir)"
 }
 proc edges {from n} {
     set ks {}
@@ -165,7 +167,7 @@ dict set p standby $standby
 dict set p temp $temp_pwl
 dict set p starts $starts
 dict set p cycles $k
-dict set p maxpoints [expr {60 * $k}]
+dict set p maxpoints [expr {20 * $k}]
 # STATUS, and the LOOP register (s) over the cold start's last cycles
 dict set p read_addr [list 0 8 [expr {$COLD_CYC - 4}] 1 $COLD_CYC 8]
 set r [model::run [file join $dir cold] $p]
@@ -182,9 +184,11 @@ if {[llength $rel] == 0} {
     set s [lock::settle [lrange $xall 0 [expr {$COLD_CYC - 1}]] [lindex $rel 0]]
     set kl [expr {$COLD_CYC - 1}]
     if {[dict get $s cycle] < 0} {
-        miss [format "cold start: no lock in %.0f us (%.1f ppm, %.1f ps over its last cycles; search_fail %d)" \
+        # unmet: the run's span is a lower bound; what follows needs lock codes
+        note [format "cold start: no lock in %.0f us (%.1f ppm, %.1f ps over its last cycles; search_fail %d); taken as %.0f us, a lower bound" \
             [expr {$COLD_CYC * $T_REF * 1e6}] [dict get $s freq_err_ppm] [dict get $s phase_err_ps] \
-            [lindex [dict get $r search_fail] $kl]]
+            [lindex [dict get $r search_fail] $kl] [expr {$COLD_CYC * $T_REF * 1e6}]]
+        sim::figure cold_lock_us [expr {$COLD_CYC * $T_REF * 1e6}] %.3f
     } else {
         set kc [dict get $s cycle]
         set cold_ok 1
@@ -231,9 +235,11 @@ foreach w $wakes {
     lassign $w kw from to phase div2
     set s [lock::settle [lrange $xall $kw [expr {$kw + $WAKE_CYC - 1}]] 0]
     if {[dict get $s cycle] < 0} {
-        miss [format "relock: no lock within %.1f us of the wake at cycle %d (stored %g C, woken %g C, start phase %.3f, ÷2 %d)" \
-            [expr {$WAKE_CYC * $T_REF * 1e6}] $kw $from $to $phase $div2]
-        set relock_ok 0
+        # unmet, not unmeasured: the wake's whole span is a lower bound
+        set us [expr {$WAKE_CYC * $T_REF * 1e6}]
+        note [format "wake at cycle %d: stored %g C, woken %g C, start phase %.3f, ÷2 %d: no lock within %.1f us (taken as %.1f, a lower bound)" \
+            $kw $from $to $phase $div2 $us $us]
+        if {$worst eq "" || $us > $worst} { set worst $us }
         continue
     }
     set us [expr {[dict get $s cycle] * $T_REF * 1e6}]
@@ -266,45 +272,48 @@ if {$cold_ok} {
 
 # ---------------------------------------------------------------------------
 # bandwidth and peaking in lock: 1 ps of REF phase modulation at each
-# frequency, from the lock codes with search, tuning and tracking off. H =
-# Y/M over whole modulation periods of PM_CYC cycles; the loop model's gain
-# (response::loop, with the logic's output delay) is fitted to every point by
-# complex least squares, and gives the -3 dB point and the peak.
+# frequency, all six tones in one run (starting phases spread so that their
+# sum stays within about 3 ps), from the lock codes with search, tuning and
+# tracking off. H = Y/M for each tone over PM_CYC cycles, whole periods of
+# every tone, so the others drop out; the loop model's gain (response::loop,
+# with the logic's output delay) is fitted to every point by complex least
+# squares, and gives the -3 dB point and the peak.
 if {$cold_ok} {
     set late [expr {[dict get $p out_delay] / $T_REF}]
     set q [model::defaults]
     foreach key {dco tdc_thr_ps dither_ps div_delay_ps} { dict set q $key [dict get $p $key] }
     dict set q temp $tc
     dict set q cycles [expr {$PM_SKIP + $PM_CYC}]
-    dict set q maxpoints [expr {60 * ($PM_SKIP + $PM_CYC)}]
+    dict set q maxpoints [expr {20 * ($PM_SKIP + $PM_CYC)}]
     dict set q presets [dict create P_AIC [dict get $codes aic] P_CAP [dict get $codes cap] \
         P_AIF [dict get $codes aif] P_GCB [dict get $codes gcb] P_FINE [dict get $codes fine] \
         P_S [expr {$shift & 7}] P_PRE [dict get $lockcodes pre] P_PSEL [dict get $lockcodes psel] \
         P_BIAS_LEN 1 P_DCO_LEN 8 P_CTRL 8]
+    set ntone [llength $PM_FREQS]
+    set phases {}
+    for {set i 0} {$i < $ntone} {incr i} { lappend phases [expr {-3.141592653589793 * $i * ($i - 1) / $ntone}] }
     dict set q pm_ps 1.0
-    set pts {}
-    foreach fm $PM_FREQS {
-        set tag pm[expr {int($fm / 1e3)}]k
-        dict set q pm_hz $fm
-        set rr [model::run [file join $dir $tag] $q]
-        spent $tag [dict get $rr points]
-        set xs [lrange [dict get $rr xall] $PM_SKIP end]
-        # in lock while read: every edge within 20 ps of the mean and no loss of
-        # lock (the 16-cycle frequency window is not held: the dithered
-        # detector alone moves it by some 50 ppm over thousands of windows)
-        set j [lock::judge $xs 0]
-        set lol [lsearch [lrange [dict get $rr lol] $PM_SKIP end] 1]
-        if {[dict get $j phase_err_ps] > 20 || $lol >= 0} {
-            miss [format "in-lock response: not in lock while modulated at %.2f MHz (%.1f ps; loss of lock at read cycle %d)" \
-                [expr {$fm / 1e6}] [dict get $j phase_err_ps] $lol]
-            continue
+    dict set q pm_hz $PM_FREQS
+    dict set q pm_rad $phases
+    set rr [model::run [file join $dir pm] $q]
+    spent pm [dict get $rr points]
+    set xs [lrange [dict get $rr xall] $PM_SKIP end]
+    # in lock while read: every edge within 20 ps of the mean and no loss of
+    # lock (the 16-cycle frequency window is not held: the dithered
+    # detector alone moves it by some 50 ppm over thousands of windows)
+    set j [lock::judge $xs 0]
+    set lol [lsearch [lrange [dict get $rr lol] $PM_SKIP end] 1]
+    if {[dict get $j phase_err_ps] > 20 || $lol >= 0} {
+        miss [format "in-lock response: not in lock while modulated (%.1f ps; loss of lock at read cycle %d)" \
+            [dict get $j phase_err_ps] $lol]
+    } else {
+        set pts {}
+        foreach fm $PM_FREQS ph $phases {
+            set h [response::transfer $xs [edges $PM_SKIP [llength $xs]] 1.0 $fm $ph]
+            lappend pts [list $fm {*}$h]
+            note [format "1 ps at %.2f MHz: |H| %+.2f dB, %+.1f deg" [expr {$fm / 1e6}] [response::db $h] \
+                [expr {atan2([lindex $h 1], [lindex $h 0]) * 180 / 3.141592653589793}]]
         }
-        set h [response::transfer $xs [edges $PM_SKIP [llength $xs]] 1.0 $fm]
-        lappend pts [list $fm {*}$h]
-        note [format "1 ps at %.2f MHz: |H| %+.2f dB, %+.1f deg" [expr {$fm / 1e6}] [response::db $h] \
-            [expr {atan2([lindex $h 1], [lindex $h 0]) * 180 / 3.141592653589793}]]
-    }
-    if {[llength $pts] == [llength $PM_FREQS]} {
         set geff [response::fit_gain $pts $shift $late]
         lassign [response::bandwidth $geff $shift $late] f3 pk
         note [format "in-lock loop gain fitted to the %d points: G 2^s = %.5f (%.2f of G*)" [llength $pts] \
@@ -319,10 +328,10 @@ if {$cold_ok} {
 # ---------------------------------------------------------------------------
 # temperature ramp in lock: a cold start at -40 C, then -40 -> 125 -> -40 C
 # at RAMP_RATE with the DCO drifting as the transistor DCO's fit does at
-# this corner's process and supply. 1 C/us is about twenty times the
+# this corner's process and supply. 2 C/us is about forty times the
 # fastest a die's hot spot moves under a load step; a slower ramp leaves the
-# tracking more time between its steps, so this one bounds it. It costs
-# about 43,000 REF cycles.
+# tracking more time between its carries, so this one bounds it. It costs
+# about 22,600 REF cycles.
 set ramp_us [expr {165.0 / $RAMP_RATE}]
 set t0_us [expr {[model::edge $COLD_CYC] * 1e6}]
 set q [model::defaults]
@@ -330,7 +339,7 @@ foreach key {dco tdc_thr_ps dither_ps div_delay_ps presets writes} { dict set q 
 dict set q temp [list 0 -40 $t0_us -40 [expr {$t0_us + $ramp_us}] 125 [expr {$t0_us + 2 * $ramp_us}] -40]
 set ncyc [expr {$COLD_CYC + int(ceil(2 * $ramp_us * 1e-6 / $T_REF)) + 16}]
 dict set q cycles $ncyc
-dict set q maxpoints [expr {60 * $ncyc}]
+dict set q maxpoints [expr {20 * $ncyc}]
 set rt [model::run [file join $dir track] $q]
 spent track [dict get $rt points]
 set xt [dict get $rt xall]
@@ -380,4 +389,4 @@ if {$corner eq "tt"} {
 set total 0
 dict for {k v} $points { incr total $v }
 note "time points in all: $total; [expr {[clock seconds] - $t_start}] s on the clock"
-if {[llength $misses] > 0} { exit 1 }
+if {[llength $misses] > 0} { note "[llength $misses] figures not measured; their rows fail as such" }

@@ -28,7 +28,7 @@ First review of the plan
        one verifying ramp, recomputed once if off by more than 7 %.
      - Logic bench cases ``g0_0p3`` to ``g0_2p5`` and ``ktable_off``; bench
        ``model`` row loop_gain at every corner.
-     - @R1@
+     - met: loop_gain −0.66 / +11.33 / +1.60 % (tt / slow / fast); logic cases pass
    * - R2
      - A one-sided ramp of 32 LSB ran past ±15.5 codes for G above 1.0 to
        1.5 G*; the fit read G up to 34 % low.
@@ -36,7 +36,7 @@ First review of the plan
      - Symmetric ramp −16/+16/−16 LSB over 12/24/12 cycles, fit over
        \|e\| ≤ 13, loss of lock masked during tuning.
      - Logic bench case ``g0_2p5_dt7`` (2.5 G*, Δt 7 ps); loop_gain at fast.
-     - @R2@
+     - met: logic case passes; loop_gain +1.60 % at fast
    * - R3
      - A Gray counter read 16 counts low in 8 to 12 % of REF samples, 31 MHz
        at W3.
@@ -45,7 +45,7 @@ First review of the plan
        16 − 8) a cycle; AIF cut to 3 bits.
      - Logic bench cases ``jskew_small``, ``jskew_large``, ``jskew_wrap``
        (count error at most 2 over every window).
-     - @R3@
+     - met: logic cases pass
    * - R4
      - The first DIV_RT edge after a wake falls anywhere in 500 ps against a
        TDC span of ±140 ps; loss of lock fired on a normal wake.
@@ -54,7 +54,7 @@ First review of the plan
        saturated, loss of lock masked during acquisition.
      - Logic bench cases ``wake_typ``, ``wake_slow``, ``wake_fast`` (16 start
        phases, both ÷2 states); bench ``model`` row relock at every corner.
-     - @R4@
+     - open: logic wake cases pass; relock unmet in the model bench
    * - R5
      - The search ended at an AIC rail and raised search_fail though CAP
        reached 4.0 GHz.
@@ -63,7 +63,7 @@ First review of the plan
        count asks for and beyond FINE's reach.
      - Logic bench cases ``centre_plus9``, ``centre_minus9``,
        ``search_fail_slow``, ``search_fail_fast``.
-     - @R5@
+     - met: logic cases pass
    * - R6
      - A GCB change after the search moved FINE's lock code by up to 68 LSB,
        near the loss-of-lock line.
@@ -71,7 +71,7 @@ First review of the plan
      - Re-centre: AIF by round((I − 128)/A), I by the same.
      - Logic bench cases ``gcb0_recentre``, ``gcb15_recentre``; the model's
        cold start at every corner.
-     - @R6@
+     - met: logic cases pass; the model locks from cold at every corner
    * - R7
      - CK2, bias and en_tdc ports did not connect.
      - high
@@ -85,33 +85,33 @@ First review of the plan
      - At least 3.55 to 4.55 GHz at typical with wire loads; dividers over the
        whole range.
      - Bench ``dco`` (range_low, range_high, band_overlap) at every corner.
-     - @R8@
+     - met at every corner (schematic)
    * - R9
      - The cold-start budget summed to 16.1 µs.
      - medium
      - Budget 12.8 µs (13.8 with an AIF rail) with bias and DCO start.
      - Bench ``model`` row cold_lock with its breakdown at every corner;
        logic bench cold cases.
-     - @R9@
+     - met: cold_lock 10.40 / 11.49 / 12.03 µs
    * - P1
      - A mid-tread error wanders inside one code: 3.1 ps rms at Δt 12 ps.
      - high
      - Mid-rise error e = code − 15.5, now with the dither.
      - ``tests/rtl/tb_filter.sv``; bench ``model`` row jitter (real
        quantizer).
-     - @P1@
+     - open: tb_filter passes; jitter unmet
    * - P2
      - Nominal gains relock in 140 to 180 REF cycles from ±125 ps.
      - high
      - Acquisition schedule (I held, Kp doubled, then Ki, then nominal).
      - ``tests/rtl/tb_filter.sv``; bench ``model`` row relock.
-     - @P2@
+     - open: relock unmet
    * - P3
      - 1.5 cycles of latency give 3.87 MHz at +15 % gain.
      - medium
      - One REF cycle of latency; G* derived for it.
      - ``tests/rtl/tb_filter.sv``; bench ``model`` row bandwidth.
-     - @P3@
+     - met: bandwidth 2.98 / 2.55 / 3.58 MHz
 
 Second review of the plan (cases 1 to 5)
 ----------------------------------------
@@ -132,7 +132,7 @@ Second review of the plan (cases 1 to 5)
      - high
      - Subtractive dither on the TDC start (S1).
      - Bench ``model`` rows bandwidth and peaking with 1 ps of modulation.
-     - @C1@
+     - met: bandwidth as P3, peaking 0.90 / 1.01 / 0.80 dB
    * - 2
      - At fixed codes the DCO moved −45.7 MHz from 27 to 125 °C against
        FINE's ±7.6 MHz.
@@ -140,20 +140,20 @@ Second review of the plan (cases 1 to 5)
      - Drift budget ±20 MHz and tracking carries (S2).
      - ``make drift``; bench ``model`` rows temp_track_lol and
        temp_track_phase.
-     - @C2@
+     - open: drift at fixed codes unmet; no loss of lock in the ramp, temp_track_phase unmet
    * - 3
      - Codes stored hot and woken cool leave several MHz for I.
      - high
      - Wake measures ΔF from the TDC slope and moves AIF at once (S7, T2).
      - Logic bench cases ``wake_40c_typ``, ``wake_40c_slow``,
        ``wake_40c_fast``; bench ``model`` row relock.
-     - @C3@
+     - open: logic cases pass; relock unmet
    * - 4
      - The search could end outside FINE's reach with search_fail low.
      - high
      - AIF at code 1 during the CAP search; search_fail rule (S5, T3).
      - Logic bench cases ``cap_step_typ_*``, ``cap_step_fast_*``.
-     - @C4@
+     - met: logic cases pass
    * - 5
      - A standby during calibration stored unfinished codes.
      - medium
@@ -161,7 +161,7 @@ Second review of the plan (cases 1 to 5)
        a wake without it runs the cold start.
      - ``tests/rtl/tb_logic.sv``; logic bench cases ``standby_search``,
        ``standby_tuning``, ``standby_carry``.
-     - @C5@
+     - met: tb_logic and logic cases pass
 
 Review after the first loop (S1 to S9)
 --------------------------------------
@@ -183,34 +183,34 @@ Review after the first loop (S1 to S9)
        subtraction in the filter.
      - Bench ``tdc`` prints the dither step at every corner; bench ``model``
        rows bandwidth and peaking.
-     - @S1@
+     - met: dither step within 7 % of Δt/8 at every corner; bandwidth met
    * - S2
      - FINE cannot follow the DCO's temperature drift.
      - high
      - Curvature term in the active inductor's bias; tracking by AIF and CAP.
      - ``make drift``; bench ``model`` rows temp_track_lol and
        temp_track_phase; logic bench cases ``ramp_full``, ``ramp_rails``.
-     - @S2@
+     - open: no curvature term yet; temp_track_phase unmet
    * - S3
      - Startup loop gain 1.1 to 1.3 at slow with the lowest-Q band.
      - high
      - The core's current and pair raised within the power margin.
      - Bench ``dco`` (startup_gain at every corner); core configuration
        row core_swing.
-     - @S3@
+     - open: 2.05 / 1.99 / 2.22, three attempts recorded; starts in 10 mismatch samples at slow
    * - S4
      - Native KDCO 35 to 160 kHz/LSB; FINE ±4 MHz at slow.
      - high
      - Native KDCO 55 kHz/LSB to twice the corner's target; FINE ±7 MHz at
        GCB 0.
      - Bench ``dco`` (kdco_khz, fine_reach_mhz at every corner).
-     - @S4@
+     - open: native KDCO 65.7 / 55.1 / 84.8 kHz/LSB met; FINE reach ±6.80 / ±5.99 / ±8.36 MHz unmet
    * - S5
      - The search could end outside FINE's reach.
      - high
      - AIF at code 1 during the CAP search; search_fail on the final count.
      - Logic bench cases ``cap_step_*``, ``search_fail_*``.
-     - @S5@
+     - met: logic cases pass
    * - S6
      - The ÷16 drew 0.1 to 0.3 mA in standby; the output buffer failed its
        duty above 4.3 GHz at slow.
@@ -218,27 +218,27 @@ Review after the first loop (S1 to S9)
      - ``en`` on the ÷16; the buffer over the DCO's range within the
        device ratings.
      - ``make blocks CORNER=tt|slow|fast``.
-     - @S6@
+     - open: ÷16 standby 2.9 / 19.7 / 3.3 nA and buffer duty met; the buffer's stop at 4.6 GHz at slow unmet
    * - S7
      - A wake 40 °C away left the edge 35 ps off at 0.6 µs.
      - high
      - ΔF from the TDC slope at wake, AIF moved at once.
      - Bench ``model`` row relock; logic bench cases ``wake_40c_*``.
-     - @S7@
+     - open: logic cases pass; relock unmet
    * - S8
      - The whole transistor loop at every corner would pass 120 minutes.
      - medium
      - Benches ``settle`` and ``inlock`` at every corner; the 40-cycle run at
        tt only.
      - CI's own time, printed by ``.ci/run``.
-     - @S8@
+     - open: settle met at every corner; inlock stops at fast; CI time @CITIME@
    * - S9
      - The TDC bench cost 17 core-minutes a sample; DNL up to 0.83 LSB.
      - high
      - A bench of at most 4 core-minutes a sample; larger arbiter and line
        devices.
      - Bench ``tdc`` rows tdc_dnl and tdc_dnl_mid over 30 samples.
-     - @S9@
+     - open: DNL unmet after three attempts; bench about 5 core-minutes a sample
 
 Review of the revision (T1 to T5)
 ---------------------------------
@@ -260,13 +260,13 @@ Review of the revision (T1 to T5)
      - A and C from the TDC slope with FINE held.
      - Logic bench cases ``ramp_full``, ``ramp_rails``; bench ``model`` row
        temp_track_phase.
-     - @T1@
+     - open: logic ramp cases pass; temp_track_phase unmet
    * - T2
      - A wake 40 °C away needs several AIF codes.
      - high
      - AIF by round(ΔF/A) at once, with a CAP carry.
      - Logic bench cases ``wake_40c_*``; bench ``model`` row relock.
-     - @T2@
+     - open: logic cases pass; relock unmet
    * - T3
      - search_fail fired at fast on searches that would lock.
      - high
@@ -274,17 +274,17 @@ Review of the revision (T1 to T5)
        count's error.
      - Logic bench cases ``cap_step_fast_*``; bench ``model`` row cold_lock
        at fast.
-     - @T3@
+     - met: logic cases pass; cold_lock met at fast
    * - T4
      - The native KDCO window gave ±3 to 6 MHz at fast at GCB 0.
      - high
      - Native KDCO at least 55 kHz/LSB at every corner.
      - Bench ``dco`` (kdco_khz, fine_reach_mhz).
-     - @T4@
+     - open: native KDCO met at every corner; FINE reach unmet at tt and slow
    * - T5
      - A code 16 of 0.5 LSB gives about 1.5 G* in lock.
      - high
      - Codes 15 and 16 within 0.3 LSB DNL; the model's bandwidth uses the
        measured thresholds.
      - Bench ``tdc`` row tdc_dnl_mid; bench ``model`` row bandwidth.
-     - @T5@
+     - open: tdc_dnl_mid unmet after three attempts; bandwidth from the measured thresholds met

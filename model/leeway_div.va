@@ -14,9 +14,11 @@
 // with the phase error, so a read at a REF edge does not depend on the time
 // step. -1e4 while the divider is held.
 //
-// REF's edges are late by pm sin(2 pi fm (t - t_ref0)) (the modulation of the
-// loop's response), and the TDC's start by the dither's delay dd(d), so the
-// TDC sees xs = x - dd(d), with x the lag behind the modulated REF.
+// REF edge k is late by the sum over tones i of pm_i sin(2 pi fm_i k t_ref + pq_i)
+// (the modulation of the loop's response, held from half a cycle before the
+// edge to half a cycle after it), and the TDC's start by the dither's delay
+// dd(d), so the TDC sees xs = x - dd(d), with x the lag behind the modulated
+// REF.
 module leeway_div_va(fout, rstn, coff, pre0, pre1, pre2, pre3, pre4, pre5, pre6, pre7,
                      psel, en_tdc, d0, d1, d2, phr, j0, j1, j2, j3, j4, j5, j6, j7, x, xs);
     inout fout, rstn, coff, pre0, pre1, pre2, pre3, pre4, pre5, pre6, pre7, psel, phr;
@@ -29,11 +31,13 @@ module leeway_div_va(fout, rstn, coff, pre0, pre1, pre2, pre3, pre4, pre5, pre6,
     parameter real g_hold = 1e10;     // 100 ps hold of phr while rst_n is low
     parameter real t_ref  = 8e-9;     // REF period, s
     parameter real t_ref0 = 1.01e-9;  // REF edge 0, s
-    parameter real pm = 0;            // REF phase modulation, ps
-    parameter real fm = 1e6;          // and its frequency, Hz
+    // REF phase modulation: up to six tones, ps, Hz, rad
+    parameter real pm0 = 0, pm1 = 0, pm2 = 0, pm3 = 0, pm4 = 0, pm5 = 0;
+    parameter real fm0 = 1e6, fm1 = 1e6, fm2 = 1e6, fm3 = 1e6, fm4 = 1e6, fm5 = 1e6;
+    parameter real pq0 = 0, pq1 = 0, pq2 = 0, pq3 = 0, pq4 = 0, pq5 = 0;
     parameter real dd0 = 0, dd1 = 1.5, dd2 = 3, dd3 = 4.5, dd4 = 6, dd5 = 7.5, dd6 = 9, dd7 = 10.5;
 
-    real run, f, ones, b0, idx, first, e0, m, s, r, lag, u0, u1, u2, dd, pj;
+    real run, f, ones, b0, idx, first, e0, m, s, r, lag, u0, u1, u2, dd, pj, te, mod;
 
     analog function real bit;
         input v, vref;
@@ -87,7 +91,10 @@ module leeway_div_va(fout, rstn, coff, pre0, pre1, pre2, pre3, pre4, pre5, pre6,
         e0 = 2*(first - 1) + bit(V(psel), vdd);
         r = max(floor((V(phr) - e0)/32 + 0.5), 0);
         lag = (modulo($abstime + (e0 + 32*r - V(phr))/f - t_ref0 + t_ref/2, t_ref) - t_ref/2)*1e12 + t_div;
-        lag = lag - pm*sin(2*`M_PI*fm*($abstime - t_ref0));
+        te = floor(($abstime - t_ref0)/t_ref + 0.5)*t_ref;
+        mod = pm0*sin(2*`M_PI*fm0*te + pq0) + pm1*sin(2*`M_PI*fm1*te + pq1) + pm2*sin(2*`M_PI*fm2*te + pq2)
+            + pm3*sin(2*`M_PI*fm3*te + pq3) + pm4*sin(2*`M_PI*fm4*te + pq4) + pm5*sin(2*`M_PI*fm5*te + pq5);
+        lag = lag - mod;
         V(x) <+ (run > 0.5) ? lag : -1e4;
 
         // dithered start: the delays read between codes while d moves

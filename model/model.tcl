@@ -121,7 +121,11 @@ proc model::run {dir p} {
 
     # REF, reset, standby, register port
     if {$cells eq ""} {
-        lappend d "vref ref 0 pulse(0 {vdd} 1n 20p 20p 3.98n 8n)"
+        # REF as digital events at its crossings: an analog pulse's corners
+        # would cut the time step twice a cycle (about 28 of 34 points)
+        model::ref_events [file join $dir ref.txt] $ncyc
+        lappend d "aref \[d_ref\] refsrc"
+        lappend d ".model refsrc d_source(input_file=\"[file join $dir ref.txt]\")"
     } else {
         # REF from a driver: 50 ps edges through 200 ohm
         lappend d "vref ref_v 0 pulse(0 {vdd} 0.985n 50p 50p 3.95n 8n)"
@@ -165,8 +169,12 @@ proc model::run {dir p} {
         if {[dict exists $wdata $i]} { set steps [dict get $wdata $i] }
         lappend d "vwdata$i wdata$i 0 [model::pwl 0 $steps]"
     }
-    set ain [list ref rstn stby we]
-    set din [list d_ref d_rstn d_stby d_we]
+    set ain [list rstn stby we]
+    set din [list d_rstn d_stby d_we]
+    if {$cells ne ""} {
+        set ain [linsert $ain 0 ref]
+        set din [linsert $din 0 d_ref]
+    }
     for {set i 0} {$i < 5} {incr i} { lappend ain addr$i; lappend din d_addr$i }
     for {set i 0} {$i < 16} {incr i} { lappend ain wdata$i; lappend din d_wdata$i }
     for {set i 0} {$i < 8} {incr i} { lappend ain j$i; lappend din d_j$i }
@@ -176,7 +184,13 @@ proc model::run {dir p} {
     # logic
     lappend d "alogic \[[join $pin]\] \[[join $pout]\] logic"
     lappend d ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[dict get $p out_delay]"
-    set names [concat [model::code_bits] en_dco div_rst_n pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 psel en_tdc d0 d1 d2]
+    # the release through a short edge (rel_edge, 1 ps): phr's hold lets go
+    # over the edge, and a 50 ps edge left the landing a few ps dependent on
+    # the time step
+    set re [dict get $p rel_edge]
+    lappend d "arel \[d_div_rst_n\] \[div_rst_n\] rbr"
+    lappend d ".model rbr dac_bridge out_low=0 out_high={vdd} t_rise=$re t_fall=$re"
+    set names [concat [model::code_bits] en_dco pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 psel en_tdc d0 d1 d2]
     lappend d "adac \[[join [lmap n $names {string cat d_ $n}]]\] \[[join $names]\] dbr"
     lappend d ".model dbr dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p"
 
@@ -214,7 +228,8 @@ proc model::run {dir p} {
     lappend d "ndiv fghz div_rst_n coff pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 psel en_tdc d0 d1 d2 phr j0 j1 j2 j3 j4 j5 j6 j7 x xs div"
     set dith [dict get $p dither_ps]
     if {[llength $dith] != 8} { sim::fail "model: dither_ps needs 8 delays, has [llength $dith]" }
-    set mp [list t_div=[dict get $p div_delay_ps] t_ref0=[model::edge 0] pm=[dict get $p pm_ps] fm=[dict get $p pm_hz]]
+    set mp [list t_div=[dict get $p div_delay_ps] t_ref0=[model::edge 0]]
+    lappend mp {*}[model::tones $p]
     for {set n 0} {$n < 8} {incr n} { lappend mp dd$n=[lindex $dith $n] }
     lappend d ".model div leeway_div_va vdd={vdd} [join $mp]"
 
@@ -291,6 +306,46 @@ proc model::run {dir p} {
     }
     dict set r points [sim::points $log $dir]
     return $r
+}
+
+# REF's rising and falling crossings (vdd/2) as a d_source file, each 1 ps
+# after the crossing as the adc bridge would give it.
+proc model::ref_events {file ncyc} {
+    set f [open $file w]
+    puts $f "* REF"
+    puts $f "0.0 0s"
+    for {set k 0} {$k <= $ncyc} {incr k} {
+        set t [expr {[model::edge $k] + 1e-12}]
+        puts $f [format "%.9e 1s\n%.9e 0s" $t [expr {$t + 4e-9}]]
+    }
+    close $f
+}
+
+# The REF modulation's tones as leeway_div_va parameters: pm_hz a list of
+# up to six frequencies, pm_ps one amplitude for all or one each, pm_rad
+# their phases at REF edge 0 (zero when not given).
+proc model::tones {p} {
+    set fs [dict get $p pm_hz]
+    set amps [dict get $p pm_ps]
+    set phs [dict get $p pm_rad]
+    set n [llength $fs]
+    if {$n < 1 || $n > 6} { sim::fail "model: pm_hz needs one to six tones, has $n" }
+    if {[llength $amps] == 1} { set amps [lrepeat $n $amps] }
+    if {[llength $phs] == 0} { set phs [lrepeat $n 0.0] }
+    if {[llength $amps] != $n || [llength $phs] != $n} {
+        sim::fail "model: [llength $amps] amplitudes and [llength $phs] phases for $n tones"
+    }
+    set mp {}
+    for {set i 0} {$i < $n} {incr i} {
+        set f [lindex $fs $i]
+        set a [lindex $amps $i]
+        set q [lindex $phs $i]
+        foreach v [list $f $a $q] {
+            if {![string is double -strict $v]} { sim::fail "model: REF modulation '$v' is not a number" }
+        }
+        lappend mp pm$i=$a fm$i=$f pq$i=$q
+    }
+    return $mp
 }
 
 # The register address read at REF edge k: reads is a flat list {cycle addr ...}.
@@ -482,11 +537,11 @@ proc model::events {r n locked} {
 # The lag (ps) behind the next REF edge of the first DIV_RT edge after a
 # release, for the preset's Johnson state index and psel and the first
 # counted CK2 edge c DCO cycles after the release: out_delay and half the
-# DAC's edge to the release, then 2 (n_first - 1) + psel + c cycles and the
+# release's edge (rel_edge), then 2 (n_first - 1) + psel + c cycles and the
 # dividers' delay.
 proc model::landing {p idx psel c f_hz} {
     set nfirst [expr {((7 - $idx) % 16 + 16) % 16 + 2}]
-    set t [expr {[dict get $p out_delay] + 25e-12 + (2 * ($nfirst - 1) + $psel + $c) / $f_hz \
+    set t [expr {[dict get $p out_delay] + 0.5 * [dict get $p rel_edge] + (2 * ($nfirst - 1) + $psel + $c) / $f_hz \
         + [dict get $p div_delay_ps] * 1e-12 - 8e-9}]
     return [expr {$t * 1e12}]
 }
@@ -577,8 +632,8 @@ proc model::defaults {} {
     set dith {}
     for {set d 0} {$d < 8} {incr d} { lappend dith [expr {$d * 1.5}] }
     return [dict create vdd [sim::vdd] dco [model::plan_dco] tdc_thr_ps $thr dither_ps $dith \
-        div_delay_ps 300.0 out_delay [model::out_delay] \
-        cycles 80 temp 27 pm_ps 0 pm_hz 1e6 standby {} writes {} read_addr 8 \
+        div_delay_ps 300.0 out_delay [model::out_delay] rel_edge 1e-12 \
+        cycles 80 temp 27 pm_ps 0 pm_hz 1e6 pm_rad {} standby {} writes {} read_addr 8 \
         starts {0.9 0} dt_ps 1000 maxpoints 100000 transistors {} \
         presets [dict create P_AIC 2 P_CAP 16 P_AIF 4 P_GCB 0 P_FINE 128 P_S 0 P_PRE [logic::johnson 11] P_PSEL 1 \
                      P_BIAS_LEN 1 P_DCO_LEN 2 P_HOLD 8 P_ACQ 24 P_CTRL 0]]

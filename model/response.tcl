@@ -6,15 +6,17 @@ namespace eval response {
 }
 
 # The transfer H = Y/M at fm from a run with REF modulated by amp (ps) at fm
-# (Hz): x_k is the lag behind the modulated REF edge k (the model's x), so
-# the DIV_RT edge moves by y_k = x_k + m_k with m_k = amp sin(2 pi fm T k).
-# ks: the REF edge of each x. Only whole modulation periods are used: the
-# last ones that fit in the samples. Returns {re im}.
-proc response::transfer {xs ks amp fm} {
+# (Hz) and phase (rad): x_k is the lag behind the modulated REF edge k (the
+# model's x), so the DIV_RT edge moves by y_k = x_k + m_k with
+# m_k = amp sin(2 pi fm T k + phase). ks: the REF edge of each x. Only whole
+# modulation periods are used: the last ones that fit in the samples. Other
+# tones in the same run drop out when the samples hold whole periods of each.
+# Returns {re im}.
+proc response::transfer {xs ks amp fm {phase 0.0}} {
     variable t_ref
     variable pi
     if {[llength $xs] != [llength $ks]} { error "response: [llength $xs] samples for [llength $ks] edges" }
-    foreach v [concat $xs $ks [list $amp $fm]] {
+    foreach v [concat $xs $ks [list $amp $fm $phase]] {
         if {![string is double -strict $v]} { error "response: '$v' is not a number" }
     }
     if {$amp <= 0 || $fm <= 0} { error "response: amplitude and frequency must be positive" }
@@ -26,7 +28,7 @@ proc response::transfer {xs ks amp fm} {
     set yr 0.0; set yi 0.0; set mr 0.0; set mi 0.0
     foreach x [lrange $xs end-[expr {$n - 1}] end] k [lrange $ks end-[expr {$n - 1}] end] {
         set w [expr {2 * $pi * $fm * $t_ref * $k}]
-        set m [expr {$amp * sin($w)}]
+        set m [expr {$amp * sin($w + $phase)}]
         set y [expr {$x + $m}]
         # phasors of sines: sin w is the real axis, cos w the imaginary
         set yr [expr {$yr + $y * sin($w)}]

@@ -9,7 +9,7 @@ if {[info commands dco::code_sources] eq ""} {
 
 namespace eval fit {
     variable step 5e-12          ;# the DCO benches' step: 50 a cycle at 4 GHz
-    variable start 40e-9         ;# from the kick to the first window
+    variable start 20e-9         ;# from the kick to the first window: within 0.3 MHz
     variable jobs 1              ;# ngspice runs at once
     variable points 0            ;# time points of every transient here, summed
     variable base {aic 2 cap 16 aif 4 fine 128 gcb 0}
@@ -615,7 +615,7 @@ meas tran tper trig v(ck2c) val=[expr {0.5 * $vdd}] rise=1 from=20n targ v(ck2c)
 
 # The DCO's frequency after en rises: en low through the operating point
 # (every bias line at rest), high at 2 ns, then the frequency over 4 ns
-# windows to 102 ns. Returns a dict: a and tau of
+# windows to 70 ns. Returns a dict: a and tau of
 # f(t) = f_inf (1 + a exp(-t / tau)) (t from en), fitted to the windows from
 # 14 ns on (f_inf, a by least squares at each tau of a 0.2 ns grid), and rows
 # {t_s measured_rel fitted_rel}, both against f_inf.
@@ -623,7 +623,7 @@ proc fit::start {dir codes} {
     file mkdir $dir
     variable step
     set t_en 2e-9
-    set tstop 102e-9
+    set tstop 70e-9
     set meas {}
     set n 0
     for {set t 10e-9} {$t + 4e-9 <= $tstop} {set t [expr {$t + 4e-9}]} {

@@ -683,7 +683,7 @@ Cout out 0 100f
     set driven {vdd en tp tn rst_n psel pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7}
     set chains [list \
         [list div_retime {ck2p,ck2n xdiv16.co xdiv16.c1 xdiv16.c2 ck2c xrt.qa xrt.a1 xrt.a2 xrt.a3 xrt.m q} rise first] \
-        [list outbuf {xob.cp,xob.cn xob.s1 xob.s2 xob.s3 xob.v1 xob.v2 xob.g out} rise last]]
+        [list outbuf {xob.cp,xob.cn xob.s1 xob.s3 xob.v1 xob.v2 xob.g xob.h xob.k out} rise last]]
     return [noise::edges $dir div_outbuf $circuit $tstop $tsave $driven $chains]
 }
 

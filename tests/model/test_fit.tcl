@@ -42,11 +42,13 @@ check {[catch {fit::exp_fit {{1e-9 4e9} {2e-9 4e9}}}]} "two windows do not fit"
 
 # the landing against a transistor run (settle deck at tt with the
 # retiming flop, dither and TDC, scratch mini deck): release on REF edge 4
-# with a 1 ns output delay, Johnson state 10, psel 0, first counted edge
+# with a 1 ns output delay and a 50 ps release edge, Johnson state 10,
+# psel 0, first counted edge
 # 0.375 cycles after it, 4.0004 GHz, ck2c 182.1 ps and DIV_RT 287.4 ps on:
 # DIV_RT rose 599 ps after REF edge 5
 set p [model::defaults]
 dict set p out_delay 1e-9
+dict set p rel_edge 50e-12
 dict set p div_delay_ps [expr {182.1 + 287.4}]
 set x [model::landing $p 10 0 0.375 4.0004e9]
 check {[near $x 599 15]} "landing of the transistor run within 15 ps (model [format %.1f $x], run 599)"

@@ -46,6 +46,30 @@ lassign [synth 1.0 0 1.0 1.5e6 4000 0 3.0] xs ks
 lassign [response::transfer $xs $ks 1.0 1.5e6] re im
 check {[near [expr {hypot($re, $im)}] 1.0 0.1]} "gain 1 through 3 ps of noise (got [format %.3f [expr {hypot($re, $im)}]])"
 
+# six tones in one run, each with its own gain, phase and starting phase:
+# each read alone over whole periods of every tone (2500 cycles)
+set tones {{0.5e6 1.1 -10 0.0} {1e6 1.3 -25 1.9} {2e6 0.9 -60 4.2} {3e6 0.6 -80 2.6} {4e6 0.45 -95 0.7} {6e6 0.3 -120 5.5}}
+set xs {}; set ks {}
+for {set k 300} {$k < 2800} {incr k} {
+    set x 0.0
+    foreach t $tones {
+        lassign $t fm mag deg q
+        set w [expr {2 * 3.141592653589793 * $fm * 8e-9 * $k + $q}]
+        set x [expr {$x + $mag * sin($w + $deg * 3.141592653589793 / 180) - sin($w)}]
+    }
+    lappend xs $x
+    lappend ks $k
+}
+foreach t $tones {
+    lassign $t fm mag deg q
+    lassign [response::transfer $xs $ks 1.0 $fm $q] re im
+    check {[near $re [expr {$mag * cos($deg * 3.141592653589793 / 180)}] 1e-6] && [near $im [expr {$mag * sin($deg * 3.141592653589793 / 180)}] 1e-6]} \
+        "tone at [expr {$fm / 1e6}] MHz among six: $mag at $deg deg (got [format %.4f $re] [format %.4f $im])"
+}
+lassign [lindex $tones 2] fm mag deg q
+lassign [response::transfer $xs $ks 1.0 $fm 0.0] re im
+check {![near $im [expr {$mag * sin($deg * 3.141592653589793 / 180)}] 0.05]} "a tone read with the wrong starting phase is wrong"
+
 # the loop model: the architecture's G* and its +-15 %
 lassign [response::bandwidth 0.0135 0] f3 pk
 check {[near $f3 2.99e6 0.02e6] && [near $pk 0.88 0.05]} "G* gives 2.99 MHz and 0.9 dB (got [format %.3f [expr {$f3/1e6}]] MHz, [format %.2f $pk] dB)"

@@ -1,14 +1,17 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix, newest last
-within each part. Block notes come from the designers of each block. Every
-figure here is tagged by its section: schematic (the hand-written transistor
-blocks with estimated wire loads) for the blocks and benches, model for the
-behavioural loop; each section names the runs its figures come from.
+Each failure we met while designing, with its cause and its fix, or what
+stands where it is not fixed. Notes run oldest first within each block, and
+each names the run that showed it by command, corner and tag: schematic (the
+hand-written transistor blocks with estimated wire loads), model (the
+behavioural loop, or an estimate built on the schematic blocks) or
+extracted. A "separate deck" is a one-off ngspice deck outside the benches.
 
 ## Logic and co-simulation
 
-Figures: model (the behavioural loop, `model/model.tcl`) and the RTL benches.
+Runs are `tclsh benches/logic.tcl` (model) unless named. Its cases carry
+their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
+24, given as mean / worst / count over 0.6 µs, in µs.
 
 - **The co-simulated logic stalled the transient.** Cause: ngspice's Icarus
   bridge (d_cosim with ivlng) passes only bits 0 to 7 of a vector port: an
@@ -27,52 +30,212 @@ Figures: model (the behavioural loop, `model/model.tcl`) and the RTL benches.
   strobe was registered, so I was loaded an edge after the DCO turned on. Found
   by the behavioural loop (a 70 ps drift before the release) and the logic
   bench. Fix: the strobe is decoded on the edge that turns the DCO on.
-- **A wake after a standby during the cold start trusted unfinished codes**
-  (second review of the plan, case 5). Cause: wake always took the wake path,
-  with I as it stood. Fix: a codes-valid flag, set by lock and cleared by
-  reset; a wake without it runs the cold start; I is kept for a wake only while
-  locked. Covered by `tests/rtl/tb_logic.sv`.
+- **A wake after a standby during the cold start trusted unfinished codes.**
+  Cause: wake always took the wake path, with I as it stood. Fix: a
+  codes-valid flag, set by lock and cleared by reset; a wake without it runs
+  the cold start; I is kept for a wake only while locked. Covered by
+  `tests/rtl/tb_logic.sv`.
+- **The count read 31 CK2 cycles for an advance of 15.** Cause:
+  `5'(diff + 4'd8)` summed at 5 bits, so the mod-16 wrap never happened.
+  Fix: the wrapped sum in its own 4-bit signal. (a tt case)
+- **G0 read 2.3 times too high** (0.0339 against 0.0148). Cause: I was still
+  12 LSB off the locked FINE, and a two-term fit took the phase drift for
+  gain. Fix: a three-term fit (offset, drift, ramp), now within 1 % at tt.
+- **The verifying ramp at s >= 0 read G near 0**, because its 32 LSB step
+  overflowed the 6-bit FINE offset. Fix: a 7-bit offset. (g0_0p3, tt)
+- **A step measurement was off by 3 to 4 LSB at fast.** A one-way AIF step
+  walks the phase 16 A·G steps, past the fit's |e| <= 13. Fix: AIF +1, -1,
+  +1 for 8, 16 and 8 cycles, a swing of ±8 A·G. (cap_step_fast_*, fast)
+- **A standby in a tracking step's cycle kept I from before the step** with
+  the codes from after it. Fix: I is kept from the new value, also on a
+  tracking move. (standby_carry, tt)
+- **The bench applied the dither one REF cycle late** (the code set on edge
+  N-2, where the logic subtracts that of N-1), adding ±0.5 step to every
+  sample (0.41 steps rms instead of 0.29). Fix: `tests/rtl/tb_loop.sv` uses
+  the previous edge's code. The ±3 LSB error of A at s = -1 seen before was
+  mostly this. A is now within 1.54 LSB at s = -1 (37 cases) and 1.89 LSB at
+  s = 0 (9 cases). (a wake_40c_slow trace)
+- **ktable_off tuned to 1.102 of G\*.** The verifying ramp accepted 7 % and
+  reads G only to about 3 %. Fix: accept within 4.7 % (6/128), else choose
+  again from G1/k(GCB). (ktable_off, tt)
+- **The first wake took 1.2 to 1.8 µs 40 °C away, or never relocked.** The
+  250 ps correction by a restart with pre + 1 landed a CK2 cycle off (now
+  psel is switched while running), and four smaller faults followed. Fixed
+  and on the corrected bench, sweeps 40 °C away still gave worst 1.576 /
+  1.528 / 1.576 µs (tt / slow / fast). Cause: 12-sample looks with FINE
+  held, restarts landing anywhere in the 500 ps window, I left to the
+  integral path, and at fast a 224 ps TDC against 26.6 ps a cycle of drift.
+  Fix: a new wake (a 4-sample coarse look, a look with FINE steering the
+  phase to the centre, a FINE pulse sized from the fitted phase, landings
+  moved either way). Sweeps 40 °C away: 0.436 / 0.576 / 0 (tt), 0.476 /
+  1.528 / 2 (slow), 0.503 / 0.808 / 5 (fast). At the storing temperature:
+  0.426 / 0.512 / 0, 0.461 / 1.256 / 3, 0.461 / 0.600 / 0.
+- **Open: those few wakes over 0.6 µs.** Dropped on the new wake: a blind
+  ±63 LSB pull (fast worst 1.58), a restart with the other flop every time,
+  a two-code AIF move (fast worst 0.80) and a 10-sample second look. Of
+  several variants of the first wake only a 6-sample minimum was kept, and
+  the repair review finding S7 proposed (I loaded with the mean FINE at the
+  end of HOLD) put 78 of 96 over. The outcomes move with every change of
+  timing, so the margin is small.
+- **The re-centring moved I by (I - 128) as well as by the AIF step**,
+  because the wake's and the calibration's retune inputs were tied. Lock
+  came up to 1 µs later (gcb15_recentre 12.64 to 13.48 µs) with no check
+  failing. Fix: the calibration's own input rt_x.
+- **Open: at slow the locked loop's own wander trips the 50 ppm test** in
+  0.2 % of windows (edge 1.73 ps rms, worst change 8.5 ps against 6.4 over
+  16 cycles), so about 5 of 96 slow wakes and landing_slow's wake 6
+  (1.208 µs) fail late. Without the dither it is 1.13 ps rms. An LFSR
+  stepped 11 times a cycle halves it but moved ramp_full to 23.0 ps and two
+  wakes to 0.61 µs, so it was not kept. (20,000 cycles in lock, slow)
+- **Open: the cold start's landing search centres the landing it saw, not
+  the 500 ps window**, because the DCO's phase is not visible to the logic.
+  Later wakes meet a window up to 250 ps off centre, and 40 °C away 9 of 48
+  exceed 0.6 µs at fast (worst 0.90 µs), 2 at tt (0.97) and 1 at slow
+  (0.66). (landing_typ, slow and fast, then wake sweeps)
 
 ## Model
+
+Runs are the model bench and its fits at tt (`CORNER=tt tclsh
+benches/model.tcl` while it was being written), model, unless named. Some
+used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
 
 - **The model's phase node had no DC solution.** Cause: ddt(V(ph)) = f has no
   operating point; ngspice's gmin gave 10^15 cycles. Fix: `.ic` on the phase
   node, which fixes it during the operating point.
+- **The model's TDC codes depended on the time step** (FINE jumped to 0 or
+  88 for a cycle at 0.5 to 2 ns). Cause: x was a 1 ps/ps sawtooth read at a
+  REF edge that the adc bridges see a step late. Fix: x is the predicted
+  edge against the nearest REF edge, flat between edges.
+- **The first rewrite ran 4 times slower a cycle**, from 71 dac_bridge
+  outputs and j changing every 500 ps. Fix: only the levels the analog side
+  reads go through DACs, and j is given once a cycle (12 ms a REF cycle).
+- **response::transfer read a lag as a lead.** Caught by
+  `tests/model/test_response.tcl` (a known -30° case) and fixed.
+- **KDCO from two transients carried the DCO's creep** (2.6 MHz over 60 ns
+  after a kick): 81.1 kHz/LSB from two, 85.6 from one (AIC 1, CAP 6, AIF 2).
+  Fix: fit::kdco_at steps FINE inside one transient. Note that AIC and GCB
+  steps settle with a 12 to 14 ns time constant carrying 15 to 30 % of the
+  step, inside the loop's band. (fit runs, schematic)
+- **The model's DCO started at its settled frequency**, while the transistor
+  DCO is -4.2 % 10 ns after en and still -1000 ppm at 64 ns. Fix: a start
+  term f (1 - 0.136 exp(-t / 13.2 ns)) fitted at the corner (fit::start).
+- **The fit's KDCO at a cold start's lock codes was 144 kHz/LSB against 81**
+  on the transistors, so the tuning's gain came out -39 %. Cause: FINE's
+  weight in the active inductor was taken as equal at every AIC. Fix: a
+  weight per AIC and per AIF code. Now 88.5 against 85.6, 85.5 against 81.8
+  and 121.4 against 124.2. (TDC stand-in)
+- **The 1/sqrt(LC) fit misses by up to 8 MHz at AIC 3** with CAP 8 or 24,
+  because the active inductor's inductance moves with the swing. Kept, at
+  half a CAP step, and the bench prints the worst miss.
+- **Every wake landed about 2.4 ns early** and relocked in 0.9 to 1.9 µs or
+  not within 2 µs. Cause: the divider restarts from pre and psel, whose reset
+  values suit no divider delay. Fix (bench): the model bench gives the logic
+  the preset that centres the landing on the TDC's lock point, from the
+  measured delays. The logic now also searches its landing at cold start.
+- **The temperature ramp lost lock at the first CAP trade** (1 °C/µs, at
+  -22 °C). Cause: the AIF step is 6.5 to 7.2 MHz and the CAP step 13 to
+  15 MHz, so the logic's default of 4 AIF codes a trade overshoots by about
+  13 MHz. Fix (bench): the logic gets this die's DCO constants from the fit.
+- **Open: an AIF step near 125 °C moved the edge 190 ps** (track_phase
+  153 ps against 20). Cause: FINE's gain changes about threefold over
+  temperature (23.4, 15.6 and 7.6 MHz for FINE 128 to 255 at -40, 27 and
+  125 °C), so A measured at calibration is off by 2x or more at the other
+  end. Not fixed. (TDC stand-in)
+- **Open: the cold start's tuning chose s one too high at tt and two too high
+  at slow** (loop gain +97 % and +347 %, fast +0.58 %). At tt it chose
+  s = +1, where KDCO 64.9 kHz/LSB at GCB 0 gives G0 = 0.0121 and so s = 0.
+  The same runs left 4 (tt), 8 (fast) and 4 (slow) of 16 wakes unlocked
+  after 2 µs, with the wake since replaced. Cause not separated.
+  (`CORNER=tt|slow|fast`, TDC stand-in)
 
 ## DCO core and coil
 
-From the block designer's report (bench `dco`, schematic runs).
+Runs are `CORNER=... tclsh benches/dco.tcl` and separate decks on the core,
+schematic.
 
 - **The active inductor came out nearly resistive**, so AIC barely moved the
   frequency. Cause: M3's gate-drain capacitance coupled the tank straight into
   x, against the gyrator's phase. Fix: M1 at 12 µm, whose gate-drain
   capacitance from the other tank side cancels it (neutralisation).
 - **FINE was non-monotonic.** Cause: FINE first injected a DC current at x.
-  Fix: a tuning pMOS in triode at
-  x whose gate is set by a current DAC into a resistor, so FINE sets only a
-  conductance.
+  Fix: a tuning pMOS in triode at x whose gate is set by a current DAC into a
+  resistor, so FINE sets only a conductance.
 - **The frequency crept about 20 MHz over 25 ns at slow.** Cause: the tail's
-  2f ripple rectified on the tail gate line. Fix: about 1 pF of MOS decoupling
-  on each gate line; settled within 5 ns.
+  2f ripple rectified on the tail gate line. Fix: about 1 pF of MOS
+  decoupling on each gate line; settled within 5 ns. On the real bias it
+  crept again (-486 ppm over 80 ns), because the nMOS-only bias switch sat
+  at Vgs ~0.5 V (about 50 kΩ). Fix: transmission gates on gc and ga, and the
+  creep decays with about 10 ns. (separate decks, slow)
 - **The coil's Q came out near 5.** Cause: the substrate loss of the pi model
-  was too heavy. Fix: Rsub 150 Ω, giving Q 11.6 at 4 GHz and 27 °C, inside the
-  10 to 12 of the plan.
+  was too heavy. Fix: Rsub 150 Ω, giving Q 11.6 at 4 GHz and 27 °C, inside
+  the budgeted 10 to 12.
 - **The CAP bank's MSB step was non-monotonic.** Cause: the switch devices were
   not scaled with their capacitors. Fix: switches and capacitors scaled
   together as 2^i.
-- **The swing was 0.40 V at first.** Cause: too little tail current. Fix: 1.3 mA;
-  0.77 V peak at slow, where the budget asks at least 0.6 V (0.59 V at
-  typical and 0.57 V at fast).
-- **KDCO was 20 kHz/LSB at slow.** Cause: too small a tuning resistor, so too
-  little gate voltage a FINE LSB. Fix: 6.4 kΩ; KDCO is 35 to 160 kHz/LSB over the
-  corners, a spread wider than the gain-control bank covers (listed as unmet).
+- **The swing was 0.40 V at first.** Cause: too little tail current. Fix:
+  1.3 mA; 0.77 V peak at slow, where the budget asks at least 0.6 V (0.59 V
+  at typical and 0.57 V at fast).
 - **The bench printed a row under the wrong name** (the bench's prefix in the
   key). Fix: rows are printed under the specification's row names.
+- **The bench fed the core from ideal 50 µA sources**, while leeway_bias
+  gives 37.5 / 49.8 / 73.5 µA at -40 / 27 / 125 °C (tt), 61 µA at slow and
+  45.6 µA at fast. On the real bias FINE nearly stopped at slow (5 to
+  16 kHz/LSB). Fix: every DCO deck instantiates leeway_bias, and the core was
+  resized on it.
+- **KDCO was too low at slow.** The first core gave 20 kHz/LSB, because too
+  small a tuning resistor gave too little gate voltage a FINE LSB, and Rt
+  went to 6.4 kΩ. On the real bias a lower conductance at x (hot, slow,
+  large swing) turns FINE's two effects against each other. Fix: the triode
+  load M5 from 8 to 16 µm (61 to 85 kHz/LSB, slow to fast). The wider GCB
+  switches (below) then cost about 15 %: slow 55.1 kHz/LSB over the full
+  range, FINE reach ±6.0 MHz (`CORNER=slow`). Not yet re-scaled, and an Rt
+  8 % higher would give about 60 at slow and 92 at fast (limit 94).
+- **GCB changes took about 4 ns to settle**, and switched-off diode units
+  kept conducting from a floating source. Fix: 50 µA into the FINE DAC's
+  diode (Rt halved) and pull-downs on the units' sources.
+- **Open: a CAP change takes 10 to 20 ns to settle** (+47 MHz 3 ns after CAP
+  15 to 16, +20 MHz after 10 ns, slow), through the switched cells' weak
+  0.15/3 µm pulls. It matters for a tracking carry in lock, and the bench
+  waits 10 ns after a CAP change.
+- **Two devices in the core were named XMt** (the tail and the tuning pMOS).
+  ngspice kept them apart by type, but the noise budget had to key devices
+  by name and type, and a probe or an LVS would not cope. Fix: XMtune.
+- **At slow the 4.0 GHz band fell at AIC 0** once the coil was cut to
+  14.6 nH, where FINE gave only 45.8 kHz/LSB and AIF 1.27 CAP steps. Fix:
+  coil 15.7 nH, 10 µA more into the FINE DAC at AIC 0 and 1, AIF units of
+  0.35 µm and a 1.25 µm CAP unit (11 MHz steps). The layout margin is thin,
+  as 12 fF more a side takes fmax at slow from 4.267 to 4.153 GHz, 53 MHz
+  above range_high.
+- **Open: the start-up loop gain stays under 2.5** (review finding S3; AC at
+  the lowest-Q codes, slow, real bias). The first build gave 1.32, M1
+  degeneration 1.69 (0.5 kΩ) and 1.89 to 1.90 (0.94 kΩ, kept). A larger pair
+  and tail gave 2.06 but fmax 4.00 GHz at fast, and 0.75 mA in M1 2.96 (3.20
+  with M3 longer) but fmax 4.02 to 4.05 GHz at slow and FINE near 0. The
+  active inductor's own loss sets it. Under mismatch every one of 10
+  samples still starts without a kick, with 1.029 to 1.129 V of swing
+  against 0.6 V
+  (`signoff sim signoff/leeway_dco_core.toml core --corner slow --samples
+  10`, schematic, ideal bias).
+- **Open: the drift at fixed codes follows the bias's temperature
+  coefficient** (PTAT-like, 2x over the range). An ib_ai of about 0.62 PTAT
+  plus 0.38 constant would cancel the slope, but needs a second,
+  temperature-flat reference in leeway_bias. The final core against 27 °C at
+  125 and -40 °C: tt +42.1 and -77.5 MHz, slow +19.6 and -67.3 MHz, fast
+  +70.2 and -91.6 MHz (`tclsh benches/drift.tcl`, schematic).
+- **The GCB table came out non-monotonic** (k(1) below k(0) at fast, k(4)
+  below k(3) at slow). Causes: each code was measured inside the start-up
+  creep, and the binary switches were all 0.3 to 0.6 µm. Fix: slopes taken
+  late in the start-up run as 112/144/112 sandwiches, and switch widths
+  0.3/0.6/1.2/2.4 µm. (`CORNER=fast` and `slow`, the first stepped bench)
+- **Open: k(15) falls back at slow** (1.26 in the bench, 1.52 in separate
+  runs). At GCB 15 vfg reaches about 0.3 V and Mt nears cut-off at 125 °C.
+  Not fixed.
+- **Open: the bench takes 13.5 to 14 core-minutes a corner** (tt 807 s, slow
+  835 s), against 10. The 30 band runs and the 100 ns start-up dominate.
 
 ## Dividers and retiming
 
-From the block designer's report (`benches/div.tcl`, schematic runs at tt,
-slow and fast; every check of that bench passes) and the blocks' comments.
+Runs are `CORNER=tt|slow|fast tclsh benches/div.tcl`, schematic.
 
 - **The ÷2's tail reference starved at slow.** Cause: an NMOS-only series
   switch on ib_div could not pass the port's ~0.6 V at slow. Fix: a CMOS
@@ -89,65 +252,87 @@ slow and fast; every check of that bench passes) and the blocks' comments.
   setup and hold on both sides** (the half period is 192 ps at 5.2 GHz in).
   Fix: the retime samples on the rising edge only; flop B resamples flop A's
   output on the falling edge and psel high selects it (257 to 265 ps later).
-- The ÷16's CML-to-CMOS tail draws 0.1 to 0.3 mA in standby: the block has no
-  enable port in the architecture's port list. Listed as unmet.
-
+- **The ÷16 drew 0.1 to 0.3 mA in standby**, having no enable. A first
+  enable parked ck2c high and drew 95 to 104 µA at tt, through a path from
+  the mirror's pull-up to co's pull-down, and with floating TSPC stages that
+  settled mid-rail. Fix: the tail gate on en, mirror and co pulled to vdd so
+  ck2c parks low, and divout's first stage a NAND with en: 2.9 nA at tt,
+  19.7 nA at slow and 3.3 nA at fast, every other check passing.
 - **The ÷16 bench crashed instead of failing** when the chain missed its
   4 GHz range point: reading the flop-B margin at 4 GHz raised a Tcl error,
   and the counting and self-correction sections never ran. Found by the
   lean ÷16 attempt below. Fix: the margin reads 0 there, so the check fails.
-- **Attempt (not kept): a lean ÷16** (139 transistors against 164: plain
-  9-transistor TSPC bits whose output node is j, the preset written through
-  a transmission gate while the counter's own gated clock is held, rst_n
-  sampled on the falling ck2c, self-correction from two 3-transistor first
-  stages, every one of the 256 states in the Johnson cycle within 10 clocks,
-  found by an exhaustive search; no single 2-input gate does it). Every
-  check of `benches/div.tcl` passed at tt and fast; at slow it divides only
-  up to 3.75 GHz in (span 3.3 to 4.4 GHz) and both self-correction runs fail
-  (j outputs, now dynamic nodes of about 16 fF, fall too slowly). The
-  asynchronous write of pre with CK2 stopped costs about 4 transistors a bit,
-  so about 90 in all is out of reach without dropping it. The 164-transistor
-  cell stays (scratch copy, schematic).
+- **Attempt (not kept): a lean ÷16** of 139 transistors against 164, with
+  plain 9-transistor TSPC bits whose output node is j and a self-correction
+  from two 3-transistor first stages that brings every one of the 256
+  states into the Johnson cycle within 10 clocks. Every check passed at tt
+  and fast, but at slow it divides only up to 3.75 GHz in (span 3.3 to
+  4.4 GHz) and both self-correction runs fail, because the j outputs, now
+  dynamic nodes of about 16 fF, fall too slowly. The asynchronous write of
+  pre with CK2 stopped costs about 4 transistors a bit, so about 90 in all
+  is out of reach without dropping it. (trial copy of the cell)
 
 ## Bias and output buffer
 
-From the block designers' reports (`benches/bias.tcl`, `benches/outbuf.tcl`,
-schematic runs) and the blocks' comments. The bias met its budget at every
-corner on its first cut.
+Runs are `CORNER=tt|slow|fast tclsh benches/bias.tcl` and
+`benches/outbuf.tcl`, schematic. The bias met its budget at every corner on
+its first cut.
 
 - **The output buffer's enable flop lost its race at typical**: with its
-  master latch on the phase f2, q fell inside a pulse of the gate's clock and
-  cut it. Fix: the master on the late phases f3 and f4, so its new value
-  reaches a slave already shut.
+  master on the phase f2, q fell inside a pulse of the gate's clock and cut
+  it. Fix: the master on the late phases f3 and f4. With the later
+  converter (below) those phases died at slow, so out never stopped. Fix:
+  the flop is clocked by v2 and vb = not v2, and q changes just after v2
+  falls.
 - **The last output pulse came out 5 % short**, and at slow the shutdown left
   0.3 to 0.5 V glitches. Cause: q reached the gate in one gate from the
-  slave, and the shutdown started in parallel with q. Fix: three inverters
-  from the slave to the gate, and the shutdown from q two gates later.
+  slave, and the shutdown started in parallel with q. Fix: the shutdown
+  starts from q two gates later (qd). Three inverters between the slave and
+  the gate went when the flop moved onto v2, where q must settle within
+  v2's low half.
 - **A weak keeper let the master's edges nudge the slave** and shorten pulses.
   Fix: clocked inverters as the latches' feedback.
-- **At slow a plain inverter chain walked off its trip point** at 4.6 GHz,
-  where an inverter gains about 1. Fix: self-biased stages with feedback
-  resistors and a duty loop on the first stage's bias. Still unmet: at slow
-  the chain stops regenerating above about 4.3 GHz with 0.3 V a side; listed.
+- **At slow the output was no clock at 4.6 GHz with 0.3 V a side** (3 rising
+  edges in 8 ns). Cause: there a kit inverter gains only about 1, and the
+  CML stage gives 0.6 V pp a side. A plain chain and then self-biased stages
+  with a duty loop stopped regenerating above about 4.3 GHz, and five
+  variants of the CML stage and the loop failed too. Fix: both CML outputs
+  AC-coupled into self-biased inverters tied by a cross-coupled pair at 1/3
+  of their size, which switches on the differential crossing, and a smaller
+  NAND with a taper. Duty at 3.5, 4.0 and 4.6 GHz with 0.3 and 0.8 V a side:
+  50.89 to 51.86 % (tt), 51.26 to 52.42 % (slow), 50.32 to 51.01 % (fast).
 - The buffer's flop powers up in a random state. Fix in the logic: the
   sequencer raises en_out only after the DCO has run, and drops it a REF
   cycle before the DCO stops (its STOP state), so the buffer never stops on a
   dead clock.
+- **Parked with the tank running, the gates saw 1.78 V (tt) and 1.85 V
+  (fast) gate-to-bulk**, over the kit's 1.65 V (SG13G2 Process
+  Specification Rev. 1.2, sections 2.1 and 2.2). Cause: with the tail off
+  the pair's bias rises to vdd and the AC-coupled tank adds 2/3 of its swing.
+  Fix: a header in the loads' supply and a pull-down on the gates' bias,
+  both on nr. Now 1.418 / 1.404 / 1.473 V (tt / slow / fast), standby 0.0069
+  / 0.053 / 0.0076 µA.
+- **Open: a short last pulse when en falls inside the gate delay between v2
+  and vb**, where the master's PMOS half passes it poorly as the slave opens.
+  Worst last pulse: 0.983 of a normal one at fast, 0.933 at tt (4.6 GHz,
+  0.8 V), 0.574 at slow (four stops at 4.6 GHz). The master's NMOS half
+  alone removed the 0.3 V runt at slow but left 0.786 to 0.88 at 0.8 V, so
+  en's window is not the only cause there (trial copy, slow). Not kept.
 
 ## TDC
 
-Figures: schematic, from the bench `tdc` (`signoff sim signoff/leeway.toml
-tdc --corner tt|slow`, `--samples 2` at tt, or `CORNER=... tclsh
-benches/tdc.tcl`) and from single- and two-pair decks on the same cell and
-mismatch sample. The first cell (NMOS sense-amp and PMOS latch arbiters,
-584 transistors) was redrawn as a lean cell of static latches (437); the
-notes say which cell each is about.
+Runs are the bench `tdc` (`signoff sim signoff/leeway.toml tdc --corner
+tt|slow`, `--samples 2` at tt, or `CORNER=... tclsh benches/tdc.tcl`) and
+one- or two-pair decks on the same cell and mismatch sample, schematic. The
+first cell (NMOS sense-amp and PMOS latch arbiters, 584 transistors) was
+redrawn as a lean cell of static latches (437). The bench was later rewritten
+as short probe transients with bounded rounds.
 
-- **The plan's twice-minimum line length did not fit the REF cycle.** Cause:
-  at 0.26 µm the fast line alone takes 2.4 ns at typical and the slow line more
-  than 3.4 ns at slow, leaving no time to return the lines idle before the next
-  edge. Fix: minimum length; the stage mismatch in picoseconds came out about
-  the same at either length.
+- **A line length of twice the minimum did not fit the REF cycle.** Cause: at
+  0.26 µm the fast line alone takes 2.4 ns at typical and the slow line more
+  than 3.4 ns at slow, leaving no time to return the lines idle before the
+  next edge. Fix: minimum length; the stage mismatch in picoseconds came out
+  about the same at either length.
 - **A late DIV_RT spilled into the next cycle's arbiters.** Cause: a stop
   still high from a late edge was launched when REF rose again. Fix: stop
   enters through NAND3(stop, start, en), and falling REF forces the stop line
@@ -157,32 +342,22 @@ notes say which cell each is about.
 - **The TDC bench stopped on a non-monotonic bit** (q4 read 1 at a lag of
   81.0 ps and 0 at 82.5 ps, typical). Cause: within about 0.1 LSB of its flip
   point an arbiter's decision does not follow the lag alone in simulation, so
-  bisection there has no single answer. Fix (bench): such a span, up to
-  0.15 LSB (about the bench's resolution), is the arbiter's grey zone and its
-  bracket; its flip point is the middle; the count of grey zones is printed,
-  and a wider span still stops the bench.
-  A check of the simulator's part (one bisection round of 32 pairs at tt,
-  each pair at an arbiter's expected flip point, 1,024 readings): with a
-  5 ps instead of 10 ps maximum step 3 readings change, with 20 ps 6 and with
-  50 ps 7 (that run needs half the time points). Near a flip point the
-  decision thus depends on the time step at about the 0.1 LSB level, and the
-  flip points carry that uncertainty. The bench first kept 10 ps; it now uses
-  20 ps, for the sign-off's time (below, "Sign-off time"): the whole bench at
-  tt nominal on the sense-amp cell with 20 ps gives step 14.6 ps and DNL
-  1.09 LSB against 14.82 ps and 1.04 LSB with 10 ps (flip points within
-  about 1 ps of each other), in 28,930 time points against 56,142 (scratch
-  copy, schematic).
-- **The TDC's codes came in pairs** (sense-amp cell, 584 transistors;
-  typical, nominal: DNL 1.04 LSB). The even (NMOS sense-amp) and odd (PMOS
-  latch) arbiters of a stage pair flipped at almost the same lag: the two
-  types differed in offset by about one LSB. Fix: the cell was redrawn
+  bisection there has no single answer. Fix (bench): such a span is the
+  arbiter's grey zone and its bracket, its flip point the middle, and a
+  wider span stops the bench (0.15 LSB in the first bench, 0.05 LSB now).
+  Of 1,024 readings at expected flip points (tt), 3 changed with a 5 ps
+  instead of 10 ps maximum step, 6 with 20 ps and 7 with 50 ps. The first
+  bench then took 20 ps for the sign-off's time: DNL 1.09 LSB against 1.04
+  (sense-amp cell, tt), in 28,930 time points against 56,142.
+- **The TDC's codes came in pairs** (sense-amp cell, tt nominal: DNL
+  1.04 LSB), because the even (NMOS sense-amp) and odd (PMOS latch)
+  arbiters differed in offset by about one LSB. Fix: the cell was redrawn
   (437 transistors) with static latch arbiters, NAND2 pairs on the rising
   taps and NOR2 pairs on the falling taps, whose offsets differ by about
-  0.2 LSB (2.2 ps at tt with equal tap MIMs; the NOR2 flips later); the start
-  line's MIM is split 18 % above and below its mean between even and odd
-  stages to offset it. Bench `tdc`, tt: DNL 0.19 LSB, no even-odd pattern.
-  The split tracks the step, the type offset does not quite: a residual
-  pattern of about 0.13 LSB remains at slow (odd early) and at fast (odd late).
+  0.2 LSB (the NOR2 flips later), and the start line's MIM is split 18 %
+  above and below its mean between even and odd stages to offset it. Bench
+  `tdc`, tt: DNL 0.19 LSB, no even-odd pattern. The first bench showed a
+  residual pattern of about 0.13 LSB at slow and at fast.
 - **The TDC's arbiters remembered the last decision** (sense-amp cell:
   charge on floating stack nodes across the clear). Fix: in the static
   latches the tap drives the device at the output node and the cross-coupled
@@ -206,45 +381,104 @@ notes say which cell each is about.
   re-armed 3.1 ns after rst at slow, which lengthens every bisection pair).
   Fix: the clear inverter's NMOS at 0.35 um instead of 0.6 um (490 ps at fast,
   still >= 200).
-- **Open: the redrawn TDC misses DNL under mismatch** (tt, `signoff sim
-  signoff/leeway.toml tdc --samples 2`: 0.69 LSB at code 8 in sample 1,
-  0.62 at code 31 in sample 2, against 0.5; nominal 0.19). In the
-  clean-clone sign-off run of commit 7d90b4f: 29 of the 30 samples complete
-  with 0.39 to 0.83 LSB, 13 of them within 0.5; sample 21 stops because the
-  bench allows 10 bisection rounds and its arbiter 31, whose flip lay far
-  from the refitted prior, was still being bisected (brackets of 0.5 ps)
-  when they ran out; nominal 0.19 (tt), 0.22 (slow), 0.42 (fast). Code widths
-  spread about 0.25 LSB rms (2.6 ps) with mismatch. Not yet split between
-  stage mismatch (2.5/5 um line inverters) and arbiter offset (1 um NAND2
-  inputs, 2 um NOR2 inputs). Fixes to try: larger arbiter input devices,
-  then wider or longer line devices within the 0.6 mW budget (0.53 mW tt).
 - **A node named xp0.sa inside the cell was a new node**, not pair 0's
   tap: ngspice does not resolve instance paths in a subcircuit's netlist.
   Fix: the even taps are ports of the pair subcircuit (sa<j>, pa<j>).
-- **Attempts on the sense-amp cell before it was redrawn (not kept).**
-  Start at the top of the stop gate's stack, stop second: at slow the bench
-  still stopped on q0 (0 and 1 over 25.95 ps, was 26.33), so that stack
-  order alone was not the cause. An uneven split of the start line's MIM
-  between the two stages of a pair (sides 1.0/3.2, 1.0/2.9, 1.5/2.9 um and
-  none/3.0 um) against the paired codes: every variant stopped the bench at
-  tt and slow, on q2 (0 and 1 over 3.3 to 7 ps) or on the cycle after a
-  +3.5 ns lag (the memory); steps 9.8 to 11.6 ps at tt, 17.4 to 19.6 ps at
-  slow. The arbiters' type offset and memory were in the arbiters, which the
-  redrawn cell replaces.
-- **The bench's prior placed round 2 up to half an LSB off** (redrawn cell):
-  the tap crossings of the timing deck carry a bow of about ±0.5 LSB (the
-  arbiters' decisions in that cycle load the lines) that the flip points do
-  not show (tt: within ±0.14 LSB of a line). Fix (bench, cost only): after
-  round 1, round 2 is placed on a line refitted to every code read so far
-  (about 37); every flip point is still bracketed by readings. tt: 111 pairs
-  and 27,867 time points instead of 172 and 41,982, same flip points to the
-  bench's resolution.
+- **Attempts on the sense-amp cell before it was redrawn (not kept).** The
+  start at the top of the stop gate's stack still stopped the bench on q0 at
+  slow. Four uneven splits of the start line's MIM between a pair's stages
+  each stopped it at tt and slow, on q2 or on the memory. The type offset
+  and the memory were in the arbiters, which the redrawn cell replaces.
+- **The first bench's prior placed round 2 up to half an LSB off** (redrawn
+  cell): the tap crossings of the timing deck carry a bow of about ±0.5 LSB
+  that the flip points do not show. Fix (bench, cost only): round 2 was
+  placed on a line refitted to every code read so far, 111 pairs and 27,867
+  time points instead of 172 and 41,982 at tt. The probe bench places round
+  2 on the other side of round 1's reading instead.
 - **Known and accepted: a short q pulse after the clear** (redrawn cell).
   On the clear the stop line returns idle first, so an arbiter that read 0
   shows a short high pulse on q while the start line follows. It comes at
   least 200 ps after rst rises and ends before REF rises; the logic samples
   q on the falling REF edge, before rst, and the bench checks that every q
   is low before each pair.
+- **The first bench's 20 ps step hid about 0.2 LSB of numerical DNL**: the
+  tap crossings wandered up to 2.4 ps from stage to stage (1.2 ps rms)
+  against a 1 ps step. Fix: probes at a 15 ps largest step (0.3 ps rms).
+  (one-pair decks, tt)
+- **The lines were launched in the operating point** in the probes and the
+  noise decks, because with rst low from t = 0 the entry latches are
+  bistable at DC. Fix: rst high at t = 0, falling before start, as the logic
+  drives it. (tt, sample 1)
+- **Bisection over separate transients stalled below about 0.3 ps**, the
+  crossings' own resolution at the ports. Fix: resolution targets of 0.06
+  LSB at the finest.
+- **The codes alternated by up to 0.95 LSB once q carried the logic's 2 fF
+  flops** (sample 2, tt). Cause: the falling-tap arbiter's q was its latch
+  node, and the load moved its flip by about 0.55 LSB. Fix: q from that
+  latch through two inverters, with a MIM balancing the first one's gate.
+  Sample 2 then read 0.66 LSB, nominal 0.19.
+- **Reading the odd arbiters at q could report a decision not yet made**,
+  since their new output inverters swing fully from a latch node just past
+  its threshold. Fix: every arbiter is read at its latch nodes. A ±0.27 LSB
+  even/odd pattern at slow nominal (DNL 0.343) went with it (0.161), so that
+  pattern was the bench's.
+- **The TDC decks passed their point limit inside the model bench** (15144
+  and 15264 against 15000, `CORNER=tt` and `slow tclsh benches/model.tcl`).
+  The limit for all the TDC decks of a run is now 20,000.
+- **Open: the TDC misses DNL under mismatch.** In the clean-clone sign-off
+  run of commit 7d90b4f 29 of the 30 samples at tt gave 0.39 to 0.83 LSB, 13
+  of them within 0.5, and sample 21 ran out of the first bench's 10 rounds
+  (nominal 0.19 at tt, 0.22 at slow and 0.42 at fast).
+  The split (sample 1) puts about 80 % of the code-width variance in the
+  arbiters (offsets 1.52 ps rms, line residual 1.08 ps rms a stage). The kept
+  cell on the probe bench gives 0.215 LSB at tt nominal (0.564 mW), 0.161 at
+  slow nominal (`CORNER=slow`) and 0.721 at tt sample 2. Beyond the buffered
+  falling-tap arbiter (above), every latch device twice as wide gave
+  0.50 LSB on sample 2 at 0.680 mW, and that with narrower lines 0.40 LSB
+  at 0.612 mW, both over the 0.6 mW budget. Unmet after three attempts: the
+  split asks for about four times the latch area and twice the line area,
+  about twice the TDC's power.
+
+## Dither
+
+- **The dither's bits did not add** with NMOS or transmission-gate switches
+  (d = 3 gave 2.62 ps against 1.49 + 2.39). Causes: an NMOS pass conducts
+  only below vdd - Vt, after the part of the fall that sets the delay, and
+  the unused MIMs floated. Fix: PMOS pass devices and a keeper to vdd on
+  every unit. (separate decks, tt, schematic)
+
+## Noise budget
+
+Runs are `CORNER=tt tclsh benches/lib/noise.tcl` and separate decks on the
+same blocks, tt, model.
+
+- **The DCO noise deck read the first bias point's noise for the second**,
+  because in a control block the first analysis ignores `alter`s made before
+  it. Fix: one `op` before the first alter in every held-circuit deck.
+- **The ISF steps drifted by 80 fs a cycle** while the bias lines settled.
+  Fix: two runs with opposite kicks, whose half difference cancels it.
+- **The DCO's flicker share fell to zero near 60 MHz**, because each device's
+  white floor was taken at the sweep's last point. Fix: a sweep to 1 GHz,
+  the floor the lowest value from 10 MHz up.
+- **The pushing check failed on a core with an RC filter on its bias**
+  (-0.54 MHz predicted, -14.2 MHz in the transient), having used the
+  transfer at 100 kHz against a DC push. Fix: the transfer also at 10 Hz,
+  with the holding inductors at 1e9 H.
+- **The frozen bias points overstated the bias devices' flicker transfer by
+  up to 2x** (+50.4 MHz predicted for XMP2, +23.6 MHz in the transient).
+  Fix: one pushing run for each of the 8 top devices, each scaled by (true /
+  predicted)^2.
+- **The noise deck missed a port after the ÷16 gained en.** Fix: instances
+  connected by port name, an unconnected port failing the run.
+- **The budget stopped inside the model bench** on "no vector xob.s2",
+  because the new output buffer has no s2. Fix: the edge chain follows its
+  present nodes.
+- **Open: the jitter estimate is 10.7 ps rms against 2.5**, at the
+  architecture's loop values. The DCO's flicker sets it, 8.42 ps from the
+  core and 6.43 ps from leeway_bias, and L(1 MHz) is -72.4 dBc/Hz against
+  the core's -105. An RC low-pass on the core's bias lines ga and gc gave
+  2.07 ps and -87.7 dBc/Hz, but a wake would then wait about 10 µs for the
+  filter. Adding it on vp moved the DCO to 4.44 GHz (2.60 ps, inconclusive).
 
 ## Benches
 
@@ -266,98 +500,95 @@ Figures: schematic, from the block benches named.
 
 ## Whole loop
 
-Figures: schematic, from the bench `loop` at tt (`CORNER=tt tclsh
-benches/loop.tcl`, run alone before the sign-off's run).
+Runs are `CORNER=tt tclsh benches/loop.tcl` and `CORNER=... tclsh
+benches/inlock.tcl`, schematic, unless named.
 
 - **The whole loop missed the frequency lock by a little** (51.56 ppm
   over cycles 24 to 40 against 50; phase 4.4 ps and power 11.03 mW meet their
   rows). The first DIV_RT edge lands 81 ps above the TDC's middle threshold;
   the pull-in stops at 204 ps inside code 14, which the TDC's paired flip
   points make 28 ps wide, so the error stays at −1.5 and only the integral
-  path moves the edge, under 1 ps a cycle. The model (`model/model.tcl` in a
-  scratch copy that takes the measured thresholds; model, tt, 72 cycles)
-  separates two causes: with the first edge 81 ps late and the preset FINE
-  8 LSB (0.72 MHz) high, as in the transistor run, it misses with even
-  14.8 ps thresholds (52.8 ppm) and meets with the measured, paired ones
-  (41.6 ppm); with no preset error it meets with either (20.8 and 22.4 ppm).
-  So the model put the main cause in the preset's frequency error, absorbed
-  only through the integral path, not in the TDC's DNL; the transistor runs
-  below (attempt 3 and the fix) show the reverse: the wide code of the old
-  TDC set the figure, and the loop locks with the preset error unchanged
-  once the codes are even. Attempt 1 (model only, not kept):
-  the second review's case-3 fix (I held 16 cycles, then loaded with the mean
-  FINE of the last 8) made it worse (44 to 71 ppm), since with the edge
-  landing 5 LSB from the threshold that mean still carries the pull-in.
-  Attempt 2 (whole transistor loop, schematic, tt, a scratch copy run alone
-  while the sign-off ran; not in this build): the filter runs from the first
-  REF edge after the release (the release sample skipped, below) and the DCO
-  runs 8 REF cycles before the release, as the architecture's wake does,
-  instead of 3. It locks: 4.69 ppm and 2.64 ps over cycles 24 to 40 (power
-  11.03 mW, duty 50.19 %), the edge still on code 14 but still.
-  Attempt 3 (whole transistor loop, sense-amp TDC, schematic, tt,
-  `CORNER=tt tclsh benches/loop.tcl` in a scratch copy): the release sample skipped (now in the product) with the DCO on for
-  3 REF cycles as before: 51.56 ppm and 4.38 ps again. FINE no longer drops
-  at the release (114, then 218 on the first real sample), but the pull-in
-  again ends inside the 28 ps wide code 14, where the error stays at -1.5 and
-  the integral path ramps FINE and the edge at a fixed rate; that ramp, not
-  the start, sets the figure. Attempt 2 had the edge settle still in the same
-  code; its longer DCO start changed the landing, not this mechanism.
-  Fix: the redrawn TDC, whose codes are even (DNL 0.19 LSB at tt), with the
-  release sample skipped and the DCO on for 3 REF cycles. The clean-clone
-  sign-off run of commit 7d90b4f (bench `loop`, schematic, tt): 1.562 ppm,
-  3.43 ps, 10.93 mW, duty 50.18 %; the first edge lands at 309.3 ps
-  (predicted 305.6), FINE pulls in by cycle 10 and holds at 105 to 108.
+  path moves the edge, under 1 ps a cycle. The model (with the measured
+  thresholds; model, tt, 72 cycles) put the main cause in the preset FINE,
+  8 LSB (0.72 MHz) high: it missed with even 14.8 ps thresholds (52.8 ppm),
+  and with no preset error met with either (20.8 and 22.4 ppm). The
+  transistor runs showed the reverse. Attempt 1 (model): the repair review
+  finding S7 proposed made it worse (44 to 71 ppm). Attempt 2 (a trial copy,
+  tt): the release sample skipped (below) and the DCO on 8 REF cycles
+  instead of 3 locked at 4.69 ppm and 2.64 ps, the edge still on code 14.
+  Attempt 3 (a trial copy, tt): the release sample skipped with the DCO on
+  for 3 REF cycles gave 51.56 ppm again, the integral path ramping FINE and
+  the edge at a fixed rate inside the wide code 14. Fix: the redrawn TDC,
+  whose codes are even (DNL 0.19 LSB at tt), with the release sample
+  skipped and the DCO on for 3 REF cycles. The clean-clone sign-off
+  run of commit 7d90b4f (bench `loop`, schematic, tt): 1.562 ppm, 3.43 ps,
+  10.93 mW, duty 50.18 %; the first edge lands at 309.3 ps (predicted
+  305.6), FINE pulls in by cycle 10 and holds at 105 to 108.
 - **The filter acted on the sample taken at the release edge.** DIV_RT is
   held high by the divider's preset until its first edge, so the TDC read
-  code 0 at the release edge; the proportional path drove FINE to 0 for one
-  REF cycle and moved the landing about 18 ps later. Fix: the sequencer
-  (`rtl/leeway_seq.sv`) passes through a state FIRST for the release cycle
-  and starts acquisition on the next REF edge; `tests/rtl/tb_logic.sv` checks
-  that the release edge's sample leaves FINE at its preset and that the next
-  sample drives it (it fails on the earlier sequencer).
-- **The alignment run cost as much as the loop's first cycles.** It ran the
-  whole deck to find the first edge's landing (616 s of the whole-loop job in
-  the clean-clone sign-off run). Fix: the alignment run stands the TDC in by
-  the load of its stop input, with its outputs low (the logic reads no TDC
-  output before the release), and stops one REF cycle after the release:
-  260 s, the same landing (lag -2444.4 ps with pre 0 and psel 0, predicted
-  305.6 ps after alignment; schematic, tt; bench `loop` in the clean-clone
-  sign-off run of commit 7d90b4f).
-- **Tried and dropped: presetting FINE from the alignment run's frequency.**
-  Over the 29 DCO cycles before the release the whole deck's DCO runs at
-  3.9801 GHz at the near-lock codes (FINE 114), about 20 MHz under the
-  frequency it settles to (the loop later holds it near 4.0 GHz at FINE 105
-  to 109): the DCO, started from en with no kick, is still settling then, so
-  the measurement would have set FINE to its rail. The bench now only
-  reports that frequency. The 8 FINE codes between the near-lock preset and the locked FINE
-  likely come from that settling and from the near-lock sweep's ideal
-  50 uA bias currents (not separated by a run); the loop absorbs them.
-- **The logic's outputs reached the deck 1 ns after each REF edge.** Cause:
-  d_cosim's output delay defaults to 1 ns, and the deck did not set it (the
-  design notes said that no XSPICE default was used). Not yet changed: the
-  model and the transistor loop both carry it, and the design notes say so;
-  it is to be set to the flow's clock-to-output delay with the model issue.
+  code 0 there, and FINE went to 0 for one REF cycle, moving the landing
+  about 18 ps later. Fix: the sequencer passes through a state FIRST for the
+  release cycle and starts acquisition on the next REF edge, which
+  `tests/rtl/tb_logic.sv` checks (it fails on the earlier sequencer).
+- **The alignment run cost as much as the loop's first cycles** (616 s of
+  the whole-loop job). Fix: the alignment run stands the TDC in by the load
+  of its stop input, with its outputs low (the logic reads no TDC output
+  before the release), and stops one REF cycle after the release. It takes
+  260 s for the same landing (predicted 305.6 ps after alignment, bench
+  `loop` in the clean-clone sign-off run of commit 7d90b4f, tt).
+- **The DCO is still settling at the release.** Over the 29 DCO cycles
+  before it the whole deck's DCO runs at 3.9801 GHz at FINE 114, about
+  20 MHz under where the loop later holds it, and reaches 4.000 GHz only
+  about 12 ns after the release (DCO on for 3 REF cycles, tt). Cause: en_dco
+  starts the bias lines from zero and their decoupling charges from the
+  50 µA references over tens of ns. The near-lock sweep never sees this, as
+  it runs with en high from the operating point. So presetting FINE from the
+  alignment run's frequency would have set FINE to its rail, and was
+  dropped. In `inlock` the DCO is on for 4 REF cycles, so that run starts in
+  lock.
+- **The logic's outputs reached the deck 1 ns after each REF edge**, d_cosim's
+  default output delay. Fix: `logic::out_delay`, 0.49 ns (a sg13g2_dfrbpq_1
+  clock-to-Q into a sg13g2_buf_4 driving cap4, typical), in the model and
+  every transistor deck.
+- **The count of tank crossings in a REF cycle flipped between 31 and 33**
+  when a crossing sat within the jitter of a REF edge (`inlock`). Fix: the
+  tank's phase advance over the cycle, interpolated and rounded
+  (`tests/loop/measure.tcl`).
+- **At fast the whole deck's DCO ran 13 MHz under the near-lock sweep's**
+  (3.987 against 4.000 GHz at FINE 110, KDCO 97 against 169 kHz/LSB), as the
+  DCO bench had (see "DCO core and coil"): the sweep fed the DCO from ideal
+  50 µA sources, and leeway_bias gives less at fast. Fix: loopdeck::near_lock
+  sweeps with leeway_bias, picking FINE 119 and KDCO 141 kHz/LSB at fast.
+  Its 6 ns settling also left the tank 0.7 MHz (165 ppm) low, so the
+  frequency is counted again from 22 to 30 ns. (`CORNER=fast`, older RTL)
+- **`inlock` at fast passed its first limit of 32,000 points** (35,347 for
+  17 REF cycles, twice the typical corner's rate). The limit at slow and fast
+  is now 45,000.
+- **A run mixed two DCO netlists**: the core was edited in the tree while
+  `inlock` ran at tt, and the near-lock sweep took the new one. Fix: each
+  run copies its netlists into its folder at the start (loopdeck::snapshot).
+- **Open: `inlock` at fast stopped on its start check.** The first edge
+  landed at 153.1 ps against the alignment's 163.0, so the first sample read
+  e = +0.06 instead of about +2. At slow it landed 20 ps early, inside the
+  check, and at tt 0.2 ps early. The cause is not separated. The alignment
+  deck stands the TDC in by 12 fF loads, without its supply current and the
+  real start line. (`CORNER=fast` and `slow`, the present DCO core)
 
 ## Sign-off time
 
 - **The sign-off took 169 minutes, over CI's 120** (clean-clone run of commit
-  2ba73d4). Cause: signoff serves its bench runs in the order of the
-  specification's rows, as many at once as it has cores; the whole-loop run
-  (about 85 minutes, the longest) comes after the 3 DCO and 33 TDC runs, so
-  it started 77 minutes in, when the 29th of them had ended. The runs cost
-  what they cost: about 13.6 us of one core a transistor a Newton iteration
-  here (the kit's PSP model; a 502-transistor ring measured alone), and the
-  30 mismatch samples of the TDC are a row of the specification. Fix, in
-  three parts: (1) the Makefile gives the sign-off as many job slots as it
-  has runs (`-j 40`), so every run starts at once, and every bench but the
-  whole loop runs its ngspice at the lowest priority (nice 19): the
-  whole-loop run keeps one core from the start while the others share the
-  rest, and the sign-off ends with the longer of the two; (2) the TDC bench
-  takes a 20 ps largest step (37 % fewer Newton iterations, same figures
-  within its resolution; see "TDC"); (3) the whole loop's alignment run
-  leaves the TDC out (616 to 260 s; see "Whole loop"). With the redrawn TDC
-  (437 transistors) and its bench's refitted prior, the clean-clone CI run of
-  commit 7d90b4f took 105 minutes (6,322 s): the whole-loop run ended after
-  about 100 minutes on the clock (75 minutes of its own core, 82,787 time
-  points), the TDC runs about 17 core-minutes each. Under CI's 120 minutes
-  with 15 to spare; more room is listed as open (`ci-time`).
+  2ba73d4). Cause: signoff serves its runs in the order of the
+  specification's rows, as many at once as it has cores, so the whole-loop
+  run (about 85 minutes, the longest) started 77 minutes in, after most of
+  the 3 DCO and 33 TDC runs. The runs cost about 13.6 us of one core a
+  transistor a Newton iteration (the kit's PSP model, a 502-transistor ring
+  measured alone). Fix: (1) the Makefile starts every run at once (`-j 40`)
+  with every bench but the whole loop at nice 19, so the whole-loop run
+  keeps one core from the start; (2) the TDC bench took a 20 ps largest
+  step (37 % fewer Newton iterations), since replaced by the probe bench at
+  15 ps (see "TDC"); (3) the whole loop's alignment run leaves the TDC out
+  (616 to 260 s). The clean-clone CI run of commit 7d90b4f took 105 minutes
+  (6,322 s), the whole-loop run 75 minutes of its own core (82,787 time
+  points) and the TDC runs about 17 core-minutes each. That leaves 15
+  minutes under CI's 120, and more room stands in the pending list
+  (`ci-time`).
