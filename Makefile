@@ -1,9 +1,4 @@
-# Leeway-clockgen. `make` runs the main job: the whole transistor loop at the
-# typical corner (through signoff's bench runner), then writes the lock
-# transient plot and the results table from that run. `make test` is the test
-# command: the logic's own bench, the whole loop's connectivity check, the
-# behavioural model's lock, then the sign-off (`signoff run`), whose last line
-# is the verdict (only SIGNOFF PASS is signed off).
+# Leeway-clockgen: the main job (`make`) and the tests (`make test`)
 
 SHELL   := /bin/bash
 CONFIG  := signoff/leeway.toml

@@ -59,6 +59,12 @@ foreach row [dict get $dres start] {
     lassign $row t meas fitted
     note [format "DCO start: %5.1f ns after en: %+8.0f ppm, fit %+8.0f ppm" [expr {$t * 1e9}] [expr {$meas * 1e6}] [expr {$fitted * 1e6}]]
 }
+set serr 0.0
+foreach row [dict get $dres start] {
+    lassign $row t meas fitted
+    if {$t >= 14e-9 && abs($meas - $fitted) > $serr} { set serr [expr {abs($meas - $fitted)}] }
+}
+sim::figure start_fit_err_ppm [expr {$serr * 1e6}] %.1f
 sim::figure fit_err_mhz [expr {abs([dict get $dres err_hz]) / 1e6}] %.3f
 set f [open [file join $dir dco_fit.txt] w]
 puts $f $dfit

@@ -28,7 +28,7 @@ First review of the plan
        one verifying ramp, recomputed once if off by more than 7 %.
      - Logic bench cases ``g0_0p3`` to ``g0_2p5`` and ``ktable_off``; bench
        ``model`` row loop_gain at every corner.
-     - met: loop_gain −0.66 / +11.33 / +1.60 % (tt / slow / fast); logic cases pass
+     - met: loop_gain +8.55 / +1.09 / −3.60 % (tt / slow / fast); logic cases pass
    * - R2
      - A one-sided ramp of 32 LSB ran past ±15.5 codes for G above 1.0 to
        1.5 G*; the fit read G up to 34 % low.
@@ -36,7 +36,7 @@ First review of the plan
      - Symmetric ramp −16/+16/−16 LSB over 12/24/12 cycles, fit over
        \|e\| ≤ 13, loss of lock masked during tuning.
      - Logic bench case ``g0_2p5_dt7`` (2.5 G*, Δt 7 ps); loop_gain at fast.
-     - met: logic case passes; loop_gain +1.60 % at fast
+     - met: logic case passes; loop_gain −3.60 % at fast
    * - R3
      - A Gray counter read 16 counts low in 8 to 12 % of REF samples, 31 MHz
        at W3.
@@ -54,7 +54,7 @@ First review of the plan
        saturated, loss of lock masked during acquisition.
      - Logic bench cases ``wake_typ``, ``wake_slow``, ``wake_fast`` (16 start
        phases, both ÷2 states); bench ``model`` row relock at every corner.
-     - open: logic wake cases pass; relock unmet in the model bench
+     - open: logic wake cases pass; relock met at slow, unmet at tt and fast (the DCO drift)
    * - R5
      - The search ended at an AIC rail and raised search_fail though CAP
        reached 4.0 GHz.
@@ -92,7 +92,7 @@ First review of the plan
      - Budget 12.8 µs (13.8 with an AIF rail) with bias and DCO start.
      - Bench ``model`` row cold_lock with its breakdown at every corner;
        logic bench cold cases.
-     - met: cold_lock 10.40 / 11.49 / 12.03 µs
+     - met: cold_lock 10.92 / 11.55 / 10.95 µs
    * - P1
      - A mid-tread error wanders inside one code: 3.1 ps rms at Δt 12 ps.
      - high
@@ -111,7 +111,7 @@ First review of the plan
      - medium
      - One REF cycle of latency; G* derived for it.
      - ``tests/rtl/tb_filter.sv``; bench ``model`` row bandwidth.
-     - met: bandwidth 2.98 / 2.55 / 3.58 MHz
+     - met: bandwidth 3.07 / 2.41 / 3.33 MHz
 
 Second review of the plan (cases 1 to 5)
 ----------------------------------------
@@ -132,7 +132,7 @@ Second review of the plan (cases 1 to 5)
      - high
      - Subtractive dither on the TDC start (S1).
      - Bench ``model`` rows bandwidth and peaking with 1 ps of modulation.
-     - met: bandwidth as P3, peaking 0.90 / 1.01 / 0.80 dB
+     - met: bandwidth as P3, peaking 0.89 / 1.05 / 0.84 dB
    * - 2
      - At fixed codes the DCO moved −45.7 MHz from 27 to 125 °C against
        FINE's ±7.6 MHz.
@@ -140,7 +140,7 @@ Second review of the plan (cases 1 to 5)
      - Drift budget ±20 MHz and tracking carries (S2).
      - ``make drift``; bench ``model`` rows temp_track_lol and
        temp_track_phase.
-     - open: drift at fixed codes unmet; no loss of lock in the ramp, temp_track_phase unmet
+     - open: drift at fixed codes unmet; the ramp loses lock at tt and fast
    * - 3
      - Codes stored hot and woken cool leave several MHz for I.
      - high
@@ -190,7 +190,7 @@ Review after the first loop (S1 to S9)
      - Curvature term in the active inductor's bias; tracking by AIF and CAP.
      - ``make drift``; bench ``model`` rows temp_track_lol and
        temp_track_phase; logic bench cases ``ramp_full``, ``ramp_rails``.
-     - open: no curvature term yet; temp_track_phase unmet
+     - open: no curvature term yet; temp_track_lol and temp_track_phase unmet
    * - S3
      - Startup loop gain 1.1 to 1.3 at slow with the lowest-Q band.
      - high
@@ -260,7 +260,7 @@ Review of the revision (T1 to T5)
      - A and C from the TDC slope with FINE held.
      - Logic bench cases ``ramp_full``, ``ramp_rails``; bench ``model`` row
        temp_track_phase.
-     - open: logic ramp cases pass; temp_track_phase unmet
+     - open: logic ramp cases pass; temp_track_phase unmet (the DCO drift)
    * - T2
      - A wake 40 °C away needs several AIF codes.
      - high

@@ -125,7 +125,7 @@ proc fit::dco_deck {dir name wins {temp ""}} {
         lappend src "V$node $node 0 pwl([join $pts])"
     }
     set header [sim::header $dir]
-    set cells [sim::netlist $dir {leeway_dco_core leeway_coil}]
+    set cells [sim::netlist $dir {leeway_dco_core leeway_coil leeway_bias}]
     set tline ""
     if {$temp ne ""} { set tline ".temp $temp" }
     set text "* fit: the transistor DCO through [llength $wins] code settings ($name)
@@ -135,9 +135,8 @@ $tline
 .include [sim::path spice/leeway_dco.spice]
 Vdd vdd 0 \{vdd\}
 Ven en 0 \{vdd\}
-* bias: 50 uA into each port, as leeway_bias sources it
-Iib_dco vdd ib_dco 50u
-Iib_ai vdd ib_ai 50u
+* the real bias: its currents follow temperature, and so does the DCO
+[dco::bias_lines]
 [join $src \n]
 Xdco $dco::ports leeway_dco
 $dco::loads
@@ -194,7 +193,7 @@ proc fit::dac {dir temp} {
         lappend lines "op" "let dac_$tag = v($dac_node)" "print dac_$tag"
     }
     set header [sim::header $dir]
-    set cells [sim::netlist $dir {leeway_dco_core leeway_coil}]
+    set cells [sim::netlist $dir {leeway_dco_core leeway_coil leeway_bias}]
     set text "* fit: the FINE DAC's output by operating point
 .include $header
 .include $cells
@@ -202,8 +201,7 @@ proc fit::dac {dir temp} {
 .temp $temp
 Vdd vdd 0 \{vdd\}
 Ven en 0 \{vdd\}
-Iib_dco vdd ib_dco 50u
-Iib_ai vdd ib_ai 50u
+[dco::bias_lines]
 [dco::code_sources $base]
 Xdco $dco::ports leeway_dco
 $dco::loads
@@ -615,7 +613,7 @@ meas tran tper trig v(ck2c) val=[expr {0.5 * $vdd}] rise=1 from=20n targ v(ck2c)
 
 # The DCO's frequency after en rises: en low through the operating point
 # (every bias line at rest), high at 2 ns, then the frequency over 4 ns
-# windows to 70 ns. Returns a dict: a and tau of
+# windows to 102 ns. Returns a dict: a and tau of
 # f(t) = f_inf (1 + a exp(-t / tau)) (t from en), fitted to the windows from
 # 14 ns on (f_inf, a by least squares at each tau of a 0.2 ns grid), and rows
 # {t_s measured_rel fitted_rel}, both against f_inf.
@@ -623,7 +621,7 @@ proc fit::start {dir codes} {
     file mkdir $dir
     variable step
     set t_en 2e-9
-    set tstop 70e-9
+    set tstop 102e-9
     set meas {}
     set n 0
     for {set t 10e-9} {$t + 4e-9 <= $tstop} {set t [expr {$t + 4e-9}]} {
@@ -632,15 +630,14 @@ proc fit::start {dir codes} {
         incr n
     }
     set header [sim::header $dir]
-    set cells [sim::netlist $dir {leeway_dco_core leeway_coil}]
+    set cells [sim::netlist $dir {leeway_dco_core leeway_coil leeway_bias}]
     set text "* fit: the DCO's frequency after en rises
 .include $header
 .include $cells
 .include [sim::path spice/leeway_dco.spice]
 Vdd vdd 0 \{vdd\}
 Ven en 0 pwl(0 0 $t_en 0 [expr {$t_en + 50e-12}] \{vdd\})
-Iib_dco vdd ib_dco 50u
-Iib_ai vdd ib_ai 50u
+[dco::bias_lines]
 [dco::code_sources $codes]
 Xdco $dco::ports leeway_dco
 $dco::loads

@@ -7,9 +7,10 @@ and brings it back, locked, within 0.6 µs. An LC DCO whose gyrator-C active
 inductor sets the coarse, fine and tracking frequency (and, through a
 gain-control bank, the oscillator gain), a MIM bank for the middle steps, a
 CML ÷2 and a TSPC ÷16 from a 125 MHz reference (N = 32), a retiming flop, a
-32-stage vernier TDC, and a proportional-integral digital loop filter with an
-acquisition schedule. A three-step search and loop-gain tuning come with the
-next issue of the plan.
+32-stage vernier TDC with a dithered start, and a logic block in the REF
+domain: a proportional-integral filter with an acquisition schedule, a
+three-step search, loop-gain tuning, temperature tracking in lock, standby
+and wake.
 
 ```
  REF 125 MHz ─┬────────────────────────────────────────────► TDC start
@@ -62,58 +63,36 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | logic_power | flow.power_mw | — | — | — | — | measured, stretch | — | not measured |
 <!-- results:end -->
 
-The sign-off keeps no figure for a row when any of its runs fails, so the
-DNL row shows none. The TDC bench's own figures in the same run (its command
-logs; schematic): DNL 0.19 LSB at tt, 0.22 at slow and 0.42 at fast without
-mismatch; of the 30 mismatch samples at tt, 29 complete with DNL 0.39 to
-0.83 LSB (13 of them within 0.5), and one stops (its bisection did not
-converge within the bench's 10 rounds). The row is unmet and listed in
-`signoff/pending`.
-
-Status of this build: every block is a first-cut transistor circuit on kit
-devices, the logic is RTL co-simulated in the loop, and the whole loop runs
-from near lock at tt. The DCO meets its range and overlap rows at every
-corner; the TDC, redrawn with static latch arbiters, meets its step at every
-corner and misses its DNL under mismatch; the whole transistor loop locks at
-tt and meets its frequency-lock, phase and power rows. The search,
-loop-gain tuning, the model's rows, the logic's flow and the layout come
-with the next issues of the plan.
-
-The lock transient of the whole transistor loop and its cycle table
-(schematic, tt) are in `doc/plots/lock_transient.png` and
-`doc/loop_results.md`; both name the run they come from (the sign-off run
-of the table above), and `make` remakes them from its own run of the bench.
-What is not met or not built yet, each item with its reason and best figure,
-is the pending list `signoff/pending`; CI prints it. Design failures met so
-far, with cause and fix: `doc/failures.md`. The review table (each finding
-of the plan's design reviews and the test or run that covers it):
-`doc/review.md`.
+@STATUS@
 
 ## Commands
 
     make          # the main job: the whole transistor loop at tt, its lock-transient plot and results
-    make test     # the tests: logic benches, R7 connectivity, model lock, then `signoff run`
+    make test     # the tests: RTL benches and reset test, connectivity, the measurements' tests, then `signoff run`
 
 `make` sets up what it needs (a Python virtual environment with matplotlib
 under `build/`) and runs the loop through the sign-off's bench runner (about
-85 minutes of one core). `make test` ends in `signoff run` (the loop, the DCO
-at three corners, the TDC at three corners and 30 mismatch samples, 37 runs
-of single-threaded ngspice). The sign-off serves its runs in the order of the
-specification's rows, and the whole-loop run, the longest, comes last; so the
-Makefile starts every run at once (`-j 40`, `SIGNOFF_JOBS`) and every bench
-but the whole loop runs its ngspice at the lowest priority: the loop keeps a
-core from the start and the others share the rest (no figure depends on
-it). The clean-clone CI run of commit 7d90b4f took 105 minutes on 8 cores
-(CI allows 120). `.ci/run` installs the Debian packages the tests use, prints
-the pending list and calls `make test`. Block benches outside the sign-off:
-`make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime, bias, output buffer)
-and `make drift` (the DCO's temperature drift at fixed codes).
+85 minutes of one core). `make test` ends in `signoff run` on each
+configuration in `signoff/`: the PLL's (benches loop, inlock, model, settle,
+dco, tdc and logic at tt, slow and fast, the TDC also over 30 mismatch
+samples) and the DCO core's (its swing deck). The sign-off serves its runs
+in the order of the specification's rows; the Makefile starts every run at
+once (`-j 40`, `SIGNOFF_JOBS`), the two whole-loop runs at tt (loop, and
+inlock with its FINE step) at normal priority and every other run at the
+lowest, so that the two longest keep a core each from the start (no figure
+depends on it). `.ci/run` installs the Debian packages the tests use,
+prints the pending list, calls `make test` and prints its own time.
+
+Longer sweeps are make targets whose results are recorded in the design
+notes, failures too: `make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime,
+bias, output buffer) and `make drift` (the DCO's temperature drift at fixed
+codes).
 
 ## Tools the project needs
 
 - the IHP SG13G2 process kit (`$PDK_ROOT/ihp-sg13g2`), with its ngspice models;
 - ngspice (45, with XSPICE d_cosim and the Icarus bridge ivlng);
-- OpenVAF (the model's Verilog-A DCO);
+- OpenVAF (the model's Verilog-A DCO and dividers);
 - Icarus Verilog (the logic in d_cosim and the RTL benches); Verilator lints;
 - `signoff`, the project's sign-off command. Only its last line
   `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that all that fails is
@@ -124,6 +103,6 @@ and `make drift` (the DCO's temperature drift at fixed codes).
 `spice/` blocks (one hand-written subcircuit each), `rtl/` logic, `model/`
 behavioural loop, `benches/` Tcl drivers of plain ngspice decks, `signoff/`
 the sign-off configuration (the locked limits and the project's benches) and
-the pending list, `doc/` datasheet material, review table, design-failure
-notes and plots, `tests/` the project's own tests, `layout/` and `flow/` for
-the issues that draw the DCO core and place the logic.
+the pending list, `doc/` design notes (`design.md`, `logic.md`), the review
+table (`design_review.rst`), the design-failure notes (`failures.md`) and
+plots, `tests/` the project's own tests and planted faults.

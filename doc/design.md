@@ -106,3 +106,31 @@ sequences and register map are in its own notes, `doc/logic.md`.
   where a source is random. Each transient's cost is bounded by a count of
   time points, checked after the run (`rusage all`); a run over its count
   fails.
+
+## Model bench
+
+- The `model` bench measures the blocks at its corner (the DCO's code table,
+  drift and start, native KDCO and the GCB k table, the dividers' delay, the
+  TDC's thresholds and the dither step) and runs the behavioural loop with
+  them: a cold start followed by 16 standby and wake spans 40 °C away, the
+  in-lock response, the temperature ramp and, at tt, the noise budget.
+- REF enters the model as digital events at its crossings (a `d_source`
+  file), and the divider's release reaches the model through a 1 ps edge.
+  An analog REF pulse cut the time step at each of its corners, and a 50 ps
+  release left the landing a few ps dependent on the time step.
+- Bandwidth and peaking come from one run in lock with six tones of 1 ps
+  each (0.5 to 6 MHz, phases spread so that their sum stays near 3 ps); each
+  tone's response is read over whole periods of every tone, and the loop's
+  gain is fitted to the six points. Against six single-tone runs at tt (same
+  codes, the plan's TDC) the fitted bandwidth was 2.80 MHz from the sum and
+  2.61 MHz from single tones, and the points differed by 0.5 to 2.2 dB, the
+  spread of the dithered detector's noise over 5,000 cycles.
+- The ramp runs −40 → 125 → −40 °C at 2 °C/µs, faster than a die moves, so
+  the tracking has less time between its steps than in use.
+- A wake that does not lock within its 2 µs span counts as 2 µs, a lower
+  bound, and the relock figure is then that bound. A section that cannot
+  measure (no lock codes, for example) prints no figure, so its row fails as
+  not measured.
+- The bench takes about 25 core-minutes a corner at slow and fast and 33 at
+  tt with the noise budget; the transistor fits (DCO about 9, TDC about 9,
+  dividers 2 minutes) take most of it, the model's runs about 4 minutes.

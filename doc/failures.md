@@ -141,12 +141,41 @@ used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
   temperature (23.4, 15.6 and 7.6 MHz for FINE 128 to 255 at -40, 27 and
   125 °C), so A measured at calibration is off by 2x or more at the other
   end. Not fixed. (TDC stand-in)
-- **Open: the cold start's tuning chose s one too high at tt and two too high
-  at slow** (loop gain +97 % and +347 %, fast +0.58 %). At tt it chose
-  s = +1, where KDCO 64.9 kHz/LSB at GCB 0 gives G0 = 0.0121 and so s = 0.
-  The same runs left 4 (tt), 8 (fast) and 4 (slow) of 16 wakes unlocked
-  after 2 µs, with the wake since replaced. Cause not separated.
-  (`CORNER=tt|slow|fast`, TDC stand-in)
+- **The cold start's tuning chose s one too high at tt and two too high at
+  slow** (loop gain +97 % and +347 %, fast +0.58 %) in the runs with the TDC
+  stand-in. With the measured TDC thresholds, REF as digital events and the
+  short release edge, the same bench gives -0.66 %, +11.33 % and +1.60 %
+  (bench model at tt, slow and fast, model). Which change mended it was not
+  separated.
+- **An analog REF pulse set most of the model's time points** (28 of 34 a
+  cycle). Fix: REF enters as digital events at its crossings; an 80-cycle
+  run fell from 10,229 to 2,786 points (`tclsh model/model.tcl`, tt).
+- **The model bench's figures were all lost at tt in the sign-off** because
+  the bench exited non-zero whenever one figure could not be measured, and
+  the noise budget stopped on a node of the old output buffer (`xob.s2`).
+  Fix: a wake or cold start without lock is printed as its window, a lower
+  bound; a figure that cannot be measured is left out, so that only its row
+  fails; the noise budget follows the present buffer's chain.
+- **The start fit at slow returned no start term** (the measured DCO still
+  -637 ppm 64 ns after en, the fit 0 ppm) once its windows were cut to 70 ns
+  to save time. Fix: windows to 102 ns again, and the bench prints the
+  fit's worst miss (start_fit_err_ppm). (bench model, slow)
+- **The model's DCO drift came from ideal bias currents.** The fits fed
+  ib_dco and ib_ai from ideal 50 µA sources, while leeway_bias gives 37.5,
+  49.8 and 73.5 µA at -40, 27 and 125 °C (tt), and the DCO's drift at fixed
+  codes follows those currents. The fitted drift at tt was -48.49 MHz at
+  -40 °C and +6.59 at 125 °C against -77.5 and +42.1 MHz on the real bias
+  (`make drift`, schematic). Fix: every DCO fit deck runs on leeway_bias;
+  the fit then gives -77.65 and +42.30 MHz at tt. With it the loop's rows
+  that rest on tracking fail (relock at tt and fast, loss of lock in the ramp
+  at tt and fast) where the ideal bias had shown 3 and 9 failed wakes and no
+  loss of lock: those figures were the model's, not the DCO's. (bench model
+  at tt, slow and fast, model)
+- **Open: the DCO's start on the real bias is not one exponential.** It
+  rises for about 20 ns, overshoots (+3,704 ppm at 22 ns at slow) and leaves
+  a tail of about +600 ppm at 100 ns at slow; the fitted start term misses by
+  up to 793 ppm at tt and 1,398 ppm at slow, mostly at 14 ns. Not fixed.
+  (bench model, start_fit_err_ppm)
 
 ## DCO core and coil
 
