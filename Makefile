@@ -69,15 +69,12 @@ connectivity:
 model-test:
 	for t in tests/model/test_*.tcl; do tclsh $$t || exit 1; done
 
-# The sign-off: every configuration in signoff/ (the loop's in the
-# foreground, the others beside it), each printing its verdict last. Each runs its bench runs in the order of the specification's rows, as
-# many at once as it is given cores (-j); with -j $(SIGNOFF_JOBS) every run
-# starts at once. The two whole-loop runs at tt (loop, and inlock's FINE
-# step), the longest, run at normal priority and keep a core each from the
-# start; every other run is niced (benches/lib/sim.tcl) and shares the rest.
-# Each run is one single-threaded ngspice; only the order in which the
-# machine serves them changes, and no figure depends on it.
-SIGNOFF_JOBS ?= 40
+# The sign-off: every configuration in signoff/, the PLL's in the foreground
+# and the others beside it. With -j $(SIGNOFF_JOBS) all 47 bench runs start
+# at once; the two whole-loop runs at tt (loop, and inlock's FINE step) run at
+# normal priority and keep a core each, every other run is niced
+# (benches/lib/sim.tcl). No figure depends on the order.
+SIGNOFF_JOBS ?= 64
 OTHERS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
 	mkdir -p build

@@ -112,7 +112,7 @@ set worst {}
 set capstep {}
 foreach share $shares {
     lassign $share a slo shi
-    # start at the CAP code the plan puts at the share's centre (15 MHz a
+    # start at the CAP code the frequency plan puts at the share's centre (15 MHz a
     # step from CAP 16), then widen both ways until the bands leave the share
     set c [expr {int(round(16 + ([lindex $fa $a] - ($slo + $shi) / 2.0) / 15e6))}]
     set c [expr {min(31, max(0, $c))}]

@@ -1,14 +1,14 @@
 Design review
 =============
 
-Each finding of the reviews of the plan, with its severity, the fix or the
+Each finding of the design reviews of the architecture, with its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: high (a
 binding row or lock fails), medium (a budget or a sequence fails at a corner
 or mode change), low (cost or margin). Status as of the sign-off run named in
 README; "open" findings also stand in the pending list with their figures.
 
-First review of the plan
-------------------------
+First review of the architecture
+--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -113,8 +113,8 @@ First review of the plan
      - ``tests/rtl/tb_filter.sv``; bench ``model`` row bandwidth.
      - met: bandwidth 3.07 / 2.41 / 3.33 MHz
 
-Second review of the plan (cases 1 to 5)
-----------------------------------------
+Second review of the architecture (cases 1 to 5)
+------------------------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -19,6 +19,10 @@ from pathlib import Path
 
 RUN = "make test (signoff run signoff/leeway.toml)"
 
+# Benches whose figures come from the behavioural loop, fed by the blocks
+# simulated at the corner
+MODEL_TAGS = {"model": "model", "settle": "model with schematic TDC"}
+
 
 def limit_text(spec: dict) -> str:
     lo, hi, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
@@ -66,8 +70,9 @@ def main(values: Path, readme: Path, run: str = RUN) -> None:
             seen[r["row"]].append(r)
     lines = [
         f"Figures of the last sign-off run (`{run}`), written by doc/results.py;",
-        "tag: the netlist simulated (schematic: hand-written transistor blocks with",
-        "estimated wire loads; model: the behavioural loop). A row not met, or with",
+        "tag: what was simulated (schematic: hand-written transistor blocks with",
+        "estimated wire loads; model: the behavioural loop, fed by the schematic",
+        "blocks measured at the same corner). A row not met, or with",
         "no figure, stands in `signoff/pending` with its reason and best figure.",
         "",
         "| row | figure | tt | slow | fast | samples (worst) | limit | tag | status |",
@@ -78,6 +83,9 @@ def main(values: Path, readme: Path, run: str = RUN) -> None:
         cells = {"tt": "", "slow": "", "fast": ""}
         worst = ""
         tags = sorted({r["netlist"] for r in rows if r.get("netlist")})
+        bench = spec["figure"].split(".")[0]
+        if tags and bench in MODEL_TAGS:
+            tags = [MODEL_TAGS[bench]]
         samples = [float(r["value"]) for r in rows if "sample" in r["where"]]
         for r in rows:
             if r["where"] in cells:

@@ -612,7 +612,7 @@ proc model::fit_local {codes f_hz kdco_hz {t_fit 27}} {
     return $fit
 }
 
-# A fit for the plan's typical DCO (the architecture), for runs of the model
+# A fit for the architecture's typical DCO, for runs of the model
 # alone; the benches pass the fit they measured.
 proc model::plan_dco {} {
     set f [dict create f_fit 4.0e9 t_fit 27 ga0 -0.192 ga1 -0.096 ga2 0.0 ga3 0.096 \

@@ -63,7 +63,28 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | logic_power | flow.power_mw | — | — | — | — | measured, stretch | — | not measured |
 <!-- results:end -->
 
-@STATUS@
+Status of this build: every block is a transistor circuit on kit devices
+(schematic), the logic is RTL co-simulated in the loop, and the model takes
+its parameters from the blocks simulated at the same corner. Met at every
+corner: the DCO's range and band overlap, the TDC's step, the model's loop
+gain after tuning, bandwidth, peaking and cold start, and the settling run's
+lock (settle). Met at tt: the whole transistor loop's lock, phase, power,
+duty and reference spur, and the inlock count and sign. Not met: the TDC's
+DNL under mismatch (after three recorded attempts), relock, temperature
+tracking and jitter in the model, the inlock run at fast, and one case of
+the logic bench; the logic's flow and the DCO core's layout are not built
+yet. Each stands in `signoff/pending` with its figure and the run that gave
+it. The DCO's drift at fixed codes, several times its budget, is behind the
+relock and tracking misses.
+
+The lock transient of the whole transistor loop and its cycle table
+(schematic, tt) are in `doc/plots/lock_transient.png` and
+`doc/loop_results.md`; the phase noise by source at tt (model estimate) is
+`doc/plots/phase_noise.png`. Each names the run it comes from. Design notes:
+`doc/design.md` (block conventions, the model bench) and `doc/logic.md`
+(the logic's sequences and registers). Design failures met so far, with
+cause and fix: `doc/failures.md`. The review table, each finding with its
+severity, fix, covering test and status: `doc/design_review.rst`.
 
 ## Commands
 
@@ -77,7 +98,7 @@ configuration in `signoff/`: the PLL's (benches loop, inlock, model, settle,
 dco, tdc and logic at tt, slow and fast, the TDC also over 30 mismatch
 samples) and the DCO core's (its swing deck). The sign-off serves its runs
 in the order of the specification's rows; the Makefile starts every run at
-once (`-j 40`, `SIGNOFF_JOBS`), the two whole-loop runs at tt (loop, and
+once (`-j 64`, `SIGNOFF_JOBS`: 47 runs), the two whole-loop runs at tt (loop, and
 inlock with its FINE step) at normal priority and every other run at the
 lowest, so that the two longest keep a core each from the start (no figure
 depends on it). `.ci/run` installs the Debian packages the tests use,

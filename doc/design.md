@@ -110,7 +110,7 @@ sequences and register map are in its own notes, `doc/logic.md`.
 ## Model bench
 
 - The `model` bench measures the blocks at its corner (the DCO's code table,
-  drift and start, native KDCO and the GCB k table, the dividers' delay, the
+  drift and start on the real bias, native KDCO and the GCB k table, the dividers' delay, the
   TDC's thresholds and the dither step) and runs the behavioural loop with
   them: a cold start followed by 16 standby and wake spans 40 °C away, the
   in-lock response, the temperature ramp and, at tt, the noise budget.
@@ -122,7 +122,7 @@ sequences and register map are in its own notes, `doc/logic.md`.
   each (0.5 to 6 MHz, phases spread so that their sum stays near 3 ps); each
   tone's response is read over whole periods of every tone, and the loop's
   gain is fitted to the six points. Against six single-tone runs at tt (same
-  codes, the plan's TDC) the fitted bandwidth was 2.80 MHz from the sum and
+  codes, an ideal TDC of the nominal step) the fitted bandwidth was 2.80 MHz from the sum and
   2.61 MHz from single tones, and the points differed by 0.5 to 2.2 dB, the
   spread of the dithered detector's noise over 5,000 cycles.
 - The ramp runs −40 → 125 → −40 °C at 2 °C/µs, faster than a die moves, so
