@@ -21,7 +21,7 @@ RUN = "make test (signoff run signoff/leeway.toml)"
 
 # Benches whose figures come from the behavioural loop, fed by the blocks
 # simulated at the corner
-MODEL_TAGS = {"model": "model", "settle": "model with schematic TDC"}
+MODEL_TAGS = {"model": "model", "settle": "model with schematic TDC", "logic": "RTL with the model"}
 
 
 def limit_text(spec: dict) -> str:

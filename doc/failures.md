@@ -467,6 +467,12 @@ as short probe transients with bounded rounds.
   at 0.612 mW, both over the 0.6 mW budget. Unmet after three attempts: the
   split asks for about four times the latch area and twice the line area,
   about twice the TDC's power.
+- **Open: mismatch sample 15 stops at the bench's memory check**: at a lag
+  of +180 ps its code after a +3.5 ns lag reads 10 where the same lag read
+  11 before, so a flip point of that sample lies at the check's lag and a
+  small memory of the last decision moves it. Not analysed further; the
+  other 29 samples complete (clean-clone sign-off run of a79de5c, bench tdc,
+  schematic).
 
 ## Dither
 
@@ -621,3 +627,14 @@ benches/inlock.tcl`, schematic, unless named.
   points) and the TDC runs about 17 core-minutes each. That leaves 15
   minutes under CI's 120, and more room stands in the pending list
   (`ci-time`).
+- **The sign-off of commit 8eef8dc took 116 minutes and failed** (the CI
+  run of that commit). The inlock run at tt, as long as the 40-cycle loop
+  (34 transistor cycles with its FINE step), ran niced and shared its core
+  with about 40 other runs, and the new benches' rows had no pending rows.
+  Fix: inlock at tt runs at normal priority beside the loop, and every row
+  not met has its pending row.
+- **Seven of the 47 bench runs started only after others had ended**
+  (clean-clone run of a79de5c, 104 minutes): `-j 40` was below the count of
+  runs, so inlock at slow and fast, settle and the logic bench waited for
+  TDC samples to finish, and inlock at fast ended last, 100 minutes in.
+  Fix: `-j 64`.
