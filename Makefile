@@ -70,11 +70,12 @@ model-test:
 	for t in tests/model/test_*.tcl; do tclsh $$t || exit 1; done
 
 # The sign-off: every configuration in signoff/, the PLL's in the foreground
-# and the others beside it. With -j $(SIGNOFF_JOBS) all 47 bench runs start
-# at once; the two whole-loop runs at tt (loop, and inlock's FINE step) run at
-# normal priority and keep a core each, every other run is niced
-# (benches/lib/sim.tcl). No figure depends on the order.
-SIGNOFF_JOBS ?= 64
+# and the others beside it. -j $(SIGNOFF_JOBS) runs 40 of the 47 bench runs
+# at once, the rest as those end: with all 47 at once the TDC's runs, niced,
+# ran past their time-out. The two whole-loop runs at tt (loop, and inlock's
+# FINE step) run at normal priority and keep a core each, every other run is
+# niced (benches/lib/sim.tcl). No figure depends on the order.
+SIGNOFF_JOBS ?= 40
 OTHERS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
 	mkdir -p build

@@ -117,8 +117,8 @@ configuration in `signoff/`: the PLL's (the dco, tdc, model, settle and
 inlock benches at tt, slow and fast, the TDC also over 30 mismatch samples at
 tt, the 40-cycle loop at tt and the logic bench once) and the DCO core's
 (its swing deck at each corner). The sign-off serves its runs
-in the order of the specification's rows; the Makefile starts every run at
-once (`-j 64`, `SIGNOFF_JOBS`: 47 runs), the two whole-loop runs at tt (loop, and
+in the order of the specification's rows; the Makefile starts 40 runs
+at once (`-j 40`, `SIGNOFF_JOBS`, of 47 runs), the two whole-loop runs at tt (loop, and
 inlock with its FINE step) at normal priority and every other run at the
 lowest, so that the two longest keep a core each from the start (no figure
 depends on it). `.ci/run` installs the Debian packages the tests use,

@@ -637,4 +637,7 @@ benches/inlock.tcl`, schematic, unless named.
   (clean-clone run of a79de5c, 104 minutes): `-j 40` was below the count of
   runs, so inlock at slow and fast, settle and the logic bench waited for
   TDC samples to finish, and inlock at fast ended last, 100 minutes in.
-  Fix: `-j 64`.
+  Tried: `-j 64` (clean-clone run of 87ce66d, 6,365 s): with all 47 runs at
+  once every TDC run, niced, passed its 60-minute time-out, so the TDC rows
+  had no value and the sign-off failed. Kept: `-j 40`, and the TDC bench's
+  time-out at 110 minutes (its cost is bounded by its count of time points).
