@@ -55,13 +55,10 @@ foreach row [dict get $dres checks] {
     lassign $row cd t fm fmod
     note [format "DCO %-38s at %4s C: %.4f GHz, fit %+.3f MHz" $cd $t [expr {$fm / 1e9}] [expr {($fmod - $fm) / 1e6}]]
 }
-foreach row [dict get $dres start] {
-    lassign $row t meas fitted
-    note [format "DCO start: %5.1f ns after en: %+8.0f ppm, fit %+8.0f ppm" [expr {$t * 1e9}] [expr {$meas * 1e6}] [expr {$fitted * 1e6}]]
-}
 set serr 0.0
 foreach row [dict get $dres start] {
     lassign $row t meas fitted
+    note [format "DCO start: %5.1f ns after en: %+8.0f ppm, fit %+8.0f ppm" [expr {$t * 1e9}] [expr {$meas * 1e6}] [expr {$fitted * 1e6}]]
     if {$t >= 14e-9 && abs($meas - $fitted) > $serr} { set serr [expr {abs($meas - $fitted)}] }
 }
 sim::figure start_fit_err_ppm [expr {$serr * 1e6}] %.1f
@@ -236,7 +233,6 @@ if {[llength $rel] == 0} {
 
 # relock: each wake's span, from the REF edge that wakes the logic
 set worst ""
-set relock_ok $cold_ok
 foreach w $wakes {
     lassign $w kw from to phase div2
     set s [lock::settle [lrange $xall $kw [expr {$kw + $WAKE_CYC - 1}]] 0]
@@ -252,7 +248,7 @@ foreach w $wakes {
     note [format "wake at cycle %d: stored %g C, woken %g C, start phase %.3f, ÷2 %d: relock %.3f us" $kw $from $to $phase $div2 $us]
     if {$worst eq "" || $us > $worst} { set worst $us }
 }
-if {$relock_ok} { sim::figure relock_us $worst %.3f }
+if {$cold_ok && $worst ne ""} { sim::figure relock_us $worst %.3f }
 
 # ---------------------------------------------------------------------------
 # loop gain at the codes the tuning picked: KDCO and k on the transistor
