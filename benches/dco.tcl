@@ -304,11 +304,11 @@ sim::figure windows $dco::nwindows %d
 sim::figure points $dco::points %d
 if {$corner eq "tt"} {
     set ok [expr {$fmin <= 3.55e9 && $fmax >= 4.55e9 ? "met" : "MISSED"}]
-    puts [format "# plan at tt (R8): span %.3f..%.3f GHz against <= 3.55 and >= 4.55 GHz, reach %.3f against >= 1.30: %s" \
+    puts [format "# frequency plan at tt: span %.3f..%.3f GHz against <= 3.55 and >= 4.55 GHz, reach %.3f against >= 1.30: %s" \
         [expr {$fmin/1e9}] [expr {$fmax/1e9}] [expr {$fmax/$fmin}] $ok]
 } else {
     set ok [expr {$fmin <= 3.85e9 && $fmax >= 4.15e9 ? "met" : "MISSED"}]
-    puts [format "# plan at %s: span %.3f..%.3f GHz against <= 3.85 and >= 4.15 GHz: %s" \
+    puts [format "# frequency plan at %s: span %.3f..%.3f GHz against <= 3.85 and >= 4.15 GHz: %s" \
         $corner [expr {$fmin/1e9}] [expr {$fmax/1e9}] $ok]
 }
 puts "# dco bench at $corner: [expr {[clock seconds] - $t0}] s, run folder $dir"

@@ -598,7 +598,7 @@ proc model::kdco {fit codes temp} {
 }
 
 # A fit that gives f_hz and KDCO kdco_hz (Hz/LSB) at the codes, with the
-# plan's steps for the other codes: for a run that knows only the DCO near
+# frequency plan's steps for the other codes: for a run that knows only the DCO near
 # its lock (the whole transistor loop's near-lock sweep).
 proc model::fit_local {codes f_hz kdco_hz {t_fit 27}} {
     set fit [model::plan_dco]

@@ -863,21 +863,21 @@ proc noise::budget {dir params} {
 
 # Alone: CORNER=tt tclsh benches/lib/noise.tcl [key value ...] with the
 # loop's parameters (kdco_hz dt_ps s f0 latency aic cap aif fine gcb); those
-# not given take the architecture's typical plan values, and the run says so.
+# not given take typical values, and the run says so.
 if {[info exists argv0] && [file tail $argv0] eq "noise.tcl"} {
-    set plan [dict create kdco_hz 73e3 dt_ps 10.8 s 0 f0 4.0e9 latency 1 aic 2 cap 16 aif 4 fine 128 gcb 0]
+    set typical [dict create kdco_hz 73e3 dt_ps 10.8 s 0 f0 4.0e9 latency 1 aic 2 cap 16 aif 4 fine 128 gcb 0]
     set given [dict create]
     foreach {k v} $argv {
-        if {![dict exists $plan $k]} { sim::fail "noise: unknown parameter '$k'" }
+        if {![dict exists $typical $k]} { sim::fail "noise: unknown parameter '$k'" }
         if {![string is double -strict $v]} { sim::fail "noise: $k = '$v' is not a number" }
         dict set given $k $v
     }
-    set p [dict merge $plan $given]
+    set p [dict merge $typical $given]
     set codes [dict create]
     foreach k {aic cap aif fine gcb} { dict set codes $k [expr {int([dict get $p $k])}] }
     dict set p codes $codes
-    set planned [lmap k [dict keys $plan] {expr {[dict exists $given $k] ? [continue] : $k}}]
-    if {[llength $planned]} { puts "plan values (not measured here): $planned" }
+    set assumed [lmap k [dict keys $typical] {expr {[dict exists $given $k] ? [continue] : $k}}]
+    if {[llength $assumed]} { puts "typical values (not measured here): $assumed" }
     set r [noise::budget [sim::rundir noise] $p]
     dict for {name ps} [dict get $r sources] { sim::figure jitter_${name}_ps $ps }
     sim::figure dco_l1mhz_dbc [dict get $r l1mhz_dbc] %.2f
