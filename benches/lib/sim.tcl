@@ -20,6 +20,8 @@ namespace eval sim {
     # run, the longest, keeps a core from the start while the short runs
     # share the others. The figures do not depend on it.
     variable nice 19
+    # echoed by a deck before a transient that takes a pending pause
+    variable held "taking the pause of a stop condition met on the last point"
 }
 
 proc sim::fail {msg} {
@@ -140,6 +142,25 @@ proc sim::spiceinit {dir} {
     close $f
 }
 
+# Whether line n (from 1) of a log is ngspice's report of a transient halted
+# by a `stop when` condition: either the condition is reported met just
+# before it, or the deck echoed sim::held just before starting the transient
+# (one meant to take a pause left pending), and the transient is reported
+# interrupted just after. Such a halt can be reported under another error's
+# text (too many iterations), though the points up to it are accepted.
+proc sim::paused {lines n} {
+    variable held
+    if {![string match "doAnalyses: *" [string trim [lindex $lines [expr {$n - 1}]]]]} { return 0 }
+    if {![regexp {simulation interrupted} [join [lrange $lines $n [expr {$n + 2}]]]]} { return 0 }
+    if {[regexp {condition met: stop} [join [lrange $lines [expr {$n - 4}] [expr {$n - 2}]]]]} { return 1 }
+    for {set i [expr {$n - 2}]} {$i >= 0} {incr i -1} {
+        if {[string match "Doing analysis at TEMP*" [lindex $lines $i]]} {
+            return [expr {[string first $held [join [lrange $lines [expr {$i - 6}] $i]]] >= 0}]
+        }
+    }
+    return 0
+}
+
 # Write a deck, run ngspice on it in its folder, and return the log.
 # maxpoints: the most time points the run may take (its cost, by count).
 proc sim::run {dir deckname text {maxpoints 0}} {
@@ -157,7 +178,11 @@ proc sim::run {dir deckname text {maxpoints 0}} {
     set out [read $g]
     close $g
     if {$rc} { sim::fail "ngspice exited with an error on $deck (log $log): $err" }
-    foreach line [split $out \n] {
+    set lines [split $out \n]
+    set n 0
+    foreach line $lines {
+        incr n
+        if {[sim::paused $lines $n]} continue
         if {[regexp -nocase {^\s*error|failed!|doAnalyses: |simulation\(s\) aborted|timestep too small} $line]} {
             sim::fail "ngspice reported '$line' in $log"
         }

@@ -7,7 +7,7 @@ namespace eval tdc {
     variable points 0
     # the most time points of all TDC decks in one run (15 to 25 ms a point
     # on this machine's cores, depending on their load)
-    variable limit 20000
+    variable limit 19000
     variable options "noopiter gminsteps=0"
 }
 
@@ -145,7 +145,7 @@ proc tdc::timing {dir} {
     append d [pwl ref refsrc $ref] [pwl rst rst $rst] [pwl stp stpsrc $stp]
     foreach b {0 1 2} { append d [pwl d$b d$b $dl($b)] }
     append d [pwl en en [list {0 0} {0.2e-9 1} [list $ten 0]]]
-    append d ".tran 5p [fmt $tend] 0 20p\n.control\nrun\nrusage all\n"
+    append d ".tran 20p [fmt $tend] 0 20p\n.control\nrun\nrusage all\n"
     for {set c 0} {$c < $ncyc} {incr c} {
         set tr [expr {$t0 + $c*$T}]
         set ts [expr {$tr + $T/2 - 20e-12}]
@@ -277,8 +277,10 @@ proc tdc::dither_delays {dir} {
     append d ".control\n"
     for {set c 0} {$c < 8} {incr c} {
         foreach b {0 1 2} { append d "alter vd$b dc = [expr {(($c >> $b) & 1) * $vdd}]\n" }
-        append d "tran 2p [fmt [expr {$tr + 0.2e-9}]] 0 15p\n"
-        append d "meas tran tr$c when v(ref)=$half rise=1\nmeas tran ts$c when v(start)=$half rise=1\n"
+        # stop once start is well past its crossing
+        append d "stop when v(start) > [expr {0.75*$vdd}]\n"
+        append d "tran 15p [fmt [expr {$tr + 0.2e-9}]] 0 15p\n"
+        append d "meas tran tr$c when v(ref)=$half rise=1\nmeas tran ts$c when v(start)=$half rise=1\ndelete all\n"
     }
     append d "rusage all\n.endc\n.end\n"
     lassign [run $dir dither.cir $d 1200] out npts
@@ -305,7 +307,13 @@ proc tdc::dither {dir} {
 # and the smallest it read 1 at; lags are measured at the TDC's ports.
 
 # One session: probes is a list of {k lag tstop}, lag the target at the
-# ports. Returns {k lag b decided r} for each.
+# ports. Returns {k lag b decided} for each.
+#
+# A probe stops as soon as one side of its latch has passed a quarter of the
+# supply from its idle level: the other side's pull-down (NAND2) or pull-up
+# (NOR2) is then off, so the reading can no longer change. Up to that point the
+# transient is the same as one run to tstop, so the reading is too. The first
+# step is the largest one, because the first breakpoints set the steps anyway.
 proc tdc::session {dir name probes offset start_delay} {
     set vdd [sim::vdd]
     set half [expr {$vdd/2}]
@@ -321,14 +329,29 @@ proc tdc::session {dir name probes offset start_delay} {
         set ts [expr {$tr + $L + $offset}]
         set e 20e-12
         append d "alter @vstp\[pwl\] = \[ 0 0 [fmt [expr {$ts - $e}]] 0 [fmt [expr {$ts + $e}]] $vdd \]\n"
-        set tend [expr {$tr + $start_delay + $tstop}]
-        append d "tran 2p [fmt $tend] 0 15p\nrusage all\n"
-        append d "meas tran ta$i when v(start)=$half rise=1\nmeas tran tb$i when v(stop)=$half rise=1\n"
-        set edir [expr {$k % 2 == 0 ? "rise" : "fall"}]
-        append d "meas tran ts$i when v([tap s $k])=$half $edir=1\nmeas tran tp$i when v([tap p $k])=$half $edir=1\n"
         lassign [latch $k] x y
-        append d "meas tran vx$i find v($x) at=[fmt [expr {$tend - 1e-12}]]\n"
-        append d "meas tran vy$i find v($y) at=[fmt [expr {$tend - 1e-12}]]\n"
+        # decided: the winner's side a quarter of the supply from its idle level
+        if {$k % 2 == 0} {
+            set cond "< [expr {0.25*$vdd}]"
+        } else {
+            set cond "> [expr {0.75*$vdd}]"
+        }
+        foreach node [list $x $y] {
+            append d "stop when v(start) > $half when v(stop) > $half when v($node) $cond\n"
+        }
+        set tend [expr {$tr + $start_delay + $tstop}]
+        append d "tran 15p [fmt $tend] 0 15p\nrusage all\n"
+        append d "meas tran ta$i when v(start)=$half rise=1\nmeas tran tb$i when v(stop)=$half rise=1\n"
+        append d "let vx$i = v($x)\[length(v($x)) - 1\]\nlet vy$i = v($y)\[length(v($y)) - 1\]\n"
+        append d "print vx$i\nprint vy$i\ndelete all\n"
+        # A condition first met on the transient's last point leaves its pause
+        # pending, and the next transient would stop at its first point. A
+        # short transient takes that pause instead.
+        append d "let held = 0\nif time\[length(time) - 1\] > [fmt [expr {$tend - 1e-12}]]\n"
+        foreach node {x y} {
+            append d "if v$node$i $cond\nlet held = 1\nend\n"
+        }
+        append d "end\nif held > 0\necho \"$sim::held\"\ntran 15p 15p\nend\n"
         incr i
     }
     append d ".endc\n.end\n"
@@ -341,11 +364,10 @@ proc tdc::session {dir name probes offset start_delay} {
     foreach p $probes {
         lassign $p k
         set lag [expr {[need $v tb$i $where] - [need $v ta$i $where]}]
-        set r [expr {[need $v tp$i $where] - [need $v ts$i $where]}]
         set vx [need $v vx$i $where]
         set vy [need $v vy$i $where]
         if {$k % 2 == 0} { set b [expr {$vx < $vy}] } else { set b [expr {$vx > $vy}] }
-        lappend res [list $k $lag $b [expr {abs($vx - $vy) > 0.05*$vdd}] $r]
+        lappend res [list $k $lag $b [expr {abs($vx - $vy) > 0.05*$vdd}]]
         incr i
     }
     return [list $res $npts]
@@ -473,7 +495,7 @@ proc tdc::search {dir tm} {
         set sumoff 0
         set undecided {}
         foreach p $probes q $res {
-            lassign $q k L b ok r
+            lassign $q k L b ok
             incr nprobe
             set sumoff [expr {$sumoff + [lindex $p 1] - $L}]
             set last($k) [lindex $p 1]
