@@ -15,7 +15,7 @@ proc tdc::fmt {x} { return [format %.6e $x] }
 
 # Every deck of a run holds the same circuit, so that a mismatch sample draws
 # the same devices in every deck; only the sources and the analysis differ.
-proc tdc::circuit {dir title} {
+proc tdc::circuit {dir title {idle ""}} {
     variable ntap
     variable options
     set vdd [sim::vdd]
@@ -35,8 +35,13 @@ proc tdc::circuit {dir title} {
     # the logic's sampling flops
     for {set i 0} {$i < $ntap} {incr i} { append d "cq$i q$i 0 2f\n" }
     # operating point by source stepping at once: the arbiters' latches
-    # defeat gmin stepping
-    append d ".options $options\n"
+    # defeat gmin stepping. Given the idle state as node sets, Newton starts
+    # there and needs a few iterations instead of about a hundred.
+    if {$idle eq ""} {
+        append d ".options $options\n"
+    } else {
+        append d ".options [string map {noopiter ""} $options]\n$idle"
+    }
     return $d
 }
 
@@ -277,10 +282,8 @@ proc tdc::dither_delays {dir} {
     append d ".control\n"
     for {set c 0} {$c < 8} {incr c} {
         foreach b {0 1 2} { append d "alter vd$b dc = [expr {(($c >> $b) & 1) * $vdd}]\n" }
-        # stop once start is well past its crossing
-        append d "stop when v(start) > [expr {0.75*$vdd}]\n"
         append d "tran 15p [fmt [expr {$tr + 0.2e-9}]] 0 15p\n"
-        append d "meas tran tr$c when v(ref)=$half rise=1\nmeas tran ts$c when v(start)=$half rise=1\ndelete all\n"
+        append d "meas tran tr$c when v(ref)=$half rise=1\nmeas tran ts$c when v(start)=$half rise=1\n"
     }
     append d "rusage all\n.endc\n.end\n"
     lassign [run $dir dither.cir $d 1200] out npts
@@ -306,6 +309,30 @@ proc tdc::dither {dir} {
 # stop source. Arbiter k's bracket [lo, hi] is the largest lag it read 0 at
 # and the smallest it read 1 at; lags are measured at the TDC's ports.
 
+# The probes' sources; each probe sets the stop edge with an alter.
+proc tdc::probe_sources {tr} {
+    set d [pwl ref refsrc [list {0 0} [list $tr 1]]]
+    append d "vstp stpsrc 0 pwl(0 0 1 0)\n"
+    append d [pwl rst rst {{0 1} {0.03e-9 0}}] [pwl en en {{0 1}}]
+    foreach b {0 1 2} { append d "vd$b d$b 0 0\n" }
+    return $d
+}
+
+# The probes' operating point (every probe starts from it), as node sets.
+proc tdc::idle {dir} {
+    set d [circuit $dir "tdc flip points: the idle state"]
+    append d [probe_sources 0.1e-9] ".control\nop\nprint all\n.endc\n.end\n"
+    set out [sim::run $dir idle.cir $d]
+    set sets ""
+    foreach {- node v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] {
+        # device-internal nodes and branch currents take no node set
+        if {[string first # $node] >= 0 || ![string is double -strict $v]} continue
+        append sets ".nodeset v($node)=$v\n"
+    }
+    if {$sets eq ""} { sim::fail "no node voltages in $dir/idle.log" }
+    return $sets
+}
+
 # One session: probes is a list of {k lag tstop}, lag the target at the
 # ports. Returns {k lag b decided} for each.
 #
@@ -314,15 +341,12 @@ proc tdc::dither {dir} {
 # (NOR2) is then off, so the reading can no longer change. Up to that point the
 # transient is the same as one run to tstop, so the reading is too. The first
 # step is the largest one, because the first breakpoints set the steps anyway.
-proc tdc::session {dir name probes offset start_delay} {
+proc tdc::session {dir name probes offset start_delay idle} {
     set vdd [sim::vdd]
     set half [expr {$vdd/2}]
     set tr 0.1e-9
-    set d [circuit $dir "tdc flip points: [llength $probes] probes"]
-    append d [pwl ref refsrc [list {0 0} [list $tr 1]]] "vstp stpsrc 0 pwl(0 0 1 0)\n"
-    append d [pwl rst rst {{0 1} {0.03e-9 0}}] [pwl en en {{0 1}}]
-    foreach b {0 1 2} { append d "vd$b d$b 0 0\n" }
-    append d ".control\n"
+    set d [circuit $dir "tdc flip points: [llength $probes] probes" $idle]
+    append d [probe_sources $tr] ".control\n"
     set i 0
     foreach p $probes {
         lassign $p k L tstop
@@ -437,6 +461,7 @@ proc tdc::search {dir tm} {
     set hp [dict get $tm hp]
     set offset [dict get $tm source_offset]
     set sdel [dict get $tm start_delay]
+    set idle [idle $dir]
     # prior: arbiter k sees the lag less hs_k - hp_k, the start line's lead
     # at tap k (cycle 3, every arbiter already decided), and flips near zero
     set prior {}
@@ -491,7 +516,7 @@ proc tdc::search {dir tm} {
         }
         if {[llength $probes] == 0} break
         set rounds $round
-        lassign [session $dir round$round $probes $offset $sdel] res npts
+        lassign [session $dir round$round $probes $offset $sdel $idle] res npts
         set sumoff 0
         set undecided {}
         foreach p $probes q $res {
