@@ -238,7 +238,7 @@ Review after the first loop (S1 to S9)
      - A bench of at most 4 core-minutes a sample; larger arbiter and line
        devices.
      - Bench ``tdc`` rows tdc_dnl and tdc_dnl_mid over 30 samples.
-     - open: DNL unmet after three attempts; bench about 5 core-minutes a sample
+     - open: DNL unmet after three attempts; bench 12,400 to 14,100 time points (about 3.9 core-minutes) a sample
 
 Review of the revision (T1 to T5)
 ---------------------------------

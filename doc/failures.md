@@ -473,6 +473,45 @@ as short probe transients with bounded rounds.
   small memory of the last decision moves it. Not analysed further; the
   other 29 samples complete (clean-clone sign-off run of a79de5c, bench tdc,
   schematic).
+- **Open: the TDC bench takes about 12,400 to 14,100 time points a sample**
+  where about 9,000 are asked (tt nominal 14,079, sample 1 12,383, sample 2
+  13,664, slow 17,243). Each of the 95 to 110 probes is a transient of its
+  own that walks both lines to its arbiter at the 15 ps largest step (70
+  points for q0, 156 for q31), so the probes take 84 % of the points, the
+  timing deck 13 % and the dither runs 3 %. A probe now stops as soon as one
+  side of its latch is a quarter of the supply from idle, and its first step
+  is its largest. The transients up to each stop are unchanged, so the
+  brackets, flip points and printed figures are the same (flip points to
+  the printed 0.01 ps, DNL to 0.001 LSB), and the points fell by 6 %
+  (14,953, 13,142 and 14,570 before). The points saved are quiet ones, so
+  the time hardly fell with them (297 s against 302 s, tt nominal run side
+  by side). Every probe starts from the same idle state, which is now
+  solved once and given to the probes as node sets: Newton then needs 4
+  iterations instead of about 120 (0.12 s instead of 0.7 s a probe). Sample
+  2 then took 231 s of one core against 294 s before, run side by side (tt
+  nominal 235 s), about 3.9 core-minutes with six workers on the machine.
+  The limit is now 19,000. Sample 15 still stops at the memory check, with
+  the same codes.
+- **Open: the flip points are not converged in the time step to 0.05 LSB.**
+  The whole bench with a 12 ps largest step in the probes (tt nominal)
+  moved the flip points by up to 0.35 LSB, and the three refined to 0.04 LSB
+  by 0.10 to 0.15 LSB. DNL read 0.218 and 0.101 LSB (0.215 and 0.117 at
+  15 ps). On round 1, a 30 ps step saved 25 % of the probes' points but
+  moved the races at the taps by up to 11 ps. The timing deck at a 50 ps
+  step moved the prior by up to 13 ps, and smooth source edges in place of
+  the ramps moved the races by about 1 ps. The coarse arbiters' flip points
+  are the middles of 0.3 to 0.5 LSB brackets, so a search with fewer probes
+  moves them by up to half that. A bench that must repeat today's flip
+  points within 0.05 LSB therefore keeps today's step, sources and search,
+  and its points can only fall where a transient ends.
+- **A probe whose stop condition was met on its last point stopped the next
+  probe at its first point**, because ngspice keeps that pause pending, and
+  ngspice can report a halt under "Too many iterations without convergence".
+  Fix: the deck checks the condition at a probe's last point and, where it
+  holds, runs a short transient that takes the pause. The benches accept an
+  analysis message only right after a met condition or that transient's
+  echoed line, and only with the transient reported interrupted. The dither
+  runs met the same at slow, and no longer stop early (3 % of the points).
 
 ## Dither
 
