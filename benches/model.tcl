@@ -46,9 +46,25 @@ proc edges {from n} {
     return $ks
 }
 
+# transistor fits, side by side, one process and one ngspice thread each:
+# the DCO (code table, GCB k table, drift, start), the ÷2, ÷16 and retiming
+# flop at the reference codes, and the TDC and dither. Their output and
+# figures are printed below in the order they always had.
+set base [dict create aic 2 cap 16 aif 4 fine 128 gcb 0]
+set fits [fit::side_by_side [list \
+    [list dco [file join $dir dco] dco [file join $dir dco]] \
+    [list div [file join $dir div] dividers [file join $dir div] $base] \
+    [list tdc [file join $dir tdc] tdc $dir]]]
+proc fitted {name} {
+    global fits
+    puts -nonewline [dict get $fits $name out]
+    flush stdout
+    set fit::points [dict get $fits $name points]
+    return [dict get $fits $name result]
+}
+
 # transistor DCO: code table, GCB k table, drift, start
-file mkdir [file join $dir dco]
-set dres [fit::dco [file join $dir dco]]
+set dres [fitted dco]
 set dfit [dict get $dres fit]
 spent dco_fit $fit::points
 foreach row [dict get $dres checks] {
@@ -66,7 +82,6 @@ sim::figure fit_err_mhz [expr {abs([dict get $dres err_hz]) / 1e6}] %.3f
 set f [open [file join $dir dco_fit.txt] w]
 puts $f $dfit
 close $f
-set base [dict create aic 2 cap 16 aif 4 fine 128 gcb 0]
 sim::figure kdco_native_khz [expr {[model::kdco $dfit $base $tc] / 1e3}] %.2f
 note "GCB k table: [lmap g [lsort -integer [lmap k [dict keys $dfit k*] {string range $k 1 end}]] {format %.3f [dict get $dfit k$g]}]"
 foreach t {-40 27 125} {
@@ -74,15 +89,14 @@ foreach t {-40 27 125} {
 }
 
 # transistor ÷2, ÷16 and retiming flop: DIV_RT's delay after the DCO's edge
-set fit::points 0
-set div [fit::dividers [file join $dir div] $base]
+set div [fitted div]
 spent dividers $fit::points
 set div_ps [expr {([dict get $div t_ck] + [dict get $div t_q]) * 1e12}]
 note [format "dividers: ck2c %.1f ps after the tank's rise, DIV_RT %.1f ps after ck2c" \
     [expr {[dict get $div t_ck] * 1e12}] [expr {[dict get $div t_q] * 1e12}]]
 
 # transistor TDC and dither
-set tres [fit::tdc $dir]
+set tres [fitted tdc]
 set thr [dict get $tres thr]
 set dith [dict get $tres dither]
 # the tuning fits |e| <= 13, codes 3 to 28: the step over that span of the

@@ -287,6 +287,12 @@ proc model::run {dir p} {
     lappend d ".endc"
     lappend d ".end"
     set log [sim::run $dir model.cir [join $d \n] [dict get $p maxpoints]]
+    # d_cosim only warns when it cannot load the logic, and the run goes on
+    # with the logic's outputs low. ngspice lower-cases the .vvp's path, so a
+    # run folder with a capital letter in its path does this.
+    if {[regexp -line {Unable to open input file|mismatched XSPICE/co-simulator} $log line]} {
+        sim::fail "model: d_cosim did not load the logic ('$line'); the run folder's path must be lower case ($dir)"
+    }
     set r [model::read_samples $out $vcd $ncyc $dir]
     if {$cells ne ""} {
         # x from the transistor DIV_RT's crossings against REF's, edge by edge

@@ -78,6 +78,82 @@ proc fit::alive {pid} {
     return [expr {[lindex [split [string range $stat [string last ")" $stat] end]] 1] ne "Z"}]
 }
 
+# Several fits at once, each a tclsh process of its own (fit_job.tcl) whose
+# files go in its own folder. jobs: a list of {name folder kind dir ?codes?},
+# the last three fit_job.tcl's arguments. Every job is waited for; then, if
+# any failed, the bench fails with each one's message. Returns a dict name ->
+# {points N result R out STDOUT}, STDOUT what the fit printed, for the caller
+# to print where the fit used to run.
+proc fit::side_by_side {jobs} {
+    variable job_state
+    variable job_left
+    set script [sim::path benches/lib/fit_job.tcl]
+    array unset job_state
+    set job_left [llength $jobs]
+    foreach job $jobs {
+        set fit_args [lassign $job name folder]
+        file mkdir $folder
+        set result [file join $folder fit_job_$name.result]
+        set err [file join $folder fit_job_$name.err]
+        file delete -force $result $err
+        set chan [open |[list [info nameofexecutable] $script $result {*}$fit_args 2> $err] r]
+        fconfigure $chan -blocking 0
+        set job_state($name) [dict create chan $chan result $result err $err out "" code ""]
+        fileevent $chan readable [list fit::job_read $name]
+    }
+
+    # wait for every job
+    while {$job_left > 0} { vwait fit::job_left }
+
+    # results in the order given, failures all together
+    set results [dict create]
+    set failed {}
+    foreach job $jobs {
+        set name [lindex $job 0]
+        set st $job_state($name)
+        set g [open [dict get $st err]]; set err [read $g]; close $g
+        puts -nonewline stderr $err
+        set g [open [file join [lindex $job 1] fit_job_$name.out] w]; puts -nonewline $g [dict get $st out]; close $g
+        if {[dict get $st code] ne "0" || ![file exists [dict get $st result]]} {
+            set why [lindex [regexp -all -inline -line {^BENCH FAILED: (.*)$} $err] end]
+            if {$why eq ""} { set why "[dict get $st code], and no result" }
+            lappend failed "$name: $why (log [dict get $st err])"
+            continue
+        }
+        set g [open [dict get $st result]]; set r [read $g]; close $g
+        dict set results $name [dict create points [dict get $r points] result [dict get $r result] out [dict get $st out]]
+    }
+    if {[llength $failed] > 0} {
+        sim::fail "[llength $failed] of [llength $jobs] transistor fits failed: [join $failed {; }]"
+    }
+    return $results
+}
+
+# A job's stdout as it comes; at its end, its exit status (code 0, or what
+# went wrong).
+proc fit::job_read {name} {
+    variable job_state
+    variable job_left
+    set chan [dict get $job_state($name) chan]
+    dict append job_state($name) out [read $chan]
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code "exit status [lindex $ec 2]"
+        } elseif {[lindex $ec 0] eq "CHILDKILLED"} {
+            set code "killed by [lindex $ec 2]"
+        } else {
+            set code "ended with '$msg'"
+        }
+    } else {
+        set code 0
+    }
+    dict set job_state($name) code $code
+    incr job_left -1
+}
+
 # One transient of the transistor DCO (leeway_dco with its 20 fF loads per
 # side of the ÷2 and the buffer) through a list of code settings, kicked at
 # the first. wins: list of {codes settle count}: each setting holds for

@@ -132,5 +132,10 @@ sequences and register map are in its own notes, `doc/logic.md`.
   measure (no lock codes, for example) prints no figure, so its row fails as
   not measured.
 - The bench takes about 25 core-minutes a corner at slow and fast and 33 at
-  tt with the noise budget; the transistor fits (DCO about 9, TDC about 9,
-  dividers 2 minutes) take most of it, the model's runs about 4 minutes.
+  tt with the noise budget. The transistor fits take most of it (DCO about 7
+  to 9 minutes, TDC and dither about 6 to 9, dividers 1 to 2), and they run
+  side by side, each a process of its own with one ngspice thread in its own
+  folder of the run (`benches/lib/fit_job.tcl`). The bench waits for all
+  three and then prints their figures in the usual order, so a corner takes
+  its longest fit plus the model's runs on the clock: 812 s at tt against
+  1,316 s with the fits one after another, with the same figures.
