@@ -176,6 +176,36 @@ used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
   a tail of about +600 ppm at 100 ns at slow; the fitted start term misses by
   up to 793 ppm at tt and 1,398 ppm at slow, mostly at 14 ns. Not fixed.
   (bench model, start_fit_err_ppm)
+- **The model bench took 22 minutes on the clock at tt** (1,316 s), because
+  its three transistor fits ran one after another (DCO about 8 minutes, TDC
+  and dither 6.5, dividers 1) and a fault on a model row reruns the bench
+  at every corner after the other runs. Fix: the fits run side by side, each
+  a tclsh process with one ngspice thread in its own folder of the run, and
+  the bench waits for all of them and fails with every failed fit's message.
+  Same figures and notes at tt, 812 s on the clock. (`signoff sim
+  signoff/leeway.toml model --corner tt` before and after, model)
+- **A model run without its logic went on quietly.** ngspice lower-cases the
+  path in d_cosim's `sim_args`, so a run folder with a capital letter in its
+  path left the logic unloaded ("Unable to open input file", then only a
+  warning on the port counts). The cold start then "never released the
+  divider" and every loop row failed as not measured, which a planted fault
+  would have taken for a catch. Fix: model::run fails on those messages and
+  names the cause. (model bench fits run by hand in a copy whose folder had
+  a capital letter, tt)
+- **Most circuit slips we planted for the model-row fault were tuned out.**
+  The tuning measures G0 on the DCO it has and checks its choice with a
+  second ramp, the logic gets the measured k table, and the search does not
+  need FINE. At tt: the tuning device at a tenth of its width (KDCO 9.7
+  kHz/LSB) still locked in 11.9 µs with the loop gain at -1.7 %; the GCB
+  diode's fixed part at one unit instead of ten (k(15) 1.9, KDCO 125) gave
+  +0.9 % and 3.06 MHz; FINE's LSB cell at m=16 (non-monotonic FINE) locked
+  in 14.45 µs with 2.73 MHz, though the nominal fit with only that cell's
+  weight changed had given 15.7 µs and 4.0 MHz, so a slip that only bends
+  FINE moves these rows by chance. Kept as the fault: the FINE DAC's
+  load resistor at 0.86 µm instead of 8.6 µm (KDCO 7.1 kHz/LSB, FINE's reach
+  0.81 MHz against a 6.7 MHz AIF step), where the cold start never locks
+  (cold_lock 16 µs, a lower bound). (model bench at tt, each slip's DCO fit
+  with the nominal TDC and dividers, model)
 
 ## DCO core and coil
 
