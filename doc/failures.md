@@ -204,8 +204,10 @@ used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
   FINE moves these rows by chance. Kept as the fault: the FINE DAC's
   load resistor at 0.86 µm instead of 8.6 µm (KDCO 7.1 kHz/LSB, FINE's reach
   0.81 MHz against a 6.7 MHz AIF step), where the cold start never locks
-  (cold_lock 16 µs, a lower bound). (model bench at tt, each slip's DCO fit
-  with the nominal TDC and dividers, model)
+  (cold_lock 16 µs, a lower bound, against 10.92 unpatched). (model bench at
+  tt, each slip's DCO fit with the nominal TDC and dividers; the kept slip
+  also as the whole patched bench at tt and slow, 368 and 395 s on the
+  clock, FINE's reach 0.56 MHz at slow; model)
 
 ## DCO core and coil
 
