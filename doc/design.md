@@ -61,10 +61,13 @@ sequences and register map are in its own notes, `doc/logic.md`.
   T0 + d·Δt_d/8. The dither block is the start line's own stage (a NAND with
   en, three binary units of a PMOS pass device and a 2.1 fF MIM), so its
   step follows the TDC's step over the corners. `stop` is DIV_RT.
-- The logic draws d from a 15-bit LFSR (x^15 + x^14 + 1, fixed seed), a fresh
-  value each REF cycle, set on the rising edge before the edge it delays, and
-  subtracts it: e = code − 15.5 + (d − 3.5)/8. The filter works in 1/16 of a
-  TDC step.
+- The logic runs d through every code once in each block of 8 REF cycles,
+  in bit-reversed order XORed with a mask that a 15-bit LFSR (x^15 + x^14 +
+  1, fixed seed) renews each block, sets it on the rising edge before the
+  edge it delays, and subtracts it: e = code − 15.5 + (d − 3.5)/8. The
+  filter works in 1/16 of a TDC step. A block's codes sum the quantizer's
+  error to within Δt/8, so its noise lies near REF/2 rather than in the
+  loop's band.
 - Thermometer output: `q_i` goes high when stop lags the TDC's own start by
   more than the i-th threshold, about (i + 1) Δt plus the entry offset; code
   = number of ones (0 to 32). Stop before start gives 0, stop more than the

@@ -81,17 +81,19 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   because the wake's and the calibration's retune inputs were tied. Lock
   came up to 1 µs later (gcb15_recentre 12.64 to 13.48 µs) with no check
   failing. Fix: the calibration's own input rt_x.
-- **Open: at slow the locked loop's own wander trips the 50 ppm test** in
-  0.2 % of windows (edge 1.73 ps rms, worst change 8.5 ps against 6.4 over
-  16 cycles), so about 5 of 96 slow wakes and landing_slow's wake 6
-  (1.208 µs) fail late. Without the dither it is 1.13 ps rms. An LFSR
-  stepped 11 times a cycle halves it but moved ramp_full to 23.0 ps and two
-  wakes to 0.61 µs, so it was not kept. (20,000 cycles in lock, slow)
+- **At slow the locked loop's own wander tripped the 50 ppm test** in
+  0.2 % of windows (edge 1.73 ps rms, worst 16-cycle change 8.5 ps against
+  6.4), so landing_slow's wake 6 took 1.208 µs and 5 of 96 slow sweep wakes
+  failed late. Cause: a fresh random dither code each cycle puts the whole
+  Δt/√12 (4.9 ps at 17 ps) into the loop's band as white noise. Fix: every
+  code once in each block of 8 cycles, bit-reversed, XORed with a mask the
+  LFSR renews each block; 0.91 ps rms, worst 5.4 ps, also with the dither
+  step 25 % off. (20,000 cycles in lock, slow; logic bench; wake sweeps)
 - **Open: the cold start's landing search centres the landing it saw, not
   the 500 ps window**, because the DCO's phase is not visible to the logic.
-  Later wakes meet a window up to 250 ps off centre, and 40 °C away 9 of 48
-  exceed 0.6 µs at fast (worst 0.90 µs), 2 at tt (0.97) and 1 at slow
-  (0.66). (landing_typ, slow and fast, then wake sweeps)
+  Later wakes meet a window up to 250 ps off centre, and 40 °C away 8 of 48
+  exceed 0.6 µs at fast (worst 0.92 µs), 3 at tt (0.92) and none at slow
+  (0.58). (landing_typ, slow and fast, then wake sweeps)
 
 ## Model
 

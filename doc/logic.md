@@ -100,21 +100,36 @@ sets codes_valid and cal_done, and lock is claimed. In the bench the search
 takes 6.1 µs, the aligned restart and acquisition 0.3 to 1.2 µs and the
 calibration 3.3 to 4.3 µs (tuning, A and C, re-centring and lock, which the
 architecture's budget puts at 3.7 µs), so a cold start locks in 10.4 to
-12.6 µs.
+12.7 µs.
 
 ## Loop filter and dither
 
-The dither LFSR (x^15 + x^14 + 1, fixed seed) gives three fresh bits d each
-REF cycle, set on the rising edge before the edge they delay. The error is e =
-code − 15.5 + (d − 3.5)/8, with the d that delayed the sample being read, and
-the filter runs in 1/16 TDC steps: I += Ki·e, FINE = clamp(I + Kp·e, 0, 255),
-Kp = 8·2^s, Ki = 2^−3·2^s, I with 8 fractional bits, one REF cycle from sample
-to FINE. The acquisition schedule is the first build's (I held while
-saturated, `hold_len` cycles with I held and Kp doubled, `acq_len` cycles with
-Kp doubled, then nominal), except after a wake's last look, which leaves I and
-the phase in place, so the loop starts at its nominal gains. The signed FINE
-offset register is added after the filter, so a bench can step FINE by +64 LSB
-with a register write.
+The dither runs in blocks of 8 REF cycles. Within a block d takes every
+code once, in bit-reversed order (0, 4, 2, 6, 1, 5, 3, 7) XORed with a 3-bit
+mask, and the mask is renewed on the block's first cycle from the LFSR
+(x^15 + x^14 + 1, fixed seed, three steps a block). d is set on the rising
+edge before the edge it delays. Each block thus spreads the TDC's decision
+over all eight eighths of a step, so the quantizer's error summed over a
+block stays within Δt/8 and most of what is left sits near REF/2, above the
+loop's band. The mask keeps the order from repeating, so the error leaves no
+fixed pattern (and no spur) on FINE. We first drew a fresh random code every
+cycle, which puts the whole Δt/√12 (4.9 ps at 17 ps steps) into the loop's
+band as white noise: at slow it moved the locked edge by 1.7 ps rms and
+tripped the lock criterion's 50 ppm window in about 0.2 % of the 16-cycle
+windows. With the blocks the edge moves 0.9 ps rms and its 4-cycle mean at
+most 5.4 ps over 16 cycles against the window's 6.4 ps, also with the
+dither step 25 % off Δt/8 (20,000 cycles in lock at slow, the behavioural
+loop of the logic bench, model).
+
+The error is e = code − 15.5 + (d − 3.5)/8, with the d that delayed the
+sample being read, and the filter runs in 1/16 TDC steps: I += Ki·e, FINE =
+clamp(I + Kp·e, 0, 255), Kp = 8·2^s, Ki = 2^−3·2^s, I with 8 fractional bits,
+one REF cycle from sample to FINE. The acquisition schedule is the first
+build's (I held while saturated, `hold_len` cycles with I held and Kp
+doubled, `acq_len` cycles with Kp doubled, then nominal), except after a
+wake's last look, which leaves I and the phase in place, so the loop starts
+at its nominal gains. The signed FINE offset register is added after the
+filter, so a bench can step FINE by +64 LSB with a register write.
 
 ## Tracking, lock and loss of lock
 
@@ -262,35 +277,28 @@ one core):
 
 | item | figure |
 |---|---|
-| cold start to lock, 49 cases with search and tuning | 10.4 … 12.6 µs |
-| start from preset codes (P_CTRL 0, and 4'b1100) | 1.06 µs, 1.16 µs |
-| landing search from pre 0, psel 0 (DIV_RT 287, 436, 224 ps after ck2c) | tt 5, slow 8, fast 12 samples; cold start 10.5, 10.6, 10.7 µs |
-| loop gain after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.96 … 1.07 (0.90 with a k table whose first step is 50 %) |
+| cold start to lock, 49 cases with search and tuning | 10.4 … 12.7 µs |
+| start from preset codes (P_CTRL 0, and 4'b1100) | 1.06 µs, 1.20 µs |
+| landing search from pre 0, psel 0 (DIV_RT 287, 436, 224 ps after ck2c) | tt 5, slow 8, fast 12 samples; cold start 11.0, 10.6, 11.1 µs |
+| loop gain after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.96 … 1.05 (0.90 with a k table whose first step is 50 %) |
 | count error, every window of every case | ≤ 2 counts |
-| wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.39 … 0.47 µs, fast 0.27 … 0.52 µs, slow 0.38 … 0.53 µs |
-| wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.39 … 0.49 µs, fast 0.44 … 0.57 µs, slow 0.41 … 0.48 µs |
-| wake 40 °C away after the landing search, 8 start phases | tt 0.36 … 0.45 µs, fast 0.37 … 0.58 µs, slow 0.39 … 1.21 µs |
-| A, every cold start, error against the model | within 1.6 LSB at s = −1, 1.9 LSB at s = 0 |
-| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, tt | 51 AIF steps and 7 CAP trades, no loss of lock, edge within 19.0 ps of its 16-cycle mean |
-
-One of the wakes after the landing search at slow (start phase 0.38) takes
-1.21 µs, and the bench counts it as a failure: the edge is in place by
-0.4 µs, and the locked loop's own wander (the 4-cycle mean of the edge moves
-by up to about 7 ps over 16 cycles at 17 ps steps) trips the 50 ppm test
-about 1.1 µs after the wake. The same happens to a few percent of records
-at slow with any wake procedure, and not at tt or fast.
+| wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.35 … 0.50 µs, fast 0.25 … 0.59 µs, slow 0.39 … 0.49 µs |
+| wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.41 … 0.51 µs, fast 0.44 … 0.57 µs, slow 0.38 … 0.51 µs |
+| wake 40 °C away after the landing search, 8 start phases | tt 0.39 … 0.51 µs, fast 0.43 … 0.58 µs, slow 0.39 … 0.54 µs |
+| A, every cold start, error against the model | within 2.1 LSB at s = −1, 1.7 LSB at s = 0 |
+| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, tt | 51 AIF steps and 7 CAP trades, no loss of lock, edge within 17.7 ps of its 16-cycle mean |
 
 Swept over 24 start phases, each woken 40 °C up and down (the same cases
 with `n_wakes = 48` and `phases = 24`), the wake settles in a mean of 0.44
-µs at tt (worst 0.58 µs), 0.48 µs at slow (worst 1.53 µs, 2 of 48 over 0.6
-µs: one from that wander, one 0.72 µs from a pulse that left the edge 14 ps
-off) and 0.50 µs at fast (worst 0.81 µs, 5 of 48 over 0.6 µs). At fast the
-offset is 13.3 MHz against FINE's 11.8 MHz reach and the TDC spans 224 ps,
-so the phase often crosses it in two or three samples, and some landings
-take several restarts. At the storing temperature the means are 0.43, 0.46
-and 0.46 µs (worst 0.51, 1.26 and 0.60 µs). After the landing search the
-stored window sits off centre: 40 °C away, 2 of 48 wakes exceed 0.6 µs at tt
-(worst 0.97 µs), 1 at slow (0.66 µs) and 9 at fast (0.90 µs).
+µs at tt (worst 0.57 µs), 0.43 µs at slow (worst 0.55 µs) and 0.50 µs at
+fast (worst 0.78 µs, 5 of 48 over 0.6 µs). At fast the offset is 13.3 MHz
+against FINE's 11.8 MHz reach and the TDC spans 224 ps, so the phase often
+crosses it in two or three samples, and some landings take several
+restarts. At the storing temperature the means are 0.43, 0.42 and 0.46 µs
+(worst 0.47, 0.54 and 0.63 µs, the last the only one over 0.6 µs). After
+the landing search the stored window sits off centre: 40 °C away, 3 of 48
+wakes exceed 0.6 µs at tt (worst 0.92 µs), none at slow (0.58 µs) and 8 at
+fast (0.92 µs).
 
 A's error is the fit's noise and G's error together; the bench holds it to
 an error that moves the edge by less than 3/4 Δt at the next tracking step.
