@@ -89,6 +89,11 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   code once in each block of 8 cycles, bit-reversed, XORed with a mask the
   LFSR renews each block; 0.91 ps rms, worst 5.4 ps, also with the dither
   step 25 % off. (20,000 cycles in lock, slow; logic bench; wake sweeps)
+- **Open: with the block dither the model's relock at slow reads 1.584 µs**
+  (0.536 before, 2 of 16 wakes over 0.6 µs). The tuning chose GCB 4, not 2
+  (loop gain +11.4 %, was +1.1 %), so after the first wake a tracking step
+  came 1.55 µs in and moved the edge 15 ps through A's error at 85 °C. A
+  second wake was left 15 ps off for 0.75 µs. (bench model, slow and tt)
 - **Open: the cold start's landing search centres the landing it saw, not
   the 500 ps window**, because the DCO's phase is not visible to the logic.
   Later wakes meet a window up to 250 ps off centre, and 40 °C away 8 of 48
