@@ -500,14 +500,68 @@ proc loopdeck::deck {dir header netlist presets tstop extra pll {opts {}}} {
     return [join $d \n]
 }
 
-# leeway_pll with its TDC stood in for by the load of its inputs (the entry
-# gates, ~10 fF each, and the entry wire) and its 32 outputs held low,
-# written into the run folder. Fails if the instance is not found.
-proc loopdeck::align_pll {dir} {
+# The TDC's entry as a subcircuit of its own (leeway_tdc_entry: en, start,
+# stop and rst, no outputs): the leeway_tdc of the netlist with its first
+# `keep` stage pairs and none after, its outputs left as inner nodes. Start
+# and stop then drive the same gates in the same states as in the whole TDC,
+# at a small part of its cost: a fixed load in their place put the first
+# DIV_RT edge 7 to 10 ps late at fast. Fails if the netlist has no
+# leeway_tdc built of leeway_tdc_pair stages (a flat extracted TDC).
+proc loopdeck::tdc_entry {netlist {keep 2}} {
+    set f [open $netlist]
+    set raw [split [read $f] \n]
+    close $f
+    set lines {}
+    foreach l $raw {
+        if {[string match "+*" $l] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set out {}
+    set inside 0
+    set found 0
+    set pairs 0
+    foreach l $lines {
+        set words [regexp -all -inline {[^\s;]+} [lindex [split $l ";"] 0]]
+        if {!$inside} {
+            if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "leeway_tdc"} {
+                set ports [lrange $words 2 7]
+                if {$ports ne {vdd vss en start stop rst}} {
+                    sim::fail "tdc_entry: leeway_tdc's first ports are '$ports', not vdd vss en start stop rst ($netlist)"
+                }
+                set inside 1
+                set found 1
+                lappend out ".subckt leeway_tdc_entry vdd vss en start stop rst"
+            }
+            continue
+        }
+        if {[string tolower [lindex $words 0]] eq ".ends"} {
+            lappend out ".ends leeway_tdc_entry"
+            break
+        }
+        if {[string match -nocase "x*" [lindex $words 0]] && "leeway_tdc_pair" in $words} {
+            incr pairs
+            if {$pairs > $keep} continue
+        }
+        lappend out $l
+    }
+    if {!$found} { sim::fail "tdc_entry: no leeway_tdc subcircuit in $netlist" }
+    if {$pairs <= $keep} {
+        sim::fail "tdc_entry: leeway_tdc in $netlist has $pairs leeway_tdc_pair stages, no more than the $keep kept"
+    }
+    return $out
+}
+
+# leeway_pll with its TDC stood in for by the TDC's entry (loopdeck::tdc_entry)
+# and its 32 outputs held low, written into the run folder. The logic reads
+# no TDC output before the release. Fails if the instance is not found.
+proc loopdeck::align_pll {dir netlist} {
     set f [open [file join $dir above leeway_pll.spice]]
     set lines [split [read $f] \n]
     close $f
-    set out {}
+    set out [loopdeck::tdc_entry $netlist]
     set inst {}
     set in_tdc 0
     foreach l $lines {
@@ -519,9 +573,8 @@ proc loopdeck::align_pll {dir} {
             lassign [lrange $nodes 1 6] vdd vss en start stop rst
             set qs [lrange $nodes 7 end-1]
             if {[llength $qs] != 32} { sim::fail "align_pll: the TDC instance has [llength $qs] outputs, not 32" }
-            lappend out "* alignment run: the TDC stood in for by its inputs' load, outputs low"
-            lappend out "cstart_tdc $start $vss 12f"
-            lappend out "cstop_tdc $stop $vss 12f"
+            lappend out "* alignment run: the TDC's entry alone, its outputs held low"
+            lappend out "xtdc $vdd $vss $en $start $stop $rst leeway_tdc_entry"
             foreach q $qs { lappend out "v$q $q $vss 0" }
         }
         lappend out $l
@@ -547,7 +600,7 @@ proc loopdeck::first_lag {dir header netlist tag presets} {
     set tstop [expr {$t_rel + $t_ref + 1.5e-9}]
     set extra [list \
         "meas tran t_first when v(xpll.div_rt)=[expr {$vdd/2}] rise=1 from=$t_rel"]
-    set deck [loopdeck::deck $dir $header $netlist $presets $tstop $extra [loopdeck::align_pll $dir]]
+    set deck [loopdeck::deck $dir $header $netlist $presets $tstop $extra [loopdeck::align_pll $dir $netlist]]
     set out [sim::run $dir $tag.cir $deck $align_points]
     set t [sim::value $out t_first "($dir/$tag.log)"]
     set n [expr {round(($t - $t_edge0) / $t_ref)}]

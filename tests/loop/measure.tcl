@@ -183,6 +183,26 @@ check "line intercept" $a 1.0
 check "line slope" $b 2.0
 must_fail "line through one point" { loopdeck::line_fit {1 1} }
 
+# the TDC's entry for the alignment run
+# sim::fail ends the process; here it raises, so that must_fail sees it
+proc sim::fail {msg} { error $msg }
+set entry [loopdeck::tdc_entry [file join [file dirname [info script]] .. .. spice leeway_tdc.spice]]
+check "entry subcircuit and its ports" [lindex $entry 0] ".subckt leeway_tdc_entry vdd vss en start stop rst"
+check "entry ends" [lindex $entry end] ".ends leeway_tdc_entry"
+check "entry keeps two stage pairs" [llength [lsearch -all -regexp $entry {^X\S+ .* leeway_tdc_pair}]] 2
+check "entry keeps the stop gate" [llength [lsearch -all -regexp $entry {^XMGP2 gpa stop gpb }]] 1
+check "entry keeps the clear" [llength [lsearch -all -regexp $entry {^XMC1N clrn rst }]] 1
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] loopdeck_tdc_[pid].spice]
+set f [open $tmp w]
+puts $f ".subckt leeway_tdc vdd vss en start stop rst q0 q1\n+ q2 q3\nm1 q0 start vss vss nch\n.ends leeway_tdc"
+close $f
+must_fail "entry of a TDC without stage pairs" { loopdeck::tdc_entry $tmp }
+set f [open $tmp w]
+puts $f ".subckt leeway_dither vdd vss en ref d0 d1 d2 start\n.ends"
+close $f
+must_fail "entry from a netlist without the TDC" { loopdeck::tdc_entry $tmp }
+file delete $tmp
+
 puts "checks = $checks"
 puts "failures = $failures"
 exit [expr {$failures ? 1 : 0}]

@@ -602,12 +602,22 @@ benches/inlock.tcl`, schematic, unless named.
 - **A run mixed two DCO netlists**: the core was edited in the tree while
   `inlock` ran at tt, and the near-lock sweep took the new one. Fix: each
   run copies its netlists into its folder at the start (loopdeck::snapshot).
-- **Open: `inlock` at fast stopped on its start check.** The first edge
-  landed at 153.1 ps against the alignment's 163.0, so the first sample read
-  e = +0.06 instead of about +2. At slow it landed 20 ps early, inside the
-  check, and at tt 0.2 ps early. The cause is not separated. The alignment
-  deck stands the TDC in by 12 fF loads, without its supply current and the
-  real start line. (`CORNER=fast` and `slow`, the present DCO core)
+- **`inlock` at fast stopped on its start check.** The first edge landed
+  at 153.1 ps against the alignment's 163.0, so the first sample read
+  e = +0.06 instead of about +2 (at slow 20 ps early, at tt 0.2 ps). Cause:
+  the alignment deck stood the TDC in by 12 fF on each input, more than the
+  stop input's own gates load DIV_RT, so its edge came late. In separate
+  decks at fast with the same presets, the tank and CK2C edges of the
+  alignment deck and the whole deck agree within 0.04 ps up to the first
+  edge, while DIV_RT rose 6.7 ps earlier in the whole deck with a 3.3 ps
+  faster rise. Fix: the alignment deck keeps the TDC's entry latches, its
+  clear and its first two stage pairs (loopdeck::tdc_entry). In the same
+  separate decks this lands DIV_RT on the whole deck's edge within 0.01 ps
+  in 230 s of a core (the whole deck takes 522 s). The runs now land 3.1 ps
+  early at fast (e = +1.06) and 5.0 ps early at slow (e = +2.06), and both
+  read count_err 0 and wrong_sign 0. REF's delay through its source
+  impedance, which the alignment does not see, is 0.8 to 0.9 ps of that, and
+  the rest is not separated. (`CORNER=fast` and `slow`, schematic)
 
 ## Sign-off time
 
