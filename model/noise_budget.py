@@ -386,7 +386,9 @@ def budget(values, edges, f):
     closed2 = np.abs(loop.closed(f)) ** 2
     psd = {}
     # a white sequence of variance v a REF cycle has the one-sided PSD 2 v T_ref;
-    # subtractive dither leaves the TDC's error uniform over one step
+    # subtractive dither leaves the TDC's error uniform over one step; taken
+    # as white, which overstates it, because the block dither moves most of
+    # it above the loop's band
     psd["tdc_quant"] = 2 * loop.dt ** 2 / 12 * t * closed2
     s_thermal, s_core, s_bias, info = dco_phase_noise(values, f)
     s_phi = s_thermal + s_core + s_bias
