@@ -231,7 +231,7 @@ Review after the first loop (S1 to S9)
      - Benches ``settle`` and ``inlock`` at every corner; the 40-cycle run at
        tt only.
      - CI's own time, printed by ``.ci/run``.
-     - open: settle met at every corner; inlock stops at fast; CI time 104 minutes (clean clone of a79de5c), the CPU total of the TDC runs its largest part
+     - open: settle met at every corner; inlock reads count_err 0 and wrong_sign 0 at slow and fast (bench runs, schematic) once its alignment run keeps the TDC's own entry; CI time 113 minutes (CI of ca9f559), the CPU total of the TDC runs its largest part
    * - S9
      - The TDC bench cost 17 core-minutes a sample; DNL up to 0.83 LSB.
      - high

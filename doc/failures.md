@@ -290,6 +290,23 @@ schematic.
   temperature-flat reference in leeway_bias. The final core against 27 °C at
   125 and -40 °C: tt +42.1 and -77.5 MHz, slow +19.6 and -67.3 MHz, fast
   +70.2 and -91.6 MHz (`tclsh benches/drift.tcl`, schematic).
+- **Open: a bias that met the drift budget broke the cold start at fast.**
+  We tried three laws for ib_ai. A flat share alone (a second constant-gm
+  core on rsil, whose +3100 ppm/K cancels the devices' PTAT law) left the
+  curvature, about -17 MHz (tt) and -22 MHz (slow) at both ends. A steeper
+  ib_dco was no better (slow -28.9/-20.7 MHz). A cold term follows the two
+  cores' process ratio and left slow 1 MHz inside the budget. The fourth
+  law met it at every corner: two thirds PTAT, one third rsil, and a term
+  that rises above 50 C (+2.7/-11.1, -7.7/-14.3 and +11.8/-6.5 MHz at tt,
+  slow and fast, with the FINE DAC's reference on the tail line so that
+  KDCO keeps its law). Range and overlap stayed met and k(15) rose to 2.3
+  at slow. With it the model's ramp held lock at tt and slow (18.4 and
+  13.6 ps) and slow relocked in 0.53 µs, but at fast the AIF step (9.54
+  MHz) passed the CAP step (9.29 MHz), native KDCO reached 98.5 kHz/LSB
+  (at most 94) and the cold start ended 8 % off after 16 µs. The same run
+  on the present bias locks in 11.18 µs. Not taken. The next attempt must
+  hold the AIF step under the CAP step at fast. (`make drift`, bench `dco`
+  at every corner, bench `model` at fast with and without the change)
 - **The GCB table came out non-monotonic** (k(1) below k(0) at fast, k(4)
   below k(3) at slow). Causes: each code was measured inside the start-up
   creep, and the binary switches were all 0.3 to 0.6 µm. Fix: slopes taken
