@@ -54,7 +54,7 @@ First review of the architecture
        saturated, loss of lock masked during acquisition.
      - Logic bench cases ``wake_typ``, ``wake_slow``, ``wake_fast`` (16 start
        phases, both ÷2 states); bench ``model`` row relock at every corner.
-     - open: logic wake cases pass; relock met at slow, unmet at tt and fast (the DCO drift)
+     - open: logic wake cases pass; relock unmet at every corner (1.584 µs at slow, over 2 µs at tt and fast; the DCO drift)
    * - R5
      - The search ended at an AIC rail and raised search_fail though CAP
        reached 4.0 GHz.
@@ -190,7 +190,7 @@ Review after the first loop (S1 to S9)
      - Curvature term in the active inductor's bias; tracking by AIF and CAP.
      - ``make drift``; bench ``model`` rows temp_track_lol and
        temp_track_phase; logic bench cases ``ramp_full``, ``ramp_rails``.
-     - open: no curvature term yet; temp_track_lol and temp_track_phase unmet
+     - open: a bias that met the drift budget at every corner broke the cold start at fast and was not taken (failure notes); temp_track_lol and temp_track_phase unmet
    * - S3
      - Startup loop gain 1.1 to 1.3 at slow with the lowest-Q band.
      - high
@@ -231,7 +231,7 @@ Review after the first loop (S1 to S9)
      - Benches ``settle`` and ``inlock`` at every corner; the 40-cycle run at
        tt only.
      - CI's own time, printed by ``.ci/run``.
-     - open: settle met at every corner; inlock reads count_err 0 and wrong_sign 0 at slow and fast (bench runs, schematic) once its alignment run keeps the TDC's own entry; CI time 113 minutes (CI of ca9f559), the CPU total of the TDC runs its largest part
+     - met: settle and inlock met at every corner, CI time 68 minutes (clean-clone CI run of 509d0e5)
    * - S9
      - The TDC bench cost 17 core-minutes a sample; DNL up to 0.83 LSB.
      - high

@@ -27,7 +27,7 @@ and wake.
 ## Results
 
 <!-- results:begin -->
-Figures of the last sign-off run (`make test in a clean clone of commit a79de5c (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
+Figures of the last sign-off run (`make test in a clean clone of commit 509d0e5 (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
 tag: what was simulated (schematic: hand-written transistor blocks with
 estimated wire loads; model: the behavioural loop, fed by the schematic
 blocks measured at the same corner). A row not met, or with
@@ -41,26 +41,26 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | tdc_step | tdc.step_ps | 10.94 | 17.08 | 6.961 | — | ≤ 18 ps | schematic | met |
 | tdc_dnl | tdc.dnl_lsb | — | — | — | none of 30 | ≤ 0.5 LSB | — | not measured |
 | tdc_dnl_mid | tdc.dnl_mid_lsb | — | — | — | none of 30 | ≤ 0.3 LSB | — | not measured |
-| loop_gain | model.loop_gain_err_pct | 8.55 | 1.09 | -3.6 | — | -15 … 15 % | model | met |
-| bandwidth | model.bw_mhz | 3.073 | 2.406 | 3.332 | — | 2.25 … 3.75 MHz | model | met |
-| peaking | model.peaking_db | 0.886 | 1.048 | 0.841 | — | ≤ 2 dB | model | met |
-| cold_lock | model.cold_lock_us | 10.921 | 11.553 | 10.953 | — | ≤ 15 us | model | met |
-| relock | model.relock_us | 2.0 | 0.536 | 2.0 | — | ≤ 0.6 us | model | unmet |
-| jitter | model.jitter_ps | 3.953 | — | — | — | ≤ 2.5 ps | model | unmet |
-| jitter_stretch | model.jitter_ps | 3.953 | — | — | — | ≤ 2.0 ps, stretch | model | unmet (stretch) |
-| loop_lock_freq | loop.freq_err_ppm | 5.231 | — | — | — | ≤ 50 ppm | schematic | met |
-| loop_lock_phase | loop.phase_err_ps | 1.176 | — | — | — | ≤ 20 ps | schematic | met |
+| loop_gain | model.loop_gain_err_pct | 0.58 | 11.37 | 1.73 | — | -15 … 15 % | model | met |
+| bandwidth | model.bw_mhz | 3.149 | 3.37 | 3.533 | — | 2.25 … 3.75 MHz | model | met |
+| peaking | model.peaking_db | 0.872 | 0.835 | 0.81 | — | ≤ 2 dB | model | met |
+| cold_lock | model.cold_lock_us | 10.361 | 11.601 | 11.177 | — | ≤ 15 us | model | met |
+| relock | model.relock_us | 2.0 | 1.584 | 2.0 | — | ≤ 0.6 us | model | unmet |
+| jitter | model.jitter_ps | 4.131 | — | — | — | ≤ 2.5 ps | model | unmet |
+| jitter_stretch | model.jitter_ps | 4.131 | — | — | — | ≤ 2.0 ps, stretch | model | unmet (stretch) |
+| loop_lock_freq | loop.freq_err_ppm | 9.347 | — | — | — | ≤ 50 ppm | schematic | met |
+| loop_lock_phase | loop.phase_err_ps | 1.357 | — | — | — | ≤ 20 ps | schematic | met |
 | power | loop.power_mw | 11.06 | — | — | — | ≤ 32 mW | schematic | met |
-| model_agreement | inlock.step_err_pct | 18.02 | — | — | — | ≤ 20 % | schematic | met |
-| ref_spur | loop.spur_dbc | -69.15 | — | — | — | ≤ -45 dBc, stretch | schematic | met (stretch) |
+| model_agreement | inlock.step_err_pct | 16.68 | — | — | — | ≤ 20 % | schematic | met |
+| ref_spur | loop.spur_dbc | -68.21 | — | — | — | ≤ -45 dBc, stretch | schematic | met (stretch) |
 | duty | loop.duty_pct | 51.41 | — | — | — | 45 … 55 %, stretch | schematic | met (stretch) |
-| corner_lock_freq | settle.freq_err_ppm | 8.594 | 7.031 | 6.25 | — | ≤ 50 ppm | model with schematic TDC | met |
-| corner_lock_phase | settle.phase_err_ps | 1.125 | 0.813 | 2.369 | — | ≤ 20 ps | model with schematic TDC | met |
-| corner_count | inlock.count_err | — | — | — | — | ≤ 0 counts | — | not measured |
-| corner_sign | inlock.wrong_sign | — | — | — | — | ≤ 0 cycles | — | not measured |
+| corner_lock_freq | settle.freq_err_ppm | 11.719 | 3.906 | 6.25 | — | ≤ 50 ppm | model with schematic TDC | met |
+| corner_lock_phase | settle.phase_err_ps | 0.794 | 0.463 | 2.319 | — | ≤ 20 ps | model with schematic TDC | met |
+| corner_count | inlock.count_err | 0.0 | 0.0 | 0.0 | — | ≤ 0 counts | schematic | met |
+| corner_sign | inlock.wrong_sign | 0.0 | 0.0 | 0.0 | — | ≤ 0 cycles | schematic | met |
 | temp_track_lol | model.track_lol | 1.0 | 0.0 | 1.0 | — | ≤ 0 events | model | unmet |
-| temp_track_phase | model.track_phase_ps | 6910.058 | 30.221 | 7489.708 | — | ≤ 20 ps | model | unmet |
-| logic_failures | logic.failures | 1.0 | — | — | — | ≤ 0 | RTL with the model | unmet |
+| temp_track_phase | model.track_phase_ps | 6910.125 | 34.565 | 7486.189 | — | ≤ 20 ps | model | unmet |
+| logic_failures | logic.failures | 0.0 | — | — | — | ≤ 0 | RTL with the model | met |
 | logic_checks | logic.checks | 121437.0 | — | — | — | ≥ 100 | RTL with the model | met |
 | logic_setup | flow.setup_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
 | logic_hold | flow.hold_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
@@ -71,30 +71,28 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | logic_power | flow.power_mw | — | — | — | — | measured, stretch | — | not measured |
 <!-- results:end -->
 
-The sign-off keeps no figure for a row when any of its runs fails, so three
-rows show none. The benches' own figures in the same run (their command
-logs; schematic): of the TDC's 30 mismatch samples at tt, 29 complete with
-worst DNL 0.34 to 0.72 LSB (16 within 0.5) and codes 15 and 16 within
-0.497 LSB (17 within 0.3), and sample 15 stops at the bench's memory check;
-the inlock run reads count_err 0 and wrong_sign 0 at tt and slow, and stops
-at fast because its first sample reads e = 0.06 instead of about 2 (the
-start it needs for the sign to be judged). Each of these rows is unmet and
-listed in `signoff/pending`.
+The sign-off keeps no figure for a row when any of its runs fails, so the
+TDC's DNL rows show none. The bench's own figures in the same run (its
+command logs; schematic): of the 30 mismatch samples at tt, 29 complete with
+worst DNL 0.32 to 0.72 LSB (16 within 0.5) and codes 15 and 16 within
+0.497 LSB (17 within 0.3), and sample 15 stops at the bench's memory check.
+Both rows are unmet and listed in `signoff/pending`.
 
 Status of this build: every block is a transistor circuit on kit devices
 (schematic), the logic is RTL co-simulated in the loop, and the model takes
 its parameters from the blocks simulated at the same corner. Met at every
 corner: the DCO's range and band overlap, the TDC's step, the model's loop
-gain after tuning, bandwidth, peaking and cold start, and the settling run's
-lock (settle). Met at tt: the whole transistor loop's lock, phase, power,
-duty and reference spur, and the model's agreement with it on a FINE step;
-the inlock run's count and sign are right at tt and slow. Not met: the TDC's
-DNL under mismatch (after three recorded attempts), relock, temperature
-tracking and jitter in the model, the inlock run at fast, and one case of
-the logic bench; the logic's flow and the DCO core's layout are not built
-yet. Each stands in `signoff/pending` with its figure and the run that gave
-it. The DCO's drift at fixed codes, several times its budget, is behind the
-relock and tracking misses.
+gain after tuning, bandwidth, peaking and cold start, the settling run's
+lock (settle), and the inlock run's count and sign. Met at tt: the whole
+transistor loop's lock, phase, power, duty and reference spur, and the
+model's agreement with it on a FINE step. The logic bench passes every case.
+Not met: the TDC's DNL under mismatch (after three recorded attempts),
+relock, temperature tracking and jitter in the model. The logic's flow and
+the DCO core's layout are not built yet. Each stands in `signoff/pending`
+with its figure and the run that gave it. The DCO's drift at fixed codes,
+several times its budget, is behind the relock and tracking misses. A bias
+that meets the drift budget was built and not taken, because the model's
+cold start at fast then missed its lock (see the failure notes).
 
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `doc/plots/lock_transient.png` and
@@ -123,7 +121,7 @@ inlock with its FINE step) at normal priority and every other run at the
 lowest, so that the two longest keep a core each from the start (no figure
 depends on it). `.ci/run` installs the Debian packages the tests use,
 prints the pending list, calls `make test` and prints its own time. The
-clean-clone CI run of commit a79de5c took 104 minutes on 8 cores (CI allows
+clean-clone CI run of commit 509d0e5 took 68 minutes on 8 cores (CI allows
 120); its cost is the pending item `ci-time`.
 
 Longer sweeps are make targets whose results are recorded in the design

@@ -303,8 +303,10 @@ schematic.
   at slow. With it the model's ramp held lock at tt and slow (18.4 and
   13.6 ps) and slow relocked in 0.53 µs, but at fast the AIF step (9.54
   MHz) passed the CAP step (9.29 MHz), native KDCO reached 98.5 kHz/LSB
-  (at most 94) and the cold start ended 8 % off after 16 µs. The same run
-  on the present bias locks in 11.18 µs. Not taken. The next attempt must
+  (at most 94) and the cold start missed the lock criterion within 16 µs.
+  Its frequency settled by about 8 µs, but the tuning's later steps moved
+  the edge by 90 ps at 12.6 µs and by 87 ps at 15.8 µs. The same run on the
+  present bias locks in 11.18 µs. Not taken. The next attempt must
   hold the AIF step under the CAP step at fast. (`make drift`, bench `dco`
   at every corner, bench `model` at fast with and without the change)
 - **The GCB table came out non-monotonic** (k(1) below k(0) at fast, k(4)
