@@ -7,7 +7,7 @@ PY      := $(VENV)/bin/python
 RTL     := $(sort $(wildcard rtl/*.sv))
 LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt/loop
 
-.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff blocks drift clean
+.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff layout blocks drift clean
 
 all: main
 
@@ -77,7 +77,7 @@ model-test:
 # niced (benches/lib/sim.tcl). No figure depends on the order.
 SIGNOFF_JOBS ?= 40
 OTHERS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-signoff:
+signoff: layout
 	mkdir -p build
 	for c in $(OTHERS); do \
 	    signoff run $$c -j $(SIGNOFF_JOBS) > build/signoff-$$(basename $$c .toml).txt 2>&1 & \
@@ -88,6 +88,14 @@ signoff:
 	for f in build/signoff.txt $(foreach c,$(OTHERS),build/signoff-$(basename $(notdir $(c))).txt); do \
 	    tail -n 1 $$f | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$f: not signed off"; exit 1; }; \
 	done
+
+# The DCO core's layout from its Magic script. Magic writes the poly
+# resistors without EXTBlock, which the kit's decks need, so it is added after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leeway_dco_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$$PYTHON_EXE layout/extblock.py build/layout/leeway_dco_core.gds
 
 # Block benches of the leaves (not sign-off rows): CORNER=tt|slow|fast.
 CORNER ?= tt
