@@ -49,7 +49,7 @@ proc place {dev x y} {
         # Gate contacts sit further from narrow diffusions than the generator's
         # default, whose gate strap otherwise lands too close to the contacts.
         magic::gencell sg13g2::$model $name w $w l $l nf [lindex $dev 4] \
-            guard 0 conn_gates 1 botc 0 \
+            guard 0 conn_gates 1 botc 0 viasrc 0 viadrn 0 \
             gate_to_polycont [expr {$w < 0.3 ? 0.5 : 0.36}]
     }
     select cell $name
@@ -75,7 +75,16 @@ proc row_nets {kind devices} {
             lappend above $gate
         }
     }
-    list [lsort -unique $below] [lsort -unique $above]
+    list [tank_apart [lsort -unique $below]] [tank_apart [lsort -unique $above]]
+}
+
+# tp at one side of a channel and tn at the other, each with room around it
+proc tank_apart {nets} {
+    set inner [lsearch -all -inline -not -regexp $nets {^t[pn]$}]
+    set out $inner
+    if {"tp" in $nets} { set out [linsert $out 0 tp] }
+    if {"tn" in $nets} { lappend out tn }
+    return $out
 }
 
 # track y of each net in a channel from its bottom
@@ -84,9 +93,10 @@ proc channel {name nets y} {
     set y [+ $y 0.3]
     foreach net $nets {
         set w [expr {[info exists width($net)] ? $width($net) : 0.2}]
-        set y [+ $y [/ $w 2.0]]
+        set room [expr {$net in {tp tn} ? 1.0 : 0.3}]
+        set y [+ $y [+ [/ $w 2.0] [- $room 0.3]]]
         set track($name,$net) [g $y]
-        set y [+ $y [+ [/ $w 2.0] 0.3]]
+        set y [+ $y [+ [/ $w 2.0] $room]]
     }
     return [g $y]
 }
@@ -137,11 +147,14 @@ proc row {name kind devices y0} {
             lassign [spot $name_/D0] x0 yd
             set x1 [lindex [spot $name_/S1] 0]
         }
+        # Sources and drains stay on Metal1 over the device and reach Metal2
+        # below it, which keeps drain to source coupling low on the tank.
+        set yv [- $yd [+ [expr {max($w / 2.0, 0.16)}] 0.25]]
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [+ $x0 [* $k [- $x1 $x0]]]
-            lappend sd [list [expr {$k % 2 ? $s : $d}] $xk $yd]
-            # narrow contacts need more Metal1 for its minimum area
-            rect metal1 [- $xk 0.15] [- $yd 0.35] [+ $xk 0.15] $yd
+            rect metal1 [- $xk 0.15] [- $yv 0.15] [+ $xk 0.15] $yd
+            rect m2contact [- $xk 0.1] [- $yv 0.1] [+ $xk 0.1] [+ $yv 0.1]
+            lappend sd [list [expr {$k % 2 ? $s : $d}] $xk [+ $yv 0.2]]
         }
         lappend gates [list $gate {*}[spot $name_/G]]
     }
@@ -265,20 +278,21 @@ set rowdata(loads) [list p {
     {XMtune sg13_lv_pmos 1.6 0.26 1 xp vfg xn}
 }]
 
-# cross-coupled pair and the active inductor's pairs, each A B B A
+# cross-coupled pair and the active inductor's pairs, each A B B A; the tank
+# nets take the shared middle diffusion of each two-finger device
 set rowdata(core) [list n {
     {XM1a1 sg13_lv_nmos 3 0.13 2 xp tp s1a}
     {XM1b1 sg13_lv_nmos 3 0.13 2 xn tn s1b}
     {XM1b2 sg13_lv_nmos 3 0.13 2 xn tn s1b}
     {XM1a2 sg13_lv_nmos 3 0.13 2 xp tp s1a}
-    {XMc1a sg13_lv_nmos 3 0.13 2 tp tn tl}
-    {XMc2a sg13_lv_nmos 3 0.13 2 tn tp tl}
-    {XMc2b sg13_lv_nmos 3 0.13 2 tn tp tl}
-    {XMc1b sg13_lv_nmos 3 0.13 2 tp tn tl}
-    {XM3a1 sg13_lv_nmos 5 0.13 2 tn xp s3}
-    {XM3b1 sg13_lv_nmos 5 0.13 2 tp xn s3}
-    {XM3b2 sg13_lv_nmos 5 0.13 2 tp xn s3}
-    {XM3a2 sg13_lv_nmos 5 0.13 2 tn xp s3}
+    {XMc1a sg13_lv_nmos 3 0.13 2 tl tn tp}
+    {XMc2a sg13_lv_nmos 3 0.13 2 tl tp tn}
+    {XMc2b sg13_lv_nmos 3 0.13 2 tl tp tn}
+    {XMc1b sg13_lv_nmos 3 0.13 2 tl tn tp}
+    {XM3a1 sg13_lv_nmos 5 0.13 2 s3 xp tn}
+    {XM3b1 sg13_lv_nmos 5 0.13 2 s3 xn tp}
+    {XM3b2 sg13_lv_nmos 5 0.13 2 s3 xn tp}
+    {XM3a2 sg13_lv_nmos 5 0.13 2 s3 xp tn}
 }]
 
 set sw {}
@@ -295,7 +309,7 @@ set rowdata(bank_n) [list n $sw]
 set rowdata(bank_pa) [list p $pa]
 set rowdata(bank_pb) [list p $pb]
 
-set order {bias_n bias_p fine_1 fine_2 fine_3 fine_4 tail ai loads core bank_n bank_pa bank_pb}
+set order {bias_n bias_p fine_1 fine_2 fine_3 fine_4 tail ai bank_n bank_pa bank_pb loads core}
 foreach r $order { set extra($r,sd) {}; set extra($r,g) {} }
 
 # The FINE reference mirrors XMgb and XMgx share one gate strap (mirror_gate)
@@ -304,7 +318,7 @@ set extra(bias_n,g) {gc}
 
 # tracks of the bank's bottom plates, below the MIM arrays
 set capnets {ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4}
-set extra(bank_pb,g) $capnets
+set extra(core,g) $capnets
 
 array set width {vdd 0.6 vss 0.6 tl 0.4 s3 0.4}
 
@@ -449,12 +463,12 @@ foreach side {p n} plate {ka kb} net {tp tn} {
             set dx [g $dx]
             rect metal5 [- $cx 1.225] [- $uy 0.5] [+ $cx 1.225] $uy
             set vy [- $uy 0.32]
-            set ty $track(bank_pb.g,$plate$bit)
+            set ty $track(core.g,$plate$bit)
             claim $dx [- $ty 0.15] [+ $vy 0.1]
             via via4 $dx $vy
             rect metal4 [- $dx 0.1] [- $ty 0.15] [+ $dx 0.1] [+ $vy 0.15]
             via via3 $dx $ty
-            lappend reach(bank_pb.g,$plate$bit) $dx
+            lappend reach(core.g,$plate$bit) $dx
             incr k
         }
     }
