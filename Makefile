@@ -7,7 +7,7 @@ PY      := $(VENV)/bin/python
 RTL     := $(sort $(wildcard rtl/*.sv))
 LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt/loop
 
-.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff layout blocks drift clean
+.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff gds layout blocks drift clean
 
 all: main
 
@@ -91,11 +91,16 @@ signoff: layout
 
 # The DCO core's layout from its Magic script. Magic writes the poly
 # resistors without EXTBlock, which the kit's decks need, so it is added after.
+# The benches simulate Magic's extraction with parallel fingers folded.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout:
+gds:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leeway_dco_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	$$PYTHON_EXE layout/extblock.py build/layout/leeway_dco_core.gds
+
+layout: gds
+	signoff extract layout/extract.toml leeway_dco_core
+	python3 layout/merge_parallel.py build/extracted/leeway_dco_core.spice spice/leeway_dco_core.spice build/extracted/leeway_dco_core.merged.spice
 
 # Block benches of the leaves (not sign-off rows): CORNER=tt|slow|fast.
 CORNER ?= tt

@@ -93,7 +93,7 @@ proc channel {name nets y} {
     set y [+ $y 0.3]
     foreach net $nets {
         set w [expr {[info exists width($net)] ? $width($net) : 0.2}]
-        set room [expr {$net in {tp tn} ? 1.0 : 0.3}]
+        set room [expr {$net in {tp tn} || $net in $::quiet ? 1.0 : 0.3}]
         set y [+ $y [+ [/ $w 2.0] [- $room 0.3]]]
         set track($name,$net) [g $y]
         set y [+ $y [+ [/ $w 2.0] $room]]
@@ -191,9 +191,6 @@ proc row {name kind devices y0} {
 set n sg13_lv_nmos
 set p sg13_lv_pmos
 
-set fine_switches {}
-foreach i {0 1 2 3} { lappend fine_switches [list XMfb${i}s $n 0.3 0.13 1 fc$i fb$i vfg] }
-for {set i 0} {$i < 15} {incr i} { lappend fine_switches [list XMfu${i}s $n 0.3 0.13 1 fuc$i fu$i vfg] }
 
 set rowdata(bias_n) [list n [concat {
     {XMen2 sg13_lv_nmos 0.3 0.13 1 enb en vss}
@@ -215,7 +212,7 @@ set rowdata(bias_n) [list n [concat {
     {XMh2z sg13_lv_nmos 0.15 0.13 1 h2 gcb2 vss}
     {XMh3z sg13_lv_nmos 0.15 0.13 1 h3 gcb3 vss}
     {XRt rppd 1 8.6 vfg vss}
-} $fine_switches]]
+}]]
 
 set rowdata(bias_p) [list p {
     {XMen1 sg13_lv_pmos 0.6 0.13 1 enb en vdd}
@@ -247,6 +244,16 @@ foreach {r first} {2 3 3 7 4 11} {
     set rowdata(fine_$r) [list p $cells]
 }
 
+# FINE switches in a row under their cells, each below its own cell so that
+# the cell's drain stays short: a long one charges to vdd while the cell is
+# off and dumps that charge into vfg when it turns on.
+proc fine_switch {name drain} { list XM${name}s sg13_lv_nmos 0.3 0.13 1 $drain $name vfg }
+set rowdata(fsw_1) [list n [list [fine_switch fb0 fc0] [fine_switch fb1 fc1] [fine_switch fb2 fc2] \
+    [fine_switch fb3 fc3] [fine_switch fu0 fuc0] [fine_switch fu1 fuc1] [fine_switch fu2 fuc2]]]
+foreach {r first} {2 3 3 7 4 11} {
+    set rowdata(fsw_$r) [list n [lmap i [list $first [+ $first 1] [+ $first 2] [+ $first 3]] {fine_switch fu$i fuc$i}]]
+}
+
 set rowdata(tail) [list n {
     {XDt1 sg13_lv_nmos 1 0.5 2 vss vss vss}
     {XMt sg13_lv_nmos 1 0.5 52 tl gc vss}
@@ -275,7 +282,7 @@ set rowdata(loads) [list p {
     {XMaf0 sg13_lv_pmos 0.35 0.75 1 xp aif0 xn}
     {XMaf1 sg13_lv_pmos 0.35 0.75 2 xp aif1 xn}
     {XMaf2 sg13_lv_pmos 0.35 0.75 4 xp aif2 xn}
-    {XMtune sg13_lv_pmos 1.6 0.26 1 xp vfg xn}
+    {XMtune sg13_lv_pmos 2.8 0.26 1 xp vfg xn}
 }]
 
 # cross-coupled pair and the active inductor's pairs, each A B B A; the tank
@@ -295,37 +302,33 @@ set rowdata(core) [list n {
     {XM3a2 sg13_lv_nmos 5 0.13 2 s3 xp tn}
 }]
 
-set sw {}
-set pa {}
-set pb {}
-foreach i {0 1 2 3 4} {
-    set units [expr {1 << $i}]
-    lappend sw [list XMk$i sg13_lv_nmos 1.5 0.13 $units ka$i cap$i kb$i]
-    lappend sw [list XMkd$i sg13_lv_nmos 0.15 0.5 $units ka$i cap$i vss]
-    lappend pa [list XMku${i}a sg13_lv_pmos 0.15 3 $units ka$i cap$i vdd]
-    lappend pb [list XMku${i}b sg13_lv_pmos 0.15 3 $units kb$i cap$i vdd]
-}
-set rowdata(bank_n) [list n $sw]
-set rowdata(bank_pa) [list p $pa]
-set rowdata(bank_pb) [list p $pb]
 
-set order {bias_n bias_p fine_1 fine_2 fine_3 fine_4 tail ai bank_n bank_pa bank_pb loads core}
+# The rows under the core stand right of the others, so that the bank band
+# above the core has room on both sides of it.
+set shift 45.0
+foreach r {tail ai loads core} { set rowdata($r) [list [lindex $rowdata($r) 0] [linsert [lindex $rowdata($r) 1] 0 [list gap $shift]]] }
+
+set order {bias_n bias_p fine_1 fsw_1 fine_2 fsw_2 fine_3 fsw_3 fine_4 fsw_4 tail ai loads core}
 foreach r $order { set extra($r,sd) {}; set extra($r,g) {} }
 
 # The FINE reference mirrors XMgb and XMgx share one gate strap (mirror_gate)
 # to ga; moving that strap to the gc track changes their gate net.
 set extra(bias_n,g) {gc}
 
-# tracks of the bank's bottom plates, below the MIM arrays
-set capnets {ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4}
-set extra(core,g) $capnets
 
 array set width {vdd 0.6 vss 0.6 tl 0.4 s3 0.4}
+
+# Bias and tuning lines keep their distance from the code lines and the
+# FINE cells' drains, whose edges otherwise kick the active inductor's bias
+# (ga) and the tuning node by megahertz for nanoseconds. On the spine they
+# stand left of the rails, the code lines right of them.
+set quiet {ga gc gx ib_ai ib_dco vfg vfp vp}
 
 set ports {vdd vss tp tn en ib_dco ib_ai aic0 aic1 cap0 cap1 cap2 cap3 cap4 aif0 aif1 aif2
     fb0 fb1 fb2 fb3 fu0 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14
     gcb0 gcb1 gcb2 gcb3}
-set local {tp tn xp xn tl s1a s1b s3 mirror_gate ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4}
+set local {tp tn xp xn tl s1a s1b s3 mirror_gate ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4
+    fc0 fc1 fc2 fc3 fuc0 fuc1 fuc2 fuc3 fuc4 fuc5 fuc6 fuc7 fuc8 fuc9 fuc10 fuc11 fuc12 fuc13 fuc14}
 
 # spine: one Metal4 column for each net that spans channels
 foreach r $order {
@@ -334,11 +337,16 @@ foreach r $order {
     foreach net [concat $below $extra($r,sd)] { lappend chans($net) $r.sd }
     foreach net [concat $above $extra($r,g)] { lappend chans($net) $r.g }
 }
-set spine {vss vdd}
+foreach i {0 1 2 3 4} { lappend chans(cap$i) bank.g }
+set spine {}
+set switching {}
 foreach net [lsort [array names chans]] {
-    if {$net in $spine || $net in $local} continue
-    if {[llength [lsort -unique $chans($net)]] > 1 || $net in $ports} { lappend spine $net }
+    if {$net in {vss vdd} || $net in $local} continue
+    if {[llength [lsort -unique $chans($net)]] > 1 || $net in $ports} {
+        if {$net in $quiet} { lappend spine $net } else { lappend switching $net }
+    }
 }
+set spine [concat $spine {vdd vss} $switching]
 set x 0.5
 foreach net $spine {
     set w [expr {$net in {vss vdd} ? 1.0 : 0.2}]
@@ -351,6 +359,20 @@ set xrow [g [+ $x 1.5]]
 set y 0.0
 foreach r $order {
     lassign $rowdata($r) kind devices
+    if {[string match fsw_* $r]} {
+        # each switch under the centre of its cell
+        set x [+ $xrow [+ $ring 0.34]]
+        set placed {}
+        foreach dev $devices {
+            select cell [string range [lindex $dev 0] 0 end-1]c
+            lassign [box values] cx1 cy1 cx2
+            select clear
+            set gap [expr {max(0.0, ($cx1 + $cx2) / 2.0 - 0.4 - $x)}]
+            lappend placed [list gap [g $gap]] $dev
+            set x [+ $x [+ $gap 1.41]]
+        }
+        set devices $placed
+    }
     set y [row $r $kind $devices $y]
 }
 set captop $y
@@ -385,6 +407,205 @@ proc jumper {net x} {
         lappend ::reach([lindex [split [lindex $t 0] ,] 0],$net) $x
     }
 }
+
+# bank band
+# The bank's switches, pull-downs and pull-ups sit in a band between the core
+# and the MIM arrays, so that each bit's inner nodes (ka on the tp side, kb on
+# the tn side) stay short: every femtofarad there shrinks the CAP step. The
+# rails and the cap lines run below the band, the inner nodes on Metal3
+# levels above it, right under the MIM arrays, the smaller bits nearest. Switches in the middle,
+# pull-downs and ka pull-ups to the left, kb pull-ups to the right. A stack
+# is {name model w l m drain gate source}: m copies one above another.
+select cell XMc1a
+set left [lindex [box values] 0]
+select cell XMc1b
+set xc [g [/ [+ $left [lindex [box values] 2]] 2.0]]
+select clear
+
+set ybank [channel bank.s {vss vdd} $captop]
+set ybank [channel bank.g {cap0 cap1 cap2 cap3 cap4} $ybank]
+set ydev [g [+ $ybank 1.4]]
+set bandtop [+ $ydev 13.6]
+set level_y [+ $bandtop 1.6]
+foreach net {ka0 kb0 ka1 kb1 ka2 kb2 ka3 kb3 ka4 kb4} {
+    set level($net) [g $level_y]
+    set level_y [+ $level_y 0.8]
+}
+
+proc stack {dev x y} {
+    lassign $dev name model w l m
+    box $x $y $x $y
+    magic::gencell sg13g2::$model $name w $w l $l nf 1 m $m guard 0 viasrc 0 viadrn 0 \
+        topc 1 botc 0 viagate 0 gate_to_polycont [expr {$w < 0.3 ? 0.5 : 0.36}]
+    select cell $name
+    move to $x $y
+    select cell $name
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+# contact points of a stack's terminal, one a copy
+proc contacts_of {name terminal m} {
+    set out {}
+    for {set k 0} {$k < $m} {incr k} {
+        lappend out [spot $name/[expr {$m == 1 ? $terminal : "$terminal$k"}]]
+    }
+    return $out
+}
+
+# a Metal1 column between y1 and y2 with vias up to Metal3 at y
+proc column_m3 {x y1 y2 y} {
+    rect metal1 [- $x 0.1] [expr {min($y1, $y - 0.25)}] [+ $x 0.1] [expr {max($y2, $y + 0.25)}]
+    rect metal1 [- $x 0.15] [- $y 0.25] [+ $x 0.15] [+ $y 0.25]
+    rect m2contact [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+    rect metal2 [- $x 0.15] [- $y 0.28] [+ $x 0.15] [+ $y 0.28]
+    rect m3contact [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+}
+
+# Place a group of stacks from x rightwards and return the right edge. Drains
+# and sources join on Metal1 columns just outside each stack, clear of the
+# gate straps; the gates join on a column down the middle.
+set stack_gap 1.4
+proc stack_group {stacks x} {
+    global ydev level track reach stack_gap
+    foreach dev $stacks {
+        lassign $dev name model w l m d gate s
+        # tops level with the band's top, so the drains' columns stay short
+        set bb [stack $dev $x [g [- $::bandtop [+ 1.45 [* 1.65 [- $m 1]]]]]]
+        lassign $bb bx1 by1 bx2 by2
+        set xl [- $bx1 0.35]
+        set xr [+ $bx2 0.35]
+        set ys {}
+        foreach c [contacts_of $name D $m] {
+            lassign $c cx cy
+            rect metal1 [- $xl 0.1] [- $cy 0.1] [+ $cx 0.1] [+ $cy 0.1]
+            lappend ys $cy
+        }
+        column_m3 $xl [- [tcl::mathfunc::min {*}$ys] 0.1] [tcl::mathfunc::max {*}$ys] $level($d)
+        lappend reach(level,$d) $xl
+        set ys {}
+        foreach c [contacts_of $name S $m] {
+            lassign $c cx cy
+            rect metal1 [- $cx 0.1] [- $cy 0.1] [+ $xr 0.1] [+ $cy 0.1]
+            lappend ys $cy
+        }
+        column_m3 $xr [tcl::mathfunc::min {*}$ys] [+ [tcl::mathfunc::max {*}$ys] 0.1] $track(bank.s,$s)
+        lappend reach(bank.s,$s) $xr
+        set gx [g [/ [+ $bx1 $bx2] 2.0]]
+        set gys [lmap c [contacts_of $name G $m] {lindex $c 1}]
+        column_m3 $gx [tcl::mathfunc::min {*}$gys] [tcl::mathfunc::max {*}$gys] $track(bank.g,$gate)
+        lappend reach(bank.g,$gate) $gx
+        set x [+ $bx2 $stack_gap]
+    }
+    return [- $x $stack_gap]
+}
+
+# a tie block on the band's full height, joined to its rail below
+proc tie {kind x} {
+    global ydev bandtop track reach
+    set layer [expr {$kind eq "p" ? "nsubstratencontact" : "psubstratepcontact"}]
+    set net [expr {$kind eq "p" ? "vdd" : "vss"}]
+    rect $layer $x $ydev [+ $x 0.34] $bandtop
+    column_m3 [+ $x 0.17] $ydev $bandtop $track(bank.s,$net)
+    lappend reach(bank.s,$net) [+ $x 0.17]
+}
+
+set n sg13_lv_nmos
+set p sg13_lv_pmos
+
+# switches at the band's top, gates down, drains (ka) and sources (kb)
+# strapped above on Metal2
+set sw_widths 0
+foreach i {0 1 2 3 4} { set sw_widths [+ $sw_widths [* 0.51 [expr {1 << $i}]] 2.3] }
+set x [g [- $xc [/ $sw_widths 2.0]]]
+set sw_left $x
+set ysw [g [- $bandtop 2.05]]
+tie n [- $x 1.2]
+foreach i {0 1 2 3 4} {
+    set nf [expr {1 << $i}]
+    box $x $ysw $x $ysw
+    magic::gencell sg13g2::$n XMk$i w 1.5 l 0.13 nf $nf guard 0 conn_gates 1 topc 0 botc 1 \
+        viasrc 0 viadrn 0 viagate 0
+    select cell XMk$i
+    move to $x $ysw
+    select cell XMk$i
+    set bb [box values]
+    select clear
+    if {$nf == 1} {
+        lassign [spot XMk$i/D] x0 yd
+        set x1 [lindex [spot XMk$i/S] 0]
+    } else {
+        lassign [spot XMk$i/D0] x0 yd
+        set x1 [lindex [spot XMk$i/S1] 0]
+    }
+    set yD [+ [lindex $bb 3] 0.5]
+    set yS [+ [lindex $bb 3] 1.2]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [+ $x0 [* $k [- $x1 $x0]]]
+        set yk [expr {$k % 2 ? $yS : $yD}]
+        rect metal1 [- $xk 0.08] $yd [+ $xk 0.08] [+ $yk 0.15]
+        rect m2contact [- $xk 0.1] [- $yk 0.1] [+ $xk 0.1] [+ $yk 0.1]
+        rect metal1 [- $xk 0.15] [- $yk 0.15] [+ $xk 0.15] [+ $yk 0.15]
+    }
+    set xlast [+ $x0 [* $nf [- $x1 $x0]]]
+    # ka: drain strap, then up on Metal2 at its left end
+    set xa [- $x0 0.6]
+    rect metal2 [- $xa 0.1] [- $yD 0.15] [+ $xlast 0.15] [+ $yD 0.15]
+    rect metal2 [- $xa 0.1] $yD [+ $xa 0.1] [+ $level(ka$i) 0.15]
+    via m3contact $xa $level(ka$i)
+    lappend reach(level,ka$i) $xa
+    # kb: source strap, then up at its right end
+    set xb [+ $xlast 0.6]
+    rect metal2 [- $x1 0.15] [- $yS 0.15] [+ $xb 0.1] [+ $yS 0.15]
+    rect metal2 [- $xb 0.1] $yS [+ $xb 0.1] [+ $level(kb$i) 0.15]
+    via m3contact $xb $level(kb$i)
+    lappend reach(level,kb$i) $xb
+    lassign [spot XMk$i/G] gx gy
+    column_m3 $gx $gy $gy $track(bank.g,cap$i)
+    lappend reach(bank.g,cap$i) $gx
+    set x [g [+ [lindex $bb 2] 2.3]]
+}
+set sw_right [- $x 2.3]
+tie n [+ $sw_right 0.9]
+
+# pull-downs, left of the switches
+set pd {}
+foreach {i part m} {4 _1 8 4 _2 8 3 "" 8 2 "" 4 1 "" 2 0 "" 1} {
+    lappend pd [list XMkd$i$part $n 0.15 0.5 $m ka$i cap$i vss]
+}
+set pd_width [+ [* 6 1.24] [* 5 $stack_gap]]
+set x [g [- $sw_left [+ 2.2 $pd_width]]]
+tie n [- $x 1.2]
+set pd_left $x
+stack_group $pd $x
+
+# ka pull-ups in their well, left of the pull-downs
+set pua {}
+set pub {}
+foreach {i part m} {4 _1 8 4 _2 8 3 "" 8 2 "" 4 1 "" 2 0 "" 1} {
+    lappend pua [list XMku${i}a$part $p 0.15 3 $m ka$i cap$i vdd]
+}
+foreach {i part m} {0 "" 1 1 "" 2 2 "" 4 3 "" 8 4 _1 8 4 _2 8} {
+    lappend pub [list XMku${i}b$part $p 0.15 3 $m kb$i cap$i vdd]
+}
+set pu_width [+ [* 6 4.36] [* 5 $stack_gap]]
+set x [g [- $pd_left [+ 4.0 $pu_width]]]
+set pua_left $x
+tie p [- $x 1.2]
+set x [stack_group $pua $x]
+tie p [+ $x 0.9]
+rect nwell [- $pua_left 2.0] [- $ydev 0.8] [+ $x 2.0] [+ $bandtop 0.8]
+
+# kb pull-ups in theirs, right of the switches
+set x [g [+ $sw_right 4.5]]
+set pub_left $x
+tie p [- $x 1.2]
+set x [stack_group $pub $x]
+tie p [+ $x 0.9]
+rect nwell [- $pub_left 2.0] [- $ydev 0.8] [+ $x 2.0] [+ $bandtop 0.8]
+
+set captop [+ $level_y 0.4]
 
 # spine columns
 foreach net $spine {
@@ -422,10 +643,11 @@ proc tower {net x y} {
     via via6 $x $y 0.95
     foreach chan {core.sd core.g} { lappend ::reach($chan,$net) $x }
 }
-set strapx(tp) [- $xc 3.0]
-set strapx(tn) [+ $xc 3.0]
+set strapx(tp) [- $xc 5.0]
+set strapx(tn) [+ $xc 5.0]
 foreach net {tp tn} {
-    foreach chan {core.sd core.g} { tower $net $strapx($net) $track($chan,$net) }
+    jumper $net $strapx($net)
+    tower $net $strapx($net) $track(core.g,$net)
 }
 
 # MIM bank: 4 x 8 units a side, mirrored about the core's centre; bit 4
@@ -458,17 +680,17 @@ foreach side {p n} plate {ka kb} net {tp tn} {
             }
             # bottom plate down to its track
             set uy [g [+ $capy0 [* $r1 $capy]]]
-            set dx [expr {[llength $segments] > 1 ? $cx - 0.75 + 0.5 * $k : $cx}]
-            if {$side eq "n"} { set dx [expr {[llength $segments] > 1 ? $cx + 0.75 - 0.5 * $k : $cx}] }
+            set dx [expr {[llength $segments] > 1 ? $cx - 1.0 + 1.0 * $k : $cx}]
+            if {$side eq "n"} { set dx [expr {[llength $segments] > 1 ? $cx + 1.0 - 1.0 * $k : $cx}] }
             set dx [g $dx]
             rect metal5 [- $cx 1.225] [- $uy 0.5] [+ $cx 1.225] $uy
             set vy [- $uy 0.32]
-            set ty $track(core.g,$plate$bit)
+            set ty $level($plate$bit)
             claim $dx [- $ty 0.15] [+ $vy 0.1]
             via via4 $dx $vy
             rect metal4 [- $dx 0.1] [- $ty 0.15] [+ $dx 0.1] [+ $vy 0.15]
             via via3 $dx $ty
-            lappend reach(core.g,$plate$bit) $dx
+            lappend reach(level,$plate$bit) $dx
             incr k
         }
     }
@@ -494,7 +716,17 @@ foreach side {p n} plate {ka kb} net {tp tn} {
 # local nets: one Metal4 jumper each, near their devices
 foreach net {xp xn} { jumper $net [lindex $reach(core.g,$net) 0] }
 foreach net {tl s1a s1b s3} { jumper $net [+ [lindex $reach(core.sd,$net) 0] 0.25] }
-foreach net {ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4} { jumper $net [lindex $reach(bank_n.sd,$net) 0] }
+
+# the bank's inner nodes on Metal3 levels under the band
+foreach net [array names level] {
+    set xs [lsort -real $reach(level,$net)]
+    rect metal3 [- [lindex $xs 0] 0.15] [- $level($net) 0.1] [+ [lindex $xs end] 0.15] [+ $level($net) 0.1]
+}
+
+foreach net {fc0 fc1 fc2 fc3 fuc0 fuc1 fuc2 fuc3 fuc4 fuc5 fuc6 fuc7 fuc8 fuc9 fuc10 fuc11 fuc12 fuc13 fuc14} {
+    set chan [lindex [lsearch -all -inline [array names reach] fsw_*.sd,$net] 0]
+    jumper $net [lindex $reach($chan) 0]
+}
 
 # gate strap of XMgb and XMgx: mirror_gate to ga (to gc when that change comes)
 proc strap {from to} {

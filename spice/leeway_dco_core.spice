@@ -45,7 +45,7 @@ XMaf1 xp aif1 xn vdd sg13_lv_pmos w=0.35u l=0.75u m=2    ; 2 units
 XMaf2 xp aif2 xn vdd sg13_lv_pmos w=0.35u l=0.75u m=4    ; 4 units
 
 * FINE tuning device
-XMtune xp vfg xn vdd sg13_lv_pmos w=1.6u l=0.26u         ; FINE's conductance at x, triode over vfg = 0 ... 0.4 V; short L for conductance per gate area
+XMtune xp vfg xn vdd sg13_lv_pmos w=2.8u l=0.26u         ; FINE's conductance at x, triode over vfg = 0 ... 0.4 V; short L for conductance per gate area; 2.8 um holds KDCO with the drawn x nodes (1.6 um gave 30 kHz/LSB at AIC 0)
 XRt vfg vss vss rppd w=1u l=8.6u                          ; ~2.3 kohm: ~0.7 mV a FINE LSB at GCB 0
 
 * FINE DAC reference and GCB
