@@ -646,7 +646,9 @@ tran $step $tstop 0 $step
 rusage all
 let vd = v(tp) - v(tn)
 meas tran ck_r20 when v(ck2c)=[expr {0.2 * $vdd}] rise=1 from=20n
-meas tran ck_r80 when v(ck2c)=[expr {0.8 * $vdd}] rise=1 from=20n
+* the 80 % point of the same edge, even when 20 ns falls inside a rise
+let tfrom = ck_r20
+meas tran ck_r80 when v(ck2c)=[expr {0.8 * $vdd}] rise=1 from=\$&tfrom
 meas tran tck when v(ck2c)=[expr {0.5 * $vdd}] rise=1 from=20n
 let tfrom = tck - 0.3e-9
 meas tran ttank when vd=0 rise=1 from=\$&tfrom

@@ -78,21 +78,18 @@ worst DNL 0.32 to 0.72 LSB (16 within 0.5) and codes 15 and 16 within
 0.497 LSB (17 within 0.3), and sample 15 stops at the bench's memory check.
 Both rows are unmet and listed in `signoff/pending`.
 
-Status of this build: every block is a transistor circuit on kit devices
-(schematic), the logic is RTL co-simulated in the loop, and the model takes
-its parameters from the blocks simulated at the same corner. Met at every
-corner: the DCO's range and band overlap, the TDC's step, the model's loop
-gain after tuning, bandwidth, peaking and cold start, the settling run's
-lock (settle), and the inlock run's count and sign. Met at tt: the whole
-transistor loop's lock, phase, power, duty and reference spur, and the
-model's agreement with it on a FINE step. The logic bench passes every case.
-Not met: the TDC's DNL under mismatch (after three recorded attempts),
-relock, temperature tracking and jitter in the model. The logic's flow and
-the DCO core's layout are not built yet. Each stands in `signoff/pending`
-with its figure and the run that gave it. The DCO's drift at fixed codes,
-several times its budget, is behind the relock and tracking misses. A bias
-that meets the drift budget was built and not taken, because the model's
-cold start at fast then missed its lock (see the failure notes).
+Status of this build: every block is a transistor circuit on kit devices,
+the DCO core is drawn (Magic, from the kit's device generators) and every
+bench simulates its extracted netlist, while the other blocks stay
+schematics with estimated wire loads. The logic is RTL co-simulated in the
+loop, and the model takes its parameters from the blocks simulated at the
+same corner. The DCO core's own configuration passes DRC, LVS and its swing
+row at every corner. Not met: the TDC's DNL under mismatch (after three
+recorded attempts), relock, temperature tracking and jitter in the model.
+The logic's flow is not built yet. Each stands in `signoff/pending` with its
+figure and the run that gave it. The DCO's drift at fixed codes, several
+times its budget, is behind the relock and tracking misses (see the failure
+notes).
 
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `doc/plots/lock_transient.png` and
@@ -114,7 +111,7 @@ under `build/`) and runs the loop through the sign-off's bench runner (about
 configuration in `signoff/`: the PLL's (the dco, tdc, model, settle and
 inlock benches at tt, slow and fast, the TDC also over 30 mismatch samples at
 tt, the 40-cycle loop at tt and the logic bench once) and the DCO core's
-(its swing deck at each corner). The sign-off serves its runs
+(DRC, LVS, and its swing deck on the extracted core at each corner). The sign-off serves its runs
 in the order of the specification's rows; the Makefile starts 40 runs
 at once (`-j 40`, `SIGNOFF_JOBS`, of 47 runs), the two whole-loop runs at tt (loop, and
 inlock with its FINE step) at normal priority and every other run at the
@@ -135,13 +132,18 @@ codes).
 - ngspice (45, with XSPICE d_cosim and the Icarus bridge ivlng);
 - OpenVAF (the model's Verilog-A DCO and dividers);
 - Icarus Verilog (the logic in d_cosim and the RTL benches); Verilator lints;
+- Magic (the DCO core's layout script and its extraction) and KLayout's
+  Python module (`$PYTHON_EXE`, for the resistor marker and the layout
+  picture); the sign-off runs the kit's KLayout DRC deck and Netgen;
 - `signoff`, the project's sign-off command. Only its last line
   `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that all that fails is
   on the pending list, `signoff/pending`.
 
 ## Layout
 
-`spice/` blocks (one hand-written subcircuit each), `rtl/` logic, `model/`
+`spice/` blocks (one hand-written subcircuit each), `layout/` the DCO
+core's Magic script and the steps that turn its GDS into the simulated
+netlist (`make layout`), `rtl/` logic, `model/`
 behavioural loop, `benches/` Tcl drivers of plain ngspice decks, `signoff/`
 the sign-off configuration (the locked limits and the project's benches) and
 the pending list, `doc/` design notes (`design.md`, `logic.md`), the review

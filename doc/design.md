@@ -142,3 +142,60 @@ sequences and register map are in its own notes, `doc/logic.md`.
   three and then prints their figures in the usual order, so a corner takes
   its longest fit plus the model's runs on the clock: 812 s at tt against
   1,316 s with the fits one after another, with the same figures.
+
+## DCO core layout
+
+The DCO core is drawn by one Magic script, `layout/leeway_dco_core.tcl`,
+from the kit's device generators; the coil stays a pi model outside the
+cell. `make layout` runs the script, adds the EXTBlock marker over the two
+poly resistors (Magic writes them without it), has Magic extract the GDS
+with capacitance (`layout/extract.toml` names it for `signoff extract`),
+and folds each device's parallel fingers back into one instance with m
+(`layout/merge_parallel.py`). The folded netlist is what every bench
+simulates; it keeps the schematic's device names, so noise keys and probes
+read as before, and it simulates about six times faster than the flat one
+(the swing deck: 46 s against 236 s, 40 s for the schematic), with the same
+swing to seven digits.
+
+Most devices stand in rows, each in its own tie ring, with sources and
+drains dropping to Metal3 tracks in the channel below a row and gates
+rising to the channel above. Nets that span rows run on a Metal4 spine at
+the left edge, where the ports are labelled. The bias and tuning lines (ga,
+gc, gx, ib_ai, ib_dco, vfg, vfp, vp) stand left of the rails on the spine
+and get a micron of room in the channels, because the code lines' edges
+otherwise kick the active inductor's bias by megahertz for nanoseconds.
+The cross-coupled pair and the active inductor's pairs share the top row,
+each A B B A, with the tank on the shared middle diffusions; tp and tn leave
+on two TopMetal2 straps to the top edge, where the coil connects.
+
+The CAP bank needs its own floorplan. The switches sit in the middle of a
+band between the core and the MIM arrays, the pull-downs and the ka
+pull-ups to their left, the kb pull-ups to their right, and each bit's
+inner nodes run on short Metal3 levels just under the arrays, the smaller
+bits nearest. With the bank in ordinary rows its inner nodes carried 15 to
+75 fF each and the CAP step fell to a third. The FINE switches sit in a row
+under their own current cells for the same reason: a long cell drain
+charges to vdd while the cell is off and dumps that charge into vfg when it
+turns on.
+
+| Net | Extracted (fF) | Former estimate (fF) |
+|---|---|---|
+| tp, tn | 42, 39 | 5 |
+| xp, xn | 37, 34 (13 of it between them) | 2 |
+| ka0 … ka4 | 6, 10, 14, 22, 34 | none (the switch's junctions only) |
+| vfg, vfp | 98, 264 | 2, 3 |
+
+The tank's extra 35 fF a side took the range down by about 5 %, so the coil
+was re-chosen at 13.9 nH (Q 11.9 at 4 GHz and 27 °C) to centre it again.
+The x nodes' wiring cut the FINE device's effect, so it is 2.8 µm wide
+instead of 1.6 µm, which brings native KDCO back into its window. The
+smaller bits still carry more wiring per unit than the larger ones, so the
+bank's major carries step about twice their share; the band overlap stays
+above 30 % with them. The extracted figures of each corner are in the
+README's table; the picture below is the cell as drawn.
+
+![DCO core layout](plots/dco_core_layout.png)
+
+*The DCO core, 170 × 309 µm (extracted layout; `make layout`, then
+`signoff run signoff/leeway_dco_core.toml`, DRC and LVS clean; drawn by
+`doc/plots/plot_layout.py`).*

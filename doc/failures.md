@@ -320,6 +320,69 @@ schematic.
 - **Open: the bench takes 13.5 to 14 core-minutes a corner** (tt 807 s, slow
   835 s), against 10. The 30 band runs and the 100 ns start-up dominate.
 
+## DCO core layout
+
+Runs are `make layout` and `signoff run signoff/leeway_dco_core.toml --only
+drc,lvs` (DRC in the kit's KLayout deck, LVS in Netgen), and the `dco` bench
+on the extracted core (`signoff sim signoff/leeway.toml dco --corner C`),
+unless named.
+
+- **Every gate failed pSD.i/pSD.j.** With a gate contact on one side only,
+  the generator's own guard ring sits 0.22 µm from the free gate end (the
+  deck asks 0.30). Fix: devices drawn without their own guard ring, and a
+  tie ring around each row 0.6 µm from the devices.
+- **Narrow devices failed M1.b and M2.b inside the generator's cell.** Their
+  gate contacts and gate strap land too close to the diffusion contacts.
+  Fix: gate_to_polycont of 0.5 µm under w = 0.3 µm and 0.36 µm above.
+- **All 62 MIM units failed MIM.h.** At 1.25 µm Magic's cap_cmim gets a
+  contact area too small for its TopVia1 rule to place a via. Fix: the
+  script widens the contact area to the whole MIM; the unit size stays,
+  which the kit's rules allow (MIM.a 1.14 µm, MIM.f 1.3 µm²).
+- **LVS found no poly resistors.** Magic writes rppd without EXTBlock
+  (111/0). Fix: `make layout` adds it over the resistor's poly.
+- **The bank's step fell to a third (3.3 MHz at fast) and the range to
+  3.53 to 3.97 GHz.** The bank's switches and pull-ups stood in rows far
+  from the MIM arrays, so each inner node ran on long Metal3 tracks beside
+  its partner and the rails: 15 fF on ka0, 75 fF on ka4 (24 fF of it to
+  kb4). An off bit then kept most of its capacitance. Fix: the switches,
+  pull-downs and pull-ups in a band right under the arrays, the inner nodes
+  on short levels, the smaller bits nearest (ka0 6 fF, ka4 34 fF); the CAP
+  step is back at 9 MHz. Open: the smaller bits still carry more wiring per
+  unit, so the major carries step about twice their share.
+- **The first drawn core ran 5 % slow.** The tank's wiring adds about 35 fF
+  a side over the schematic's 5 fF estimate (the pair's and gm3's shared
+  diffusions, their tracks beside tl and s3, the MIM arrays' top plates).
+  Fix: the coil re-chosen at 13.9 nH with its Q kept at 11.9 (27 °C); the
+  range is then 3.78 to 4.30 GHz at tt, 3.79 to 4.27 at slow and 3.79 to
+  4.24 at fast.
+- **The FINE figures went wrong: a negative slope at GCB 0, and the stepped
+  windows off by megahertz.** Two causes, both dynamic (a static deck gave
+  a monotonic 46 kHz/LSB). The FINE cells' drains ran to their switches in
+  another row, 80 to 110 fF each, charged to vdd while a cell was off and
+  dumped into vfg when it turned on (vfg stepped 100 mV and took 10 ns to
+  settle). And the code lines and the cells' drains ran beside ga on the
+  spine and in the channels (21 fF from one cell's drain to ga), so every
+  code step kicked the active inductor's bias. Fix: each FINE switch in a
+  row right under its cell (its drain 8 to 10 fF), and the bias and tuning
+  lines left of the rails on the spine with a micron of room in the
+  channels (separate deck: a FINE step on the extracted core, then the
+  bench at every corner).
+- **Native KDCO fell to 30 kHz/LSB at tt.** The x nodes carry 35 fF of
+  wiring (13 fF between them) against 2 fF estimated, which cuts what the
+  FINE device's conductance does to the frequency. Fix: the FINE device
+  2.8 µm wide instead of 1.6 µm: 88.9, 81.9 and 80.0 kHz/LSB at tt, slow
+  and fast, inside each corner's window.
+- **The extracted core simulated six times slower than the schematic.**
+  Magic extracts every finger as its own device (723 instances against 112
+  lines). Fix: `layout/merge_parallel.py` folds parallel fingers of equal
+  size into one instance with m and gives it the schematic's name; the
+  swing deck reads the same swing to seven digits in 46 s instead of 236 s.
+- **The core's faults stopped being caught.** With a layout the benches
+  simulate the extracted core, and the patches touched only the schematic.
+  Fix: each circuit fault patches the schematic and the layout script alike
+  and rebuilds the layout in its copy; a layout-only fault (a missing via on
+  a bank switch) is caught by LVS.
+
 ## Dividers and retiming
 
 Runs are `CORNER=tt|slow|fast tclsh benches/div.tcl`, schematic.
