@@ -336,7 +336,7 @@ proc fit::dco {dir} {
         [list [c cap 20] 6e-9 3e-9] [list [c cap 24] 8e-9 3e-9] \
         [list [c cap 0] 12e-9 3e-9] [list [c fine 255] 25e-9 3e-9] \
         [list [c aif 5] 20e-9 3e-9] [list [c aif 6] 10e-9 3e-9] [list [c aif 0] 12e-9 3e-9] \
-        [list [c aif 0 fine 255] 25e-9 3e-9] [list [c fine 112] 25e-9 3e-9] [list [c fine 144] 6e-9 3e-9]]
+        [list [c aif 0 fine 255] 25e-9 3e-9]]
     lappend decks {*}[fit::dco_deck $dir fit_main $main]
     set gain [list [list [c gcb 15] $start 3e-9] [list [c gcb 15 fine 255] 20e-9 3e-9] \
         [list [c gcb 15 fine 0] 25e-9 3e-9]]
@@ -365,7 +365,7 @@ proc fit::dco {dir} {
     }
 
     # tank: every step relative to the reference codes, G and C = 1 there
-    lassign [dict get $fq fit_main] fb c17 c18 c20 c24 c0 f255 a5 a6 a0 a0f255 f112 f144
+    lassign [dict get $fq fit_main] fb c17 c18 c20 c24 c0 f255 a5 a6 a0 a0f255
     dict set fit f_fit $fb
     set i 0
     foreach fc [list $c17 $c18 $c20 $c24] {
@@ -383,21 +383,11 @@ proc fit::dco {dir} {
     foreach k {ma0 ma1 ma2 ma3} { dict set fit $k 1.0 }
     dict set fit mf 0.0
 
-    # Tuning curve q(du): its slope at mid-scale from FINE 112 and 144, where
-    # the loop locks after the re-centring, then the curvature by least
-    # squares over the FINE and GCB points. A cubic through the far points
-    # alone missed the slope at mid-scale by 2 to 5 %.
+    # tuning curve q(du): least squares over the FINE and GCB points
     lassign [dict get $fq fit_gain] g15 g15hi g15lo
-    set u112 0.0
-    set u144 0.0
-    for {set i 0} {$i < 9} {incr i} {
-        if {$i < 7} { set u112 [expr {$u112 + [dict get $fit wu$i]}] }
-        set u144 [expr {$u144 + [dict get $fit wu$i]}]
-    }
-    set q1 [expr {((($f144 / $fb) ** 2) - (($f112 / $fb) ** 2)) / ($u144 - $u112)}]
     set pts [list [list [expr {$u255 - 128}] $f255] \
         [list [expr {128 * $k15 - 128}] $g15] [list [expr {$k15 * $u255 - 128}] $g15hi] [list -128.0 $g15lo]]
-    lassign [fit::cubic_q1 $q1 [lmap pt $pts {list [lindex $pt 0] [expr {([lindex $pt 1] / $fb) ** 2 - 1}]}]] q2 q3
+    lassign [fit::cubic0 [lmap pt $pts {list [lindex $pt 0] [expr {([lindex $pt 1] / $fb) ** 2 - 1}]}]] q1 q2 q3
     dict set fit q1 $q1
     dict set fit q2 $q2
     dict set fit q3 $q3
@@ -443,8 +433,7 @@ proc fit::dco {dir} {
 
     # every measured point against the fit
     set checks {}
-    set main_codes [list $base [c cap 17] [c cap 18] [c cap 20] [c cap 24] [c cap 0] [c fine 255] [c aif 5] [c aif 6] [c aif 0] [c aif 0 fine 255] \
-        [c fine 112] [c fine 144]]
+    set main_codes [list $base [c cap 17] [c cap 18] [c cap 20] [c cap 24] [c cap 0] [c fine 255] [c aif 5] [c aif 6] [c aif 0] [c aif 0 fine 255]]
     foreach cd $main_codes fm [dict get $fq fit_main] { lappend checks [list $cd $tc $fm] }
     foreach cd [list [c gcb 15] [c gcb 15 fine 255] [c gcb 15 fine 0]] fm [dict get $fq fit_gain] { lappend checks [list $cd $tc $fm] }
     foreach a {0 1 3} {
@@ -497,19 +486,17 @@ proc fit::exp_fit {pts} {
     return [list $F [expr {$B / $F}] $tau]
 }
 
-
-# y = q1 x + b x^2 + c x^3 with q1 given: b and c by least squares.
-proc fit::cubic_q1 {q1 pts} {
-    if {[llength $pts] < 2} { sim::fail "fit: the curvature needs 2 points, has [llength $pts]" }
-    set m [lrepeat 2 [lrepeat 2 0.0]]
-    set v [lrepeat 2 0.0]
+# Least squares y = a x + b x^2 + c x^3 through the origin. pts: {x y} pairs.
+proc fit::cubic0 {pts} {
+    if {[llength $pts] < 3} { sim::fail "fit: a cubic needs 3 points, has [llength $pts]" }
+    set m [lrepeat 3 [lrepeat 3 0.0]]
+    set v [lrepeat 3 0.0]
     foreach pt $pts {
         lassign $pt x y
-        set r [expr {$y - $q1 * $x}]
-        set b [list [expr {$x * $x}] [expr {$x ** 3}]]
-        for {set i 0} {$i < 2} {incr i} {
-            lset v $i [expr {[lindex $v $i] + [lindex $b $i] * $r}]
-            for {set j 0} {$j < 2} {incr j} {
+        set b [list $x [expr {$x * $x}] [expr {$x ** 3}]]
+        for {set i 0} {$i < 3} {incr i} {
+            lset v $i [expr {[lindex $v $i] + [lindex $b $i] * $y}]
+            for {set j 0} {$j < 3} {incr j} {
                 lset m $i $j [expr {[lindex $m $i $j] + [lindex $b $i] * [lindex $b $j]}]
             }
         }

@@ -11,14 +11,14 @@ proc check {cond what} {
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 proc sim::fail {msg} { error $msg }
 
-# a cubic through the origin with its slope given, from four points in either order
+# a cubic through the origin, from five points in either order
 set pts {}
-foreach x {-128 60 127 300} { lappend pts [list $x [expr {2e-5 * $x - 3e-9 * $x * $x + 1e-11 * $x ** 3}]] }
-lassign [fit::cubic_q1 2e-5 $pts] b c
-check {[near $b -3e-9 1e-15] && [near $c 1e-11 1e-17]} "curvature recovered with the slope given ($b $c)"
-lassign [fit::cubic_q1 2e-5 [lreverse $pts]] b2 c2
-check {[near $b2 $b 1e-18] && [near $c2 $c 1e-20]} "same curvature with the points reversed"
-check {[catch {fit::cubic_q1 2e-5 {{1 1}}}]} "one point does not make a curvature"
+foreach x {-128 -40 60 127 300} { lappend pts [list $x [expr {2e-5 * $x - 3e-9 * $x * $x + 1e-11 * $x ** 3}]] }
+lassign [fit::cubic0 $pts] a b c
+check {[near $a 2e-5 1e-12] && [near $b -3e-9 1e-15] && [near $c 1e-11 1e-17]} "cubic coefficients recovered ($a $b $c)"
+lassign [fit::cubic0 [lreverse $pts]] a2 b2 c2
+check {[near $a2 $a 1e-15] && [near $c2 $c 1e-20]} "same cubic with the points reversed"
+check {[catch {fit::cubic0 {{1 1} {2 2}}}]} "two points do not make a cubic"
 
 # the drift through 27 C and two other temperatures
 lassign [fit::quad0 {{-67 -0.0122} {98 -0.0113}}] d1 d2
