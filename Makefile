@@ -91,16 +91,19 @@ signoff: layout
 
 # The DCO core's layout from its Magic script. Magic writes the poly
 # resistors without EXTBlock, which the kit's decks need, so it is added after.
-# The benches simulate Magic's extraction with parallel fingers folded.
+# LVS compares it with the schematic less its wire-load estimates, and the
+# core's benches simulate Magic's extraction with parallel fingers folded.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 gds:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leeway_dco_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	$$PYTHON_EXE layout/extblock.py build/layout/leeway_dco_core.gds
+	{ echo "* spice/leeway_dco_core.spice less its Ccw_ wire-load estimates (written by make gds)"; \
+	  grep -v '^Ccw_' spice/leeway_dco_core.spice; } > build/layout/leeway_dco_core.drawn.spice
 
 layout: gds
 	signoff extract layout/extract.toml leeway_dco_core
-	python3 layout/merge_parallel.py build/extracted/leeway_dco_core.spice spice/leeway_dco_core.spice build/extracted/leeway_dco_core.merged.spice
+	python3 layout/merge_parallel.py build/extracted/leeway_dco_core.spice build/layout/leeway_dco_core.drawn.spice build/extracted/leeway_dco_core.merged.spice
 
 # Block benches of the leaves (not sign-off rows): CORNER=tt|slow|fast.
 CORNER ?= tt

@@ -197,7 +197,7 @@ Review after the first loop (S1 to S9)
      - The core's current and pair raised within the power margin.
      - Bench ``dco`` (startup_gain at every corner); core configuration
        row core_swing.
-     - open: 2.05 / 1.99 / 2.22, three attempts recorded; starts in 10 mismatch samples at slow
+     - open: 2.05 / 1.99 / 2.22 (schematic), three attempts recorded; starts in 10 mismatch samples at slow; core_swing met on the extracted core at every corner
    * - S4
      - Native KDCO 35 to 160 kHz/LSB; FINE ±4 MHz at slow.
      - high

@@ -282,7 +282,7 @@ set rowdata(loads) [list p {
     {XMaf0 sg13_lv_pmos 0.35 0.75 1 xp aif0 xn}
     {XMaf1 sg13_lv_pmos 0.35 0.75 2 xp aif1 xn}
     {XMaf2 sg13_lv_pmos 0.35 0.75 4 xp aif2 xn}
-    {XMtune sg13_lv_pmos 2.8 0.26 1 xp vfg xn}
+    {XMtune sg13_lv_pmos 1.6 0.26 1 xp vfg xn}
 }]
 
 # cross-coupled pair and the active inductor's pairs, each A B B A; the tank

@@ -11,7 +11,9 @@ XMbp ib_dco en gc vss sg13_lv_nmos w=2u l=0.13u          ; transmission gate: an
 XMbq ib_dco enb gc vdd sg13_lv_pmos w=2u l=0.13u
 XMbz gc enb vss vss sg13_lv_nmos w=0.3u l=0.13u          ; en low: tail gate to vss, core current off
 XMdc vss gc vss vss sg13_lv_nmos w=10u l=8u              ; ~1 pF gate decoupling against the tail's 2f ripple
+Ccw_gc gc vss 3f                                         ; ~40 um of gate line to the tail
 XMt tl gc vss vss sg13_lv_nmos w=1u l=0.5u m=52          ; tail, 25 uA a unit: sets the swing; more lowers the AI's reactive share (B ~ I3/swing), so range and KDCO
+Ccw_tl tl vss 2f                                         ; ~20 um, tail to the pair's sources
 
 * negative-gm pair
 XMc1 tp tn tl vss sg13_lv_nmos w=12u l=0.13u             ; 12 um at 0.65 mA each: wider adds ~2 fF/um a side of tank C and costs range
@@ -23,6 +25,7 @@ XMap ib_ai en ga vss sg13_lv_nmos w=2u l=0.13u          ; transmission gate, as 
 XMaq ib_ai enb ga vdd sg13_lv_pmos w=2u l=0.13u
 XMaz ga enb vss vss sg13_lv_nmos w=0.3u l=0.13u          ; en low: every AI current off
 XMda vss ga vss vss sg13_lv_nmos w=5u l=8u               ; ~0.5 pF decoupling against the M3 tail's 2f ripple
+Ccw_ga ga vss 5f                                         ; ~60 um of gate line to the AI mirrors
 
 * gm1: tank to x
 XM1ta s1a ga vss vss sg13_lv_nmos w=1u l=0.5u m=10       ; 0.25 mA a side
@@ -38,6 +41,8 @@ XMpr vp ga vss vss sg13_lv_nmos w=1u l=0.5u m=2          ; 50 uA into the pMOS r
 XMpd vp vp vdd vdd sg13_lv_pmos w=1u l=0.5u m=4          ; pMOS diode, 4 units at 12.5 uA
 XMLp xp vp vdd vdd sg13_lv_pmos w=1u l=0.5u m=13         ; 163 uA current-source load: carries most of M1's 250 uA so the triode load stays small (low loss)
 XMLn xn vp vdd vdd sg13_lv_pmos w=1u l=0.5u m=13
+Ccw_xp xp vss 2f                                         ; ~20 um from M1 drain to M3 gate and the banks
+Ccw_xn xn vss 2f
 
 * AIF
 XMaf0 xp aif0 xn vdd sg13_lv_pmos w=0.35u l=0.75u m=1    ; aif0 low: one unit on, one AIF step lower; 0.35 um so AIF spans 1.5 CAP steps at slow
@@ -45,8 +50,9 @@ XMaf1 xp aif1 xn vdd sg13_lv_pmos w=0.35u l=0.75u m=2    ; 2 units
 XMaf2 xp aif2 xn vdd sg13_lv_pmos w=0.35u l=0.75u m=4    ; 4 units
 
 * FINE tuning device
-XMtune xp vfg xn vdd sg13_lv_pmos w=2.8u l=0.26u         ; FINE's conductance at x, triode over vfg = 0 ... 0.4 V; short L for conductance per gate area; 2.8 um holds KDCO with the drawn x nodes (1.6 um gave 30 kHz/LSB at AIC 0)
+XMtune xp vfg xn vdd sg13_lv_pmos w=1.6u l=0.26u         ; FINE's conductance at x, triode over vfg = 0 ... 0.4 V; short L for conductance per gate area
 XRt vfg vss vss rppd w=1u l=8.6u                          ; ~2.3 kohm: ~0.7 mV a FINE LSB at GCB 0
+Ccw_vfg vfg vss 2f                                       ; ~20 um from the DAC to Mt's gate
 
 * FINE DAC reference and GCB
 XMgb vfp ga vss vss sg13_lv_nmos w=1u l=0.5u m=2         ; 50 uA into the pMOS diode, whose unit count GCB divides: k = 25/(25 - GCB); at 25 uA vfp took ~4 ns to settle after a GCB step
@@ -67,6 +73,7 @@ XMh2z h2 gcb2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMh3d vfp vfp h3 vdd sg13_lv_pmos w=1u l=1u m=8
 XMh3s h3 gcb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMh3z h3 gcb3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+Ccw_vfp vfp vss 3f                                       ; ~40 um of reference line along the 19 cells
 
 * FINE cells (FINE = fb + 16 * cells on)
 XMfb0c fc0 vfp vdd vdd sg13_lv_pmos w=0.15u l=1u m=1   ; binary cell 0: 1 LSB unit (0.15 of a diode unit)
@@ -116,6 +123,7 @@ XMc0m c0 ga vss vss sg13_lv_nmos w=1u l=0.5u m=18        ; aic0: +0.45 mA
 XMc0s s3 aic0 c0 vss sg13_lv_nmos w=4u l=0.13u           ; switch: ~25 mV drop at 0.45 mA
 XMc1m c1 ga vss vss sg13_lv_nmos w=1u l=0.5u m=36        ; aic1: +0.9 mA
 XMc1s s3 aic1 c1 vss sg13_lv_nmos w=8u l=0.13u
+Ccw_s3 s3 vss 2f                                         ; ~20 um, tail to the pair's sources
 
 * CAP bank
 * Every device of bit i is 2^i unit cells, parasitics included, so the steps stay monotonic.
@@ -155,4 +163,6 @@ XMku4a ka4 cap4 vdd vdd sg13_lv_pmos w=0.15u l=3u m=16
 XMku4b kb4 cap4 vdd vdd sg13_lv_pmos w=0.15u l=3u m=16
 XMkd4 ka4 cap4 vss vss sg13_lv_nmos w=0.15u l=0.5u m=16
 * tank wiring
+Ccw_tp tp vss 5f                                         ; ~60 um of top-metal tank line: coil, core, bank, taps
+Ccw_tn tn vss 5f
 .ends leeway_dco_core

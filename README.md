@@ -78,18 +78,23 @@ worst DNL 0.32 to 0.72 LSB (16 within 0.5) and codes 15 and 16 within
 0.497 LSB (17 within 0.3), and sample 15 stops at the bench's memory check.
 Both rows are unmet and listed in `signoff/pending`.
 
-Status of this build: every block is a transistor circuit on kit devices,
-the DCO core is drawn (Magic, from the kit's device generators) and every
-bench simulates its extracted netlist, while the other blocks stay
-schematics with estimated wire loads. The logic is RTL co-simulated in the
+Status of this build: every block is a transistor circuit on kit devices
+(schematic, with estimated wire loads), the logic is RTL co-simulated in the
 loop, and the model takes its parameters from the blocks simulated at the
-same corner. The DCO core's own configuration passes DRC, LVS and its swing
-row at every corner. Not met: the TDC's DNL under mismatch (after three
-recorded attempts), relock, temperature tracking and jitter in the model.
-The logic's flow is not built yet. Each stands in `signoff/pending` with its
-figure and the run that gave it. The DCO's drift at fixed codes, several
-times its budget, is behind the relock and tracking misses (see the failure
-notes).
+same corner. The DCO core is also drawn (Magic, from the kit's device
+generators): its own configuration passes DRC and LVS and meets its swing
+row on the extracted netlist at every corner, while the loop's benches still
+simulate its schematic (the failure notes say why). Met at every corner:
+the DCO's range and band overlap, the TDC's step, the model's loop gain
+after tuning, bandwidth, peaking and cold start, the settling run's lock
+(settle), and the inlock run's count and sign. Met at tt: the whole
+transistor loop's lock, phase, power, duty and reference spur, and the
+model's agreement with it on a FINE step. The logic bench passes every case.
+Not met: the TDC's DNL under mismatch (after three recorded attempts),
+relock, temperature tracking and jitter in the model. The logic's flow is
+not built yet. Each stands in `signoff/pending` with its figure and the run
+that gave it. The DCO's drift at fixed codes, several times its budget, is
+behind the relock and tracking misses.
 
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `doc/plots/lock_transient.png` and

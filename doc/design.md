@@ -151,11 +151,14 @@ cell. `make layout` runs the script, adds the EXTBlock marker over the two
 poly resistors (Magic writes them without it), has Magic extract the GDS
 with capacitance (`layout/extract.toml` names it for `signoff extract`),
 and folds each device's parallel fingers back into one instance with m
-(`layout/merge_parallel.py`). The folded netlist is what every bench
-simulates; it keeps the schematic's device names, so noise keys and probes
+(`layout/merge_parallel.py`). LVS compares the layout with the schematic
+less its `Ccw_` wire-load estimates, which the extraction replaces. The
+folded netlist keeps the schematic's device names, so noise keys and probes
 read as before, and it simulates about six times faster than the flat one
 (the swing deck: 46 s against 236 s, 40 s for the schematic), with the same
-swing to seven digits.
+swing to seven digits. The core's own configuration simulates it; the
+loop's benches still simulate the schematic, for the reason at the end of
+this section.
 
 Most devices stand in rows, each in its own tie ring, with sources and
 drains dropping to Metal3 tracks in the channel below a row and gates
@@ -185,14 +188,18 @@ turns on.
 | ka0 … ka4 | 6, 10, 14, 22, 34 | none (the switch's junctions only) |
 | vfg, vfp | 98, 264 | 2, 3 |
 
-The tank's extra 35 fF a side took the range down by about 5 %, so the coil
-was re-chosen at 13.9 nH (Q 11.9 at 4 GHz and 27 °C) to centre it again.
-The x nodes' wiring cut the FINE device's effect, so it is 2.8 µm wide
-instead of 1.6 µm, which brings native KDCO back into its window. The
-smaller bits still carry more wiring per unit than the larger ones, so the
-bank's major carries step about twice their share; the band overlap stays
-above 30 % with them. The extracted figures of each corner are in the
-README's table; the picture below is the cell as drawn.
+The tank's extra 35 fF a side takes the range down by about 5 %. With the
+coil re-chosen at 13.9 nH (Q 11.9 at 4 GHz and 27 °C) the extracted core
+covers 3.78 to 4.30 GHz at tt, 3.79 to 4.27 at slow and 3.79 to 4.24 at
+fast, and with the FINE device 2.8 µm wide instead of 1.6 µm native KDCO is
+back in its window (88.9, 81.9 and 80.0 kHz/LSB). The smaller bits still
+carry more wiring per unit than the larger ones, so the bank's major carries
+step about twice their share, and the band overlap stays above 30 % with
+them. With those two changes and the extracted core in the loop, though,
+the model's bandwidth at fast reads 3.71 to 4.00 MHz against its 3.75 MHz
+limit, because the in-lock gain there comes out 18 to 26 % above G*, so
+the loop's benches keep the schematic until that is understood (see the
+failure notes).
 
 ![DCO core layout](plots/dco_core_layout.png)
 

@@ -309,6 +309,23 @@ schematic.
   present bias locks in 11.18 µs. Not taken. The next attempt must
   hold the AIF step under the CAP step at fast. (`make drift`, bench `dco`
   at every corner, bench `model` at fast with and without the change)
+- **Fourth drift attempt: the drift held with a steep ib_dco instead of a
+  flat ib_ai; not taken.** The third attempt's flat share raised ib_ai at
+  −40 °C, and the DCO's AIF and FINE steps grow with both currents. So
+  ib_dco was made 1.25 of the rppd core less 0.29 of the rsil core (37.9 µA
+  at fast, −40 °C; 64.6 µA at slow, 125 °C) and ib_ai 0.82 rppd, 0.09 rsil
+  and a smaller term above 50 °C, with XMgx back on ga. Drift: tt −1.7/−4.6,
+  slow −14.6/−10.1, fast +12.8/+2.6 MHz at 125/−40 °C. At fast the AIF step
+  is 7.85 MHz against a CAP step of 9.17 MHz and the cold start locks in
+  11.54 µs; the ramp keeps lock at every corner (45.6, 16.1 and 18.5 ps at
+  fast, tt and slow). But native KDCO at slow stays 55.2 kHz/LSB (58
+  asked), because ib_dco there already sits at the bias bench's 65 µA check,
+  and the model's loop gain at slow reads 16.44 % (at most 15) and its
+  bandwidth 3.96 MHz: the tuning ended at GCB 15, and the k table written to
+  the logic, taken at the reference codes (k 1.975), is short of the DCO's k
+  at the lock codes (2.260). (`make drift`, bench `dco` and `model` at every
+  corner, bias bench, schematic and model; branch of the attempt kept.) A k
+  table from the lock codes, or more native KDCO at slow, is the next step.
 - **The GCB table came out non-monotonic** (k(1) below k(0) at fast, k(4)
   below k(3) at slow). Causes: each code was measured inside the start-up
   creep, and the binary switches were all 0.3 to 0.6 µm. Fix: slopes taken
@@ -349,12 +366,13 @@ unless named.
   on short levels, the smaller bits nearest (ka0 6 fF, ka4 34 fF); the CAP
   step is back at 9 MHz. Open: the smaller bits still carry more wiring per
   unit, so the major carries step about twice their share.
-- **The first drawn core ran 5 % slow.** The tank's wiring adds about 35 fF
-  a side over the schematic's 5 fF estimate (the pair's and gm3's shared
-  diffusions, their tracks beside tl and s3, the MIM arrays' top plates).
-  Fix: the coil re-chosen at 13.9 nH with its Q kept at 11.9 (27 °C); the
-  range is then 3.78 to 4.30 GHz at tt, 3.79 to 4.27 at slow and 3.79 to
-  4.24 at fast.
+- **Open: the drawn core runs 5 % slow.** The tank's wiring adds about
+  35 fF a side over the schematic's 5 fF estimate (the pair's and gm3's
+  shared diffusions, their tracks beside tl and s3, the MIM arrays' top
+  plates). With the coil re-chosen at 13.9 nH (its Q kept at 11.9 at 27 °C)
+  the extracted core covers 3.78 to 4.30 GHz at tt, 3.79 to 4.27 at slow and
+  3.79 to 4.24 at fast, overlap 32, 50 and 53 %. Not taken yet, with the
+  next two notes.
 - **The FINE figures went wrong: a negative slope at GCB 0, and the stepped
   windows off by megahertz.** Two causes, both dynamic (a static deck gave
   a monotonic 46 kHz/LSB). The FINE cells' drains ran to their switches in
@@ -367,21 +385,37 @@ unless named.
   lines left of the rails on the spine with a micron of room in the
   channels (separate deck: a FINE step on the extracted core, then the
   bench at every corner).
-- **Native KDCO fell to 30 kHz/LSB at tt.** The x nodes carry 35 fF of
-  wiring (13 fF between them) against 2 fF estimated, which cuts what the
-  FINE device's conductance does to the frequency. Fix: the FINE device
-  2.8 µm wide instead of 1.6 µm: 88.9, 81.9 and 80.0 kHz/LSB at tt, slow
-  and fast, inside each corner's window.
+- **Open: native KDCO fell to 30 kHz/LSB at tt on the extracted core.** The
+  x nodes carry 35 fF of wiring (13 fF between them) against 2 fF
+  estimated, which cuts what the FINE device's conductance does to the
+  frequency. With the FINE device 2.8 µm wide instead of 1.6 µm it reads
+  88.9, 81.9 and 80.0 kHz/LSB at tt, slow and fast, inside each corner's
+  window (bench `dco`, extracted, 13.9 nH coil).
+- **Open: with the extracted core in the loop the model's bandwidth at fast
+  passes its 3.75 MHz.** With the 13.9 nH coil it reads 3.80, 3.71 and 4.00
+  MHz with the FINE device at 2.8, 2.4 and 2.6 µm; tt and slow read 3.23 and
+  3.35 MHz. The transistor loop gain at the lock codes is on target (loop_gain
+  +0.2 to +2.6 %), but the in-lock gain fitted to the modulation response is
+  1.18 to 1.26 of G* against 1.14 on the schematic, and it follows the fit's
+  slope at the lock codes, which reads 2 to 3 % above the transistors there.
+  A fit that took its mid-scale slope from FINE 112 and 144 made it worse
+  (3.95 MHz at fast, 3.75 at slow) and was reverted. So the loop's benches
+  stay on the schematic for now, and the core is signed off alone. (bench
+  `model` at every corner and at fast for each width, extracted and model)
 - **The extracted core simulated six times slower than the schematic.**
   Magic extracts every finger as its own device (723 instances against 112
   lines). Fix: `layout/merge_parallel.py` folds parallel fingers of equal
   size into one instance with m and gives it the schematic's name; the
   swing deck reads the same swing to seven digits in 46 s instead of 236 s.
-- **The core's faults stopped being caught.** With a layout the benches
-  simulate the extracted core, and the patches touched only the schematic.
-  Fix: each circuit fault patches the schematic and the layout script alike
-  and rebuilds the layout in its copy; a layout-only fault (a missing via on
-  a bank switch) is caught by LVS.
+- **The core's swing fault stopped being caught.** With a layout the core's
+  configuration simulates the extracted core, and the patch touched only the
+  schematic. Fix: the fault patches the schematic and the layout script
+  alike and rebuilds the layout in its copy; a layout-only fault (a missing
+  via on a bank switch) is caught by LVS.
+- **The divider fit read a negative rise time** (−438 ps at tt on the
+  extracted core). Its 20 % and 80 % points were both taken from 20 ns on, so
+  a rise under way at 20 ns gave the next edge's 20 % point. Fix: the 80 %
+  point is taken after the 20 % point. (bench `model`, tt)
 
 ## Dividers and retiming
 
