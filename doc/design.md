@@ -206,3 +206,11 @@ failure notes).
 *The DCO core, 170 × 309 µm (extracted layout; `make layout`, then
 `signoff run signoff/leeway_dco_core.toml`, DRC and LVS clean; drawn by
 `doc/plots/plot_layout.py`).*
+
+On its extraction the core with its coil swings 0.985, 1.061 and 1.009 V
+peak at tt, slow and fast at the highest-frequency codes 100 ns after en
+(row core_swing, at least 0.6 V; `signoff run
+signoff/leeway_dco_core.toml` on the commit that added this section, which
+ended SIGNOFF PASS with the lock comparison not applicable outside the
+project's home). Its two faults are caught: the tail with 5 units instead
+of 52 fails core_swing, and a missing via on bit 2's bank switch fails LVS.
