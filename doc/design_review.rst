@@ -231,7 +231,7 @@ Review after the first loop (S1 to S9)
      - Benches ``settle`` and ``inlock`` at every corner; the 40-cycle run at
        tt only.
      - CI's own time, printed by ``.ci/run``.
-     - met: settle and inlock met at every corner, CI time 68 minutes (clean-clone CI run of 509d0e5)
+     - met: settle and inlock met at every corner, CI time 48 minutes (clean-clone CI run of b065b8a)
    * - S9
      - The TDC bench cost 17 core-minutes a sample; DNL up to 0.83 LSB.
      - high

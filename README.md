@@ -27,7 +27,7 @@ and wake.
 ## Results
 
 <!-- results:begin -->
-Figures of the last sign-off run (`make test in a clean clone of commit 509d0e5 (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
+Figures of the last sign-off run (`make test in a clean clone of commit b065b8a (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
 tag: what was simulated (schematic: hand-written transistor blocks with
 estimated wire loads; model: the behavioural loop, fed by the schematic
 blocks measured at the same corner). A row not met, or with
@@ -83,8 +83,10 @@ Status of this build: every block is a transistor circuit on kit devices
 loop, and the model takes its parameters from the blocks simulated at the
 same corner. The DCO core is also drawn (Magic, from the kit's device
 generators): its own configuration passes DRC and LVS and meets its swing
-row on the extracted netlist at every corner, while the loop's benches still
-simulate its schematic (the failure notes say why). Met at every corner:
+row on the extracted netlist at every corner (0.985, 1.061 and 1.009 V at
+tt, slow and fast, at least 0.6 V; SIGNOFF PASS in the same clean-clone
+run), while the loop's benches still simulate its schematic (the failure
+notes say why). Met at every corner:
 the DCO's range and band overlap, the TDC's step, the model's loop gain
 after tuning, bandwidth, peaking and cold start, the settling run's lock
 (settle), and the inlock run's count and sign. Met at tt: the whole
@@ -123,7 +125,7 @@ inlock with its FINE step) at normal priority and every other run at the
 lowest, so that the two longest keep a core each from the start (no figure
 depends on it). `.ci/run` installs the Debian packages the tests use,
 prints the pending list, calls `make test` and prints its own time. The
-clean-clone CI run of commit 509d0e5 took 68 minutes on 8 cores (CI allows
+clean-clone CI run of commit b065b8a took 48 minutes on 8 cores (CI allows
 120); its cost is the pending item `ci-time`.
 
 Longer sweeps are make targets whose results are recorded in the design

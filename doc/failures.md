@@ -396,10 +396,13 @@ unless named.
   MHz with the FINE device at 2.8, 2.4 and 2.6 µm; tt and slow read 3.23 and
   3.35 MHz. The transistor loop gain at the lock codes is on target (loop_gain
   +0.2 to +2.6 %), but the in-lock gain fitted to the modulation response is
-  1.18 to 1.26 of G* against 1.14 on the schematic, and it follows the fit's
-  slope at the lock codes, which reads 2 to 3 % above the transistors there.
-  A fit that took its mid-scale slope from FINE 112 and 144 made it worse
-  (3.95 MHz at fast, 3.75 at slow) and was reverted. So the loop's benches
+  1.18 to 1.26 of G* against 1.14 on the schematic. About 1.15 of it is the
+  dithered detector's (its middle codes, the same on the schematic at every
+  corner); the rest is where the tuning's GCB choice lands on the model's
+  DCO, whose slope at the lock codes reads 2 to 3 % above the transistors'
+  (+3 % here against −1 % on the schematic). A fit that took its mid-scale
+  slope from FINE 112 and 144 made it worse (3.95 MHz at fast, 3.75 at slow)
+  and was reverted. So the loop's benches
   stay on the schematic for now, and the core is signed off alone. (bench
   `model` at every corner and at fast for each width, extracted and model)
 - **The extracted core simulated six times slower than the schematic.**
