@@ -35,7 +35,6 @@ proc spot {name} {
 # placement
 # A device is {name model w l nf D G S}; a resistor is {name rppd w l R1 R2};
 # {gap um} leaves room. Fingers stand for the schematic's m.
-set pitch 0.5
 set rowgap 0.6
 
 proc body {kind} { expr {$kind in {p sg13_lv_pmos} ? "vdd" : "vss"} }
@@ -510,9 +509,6 @@ proc tie {kind x} {
     column_m3 [+ $x 0.17] $ydev $bandtop $track(bank.s,$net)
     lappend reach(bank.s,$net) [+ $x 0.17]
 }
-
-set n sg13_lv_nmos
-set p sg13_lv_pmos
 
 # switches at the band's top, gates down, drains (ka) and sources (kb)
 # strapped above on Metal2

@@ -1,14 +1,10 @@
-"""The DCO core's drawn layout as a PNG, with its caption.
-
-Usage: $PYTHON_EXE doc/plots/plot_layout.py GDS PNG RUN_NAME
-RUN_NAME names the run that made the GDS and checked it; " | " breaks it
-into lines.
-"""
+"""The DCO core's drawn layout as a PNG, captioned with the run that made it."""
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
+# the run's name may hold " | " to break the caption's line
 gds, png, run = sys.argv[1:4]
 
 # layer, colour, dither pattern (0 solid, 1 hollow, 5 sparse)

@@ -181,6 +181,10 @@ under their own current cells for the same reason: a long cell drain
 charges to vdd while the cell is off and dumps that charge into vfg when it
 turns on.
 
+The table gives each net's wiring capacitance to every other net and the
+substrate (extracted: `make layout`, Magic with capacitance only, summed
+over `build/extracted/leeway_dco_core.spice`).
+
 | Net | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
 | tp, tn | 42, 39 | 5 |
@@ -192,12 +196,14 @@ The tank's extra 35 fF a side takes the range down by about 5 %. With the
 coil re-chosen at 13.9 nH (Q 11.9 at 4 GHz and 27 °C) the extracted core
 covers 3.78 to 4.30 GHz at tt, 3.79 to 4.27 at slow and 3.79 to 4.24 at
 fast, and with the FINE device 2.8 µm wide instead of 1.6 µm native KDCO is
-back in its window (88.9, 81.9 and 80.0 kHz/LSB). The smaller bits still
+back in its window (88.9, 81.9 and 80.0 kHz/LSB; extracted, bench `dco`
+at each corner on the branch core-extracted-loop). The smaller bits still
 carry more wiring per unit than the larger ones, so the bank's major carries
 step about twice their share, and the band overlap stays above 30 % with
 them. With those two changes and the extracted core in the loop, though,
 the model's bandwidth at fast reads 3.71 to 4.00 MHz against its 3.75 MHz
-limit, because the in-lock gain there comes out 18 to 26 % above G*, so
+limit (model on the extracted core, bench `model` at fast for FINE devices
+of 2.4, 2.6 and 2.8 µm), because the in-lock gain there comes out 18 to 26 % above G*, so
 the loop's benches keep the schematic until that is understood (see the
 failure notes).
 
