@@ -7,7 +7,7 @@ PY      := $(VENV)/bin/python
 RTL     := $(sort $(wildcard rtl/*.sv))
 LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt/loop
 
-.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff gds layout blocks drift clean
+.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff gds layout blocks drift logic-fits clean
 
 all: main
 
@@ -111,6 +111,11 @@ blocks:
 	CORNER=$(CORNER) tclsh benches/div.tcl
 	CORNER=$(CORNER) tclsh benches/bias.tcl
 	CORNER=$(CORNER) tclsh benches/outbuf.tcl
+
+# The transistor DCO's fit at each corner for the logic bench's cases
+# (tests/cases/logic/dco_CORNER.fit), the fit the model bench makes.
+logic-fits:
+	for c in tt slow fast; do CORNER=$$c tclsh benches/dcofit.tcl || exit 1; done
 
 # The second review's case 2: the DCO's drift with temperature at fixed codes
 # against FINE's reach (tt process; 27, 125 and -40 C).

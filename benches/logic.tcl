@@ -11,7 +11,7 @@ set CASE_KEYS {
     temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_carry expect_lol n_wakes seed fine_window
-    div_preset phases
+    div_preset phases dco_fit
 }
 set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
 set STANDBY_AT {none search tuning carry}
@@ -77,7 +77,11 @@ proc read_case {path} {
             dict set params $key $value
         } elseif {$key in $CASE_KEYS} {
             if {$key eq "about"} continue
-            if {$key eq "standby_at"} {
+            if {$key eq "dco_fit"} {
+                # a corner's transistor DCO fit, tests/cases/logic/dco_CORNER.fit
+                set value [sim::path tests/cases/logic/dco_$value.fit]
+                if {![file exists $value]} { sim::fail "$path:$n: no DCO fit $value" }
+            } elseif {$key eq "standby_at"} {
                 if {$value ni $STANDBY_AT} { sim::fail "$path:$n: standby_at = '$value' unknown" }
             } elseif {$key eq "k_list"} {
                 set ks [split [string map {" " ""} $value] ,]
@@ -99,17 +103,30 @@ proc read_case {path} {
 set total_checks 0
 set total_failures 0
 
-# reset test: no unknown output
-set vvp [file join $dir tb_reset.vvp]
-compile $dir tb_reset [sim::path tests/rtl/tb_reset.sv] {} $vvp
-lassign [run_vvp $dir $vvp {} [file join $dir tb_reset.log]] c f
-puts [format "%-28s checks %6d  failures %d" reset $c $f]
-incr total_checks $c
-incr total_failures $f
+# Named cases (tclsh benches/logic.tcl NAME ...) run alone, without the reset
+# test, while designing; the bench's figures come from the whole run.
+if {[llength $argv] > 0} {
+    set cases {}
+    foreach name $argv {
+        set path [sim::path tests/cases/logic/$name.case]
+        if {![file exists $path]} { sim::fail "no case $path" }
+        lappend cases $path
+    }
+    puts "# cases [join $argv {, }] alone: no reset test, and the figures below are not the bench's"
+} else {
+    # reset test: no unknown output
+    set vvp [file join $dir tb_reset.vvp]
+    compile $dir tb_reset [sim::path tests/rtl/tb_reset.sv] {} $vvp
+    lassign [run_vvp $dir $vvp {} [file join $dir tb_reset.log]] c f
+    puts [format "%-28s checks %6d  failures %d" reset $c $f]
+    incr total_checks $c
+    incr total_failures $f
+
+    set cases [lsort [glob -nocomplain [sim::path tests/cases/logic]/*.case]]
+    if {[llength $cases] == 0} { sim::fail "no case files in tests/cases/logic (run folder $dir)" }
+}
 
 # closed-loop cases
-set cases [lsort [glob -nocomplain [sim::path tests/cases/logic]/*.case]]
-if {[llength $cases] == 0} { sim::fail "no case files in tests/cases/logic (run folder $dir)" }
 set tb [sim::path tests/rtl/tb_loop.sv]
 foreach path $cases {
     set name [file rootname [file tail $path]]

@@ -17,7 +17,7 @@ module tb_loop #(
     localparam real GSTAR = 0.0135;
 
     // case
-    string name = "unnamed", standby_at = "none";
+    string name = "unnamed", standby_at = "none", dco_fit = "";
     real center_off = 0.0, aic_step = 0.047, cap_step = 15.0e6, aif_step = 3.5e6;
     real kdco = 80.0e3, k_scale = 1.0, cap_mismatch = 0.0;
     real k_tab[16];
@@ -65,6 +65,7 @@ module tb_loop #(
 
     // model
     real temp;
+    real fine_now;
     // the k table the bench writes into the logic, and the DCO's own k
     function automatic real k_true(input int g);
         return k_tab[g] * k_scale;
@@ -76,14 +77,85 @@ module tb_loop #(
             if (c[b]) f += cap_step * (2.0 ** b) * (1.0 + cap_mismatch * ((b % 2) ? 1.0 : -1.0));
         return f;
     endfunction
+    // The transistor DCO's fit at a corner (the model bench's dco_fit.txt),
+    // evaluated as model/leeway_dco.va does; without one, the linear DCO
+    // of the case's keys.
+    real fit_f, fit_t, fit_g0, fit_c0, fit_mf, fit_q1, fit_q2, fit_q3, fit_d1, fit_d2, fit_s1, fit_s2;
+    real fit_ast, fit_taust;
+    real fit_ga[4], fit_gf[3], fit_cc[5], fit_wb[4], fit_wu[15], fit_k[16], fit_ma[4];
+    function automatic real fit_dco(input int ai, input int c, input int af, input int fine_code,
+                                    input int g, input real t);
+        real gl, cl, u, du, dt, q, m;
+        gl = fit_g0 + fit_ga[ai];
+        for (int b = 0; b < 3; b++) if (af[b]) gl += fit_gf[b];
+        cl = fit_c0;
+        for (int b = 0; b < 5; b++) if (c[b]) cl += fit_cc[b];
+        u = 0.0;
+        for (int b = 0; b < 4; b++) if (fine_code[b]) u += fit_wb[b];
+        for (int i = 0; i < fine_code / 16; i++) u += fit_wu[i];
+        du = fit_k[g] * u - 128.0;
+        dt = t - fit_t;
+        q = fit_q1 * du + fit_q2 * du * du + fit_q3 * du * du * du;
+        m = fit_ma[ai] * (1.0 + fit_mf * (af - 4));
+        gl += m * (1.0 + fit_s1 * dt + fit_s2 * dt * dt) * q;
+        if (gl < 1.0e-3) gl = 1.0e-3;
+        return fit_f * $sqrt(gl / cl) * (1.0 + fit_d1 * dt + fit_d2 * dt * dt);
+    endfunction
+    // a fit file: '#' comments and 'key value' lines, every key of the fit once
+    task automatic read_fit(input string path);
+        int fd, n, idx;
+        string line, key;
+        real v;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "cannot open the DCO fit %s", path);
+        n = 0;
+        while ($fgets(line, fd)) begin
+            if (line.len() < 2 || line[0] == "#") continue;
+            if ($sscanf(line, "%s %f", key, v) != 2) $fatal(1, "the DCO fit %s: cannot read '%s'", path, line);
+            n++;
+            if      (key == "f_fit")  fit_f = v;
+            else if (key == "t_fit")  fit_t = v;
+            else if (key == "g0")     fit_g0 = v;
+            else if (key == "c0")     fit_c0 = v;
+            else if (key == "mf")     fit_mf = v;
+            else if (key == "q1")     fit_q1 = v;
+            else if (key == "q2")     fit_q2 = v;
+            else if (key == "q3")     fit_q3 = v;
+            else if (key == "d1")     fit_d1 = v;
+            else if (key == "d2")     fit_d2 = v;
+            else if (key == "s1")     fit_s1 = v;
+            else if (key == "s2")     fit_s2 = v;
+            else if (key == "a_st")   fit_ast = v;
+            else if (key == "tau_st") fit_taust = v;
+            else if ($sscanf(key, "ga%d", idx) == 1) fit_ga[idx] = v;
+            else if ($sscanf(key, "gf%d", idx) == 1) fit_gf[idx] = v;
+            else if ($sscanf(key, "cc%d", idx) == 1) fit_cc[idx] = v;
+            else if ($sscanf(key, "wb%d", idx) == 1) fit_wb[idx] = v;
+            else if ($sscanf(key, "wu%d", idx) == 1) fit_wu[idx] = v;
+            else if ($sscanf(key, "ma%d", idx) == 1) fit_ma[idx] = v;
+            else if ($sscanf(key, "k%d", idx) == 1)  fit_k[idx] = v;
+            else $fatal(1, "the DCO fit %s has an unknown key %s", path, key);
+        end
+        $fclose(fd);
+        if (n != 65) $fatal(1, "the DCO fit %s holds %0d values, not 65", path, n);
+    endtask
     function automatic real f_dco(input int ai, input int c, input int af, input int fine_code,
                                   input int g, input real t);
         real dt;
+        if (dco_fit != "") return fit_dco(ai, c, af, fine_code, g, t);
         dt = t - 27.0;
         return F0 * (1.0 + center_off) * (1.0 + aic_step * (ai - 1.5))
              - (cap_offset(c) - cap_offset(16)) + aif_step * (af - 3.5)
              + kdco * k_true(g) * (fine_code - 128) + gcb_shift * g
              + 1.0e6 * (drift_a * dt + drift_b * dt * dt);
+    endfunction
+    // KDCO (Hz/LSB) at the codes: the mean slope over FINE - 1 ... + 1
+    function automatic real kdco_at(input int ai, input int c, input int af, input int fine_code,
+                                    input int g, input real t);
+        int lo, hi;
+        lo = (fine_code > 0) ? fine_code - 1 : 0;
+        hi = (fine_code < 255) ? fine_code + 1 : 255;
+        return (f_dco(ai, c, af, hi, g, t) - f_dco(ai, c, af, lo, g, t)) / (hi - lo);
     endfunction
     function automatic logic [7:0] johnson(input int m);
         logic [7:0] v;
@@ -95,8 +167,21 @@ module tb_loop #(
         for (int m = 0; m < 16; m++) if (johnson(m) == v) return m;
         return -1;
     endfunction
+    // one AIF code up and one CAP code down (Hz) from the codes, at FINE 128
+    function automatic real aif_step_at(input int ai, input int c, input int af, input int g);
+        int lo;
+        lo = (af < 7) ? af : 6;
+        return f_dco(ai, c, lo + 1, 128, g, temp) - f_dco(ai, c, lo, 128, g, temp);
+    endfunction
+    function automatic real cap_step_at(input int ai, input int c, input int af, input int g);
+        int lo;
+        lo = (c < 31) ? c : 30;
+        return f_dco(ai, lo, af, 128, g, temp) - f_dco(ai, lo + 1, af, 128, g, temp);
+    endfunction
+
+    // G at GCB g with the other codes as they stand
     function automatic real g_true(input int g);
-        return kdco * k_true(g) * T_REF * 1.0e-12 / (F0 * dt_ps * 1.0e-12);
+        return kdco_at(aic, cap, aif, int'(fine_now), g, temp) * T_REF * 1.0e-12 / (F0 * dt_ps * 1.0e-12);
     endfunction
 
     // CK2 phase psi (cycles) is linear in time within a segment
@@ -112,7 +197,7 @@ module tb_loop #(
     real psi_hist[0:8191];
     int  d_now = 0;
     real start_frac[$];
-    real fine_now, f_now;
+    real f_now, t_on;
 
     // time of phase value p: before the change at tc in the old segment, after in the new
     function automatic real time_of(input real p, input real tc, input real psi_c);
@@ -143,7 +228,11 @@ module tb_loop #(
         prev_seg_t = seg_t; prev_seg_psi = seg_psi; prev_seg_f = seg_f;
         seg_t = tc; seg_psi = psi_c;
         if (en_dco) begin
+            if (!dco_on) t_on = tc;
             f = f_dco(aic, cap, aif, fine_code, gcb, temp);
+            // the fitted start after en, at the middle of the segment
+            if (dco_fit != "")
+                f = f * (1.0 + fit_ast * $exp(-(tc + T_REF / 2 - t_on) * 1.0e-12 / fit_taust));
             f_now = f;
             if (!dco_on) begin
                 // DCO start: random phase and ÷2 state
@@ -280,6 +369,8 @@ module tb_loop #(
     int  pre_m, psel_v;
     initial begin
         void'($value$plusargs("name=%s", name));
+        void'($value$plusargs("dco_fit=%s", dco_fit));
+        if (dco_fit != "") read_fit(dco_fit);
         void'($value$plusargs("standby_at=%s", standby_at));
         void'($value$plusargs("center_off=%f", center_off));
         void'($value$plusargs("aic_step=%f", aic_step));
@@ -375,6 +466,28 @@ module tb_loop #(
         write(5'd2, {7'b0, psel_v[0], johnson(pre_m)});
     endtask
 
+    // The k table and the DCO constants the system writes for this die, from
+    // the fit at the reference codes as the model bench takes them: KDCO at
+    // GCB g over GCB 0; AIF codes a CAP trade moves, FINE's reach at GCB 0 in
+    // W3 counts (1.95 MHz) and the AIF step in half counts, into CTRL.
+    task automatic fit_constants();
+        real k0, fa, fc, fr;
+        int nn, reach, aifc;
+        k0 = kdco_at(2, 16, 4, 128, 0, fit_t);
+        for (int g = 0; g < 16; g++) k_tab[g] = kdco_at(2, 16, 4, 128, g, fit_t) / k0;
+        fa = f_dco(2, 16, 5, 128, 0, fit_t) - f_dco(2, 16, 4, 128, 0, fit_t);
+        fc = f_dco(2, 16, 4, 128, 0, fit_t) - f_dco(2, 17, 4, 128, 0, fit_t);
+        fr = f_dco(2, 16, 4, 255, 0, fit_t) - f_dco(2, 16, 4, 128, 0, fit_t);
+        if (f_dco(2, 16, 4, 128, 0, fit_t) - f_dco(2, 16, 4, 0, 0, fit_t) < fr)
+            fr = f_dco(2, 16, 4, 128, 0, fit_t) - f_dco(2, 16, 4, 0, 0, fit_t);
+        nn = $rtoi(fc / fa + 0.5); if (nn < 1) nn = 1; if (nn > 7) nn = 7;
+        reach = $rtoi(fr / 1.953125e6); if (reach < 1) reach = 1; if (reach > 15) reach = 15;
+        aifc = $rtoi(fa / 0.9765625e6 + 0.5); if (aifc < 1) aifc = 1; if (aifc > 15) aifc = 15;
+        $display("case %s: DCO fit %s: AIF %0.2f MHz, CAP %0.2f MHz, FINE reach %0.2f MHz, KDCO %0.1f kHz/LSB; n %0d reach %0d AIF step %0d",
+                 name, dco_fit, fa / 1e6, fc / 1e6, fr / 1e6, k0 / 1e3, nn, reach, aifc);
+        write(5'd5, {1'b0, 4'(aifc), 4'(reach), 3'(nn), P_CTRL});
+    endtask
+
     task automatic check_calibration();
         real gt, s_val, ratio, tol_a, tol_r, win;
         s_val = 2.0 ** $signed(dut.s);
@@ -394,8 +507,8 @@ module tb_loop #(
         check((real'(dut.g) / 1048576.0) / g_true(gcb) > 1.0 - gain_tol
               && (real'(dut.g) / 1048576.0) / g_true(gcb) < 1.0 + gain_tol,
               $sformatf("G read %0.5f against %0.5f", real'(dut.g) / 1048576.0, g_true(gcb)));
-        a_true = aif_step / (kdco * k_true(gcb));
-        r_true = P_N * a_true - (cap_offset(cap + 1) - cap_offset(cap)) / (kdco * k_true(gcb));
+        a_true = aif_step_at(aic, cap, aif, gcb) / kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
+        r_true = dut.n * a_true - cap_step_at(aic, cap, aif, gcb) / kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
         // An I error of d LSB left by a tracking step moves the edge by about
         // d Δt / Kp, Kp = 8·2^s: A within a_tol·2^(s+1) LSB keeps that under
         // 3/4 Δt (a_tol = 3 LSB at s = -1, the typical tuning). The trade can
@@ -468,6 +581,7 @@ module tb_loop #(
         repeat (2) @(posedge ref_clk);
         #10 rst_n = 1'b1;
         if (div_preset) align_presets();
+        if (dco_fit != "") fit_constants();
         for (int g = 0; g < 16; g++)
             write(5'(16 + g), 16'($rtoi(256.0 * k_tab[g] + 0.5)));
 
