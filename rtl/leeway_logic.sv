@@ -34,7 +34,7 @@ module leeway_logic #(
     input  logic        standby,
     input  logic [31:0] tdc_q,
     input  logic [7:0]  j,
-    input  logic [4:0]  addr,
+    input  logic [5:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [1:0]  aic,
@@ -101,6 +101,15 @@ module leeway_logic #(
 
     assign status = {fine, acq_busy, refused, codes_valid, cal_done, fail_slow, search_fail, lol, lock};
 
+    // STATUS2: [1:0] the in-lock gain asked for a k beyond the table (01 below
+    // k(0), 10 above k(15))
+    logic [1:0]  gcb_rail;
+    logic [15:0] status2;
+    logic [7:0]  losses, recoveries;
+    logic        lol_event;
+    assign gcb_rail = 2'b00;
+    assign status2  = {14'd0, gcb_rail};
+
     leeway_regs #(
         .P_AIC(P_AIC), .P_CAP(P_CAP), .P_AIF(P_AIF), .P_GCB(P_GCB), .P_FINE(P_FINE),
         .P_S(P_S), .P_PRE(P_PRE), .P_PSEL(P_PSEL), .P_HOLD(P_HOLD), .P_ACQ(P_ACQ),
@@ -112,6 +121,7 @@ module leeway_logic #(
         .upd(upd), .upd_aic(upd_aic), .upd_cap(upd_cap), .upd_aif(upd_aif),
         .upd_gcb(upd_gcb), .upd_s(upd_s), .upd_div(land_upd), .upd_pre(pre), .upd_psel(psel),
         .status(status), .i_acc(i_acc), .count(count), .g0(g0), .g(g), .a(a), .c(c),
+        .events({recoveries, losses}), .status2(status2),
         .rdata(rdata), .refused(refused),
         .aic(aic), .cap(cap), .aif(aif), .gcb(gcb), .fine0(fine0), .s(s),
         .pre(pre_reg), .psel(psel_reg), .hold_len(hold_len), .acq_len(acq_len),
@@ -218,6 +228,6 @@ module leeway_logic #(
         .clk(ref_clk), .rst_n(rst_n), .clear(acq_start || lock_clear), .active(run),
         .mask(acq_busy || kcal_mask), .e16(e16), .sat(sat), .fine(fine),
         .codes_top(aif == 3'd7 && cap == 5'd0), .codes_bottom(aif == 3'd0 && cap == 5'd31),
-        .lock(lock_raw), .lol(lol)
+        .lock(lock_raw), .lol(lol), .loss(lol_event), .losses(losses), .recoveries(recoveries)
     );
 endmodule

@@ -54,7 +54,7 @@ module leeway_logic_cosim #(
         .P_C(P_C)
     ) u_logic (
         .ref_clk(din[0]), .rst_n(din[1]), .standby(din[2]), .tdc_q(din[34:3]),
-        .j(din[42:35]), .we(din[43]), .addr(din[48:44]), .wdata(din[64:49]),
+        .j(din[42:35]), .we(din[43]), .addr({1'b0, din[48:44]}), .wdata(din[64:49]),
         .aic(dout[1:0]), .cap(dout[6:2]), .aif(dout[9:7]), .fb(dout[13:10]),
         .fu(dout[28:14]), .gcb(dout[32:29]), .en_dco(dout[33]), .en_div(dout[34]),
         .div_rst_n(dout[35]), .pre(dout[43:36]), .psel(dout[44]), .en_tdc(dout[45]),

@@ -27,7 +27,7 @@ module leeway_regs #(
 ) (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic [4:0]         addr,
+    input  logic [5:0]         addr,
     input  logic [15:0]        wdata,
     input  logic               we,
     // code updates from the search, the calibration and tracking
@@ -49,6 +49,8 @@ module leeway_regs #(
     input  logic [15:0]        g,
     input  logic [11:0]        a,
     input  logic [15:0]        c,
+    input  logic [15:0]        events,
+    input  logic [15:0]        status2,
     output logic [15:0]        rdata,
     output logic               refused,
     output logic [1:0]         aic,
@@ -73,10 +75,13 @@ module leeway_regs #(
     output logic [15:0]        gstar,
     output logic [159:0]       ktab
 );
-    localparam logic [4:0] A_CODES = 5'd0, A_LOOP = 5'd1, A_DIV = 5'd2, A_ACQ = 5'd3,
-                           A_TIMING = 5'd4, A_CTRL = 5'd5, A_WAKE = 5'd6, A_FINE_OFS = 5'd7,
-                           A_STATUS = 5'd8, A_I = 5'd9, A_COUNT = 5'd10, A_G0 = 5'd11,
-                           A_G = 5'd12, A_A = 5'd13, A_C = 5'd14, A_GSTAR = 5'd15;
+    localparam logic [5:0] A_CODES = 6'd0, A_LOOP = 6'd1, A_DIV = 6'd2, A_ACQ = 6'd3,
+                           A_TIMING = 6'd4, A_CTRL = 6'd5, A_WAKE = 6'd6, A_FINE_OFS = 6'd7,
+                           A_STATUS = 6'd8, A_I = 6'd9, A_COUNT = 6'd10, A_G0 = 6'd11,
+                           A_G = 6'd12, A_A = 6'd13, A_C = 6'd14, A_GSTAR = 6'd15,
+                           A_EVENTS = 6'd32, A_STATUS2 = 6'd33;
+    logic ktab_addr;
+    assign ktab_addr = (addr[5:4] == 2'b01);
 
     // a preset must be one of the ÷16's sixteen Johnson states
     function automatic logic johnson_state(input logic [7:0] v);
@@ -101,7 +106,7 @@ module leeway_regs #(
                                    && (wdata[11:8] >= 4'd3);
             A_FINE_OFS: in_range = (wdata[15:7] == 9'h000) || (wdata[15:7] == 9'h1FF);
             A_GSTAR:    in_range = (wdata >= 16'd1024);
-            default:    in_range = addr[4] && (wdata >= 16'd256) && (wdata <= 16'd1023);
+            default:    in_range = ktab_addr && (wdata >= 16'd256) && (wdata <= 16'd1023);
         endcase
     end
 
@@ -157,7 +162,9 @@ module leeway_regs #(
             A_A:        rdata = {4'b0, a};
             A_C:        rdata = c;
             A_GSTAR:    rdata = gstar;
-            default:    rdata = {6'b0, ktab[10*addr[3:0] +: 10]};
+            A_EVENTS:   rdata = events;
+            A_STATUS2:  rdata = status2;
+            default:    rdata = ktab_addr ? {6'b0, ktab[10*addr[3:0] +: 10]} : 16'd0;
         endcase
     end
 endmodule

@@ -5,7 +5,7 @@ module tb_logic;
     logic ref_clk = 0, rst_n = 0, standby = 0, we = 0;
     logic [31:0] tdc_q = '0;
     logic [7:0] j = '0;
-    logic [4:0] addr = '0;
+    logic [5:0] addr = '0;
     logic [15:0] wdata = '0;
     wire [1:0] aic; wire [4:0] cap; wire [2:0] aif; wire [3:0] fb; wire [14:0] fu; wire [3:0] gcb;
     wire en_dco, en_div, div_rst_n, psel, en_tdc, tdc_rst, en_out, lock, lol, search_fail, cal_done;
@@ -40,12 +40,12 @@ module tb_logic;
     task automatic cycles(input int c, input int n);
         repeat (n) cycle(c);
     endtask
-    task automatic write(input logic [4:0] a, input logic [15:0] d);
+    task automatic write(input logic [5:0] a, input logic [15:0] d);
         #100 addr = a; wdata = d; we = 1;
         @(posedge ref_clk); #10 we = 0;
     endtask
     logic [15:0] rd;
-    task automatic read(input logic [4:0] a);
+    task automatic read(input logic [5:0] a);
         addr = a; #1 rd = rdata;
     endtask
 

@@ -36,7 +36,7 @@ module tb_loop #(
     logic ref_clk = 1'b0, rst_n = 1'b0, standby = 1'b0, we = 1'b0;
     logic [31:0] tdc_q = '0;
     logic [7:0]  j = '0;
-    logic [4:0]  addr = '0;
+    logic [5:0]  addr = '0;
     logic [15:0] wdata = '0;
     wire [1:0] aic; wire [4:0] cap; wire [2:0] aif; wire [3:0] fb; wire [14:0] fu; wire [3:0] gcb;
     wire en_dco, en_div, div_rst_n, psel, en_tdc, tdc_rst, en_out, lock, lol, search_fail, cal_done;
@@ -312,13 +312,13 @@ module tb_loop #(
     always @(posedge ref_clk) model_cycle();
 
     // bus
-    task automatic write(input logic [4:0] a, input logic [15:0] v);
+    task automatic write(input logic [5:0] a, input logic [15:0] v);
         @(negedge ref_clk);
         addr = a; wdata = v; we = 1'b1;
         @(negedge ref_clk);
         we = 1'b0;
     endtask
-    task automatic peek(input logic [4:0] a, output logic [15:0] v);
+    task automatic peek(input logic [5:0] a, output logic [15:0] v);
         addr = a;
         #1 v = rdata;
     endtask
@@ -583,7 +583,7 @@ module tb_loop #(
         if (div_preset) align_presets();
         if (dco_fit != "") fit_constants();
         for (int g = 0; g < 16; g++)
-            write(5'(16 + g), 16'($rtoi(256.0 * k_tab[g] + 0.5)));
+            write(6'(16 + g), 16'($rtoi(256.0 * k_tab[g] + 0.5)));
 
         // a standby during the search or the tuning
         if (standby_at == "search" || standby_at == "tuning") begin
