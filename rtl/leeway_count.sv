@@ -12,7 +12,8 @@ module leeway_count (
     input  logic        abort,
     input  logic [7:0]  wlen,       // window, REF cycles (8, 64 or 128)
     output logic        done,       // one cycle: count holds the new window
-    output logic [14:0] count
+    output logic [14:0] count,
+    output logic [4:0]  adv         // this edge's advance, for the cycle that ended two edges back
 );
     // synchroniser
     logic [7:0] j_meta, j_sync;
@@ -42,6 +43,7 @@ module leeway_count (
     assign diff    = pos - pos_prev;
     assign wrapped = diff + 4'd8;
     assign advance = 5'd8 + {1'b0, wrapped};
+    assign adv     = advance;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) pos_prev <= '0;

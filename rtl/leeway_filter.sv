@@ -2,10 +2,13 @@
 // Kp = 8·2^s and Ki = 2^-3·2^s, I in 8.8 fixed point, and one REF cycle from the
 // TDC sample to FINE. After a (re)start, I is held while the TDC is saturated,
 // then for hold_len cycles with Kp doubled, then acq_len cycles run with Kp
-// doubled before the nominal gains; a start with the phase and I already in
-// place (after a wake's last look) runs at the nominal gains at once. The
-// calibration can hold FINE at I plus an offset, and move I in the same edge
-// as a code change.
+// doubled before the nominal gains. After a search, whose offset I must take
+// up, those cycles also run with Ki four times the nominal (the loop's
+// bandwidth doubled, its damping kept). A start with the phase and I already
+// in place (after a wake's last look) skips the hold, and runs its acq_len
+// cycles in that gear too when asked, since I can still be off by G's change
+// with temperature. The calibration can hold FINE at I plus an offset, and
+// move I in the same edge as a code change.
 `timescale 1ps/1ps
 module leeway_filter (
     input  logic               clk,
@@ -18,6 +21,7 @@ module leeway_filter (
     input  logic signed [2:0]  s,
     input  logic               acq_start,
     input  logic               acq_settled, // with acq_start: phase and I are in place
+    input  logic               acq_fast,    // with acq_start: Ki four times the nominal while acquiring
     input  logic [7:0]         hold_len,
     input  logic [7:0]         acq_len,
     input  logic signed [9:0]  e16,        // e in 1/16 TDC steps
@@ -43,6 +47,7 @@ module leeway_filter (
     acq_t               st, st_eff;
     logic [7:0]         cnt;
     logic signed [19:0] i_fx, i_kept;
+    logic               fast_on;
 
     // e16 shifted by s plus a fixed amount; right shifts floor
     function automatic logic signed [23:0] shifted(input logic signed [9:0] v, input int base,
@@ -58,11 +63,13 @@ module leeway_filter (
     logic               i_held;
     logic [7:0]         fine_next;
     always_comb begin
-        if (acq_start && acq_settled && !sat) st_eff = NOM;
+        if (acq_start && acq_settled && !sat && acq_fast) st_eff = ACQ;
+        else if (acq_start && acq_settled && !sat) st_eff = NOM;
         else if (acq_start)                   st_eff = SAT;
         else                                  st_eff = st;
         i_held  = (st_eff == SAT) || (st_eff == HOLD) || !run || force_fine;
-        ki_term = shifted(e16, KI_SHIFT, s);
+        ki_term = ((acq_start ? acq_fast : fast_on) && st_eff == ACQ) ? shifted(e16, KI_SHIFT + 2, s)
+                                                                       : shifted(e16, KI_SHIFT, s);
         kp_term = (st_eff == NOM) ? shifted(e16, KP_SHIFT, s) : shifted(e16, KA_SHIFT, s);
 
         // I += Ki·e, then any move, kept within FINE's span
@@ -86,7 +93,7 @@ module leeway_filter (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            i_fx <= '0; i_kept <= '0; fine <= '0; st <= NOM; cnt <= '0;
+            i_fx <= '0; i_kept <= '0; fine <= '0; st <= NOM; cnt <= '0; fast_on <= 1'b0;
         end else if (load) begin
             i_fx   <= 20'({i_preset, 8'd0});
             i_kept <= 20'({i_preset, 8'd0});
@@ -102,6 +109,7 @@ module leeway_filter (
             if (save) i_kept <= i_next;
             i_fx <= i_next;
             fine <= fine_next;
+            if (acq_start) fast_on <= acq_fast;
             if (run) begin
                 st <= st_eff;
                 case (st_eff)
@@ -112,7 +120,8 @@ module leeway_filter (
                           end
                     HOLD: if (cnt >= hold_len) begin st <= ACQ; cnt <= 8'd1; end
                           else cnt <= cnt + 8'd1;
-                    ACQ:  if (cnt >= acq_len) begin st <= NOM; cnt <= '0; end
+                    ACQ:  if (acq_start) cnt <= 8'd1;
+                          else if (cnt >= acq_len) begin st <= NOM; cnt <= '0; end
                           else cnt <= cnt + 8'd1;
                     default: ;
                 endcase

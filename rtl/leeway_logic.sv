@@ -1,8 +1,9 @@
 // leeway_logic: the PLL's logic, all in the REF domain. The sequencer runs the
-// cold start (search, aligned restart, acquisition, calibration) and the wake;
-// the PI filter closes the loop on the dithered TDC error, and tracking moves
-// AIF and CAP in lock. The TDC word is sampled on the falling REF edge and the
-// TDC is reset while REF is low; every other output changes on the rising edge.
+// cold start (search, aligned restart, acquisition, calibration), the wake and
+// the recovery from a loss of lock; the PI filter closes the loop on the
+// dithered TDC error, and tracking moves AIF and CAP in lock. The TDC word is
+// sampled on the falling REF edge and the TDC is reset while REF is low; every
+// other output changes on the rising edge.
 `timescale 1ps/1ps
 module leeway_logic #(
     parameter logic [1:0]   P_AIC        = 2'd2,
@@ -97,18 +98,19 @@ module leeway_logic #(
     logic [2:0]         upd_aif;
     logic [3:0]         upd_gcb;
     logic signed [2:0]  upd_s;
-    logic               codes_valid, acq_busy, fail_slow, lock_raw, land_upd;
+    logic               codes_valid, acq_busy, fail_slow, lock_raw, land_upd, div_wr;
 
     assign status = {fine, acq_busy, refused, codes_valid, cal_done, fail_slow, search_fail, lol, lock};
 
     // STATUS2: [1:0] the in-lock gain asked for a k beyond the table (01 below
-    // k(0), 10 above k(15))
+    // k(0), 10 above k(15)), [2] a recovery from a loss of lock under way, [3]
+    // an acquisition after a search did not lock (search_fail)
     logic [1:0]  gcb_rail;
     logic [15:0] status2;
     logic [7:0]  losses, recoveries;
-    logic        lol_event;
+    logic        lol_event, recovering, acq_fail, s_fail;
     assign gcb_rail = 2'b00;
-    assign status2  = {14'd0, gcb_rail};
+    assign status2  = {12'd0, acq_fail, recovering, gcb_rail};
 
     leeway_regs #(
         .P_AIC(P_AIC), .P_CAP(P_CAP), .P_AIF(P_AIF), .P_GCB(P_GCB), .P_FINE(P_FINE),
@@ -122,7 +124,7 @@ module leeway_logic #(
         .upd_gcb(upd_gcb), .upd_s(upd_s), .upd_div(land_upd), .upd_pre(pre), .upd_psel(psel),
         .status(status), .i_acc(i_acc), .count(count), .g0(g0), .g(g), .a(a), .c(c),
         .events({recoveries, losses}), .status2(status2),
-        .rdata(rdata), .refused(refused),
+        .rdata(rdata), .refused(refused), .div_wr(div_wr),
         .aic(aic), .cap(cap), .aif(aif), .gcb(gcb), .fine0(fine0), .s(s),
         .pre(pre_reg), .psel(psel_reg), .hold_len(hold_len), .acq_len(acq_len),
         .dco_len(dco_len), .bias_len(bias_len), .ctrl(ctrl), .n(n), .reach(reach),
@@ -131,22 +133,26 @@ module leeway_logic #(
     );
 
     // sequencer
-    logic load_i, restore_i, acq_start, acq_settled, run, search_start, cal_start, wake_start, abort;
-    logic final_lock, tracking, search_done, kcal_done, kcal_again, kcal_none, wake_begin, pulled, fix_ok;
+    logic load_i, restore_i, acq_start, acq_settled, run, search_start, cal_start, abort;
+    logic final_lock, tracking, search_done, kcal_done, wake_go, wake_quiet, acq_fast;
+    logic w_done, w_settled, w_busy, w_div_hold, w_psel, facq;
+    logic [7:0] w_pre;
     leeway_seq u_seq (
         .clk(ref_clk), .rst_n(rst_n), .standby(standby), .ctrl(ctrl[2:0]), .dco_len(dco_len),
         .bias_len(bias_len), .wake_len(wake_len), .pre_reg(pre_reg), .psel_reg(psel_reg),
-        .locked(lock_raw), .sat(sat), .e16(e16), .search_done(search_done),
-        .search_fail(search_fail), .kcal_done(kcal_done), .kcal_again(kcal_again), .kcal_none(kcal_none), .wake_begin(wake_begin), .pulled(pulled), .fix_ok(fix_ok),
-        .land_upd(land_upd),
+        .div_wr(div_wr), .locked(lock_raw), .loss(lol_event), .sat(sat), .e16(e16), .search_done(search_done),
+        .search_fail(s_fail), .kcal_done(kcal_done), .w_done(w_done), .w_settled(w_settled),
+        .w_busy(w_busy), .w_div_hold(w_div_hold), .w_pre(w_pre), .w_psel(w_psel),
         .en_dco(en_dco), .en_div(en_div), .en_tdc(en_tdc), .en_out(en_out),
         .div_rst_n(div_rst_n), .pre(pre), .psel(psel), .load_i(load_i), .restore_i(restore_i),
         .codes_valid(codes_valid), .cal_done(cal_done), .acq_start(acq_start),
         .acq_settled(acq_settled), .run(run),
-        .search_start(search_start), .cal_start(cal_start), .wake_start(wake_start),
-        .abort(abort), .final_lock(final_lock), .tracking(tracking)
+        .search_start(search_start), .cal_start(cal_start), .wake_go(wake_go),
+        .wake_quiet(wake_quiet), .acq_fast(acq_fast), .land_upd(land_upd), .acq_fail(acq_fail),
+        .recovering(recovering), .facq(facq), .abort(abort), .final_lock(final_lock), .tracking(tracking)
     );
-    assign lock = final_lock;
+    assign lock        = final_lock;
+    assign search_fail = s_fail || acq_fail;
 
     // frequency count and search
     logic       count_start, count_done, s_upd;
@@ -154,34 +160,52 @@ module leeway_logic #(
     logic [1:0] s_aic;
     logic [4:0] s_cap;
     logic [2:0] s_aif;
+    logic [4:0] adv;
     leeway_count u_count (
         .clk(ref_clk), .rst_n(rst_n), .j(j), .start(count_start), .abort(abort), .wlen(wlen),
-        .done(count_done), .count(count)
+        .done(count_done), .count(count), .adv(adv)
     );
     leeway_search u_search (
         .clk(ref_clk), .rst_n(rst_n), .start(search_start), .abort(abort), .n(n),
         .reach(reach), .aif_counts(aif_counts), .count_done(count_done), .count(count),
         .count_start(count_start), .wlen(wlen), .upd(s_upd), .aic(s_aic), .cap(s_cap),
-        .aif(s_aif), .done(search_done), .fail(search_fail),
+        .aif(s_aif), .done(search_done), .fail(s_fail),
         .fail_slow(fail_slow)
     );
 
-    // calibration and wake
-    logic               force_fine, lock_clear, kcal_mask, k_upd, k_move;
-    logic signed [7:0]  force_ofs;
+    // calibration
+    logic               k_force, lock_clear, kcal_mask, k_upd, k_move;
+    logic signed [7:0]  k_ofs;
+    logic [15:0]        ginv;
     logic [4:0]         k_cap;
     logic [2:0]         k_aif;
     logic [3:0]         k_gcb;
     logic signed [2:0]  k_s;
     logic signed [19:0] k_delta;
     leeway_kcal #(.P_G(P_G), .P_A(P_A), .P_C(P_C)) u_kcal (
-        .clk(ref_clk), .rst_n(rst_n), .start_cal(cal_start), .start_wake(wake_start),
+        .clk(ref_clk), .rst_n(rst_n), .start_cal(cal_start),
         .abort(abort), .e16(e16), .sat(sat), .locked(lock_raw), .cap(cap), .aif(aif),
-        .gcb(gcb), .s(s), .n(n), .gstar(gstar), .ktab(ktab), .wake_n(wake_n), .i_acc(i_acc),
-        .force_fine(force_fine), .force_ofs(force_ofs), .lock_clear(lock_clear),
+        .gcb(gcb), .s(s), .n(n), .gstar(gstar), .ktab(ktab), .i_acc(i_acc),
+        .force_fine(k_force), .force_ofs(k_ofs), .lock_clear(lock_clear),
         .mask(kcal_mask), .upd(k_upd), .cap_o(k_cap), .aif_o(k_aif), .gcb_o(k_gcb),
-        .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done), .again(kcal_again), .none(kcal_none), .wake_begin(wake_begin), .pull_in(pulled), .fix_ok(fix_ok),
-        .g0(g0), .g(g), .a(a), .c(c), .r(r)
+        .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done),
+        .g0(g0), .g(g), .ginv(ginv), .a(a), .c(c), .r(r)
+    );
+
+    // wake, recovery and a saturated acquisition: frequency and phase
+    logic               w_force, w_upd, w_move;
+    logic signed [7:0]  w_ofs;
+    logic [4:0]         w_cap;
+    logic [2:0]         w_aif;
+    logic signed [19:0] w_delta;
+    leeway_wake u_wake (
+        .clk(ref_clk), .rst_n(rst_n), .start(wake_go), .held(!div_rst_n), .quiet_ok(wake_quiet),
+        .abort(abort),
+        .e16(e16), .sat(sat), .adv(adv), .ginv(ginv), .a(a), .c(c), .aif_counts(aif_counts),
+        .wake_n(wake_n), .cap(cap), .aif(aif), .i_acc(i_acc), .pre_reg(pre_reg), .psel_reg(psel_reg),
+        .div_hold(w_div_hold), .pre(w_pre), .psel(w_psel), .force_fine(w_force),
+        .force_ofs(w_ofs), .upd(w_upd), .cap_o(w_cap), .aif_o(w_aif), .i_move(w_move),
+        .i_delta(w_delta), .done(w_done), .settled(w_settled), .busy(w_busy)
     );
 
     // tracking in lock
@@ -195,12 +219,14 @@ module leeway_logic #(
         .i_delta(t_delta)
     );
 
-    // code updates: calibration, then search, then tracking
+    // code updates: calibration, the wake, then search, then tracking
     always_comb begin
-        upd = k_upd || s_upd || t_upd;
+        upd = k_upd || w_upd || s_upd || t_upd;
         upd_aic = aic; upd_cap = cap; upd_aif = aif; upd_gcb = gcb; upd_s = s;
         if (k_upd) begin
             upd_cap = k_cap; upd_aif = k_aif; upd_gcb = k_gcb; upd_s = k_s;
+        end else if (w_upd) begin
+            upd_cap = w_cap; upd_aif = w_aif;
         end else if (s_upd) begin
             upd_aic = s_aic; upd_cap = s_cap; upd_aif = s_aif;
             if (ctrl[1]) upd_gcb = 4'd0;
@@ -211,13 +237,16 @@ module leeway_logic #(
 
     // loop filter
     logic signed [19:0] i_delta;
-    logic               i_move;
-    assign i_move  = k_move || t_move;
-    assign i_delta = k_move ? k_delta : t_delta;
+    logic signed [7:0]  force_ofs;
+    logic               i_move, force_fine;
+    assign i_move     = k_move || w_move || t_move;
+    assign i_delta    = k_move ? k_delta : w_move ? w_delta : t_delta;
+    assign force_fine = k_force || w_force || facq;
+    assign force_ofs  = w_force ? w_ofs : k_ofs;
     leeway_filter u_filter (
         .clk(ref_clk), .rst_n(rst_n), .run(run), .load(load_i), .i_preset(fine0),
         .save(final_lock || t_move), .restore(restore_i), .s(s), .acq_start(acq_start),
-        .acq_settled(acq_settled),
+        .acq_settled(acq_settled), .acq_fast(acq_fast),
         .hold_len(hold_len), .acq_len(acq_len), .e16(e16), .sat(sat),
         .force_fine(force_fine), .force_ofs(force_ofs), .i_move(i_move), .i_delta(i_delta),
         .fine_ofs(fine_ofs), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy)
@@ -226,7 +255,7 @@ module leeway_logic #(
     // lock and loss of lock
     leeway_lockdet u_lock (
         .clk(ref_clk), .rst_n(rst_n), .clear(acq_start || lock_clear), .active(run),
-        .mask(acq_busy || kcal_mask), .e16(e16), .sat(sat), .fine(fine),
+        .mask(acq_busy || kcal_mask || w_busy), .e16(e16), .sat(sat), .fine(fine),
         .codes_top(aif == 3'd7 && cap == 5'd0), .codes_bottom(aif == 3'd0 && cap == 5'd31),
         .lock(lock_raw), .lol(lol), .loss(lol_event), .losses(losses), .recoveries(recoveries)
     );

@@ -1,7 +1,6 @@
 // leeway_lsfit: least-squares sums of the TDC error e against a regressor x and
 // the cycle index k. The fit e = e0 + b·k + c·x gives c = num3 / den3, with the
-// drift b taken out; e against k alone gives the slope num2 / (n·Σk² - (Σk)²)
-// and, with the sum of e, the fitted line.
+// drift b taken out.
 `timescale 1ps/1ps
 module leeway_lsfit (
     input  logic               clk,
@@ -15,9 +14,7 @@ module leeway_lsfit (
     input  logic               calc,       // num3 and den3 are valid three cycles later
     output logic [5:0]         n,
     output logic signed [61:0] num3,
-    output logic signed [57:0] den3,
-    output logic signed [31:0] num2,
-    output logic signed [16:0] sum_e
+    output logic signed [57:0] den3
 );
     logic signed [13:0] sk, sx;
     logic signed [16:0] se;
@@ -85,7 +82,4 @@ module leeway_lsfit (
             den3 <= 58'(p_xx_kk) - 58'(p_kx_kx);
         end
     end
-
-    assign num2  = 32'(nn) * 32'(ske) - 32'(sk) * 32'(se);
-    assign sum_e = se;
 endmodule

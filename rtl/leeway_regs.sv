@@ -53,6 +53,7 @@ module leeway_regs #(
     input  logic [15:0]        status2,
     output logic [15:0]        rdata,
     output logic               refused,
+    output logic               div_wr,       // an accepted write of DIV on this edge
     output logic [1:0]         aic,
     output logic [4:0]         cap,
     output logic [2:0]         aif,
@@ -109,6 +110,8 @@ module leeway_regs #(
             default:    in_range = ktab_addr && (wdata >= 16'd256) && (wdata <= 16'd1023);
         endcase
     end
+
+    assign div_wr = we && in_range && (addr == A_DIV);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -20,7 +20,7 @@ module tb_filter;
     assign e16 = 10'(e2) * 10'sd8;
     leeway_filter u_f (.clk(clk), .rst_n(rst_n), .run(run), .load(load), .i_preset(i_preset),
         .save(1'b0), .restore(1'b0),
-        .s(s), .acq_start(acq_start), .acq_settled(1'b0), .hold_len(hold_len), .acq_len(acq_len), .e16(e16),
+        .s(s), .acq_start(acq_start), .acq_settled(1'b0), .acq_fast(1'b0), .hold_len(hold_len), .acq_len(acq_len), .e16(e16),
         .sat(sat), .force_fine(1'b0), .force_ofs(8'sd0), .i_move(1'b0), .i_delta(20'sd0),
         .fine_ofs(8'sd0), .fine(fine), .fb(fb), .fu(fu), .i_acc(i_acc), .acq_busy(acq_busy));
 

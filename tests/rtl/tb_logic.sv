@@ -105,9 +105,18 @@ module tb_logic;
         check(n == 4, $sformatf("wake: divider released after 3 DCO cycles and one align cycle (took %0d)", n));
         for (k = 0; k < 60; k++) cycle(15 + (k % 2));
         check(lock, "relock after wake");
-        // loss of lock: saturated 4 cycles after acquisition
+        // loss of lock: saturated 4 cycles after acquisition, then a recovery
+        // from the present codes with the divider restarted
         cycles(0, 6);
         check(lol && !lock, "loss of lock after 4 saturated cycles");
+        read(6'd33); check(rd[2] == 1'b1, $sformatf("a recovery is under way (STATUS2 %h)", rd));
+        read(6'd32); check(rd == 16'h0001, $sformatf("one loss counted, no recovery yet (EVENTS %h)", rd));
+        n = 0;
+        while (div_rst_n && n < 4) begin cycle(0); n++; end
+        check(!div_rst_n, "the recovery restarts the divider");
+        // the registers below are written in standby
+        #100 standby = 1;
+        cycles(0, 3);
         // registers: write and read back
         write(5'd0, {2'b0, 4'd9, 3'd2, 5'd7, 2'd3});
         check(aic == 3 && cap == 7 && aif == 2 && gcb == 9, "codes written through the register bus");
@@ -141,6 +150,7 @@ module tb_logic;
         write(5'd7, 16'h0080);                    // +128 is out of range
         read(5'd7); check(rd == 16'hFF80, "FINE offset +128 refused");
         write(5'd7, 16'd0);
+        #100 standby = 0;
         // standby during the cold start, before any lock
         #100 rst_n = 0;
         @(posedge ref_clk); #10 rst_n = 1;

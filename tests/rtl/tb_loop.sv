@@ -311,6 +311,20 @@ module tb_loop #(
 
     always @(posedge ref_clk) model_cycle();
 
+    // +trace_from=T +trace_to=T (us): one line a REF cycle, for a designer
+    real trace_from = -1.0, trace_to = -1.0;
+    initial begin
+        void'($value$plusargs("trace_from=%f", trace_from));
+        void'($value$plusargs("trace_to=%f", trace_to));
+    end
+    always @(posedge ref_clk) begin
+        #5;
+        if (trace_from >= 0.0 && $realtime >= trace_from * 1e6 && $realtime <= trace_to * 1e6)
+            $display("T %0.3f seq %0d wake %0d kcal %0d | sat %0d e16 %0d lag %0.1f | FINE %0.0f I %0.2f | AIC %0d CAP %0d AIF %0d GCB %0d | rst %0d pre %h psel %0d | lock %0d lol %0d f %0.4f",
+                     $realtime / 1e6, dut.u_seq.st, dut.u_wake.st, dut.u_kcal.st, dut.sat, dut.e16, lag_now,
+                     fine_now, real'(dut.i_acc) / 256.0, aic, cap, aif, gcb, div_rst_n, pre, psel, lock, lol, f_now / 1e9);
+    end
+
     // bus
     task automatic write(input logic [5:0] a, input logic [15:0] v);
         @(negedge ref_clk);
@@ -697,8 +711,8 @@ module tb_loop #(
             #100 standby = 1'b0;
             t_wake = $realtime;
             settle_time(200, t_sb);
-            $display("case %s: wake %0d settled in %0.3f us, lock flag %s", name, w, t_sb,
-                     lock ? "up" : "down");
+            $display("case %s: wake %0d at %0.3f us settled in %0.3f us, lock flag %s", name, w,
+                     t_wake / 1e6, t_sb, lock ? "up" : "down");
             check(t_sb <= relock_us,
                   $sformatf("wake %0d (start phase %0.3f, %0.0f C): 50 ppm and 20 ps in %0.3f us (limit %0.2f)",
                             w, (phases > 0) ? real'((w / 2) % phases) / phases + 0.013
