@@ -11,7 +11,7 @@ set CASE_KEYS {
     temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_carry expect_lol n_wakes seed fine_window
-    div_preset phases dco_fit
+    div_preset phases dco_fit upset_temp upset_fine upset_ramp upset_span recover_us
 }
 set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
 set STANDBY_AT {none search tuning carry}
@@ -102,6 +102,7 @@ proc read_case {path} {
 
 set total_checks 0
 set total_failures 0
+set recovery {}
 
 # Named cases (tclsh benches/logic.tcl NAME ...) run alone, without the reset
 # test, while designing; the bench's figures come from the whole run.
@@ -140,6 +141,10 @@ foreach path $cases {
     puts [format "%-28s checks %6d  failures %d" $name $c $f]
     foreach line [split $out \n] {
         if {[string match "FAIL *" $line] || [string match "case $name: *" $line]} { puts "    $line" }
+        if {[regexp "^case $name: upset: .* recovery_us (\\S+)\$" $line -> us]} {
+            if {![string is double -strict $us]} { sim::fail "case $name: unreadable recovery time '$us'" }
+            lappend recovery $us
+        }
     }
     incr total_checks $c
     incr total_failures $f
@@ -147,3 +152,9 @@ foreach path $cases {
 
 puts "failures = $total_failures"
 puts "checks = $total_checks"
+# the worst time from a loss of lock to lock claimed again, over the upset cases
+if {[llength $recovery] > 0} {
+    puts "recovery_us = [format %.3f [tcl::mathfunc::max {*}$recovery]]"
+} elseif {[llength $argv] == 0} {
+    sim::fail "no upset case printed a recovery time (run folder $dir)"
+}

@@ -1,10 +1,11 @@
-// leeway_div: unsigned restoring division, one quotient bit a REF cycle; the
+// leeway_div: unsigned restoring division, BITS quotient bits a REF cycle; the
 // quotient saturates at its all-ones value.
 `timescale 1ps/1ps
 module leeway_div #(
-    parameter int NW = 40,   // dividend
-    parameter int DW = 24,   // divisor
-    parameter int QW = 17    // quotient
+    parameter int NW   = 40,   // dividend
+    parameter int DW   = 24,   // divisor
+    parameter int QW   = 17,   // quotient
+    parameter int BITS = 1     // quotient bits a cycle
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -20,8 +21,27 @@ module leeway_div #(
     logic [5:0]    bitpos;
     logic          busy;
 
+    // this cycle's quotient bits, from bitpos down
+    logic [RW-1:0] rem_next;
+    logic [QW-1:0] q_next;
+    logic          last;
     logic [RW+QW-1:0] trial;
-    assign trial = (RW+QW)'(den) << bitpos;
+    always_comb begin
+        trial    = '0;
+        rem_next = rem;
+        q_next   = quotient;
+        last     = 1'b0;
+        for (int i = 0; i < BITS; i++) begin
+            if (int'(bitpos) - i >= 0) begin
+                trial = (RW+QW)'(den) << (int'(bitpos) - i);
+                if ((RW+QW)'(rem_next) >= trial) begin
+                    rem_next = RW'((RW+QW)'(rem_next) - trial);
+                    q_next[int'(bitpos) - i] = 1'b1;
+                end
+                if (int'(bitpos) - i == 0) last = 1'b1;
+            end
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -38,12 +58,10 @@ module leeway_div #(
                     busy <= 1'b1;
                 end
             end else if (busy) begin
-                if ((RW+QW)'(rem) >= trial) begin
-                    rem <= RW'((RW+QW)'(rem) - trial);
-                    quotient[bitpos[4:0]] <= 1'b1;
-                end
-                if (bitpos == '0) begin busy <= 1'b0; done <= 1'b1; end
-                else bitpos <= bitpos - 6'd1;
+                rem <= rem_next;
+                quotient <= q_next;
+                if (last) begin busy <= 1'b0; done <= 1'b1; end
+                else bitpos <= bitpos - 6'(BITS);
             end
         end
     end

@@ -62,6 +62,8 @@ module leeway_wake (
     logic [1:0]        sat_n, fixes;
     logic signed [7:0] xofs;
 
+    logic [15:0]        gw;          // 1/G, Q8, as the wake measures it
+
     // samples: TDC to |e| <= 14, where every dither code leaves it unsaturated
     logic usable;
     assign usable = !sat && (e16 >= -10'sd224) && (e16 <= 10'sd224);
@@ -181,7 +183,7 @@ module leeway_wake (
     logic [23:0] d_mag, quiet_q4, dead_q4;
     assign d_mag    = d_q4[23] ? -d_q4 : d_q4;
     assign quiet_q4 = 24'(a);
-    assign dead_q4  = 24'((32'(ginv) * 32'd41) >> 13);
+    assign dead_q4  = 24'((32'(gw) * 32'd41) >> 13);
 
     // The last look's offset goes into I alone: a code step can miss its
     // measured size (AIF's middle carry is about half a step on the DCO as
@@ -203,22 +205,25 @@ module leeway_wake (
         else                return x;
     endfunction
 
-    // the move: AIF first, CAP codes where AIF would pass a rail, I the rest
+    // The move: AIF first, CAP codes where AIF would pass a rail, I the rest.
+    // The codes also take I's distance from mid-scale, so that I ends near 128
+    // and tracking has no step to make right after the wake.
     logic signed [6:0]  qa, qc, q2;
     logic signed [7:0]  a1, a2, cnew;
-    logic signed [23:0] d_cap, d_rest;
+    logic signed [23:0] d_plan, d_cap, d_rest;
     logic [2:0]         plan_aif;
     logic [4:0]         plan_cap;
     logic signed [19:0] plan_i;
     logic               hold_codes;
     always_comb begin
-        qa    = rdiv(d_q4, {4'b0, a});
+        d_plan = d_q4 + ((24'($signed({8'b0, i_acc})) - 24'sd32768) >>> 4);
+        qa    = rdiv(d_plan, {4'b0, a});
         a1    = $signed({5'b0, aif}) + 8'(qa);
         qc    = '0;
         d_cap = '0;
         if ((a1 > 8'sd7 || a1 < 8'sd0) && c > {4'b0, a}) begin
             // CAP so that AIF lands near its middle, 4 going up, 3 going down
-            qc   = rdiv(d_q4 - 24'($signed(((a1 > 0) ? 8'sd4 : 8'sd3) - $signed({5'b0, aif})))
+            qc   = rdiv(d_plan - 24'($signed(((a1 > 0) ? 8'sd4 : 8'sd3) - $signed({5'b0, aif})))
                         * 24'($signed({1'b0, a})), c);
             cnew = $signed({3'b0, cap}) - 8'(qc);
             if (cnew < 0) cnew = '0;
@@ -227,7 +232,7 @@ module leeway_wake (
         end else begin
             cnew = $signed({3'b0, cap});
         end
-        d_rest = d_q4 - d_cap;
+        d_rest = d_plan - d_cap;
         q2 = rdiv(d_rest, {4'b0, a});
         a2 = $signed({5'b0, aif}) + 8'(q2);
         if (a2 < 0) a2 = '0;
@@ -235,7 +240,7 @@ module leeway_wake (
         hold_codes = first && quiet_ok && (d_mag < quiet_q4);
         plan_aif = 3'(a2);
         plan_cap = 5'(cnew);
-        plan_i   = 20'(d_rest - 24'(a2 - $signed({5'b0, aif})) * 24'($signed({1'b0, a})));
+        plan_i   = 20'(d_q4 - d_cap - 24'(a2 - $signed({5'b0, aif})) * 24'($signed({1'b0, a})));
     end
 
     // After the last move FINE is offset by e·(1/G)/m for the shortest m of
@@ -247,10 +252,10 @@ module leeway_wake (
     always_comb begin
         pulse_sh = 5'd16; pulse_len = 6'd16;
         for (int m = 3; m >= 1; m--)
-            if (pull(e_move, ginv, 13'd1, 5'(12 + m)) != 8'sd127 && pull(e_move, ginv, 13'd1, 5'(12 + m)) != -8'sd127) begin
+            if (pull(e_move, gw, 13'd1, 5'(12 + m)) != 8'sd127 && pull(e_move, gw, 13'd1, 5'(12 + m)) != -8'sd127) begin
                 pulse_sh = 5'(12 + m); pulse_len = 6'd1 << m;
             end
-        x_pulse = pull(e_move, ginv, 13'd1, pulse_sh);
+        x_pulse = pull(e_move, gw, 13'd1, pulse_sh);
     end
 
     // the next look goes on without a restart while the phase stays within 15
@@ -290,6 +295,27 @@ module leeway_wake (
     assign i_moved = i_now + ((last_look && !restart_next) ? ((quiet && d_mag < dead_q4) ? 20'sd0 : 20'(d_q4) <<< 4)
                               : hold_codes ? 20'sd0 : plan_i <<< 4);
 
+    // G on the DCO as it is now. The gain a calibration measured moves with
+    // temperature (a third or more over 40 C), and a look converts its slope
+    // with it, so two TDC looks in a row with only I and X between them give
+    // G again: the slope changes by G times the FINE change. The divide runs
+    // while the next look samples, and the wake uses the result from then on,
+    // within half and twice the calibration's.
+    logic signed [56:0] s_prev;
+    logic signed [19:0] f_prev, f_look;
+    logic               prev_ok, gd_start, gd_done;
+    logic [47:0]        gd_num;
+    logic [31:0]        gd_den;
+    logic [15:0]        gd_q;
+    logic signed [56:0] ds;
+    logic signed [19:0] df;
+    assign f_look = i_now + (20'(xofs) <<< 8);
+    assign ds     = s_prev - slope_q;
+    assign df     = f_look - f_prev;
+    leeway_div #(.NW(48), .DW(32), .QW(16), .BITS(2)) u_gdiv (
+        .clk(clk), .rst_n(rst_n), .start(gd_start), .dividend(gd_num), .divisor(gd_den),
+        .done(gd_done), .quotient(gd_q));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st <= IDLE; looks <= '0; cyc <= '0; skip <= '0; c_wait <= '0;
@@ -299,13 +325,17 @@ module leeway_wake (
             div_hold <= 1'b0; pre <= '0; psel <= 1'b0; upd <= 1'b0; cap_o <= '0; aif_o <= '0;
             i_move <= 1'b0; i_delta <= '0; done <= 1'b0; settled <= 1'b0;
             phi <= '0; slope_q <= '0; prod <= '0; d_q4 <= '0; e_move <= '0; cslope_q <= '0; cprod <= '0;
+            gw <= 16'd18962; s_prev <= '0; f_prev <= '0; prev_ok <= 1'b0; gd_start <= 1'b0;
+            gd_num <= '0; gd_den <= '0;
         end else begin
-            upd <= 1'b0; i_move <= 1'b0; done <= 1'b0;
+            upd <= 1'b0; i_move <= 1'b0; done <= 1'b0; gd_start <= 1'b0;
+            if (gd_done && gd_q >= (ginv >> 1) && 17'(gd_q) <= (17'(ginv) << 1)) gw <= gd_q;
             if (abort) begin
                 st <= IDLE; xofs <= '0; div_hold <= 1'b0;
             end else case (st)
                 IDLE: if (start) begin
                     looks <= '0; first <= 1'b1; quiet <= 1'b0; xofs <= '0; pulled <= 1'b0; fixes <= '0;
+                    gw <= ginv; prev_ok <= 1'b0;
                     pre <= pre_reg; psel <= psel_reg;
                     div_hold <= !held;
                     if (held) st <= REL;
@@ -372,7 +402,14 @@ module leeway_wake (
                     st <= TMUL;
                 end
                 TMUL: begin
-                    prod   <= 64'(slope_q) * 64'($signed({1'b0, ginv}));
+                    // 1/G = ΔF / Δslope, Q8, from the last look and this one
+                    if (prev_ok && (df >= 20'sd3072 || df <= -20'sd3072) && (ds < 0) == (df < 0) && ds != 0) begin
+                        gd_start <= 1'b1;
+                        gd_num   <= 48'(df < 0 ? 20'(-df) : df) << 28;
+                        gd_den   <= 32'(ds < 0 ? -ds : ds);
+                    end
+                    s_prev <= slope_q; f_prev <= f_look; prev_ok <= 1'b1;
+                    prod   <= 64'(slope_q) * 64'($signed({1'b0, gw}));
                     e_move <= 16'(e_mean + e_run);
                     restart_next <= 1'b0;
                     st <= PLAN;
@@ -389,7 +426,7 @@ module leeway_wake (
                     cprod <= 24'(-(64'(cslope_q >>> 12) * 64'($signed({1'b0, a}))
                                    * 64'($signed({1'b0, recip(6'(aif_counts))}))) >>> 16);
                     if (moving) begin
-                        restart_next <= 1'b1;
+                        restart_next <= 1'b1; prev_ok <= 1'b0;
                         st <= PLAN;
                     end else begin
                         // Nearly still and out of range: moved 250 ps toward the
@@ -433,6 +470,7 @@ module leeway_wake (
                         end
                     end else if (!hold_codes) begin
                         upd <= 1'b1; cap_o <= plan_cap; aif_o <= plan_aif;
+                        if (plan_cap != cap || plan_aif != aif) prev_ok <= 1'b0;
                         i_move <= 1'b1; i_delta <= plan_i <<< 4;
                     end
                     cyc <= '0;
@@ -445,7 +483,7 @@ module leeway_wake (
                         xofs <= '0; pre <= pre_reg; psel <= psel_reg; pulled <= 1'b0; fixes <= '0;
                         div_hold <= 1'b1; st <= HOLD;
                     end else begin
-                        xofs <= in_fine(pull(e_move, ginv, look_k, 5'd24), i_moved);
+                        xofs <= in_fine(pull(e_move, gw, look_k, 5'd24), i_moved);
                         st <= LOOK; skip <= 2'd2; pulled <= 1'b0;
                         c_wait <= 4'd3; phi <= '0;
                     end

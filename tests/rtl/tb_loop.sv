@@ -29,6 +29,7 @@ module tb_loop #(
     real standby_us = 1.0, wake_dtemp = 0.0, run_us = 400.0;
     real max_lock_us = 15.0, relock_us = 0.6, gain_tol = 0.10, a_tol = 3.0;
     real fine_step = 0.0;
+    real upset_temp = 0.0, upset_fine = 0.0, upset_ramp = 0.0, upset_span = 40.0, recover_us = 40.0;
     int  expect_fail = 0, expect_gcb = -1, n_wakes = 0, seed = 1, expect_carry = 0;
     int  fine_window = 48, expect_lol = 0, div_preset = 1, phases = 0;
 
@@ -311,6 +312,19 @@ module tb_loop #(
 
     always @(posedge ref_clk) model_cycle();
 
+    // what a wake spent its cycles on, printed with its settling time
+    int pf_restarts, pf_tlooks, pf_clooks, pf_fixes, pf_hand;
+    logic psel_run_prev = 1'b0;
+    always @(posedge ref_clk) begin
+        #4;
+        if (dut.u_wake.st == dut.u_wake.HOLD) pf_restarts++;
+        if (dut.u_wake.st == dut.u_wake.TCALC) pf_tlooks++;
+        if (dut.u_wake.st == dut.u_wake.CCALC) pf_clooks++;
+        if (dut.u_wake.st == dut.u_wake.LOOK && dut.u_wake.psel != psel_run_prev) pf_fixes++;
+        psel_run_prev = dut.u_wake.psel;
+        if (dut.u_seq.st == dut.u_seq.FACQ) pf_hand = kedge;
+    end
+
     // +trace_from=T +trace_to=T (us): one line a REF cycle, for a designer
     real trace_from = -1.0, trace_to = -1.0;
     initial begin
@@ -320,9 +334,9 @@ module tb_loop #(
     always @(posedge ref_clk) begin
         #5;
         if (trace_from >= 0.0 && $realtime >= trace_from * 1e6 && $realtime <= trace_to * 1e6)
-            $display("T %0.3f seq %0d wake %0d kcal %0d | sat %0d e16 %0d lag %0.1f | FINE %0.0f I %0.2f | AIC %0d CAP %0d AIF %0d GCB %0d | rst %0d pre %h psel %0d | lock %0d lol %0d f %0.4f",
+            $display("T %0.3f seq %0d wake %0d kcal %0d | sat %0d e16 %0d lag %0.1f | FINE %0.0f I %0.2f | AIC %0d CAP %0d AIF %0d GCB %0d | rst %0d pre %h psel %0d | lock %0d lol %0d f %0.4f gw %0d",
                      $realtime / 1e6, dut.u_seq.st, dut.u_wake.st, dut.u_kcal.st, dut.sat, dut.e16, lag_now,
-                     fine_now, real'(dut.i_acc) / 256.0, aic, cap, aif, gcb, div_rst_n, pre, psel, lock, lol, f_now / 1e9);
+                     fine_now, real'(dut.i_acc) / 256.0, aic, cap, aif, gcb, div_rst_n, pre, psel, lock, lol, f_now / 1e9, dut.u_wake.gw);
     end
 
     // bus
@@ -380,6 +394,7 @@ module tb_loop #(
 
     // run
     real t_wake, a_true, r_true;
+    int  k_wake;
     int  pre_m, psel_v;
     initial begin
         void'($value$plusargs("name=%s", name));
@@ -431,6 +446,11 @@ module tb_loop #(
         void'($value$plusargs("gain_tol=%f", gain_tol));
         void'($value$plusargs("a_tol=%f", a_tol));
         void'($value$plusargs("fine_step=%f", fine_step));
+        void'($value$plusargs("upset_temp=%f", upset_temp));
+        void'($value$plusargs("upset_fine=%f", upset_fine));
+        void'($value$plusargs("upset_ramp=%f", upset_ramp));
+        void'($value$plusargs("upset_span=%f", upset_span));
+        void'($value$plusargs("recover_us=%f", recover_us));
         void'($value$plusargs("expect_fail=%d", expect_fail));
         void'($value$plusargs("expect_gcb=%d", expect_gcb));
         void'($value$plusargs("expect_carry=%d", expect_carry));
@@ -502,6 +522,21 @@ module tb_loop #(
         write(5'd5, {1'b0, 4'(aifc), 4'(reach), 3'(nn), P_CTRL});
     endtask
 
+    // the codes and temperature at which the calibration measured A and r
+    int a_ai = 0, a_c = 0, a_af = 1, a_g = 0, r_ai = 0, r_c = 0, r_af = 0, r_g = 0, r_dir = 1;
+    real a_fine = 128.0, a_temp = 27.0, r_fine = 128.0, r_temp = 27.0;
+    always @(posedge ref_clk) begin
+        #3;
+        if (dut.u_kcal.st == dut.u_kcal.STEP && dut.u_kcal.cnt == 10'd1) begin
+            if (!dut.u_kcal.step_c) begin
+                a_ai = aic; a_c = cap; a_af = aif; a_g = gcb; a_fine = fine_now; a_temp = temp;
+            end else begin
+                r_ai = aic; r_c = cap; r_af = aif; r_g = gcb; r_fine = fine_now; r_temp = temp;
+                r_dir = dut.u_kcal.step_dir;
+            end
+        end
+    end
+
     task automatic check_calibration();
         real gt, s_val, ratio, tol_a, tol_r, win;
         s_val = 2.0 ** $signed(dut.s);
@@ -521,8 +556,15 @@ module tb_loop #(
         check((real'(dut.g) / 1048576.0) / g_true(gcb) > 1.0 - gain_tol
               && (real'(dut.g) / 1048576.0) / g_true(gcb) < 1.0 + gain_tol,
               $sformatf("G read %0.5f against %0.5f", real'(dut.g) / 1048576.0, g_true(gcb)));
-        a_true = aif_step_at(aic, cap, aif, gcb) / kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
-        r_true = dut.n * a_true - cap_step_at(aic, cap, aif, gcb) / kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
+        // A and r as measured: AIF one code up against one down, and the trade
+        // against its base codes, in FINE LSB at those codes
+        a_true = (f_dco(a_ai, a_c, (a_af < 7) ? a_af + 1 : 7, int'(a_fine), a_g, a_temp)
+                  - f_dco(a_ai, a_c, (a_af > 0) ? a_af - 1 : 0, int'(a_fine), a_g, a_temp))
+                 / (((a_af < 7) ? a_af + 1 : 7) - ((a_af > 0) ? a_af - 1 : 0))
+                 / kdco_at(a_ai, a_c, a_af, int'(a_fine), a_g, a_temp);
+        r_true = r_dir * (f_dco(r_ai, r_c + r_dir, r_af + r_dir * int'(dut.n), int'(r_fine), r_g, r_temp)
+                          - f_dco(r_ai, r_c, r_af, int'(r_fine), r_g, r_temp))
+                 / kdco_at(r_ai, r_c, r_af, int'(r_fine), r_g, r_temp);
         // An I error of d LSB left by a tracking step moves the edge by about
         // d Δt / Kp, Kp = 8·2^s: A within a_tol·2^(s+1) LSB keeps that under
         // 3/4 Δt (a_tol = 3 LSB at s = -1, the typical tuning). The trade can
@@ -674,6 +716,43 @@ module tb_loop #(
             repeat (250) @(posedge ref_clk);
         end
 
+        // An upset that loses lock: a temperature step, a FINE offset step or a
+        // ramp faster than tracking. The loop must lock again by itself, and
+        // the EVENTS register counts the loss and the recovery.
+        if (upset_temp != 0.0 || upset_fine != 0.0 || upset_ramp != 0.0) begin
+            real t_up, t_lol, t_back;
+            int  lol0;
+            lol0 = lol_events;
+            @(posedge ref_clk); #5 t_up = $realtime;
+            if (upset_fine != 0.0) write(5'd7, 16'($rtoi(upset_fine)));
+            temp = temp + upset_temp;
+            if (upset_ramp != 0.0) begin
+                real t_end;
+                t_end = temp + upset_span * ((upset_ramp > 0.0) ? 1.0 : -1.0);
+                while ((upset_ramp > 0.0) ? temp < t_end : temp > t_end) begin
+                    @(posedge ref_clk); #10;
+                    temp = temp + upset_ramp * T_REF / 1.0e6;
+                end
+            end
+            while (lol_events == lol0 && ($realtime - t_up) < recover_us * 1.0e6) @(posedge ref_clk);
+            t_lol = $realtime;
+            check(lol_events > lol0, $sformatf("the upset loses lock (%0.3f us)", (t_lol - t_up) / 1.0e6));
+            #10;
+            while (!lock && ($realtime - t_lol) < recover_us * 1.0e6) @(posedge ref_clk);
+            t_back = $realtime;
+            check(lock === 1'b1, $sformatf("locked again by itself %0.3f us after the loss (within %0.0f us)",
+                                           (t_back - t_lol) / 1.0e6, recover_us));
+            $display("case %s: upset: loss %0.3f us after it, lock again %0.3f us after the loss; recovery_us %0.3f",
+                     name, (t_lol - t_up) / 1.0e6, (t_back - t_lol) / 1.0e6, (t_back - t_lol) / 1.0e6);
+            if (lock) begin
+                hold_lock(1.0);
+                peek(6'd32, rd);
+                check(rd[7:0] != 0 && rd[15:8] != 0,
+                      $sformatf("EVENTS counts the loss and the recovery (%0d, %0d)", rd[7:0], rd[15:8]));
+            end
+            if (upset_fine != 0.0) write(5'd7, 16'd0);
+        end
+
         // a tracking carry, with a standby in its cycle
         if (standby_at == "carry") begin
             real t0;
@@ -710,9 +789,11 @@ module tb_loop #(
             else start_frac.push_back((w % 8) / 16.0 + ((w / 8) % 2) * 0.5);
             #100 standby = 1'b0;
             t_wake = $realtime;
+            k_wake = kedge; pf_restarts = 0; pf_tlooks = 0; pf_clooks = 0; pf_fixes = 0; pf_hand = kedge;
             settle_time(200, t_sb);
-            $display("case %s: wake %0d at %0.3f us settled in %0.3f us, lock flag %s", name, w,
-                     t_wake / 1e6, t_sb, lock ? "up" : "down");
+            $display("case %s: wake %0d at %0.3f us settled in %0.3f us, lock flag %s; %0d restarts, %0d TDC and %0d count looks, psel %0d, hand-over %0.3f us",
+                     name, w, t_wake / 1e6, t_sb, lock ? "up" : "down", pf_restarts, pf_tlooks, pf_clooks,
+                     pf_fixes, (pf_hand - k_wake) * T_REF / 1.0e6);
             check(t_sb <= relock_us,
                   $sformatf("wake %0d (start phase %0.3f, %0.0f C): 50 ppm and 20 ps in %0.3f us (limit %0.2f)",
                             w, (phases > 0) ? real'((w / 2) % phases) / phases + 0.013
