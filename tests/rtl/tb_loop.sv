@@ -314,15 +314,60 @@ module tb_loop #(
 
     // what a wake spent its cycles on, printed with its settling time
     int pf_restarts, pf_tlooks, pf_clooks, pf_fixes, pf_hand;
+    int pf_rs_look, pf_rs_cnt, pf_rs_still, pf_rs_far;
     logic psel_run_prev = 1'b0;
+    int wst_prev = 0;
     always @(posedge ref_clk) begin
         #4;
-        if (dut.u_wake.st == dut.u_wake.HOLD) pf_restarts++;
+        if (dut.u_wake.st == dut.u_wake.HOLD) begin
+            pf_restarts++;
+            if (wst_prev == dut.u_wake.LOOK) pf_rs_look++;
+            else if (wst_prev == dut.u_wake.CMUL) pf_rs_still++;
+            else if (wst_prev == dut.u_wake.MOVE && dut.u_wake.restart_next) pf_rs_cnt++;
+            else if (wst_prev == dut.u_wake.MOVE) pf_rs_far++;
+        end
+        wst_prev = dut.u_wake.st;
         if (dut.u_wake.st == dut.u_wake.TCALC) pf_tlooks++;
         if (dut.u_wake.st == dut.u_wake.CCALC) pf_clooks++;
         if (dut.u_wake.st == dut.u_wake.LOOK && dut.u_wake.psel != psel_run_prev) pf_fixes++;
         psel_run_prev = dut.u_wake.psel;
         if (dut.u_seq.st == dut.u_seq.FACQ) pf_hand = kedge;
+    end
+
+    // +wprof: each wake move against the DCO's true offset (for a designer)
+    bit wprof = 0;
+    real wp_f_before = 0.0, wp_plan_hz = 0.0;
+    int  wp_pending = 0;
+    initial wprof = $test$plusargs("wprof");
+    always @(posedge ref_clk) begin
+        real kd, fb, need, ginv_true;
+        #5;
+        if (wprof && wp_pending) begin
+            wp_pending = 0;
+            fb = f_dco(aic, cap, aif, (int'(dut.i_acc) + 128) / 256, gcb, temp);
+            $display("WPROF   moved %+8.3f MHz for %+8.3f planned (%0.2f), now %+8.3f MHz off",
+                     (fb - wp_f_before) / 1e6, wp_plan_hz / 1e6,
+                     (wp_plan_hz != 0.0) ? (fb - wp_f_before) / wp_plan_hz : 0.0, (fb - F0) / 1e6);
+        end
+        if (wprof && dut.u_wake.st == dut.u_wake.CMUL)
+            $display("WPROF %0.3f us count look: n %0d slope %0.4f counts/cycle, moving %0d, phi %0d, adv %0d, e16 %0d usable %0d fixes %0d pulled %0d",
+                     $realtime / 1e6, dut.u_wake.c_n, real'(dut.u_wake.cslope_q) / 16777216.0, dut.u_wake.moving,
+                     dut.u_wake.phi, dut.u_wake.adv, dut.u_wake.e16, dut.u_wake.usable, dut.u_wake.fixes, dut.u_wake.pulled);
+        if (wprof && dut.u_wake.st == dut.u_wake.MOVE) begin
+            kd = kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
+            fb = f_dco(aic, cap, aif, (int'(dut.i_acc) + 128) / 256, gcb, temp);
+            need = (F0 - fb) / kd;
+            ginv_true = 1.0 / g_true(gcb);
+            $display("WPROF %0.3f us look %0d %s n %0d X %0d: D %+8.1f LSB, needed %+8.1f (%0.2f), 1/G %0.1f true %0.1f, AIF %0d CAP %0d, last %0d go_on %0d restart %0d",
+                     $realtime / 1e6, dut.u_wake.looks, dut.u_wake.restart_next ? "count" : "TDC  ", dut.u_wake.t_n,
+                     dut.u_wake.xofs, real'(dut.u_wake.d_q4) / 16.0, need,
+                     (need != 0.0) ? real'(dut.u_wake.d_q4) / 16.0 / need : 0.0,
+                     real'(dut.u_wake.gw) / 256.0, ginv_true, aif, cap,
+                     dut.u_wake.last_look, dut.u_wake.go_on, dut.u_wake.restart_next);
+            wp_f_before = fb;
+            wp_plan_hz = real'(dut.u_wake.d_q4) / 16.0 * kd;
+            wp_pending = 1;
+        end
     end
 
     // +trace_from=T +trace_to=T (us): one line a REF cycle, for a designer
@@ -789,11 +834,13 @@ module tb_loop #(
             else start_frac.push_back((w % 8) / 16.0 + ((w / 8) % 2) * 0.5);
             #100 standby = 1'b0;
             t_wake = $realtime;
-            k_wake = kedge; pf_restarts = 0; pf_tlooks = 0; pf_clooks = 0; pf_fixes = 0; pf_hand = kedge;
+            k_wake = kedge; pf_restarts = 0; pf_rs_look = 0; pf_rs_cnt = 0; pf_rs_still = 0; pf_rs_far = 0; pf_tlooks = 0; pf_clooks = 0; pf_fixes = 0; pf_hand = kedge;
             settle_time(200, t_sb);
             $display("case %s: wake %0d at %0.3f us settled in %0.3f us, lock flag %s; %0d restarts, %0d TDC and %0d count looks, psel %0d, hand-over %0.3f us",
                      name, w, t_wake / 1e6, t_sb, lock ? "up" : "down", pf_restarts, pf_tlooks, pf_clooks,
                      pf_fixes, (pf_hand - k_wake) * T_REF / 1.0e6);
+            $display("case %s: wake %0d restarts: %0d landing, %0d after a count move, %0d still beyond the range, %0d far after a move",
+                     name, w, pf_rs_look, pf_rs_cnt, pf_rs_still, pf_rs_far);
             check(t_sb <= relock_us,
                   $sformatf("wake %0d (start phase %0.3f, %0.0f C): 50 ppm and 20 ps in %0.3f us (limit %0.2f)",
                             w, (phases > 0) ? real'((w / 2) % phases) / phases + 0.013
