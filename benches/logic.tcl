@@ -7,10 +7,10 @@ source [file join [file dirname [info script]] lib logic.tcl]
 # tb_loop), and parameters of the logic (P_..., compiled in).
 set CASE_KEYS {
     about center_off aic_step cap_step aif_step kdco k_list k_scale cap_mismatch
-    dt_ps tdc_ofs_ps t0_ps dither_ratio t_div_ps od_ps j_skew_ps j_bit_skew_ps
+    dt_ps tdc_ofs_ps tdc_thr_ofs t0_ps dither_ratio t_div_ps od_ps j_skew_ps j_bit_skew_ps
     temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
-    fine_step expect_fail expect_gcb expect_carry expect_lol n_wakes seed fine_window
+    fine_step expect_fail expect_gcb expect_rail expect_carry expect_lol n_wakes seed fine_window
     div_preset phases dco_fit
 }
 set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
@@ -83,10 +83,11 @@ proc read_case {path} {
                 if {![file exists $value]} { sim::fail "$path:$n: no DCO fit $value" }
             } elseif {$key eq "standby_at"} {
                 if {$value ni $STANDBY_AT} { sim::fail "$path:$n: standby_at = '$value' unknown" }
-            } elseif {$key eq "k_list"} {
+            } elseif {$key in {k_list tdc_thr_ofs}} {
+                set want [dict get {k_list 16 tdc_thr_ofs 32} $key]
                 set ks [split [string map {" " ""} $value] ,]
-                if {[llength $ks] != 16 || [lsearch -not [lmap k $ks {string is double -strict $k}] 1] >= 0} {
-                    sim::fail "$path:$n: k_list needs 16 numbers, comma-separated"
+                if {[llength $ks] != $want || [lsearch -not [lmap k $ks {string is double -strict $k}] 1] >= 0} {
+                    sim::fail "$path:$n: $key needs $want numbers, comma-separated"
                 }
                 set value [join $ks ,]
             } elseif {![string is double -strict $value]} {

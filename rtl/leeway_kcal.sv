@@ -1,8 +1,10 @@
 // Calibration after the first lock, and the frequency step of a wake. With I
 // held at GCB 0, a -16/+16/-16 LSB FINE ramp and a least-squares fit of the TDC
-// error give G0, from which s and GCB are chosen and then verified by a second
-// ramp. The AIF step A and the residual r = nA - C of trading one CAP code for
-// n AIF codes come from TDC slopes with FINE held, and re-centring moves
+// error give G0, from which s and GCB are chosen. A second, longer ramp in lock
+// keeps the error within about two codes of the lock point, so it reads the
+// gain on the codes that lock uses, and GCB is set once more from it through
+// the k table. The AIF step A and the residual r = nA - C of trading one CAP
+// code for n AIF codes come from TDC slopes with FINE held, and re-centring moves
 // round((I - 128)/A) AIF codes out of I. On a wake a short slope with FINE held
 // moves AIF, CAP and I most of the way, a second look with FINE offset by a
 // known X (pulling the phase toward the centre) measures the rest, and a FINE
@@ -48,6 +50,7 @@ module leeway_kcal #(
     output logic               done,
     output logic               again,        // the wake needs another look after a restart
     output logic               none,         // ... and found no sample in range
+    output logic [1:0]         gcb_rail,     // the in-lock gain wants a k below k(0) (01) or above k(15) (10)
     output logic [15:0]        g0,
     output logic [15:0]        g,
     output logic [11:0]        a,
@@ -61,7 +64,7 @@ module leeway_kcal #(
     state_t st, after_wait;
 
     logic [9:0]  cnt;
-    logic        verify, recomputed, wake_mode, step_c;
+    logic        inlock, wake_mode, step_c;
     logic [15:0] g1, ginv;
     logic [4:0]  cap_base;
     logic [2:0]  aif_base;
@@ -76,18 +79,32 @@ module leeway_kcal #(
     logic wusable;
     assign wusable = !sat && (e16 >= -10'sd224) && (e16 <= 10'sd224);
 
-    // FINE offset in ramp cycle cnt. ucum is the offset (in 16 LSB, sign
-    // flipped) summed over the cycles that the sample read at this edge has
-    // seen. The verifying ramp at s >= 0 (G at G* or below) steps 32 LSB, for
-    // about the same swing of the TDC error as the first ramp at G*.
-    logic signed [6:0] ramp_ofs;
-    logic signed [6:0] ucum, ramp_unit;
-    assign ramp_unit = (verify && s >= 0) ? 7'sd2 : 7'sd1;
-    assign ramp_ofs  = ((cnt < 10'd12 || cnt >= 10'd36) ? -7'sd16 : 7'sd16) * ((verify && s >= 0) ? 7'sd2 : 7'sd1);
+    // FINE offset in ramp cycle cnt, dn LSB either way. rcum is the offset (in
+    // steps, sign flipped) summed over the cycles that the sample read at this
+    // edge has seen, and ucum the same for the step patterns. The first ramp
+    // steps 16 LSB down for 12 cycles, up for 24 and down for 12. The in-lock
+    // ramp steps 16·2^s LSB (32 at most) for 126 cycles and turns whenever e
+    // reaches 2 codes in the direction it moves, so e stays within about two
+    // codes of the lock point: a fixed pattern would wander off it with the
+    // frequency error that I, held, still carries after a GCB change.
+    localparam logic signed [9:0] TURN = 10'sd32;
+    logic [9:0]        ramp_len;
+    logic signed [2:0] dn_shift;
+    logic signed [6:0] dn, ramp_ofs, ucum;
+    logic signed [7:0] rcum;
+    logic              ramp_dn, down_now;
+    assign ramp_len = inlock ? 10'd126 : 10'd48;
+    assign dn_shift = (!inlock) ? 3'sd0 : (s > 3'sd1) ? 3'sd1 : s;
+    assign dn       = (dn_shift >= 0) ? 7'sd16 <<< dn_shift : 7'sd16 >>> (-dn_shift);
+    assign down_now = !inlock ? (cnt < 10'd12 || cnt >= 10'd36)
+                    : ramp_dn ? !(e16 >= TURN) : (e16 <= -TURN);
+    assign ramp_ofs = down_now ? -dn : dn;
 
     // least-squares fit
     logic               ls_clear, ls_add, ls_first, ls_calc;
-    logic signed [6:0]  ls_k, ls_x;
+    logic signed [6:0]  ls_k;
+    logic signed [7:0]  ls_x;
+    logic [6:0]         ls_count;
     logic [5:0]         ls_n;
     logic signed [61:0] num3;
     logic signed [57:0] den3;
@@ -95,8 +112,10 @@ module leeway_kcal #(
     logic signed [16:0] sum_e;
     leeway_lsfit u_fit (
         .clk(clk), .rst_n(rst_n), .clear(ls_clear), .add(ls_add), .first(ls_first), .k(ls_k), .x(ls_x),
-        .e(e16), .calc(ls_calc), .n(ls_n), .num3(num3), .den3(den3), .num2(num2),
+        .e(e16), .calc(ls_calc), .n(ls_count), .num3(num3), .den3(den3), .num2(num2),
         .sum_e(sum_e));
+    // the short fits read n; the in-lock ramp's 127 samples need only the sums
+    assign ls_n = (ls_count > 7'd63) ? 6'd63 : ls_count[5:0];
     logic [50:0] num_mag;
     logic [47:0] den_mag;
     assign num_mag = (num3 < 0) ? ((-num3 > 62'sh7_FFFF_FFFF_FFFF) ? '1 : 51'(-num3))
@@ -134,14 +153,19 @@ module leeway_kcal #(
     assign tgt     = 33'(gstar) << 8;
     assign err_now = (prod > tgt) ? prod - tgt : tgt - prod;
 
-    // Verification: |G1·2^s - G*| <= 6/128 G* (4.7 %). The second ramp reads G
-    // to about 3 %, so a wider band let a choice 10 % off pass.
-    logic [22:0] g1s;
-    logic [23:0] g_err;
-    logic        g_ok;
-    assign g1s   = scaled(g1, s);
-    assign g_err = (24'(g1s) > 24'(gstar)) ? 24'(g1s) - 24'(gstar) : 24'(gstar) - 24'(g1s);
-    assign g_ok  = (31'(g_err) << 7) <= 31'(gstar) * 31'd6;
+    // The in-lock ramp reads G·2^s directly: its steps scale with 2^s, except
+    // above s = 1, where they stay at 32 LSB and the quotient takes the rest.
+    logic [3:0] g_shift;
+    assign g_shift = inlock ? 4'd12 + 4'(s - dn_shift) : 4'd12;
+
+    // The k wanted at s_o against the table's ends. The final choice keeps s
+    // when the table holds that k, so GCB moves by the measured ratio alone;
+    // otherwise s is chosen again, and a k still beyond an end is reported.
+    logic [32:0] prod_k0, prod_k15;
+    logic        k_in_table;
+    assign prod_k0    = 33'(scaled(gsel, s_o)) * 33'(k_of[0]);
+    assign prod_k15   = 33'(scaled(gsel, s_o)) * 33'(k_of[15]);
+    assign k_in_table = prod_k0 <= tgt && prod_k15 >= tgt;
 
     // step patterns: AIF offset (A) or trade on (r) in pattern cycle i
     function automatic logic signed [1:0] pat(input logic [9:0] i);
@@ -347,12 +371,12 @@ module leeway_kcal #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= IDLE; after_wait <= IDLE; cnt <= '0; verify <= 1'b0; recomputed <= 1'b0;
+            st <= IDLE; after_wait <= IDLE; cnt <= '0; inlock <= 1'b0; gcb_rail <= '0;
             wake_mode <= 1'b0; step_c <= 1'b0; g0 <= P_G; g1 <= P_G; g <= P_G;
             ginv <= 16'd18962; a <= P_A; c <= P_C;
             r <= 14'($signed(32'(4 * 32'(P_A)) - 32'(P_C)));
             cap_base <= '0; aif_base <= '0; step_dir <= 2'sd1;
-            ucum <= '0; gsel <= P_G; gidx <= '0; gbest <= '0; err_best <= '1;
+            ucum <= '0; rcum <= '0; ramp_dn <= 1'b1; gsel <= P_G; gidx <= '0; gbest <= '0; err_best <= '1;
             upd <= 1'b0; cap_o <= '0; aif_o <= '0; gcb_o <= '0; s_o <= '0;
             i_move <= 1'b0; i_delta <= '0; lock_clear <= 1'b0; done <= 1'b0;
             dv_start <= 1'b0; dv_num <= '0; dv_den <= '0; ls_clear <= 1'b0; ls_calc <= 1'b0;
@@ -378,7 +402,7 @@ module leeway_kcal #(
                 IDLE: begin
                     cap_o <= cap; aif_o <= aif; gcb_o <= gcb; s_o <= s;
                     if (start_cal) begin
-                        verify <= 1'b0; recomputed <= 1'b0; wake_mode <= 1'b0;
+                        inlock <= 1'b0; wake_mode <= 1'b0; gcb_rail <= '0;
                         st <= GCB0;
                     end else if (start_wake) begin
                         wake_mode <= 1'b1; cnt <= 10'd1; skip <= '0; seen <= !sat;
@@ -391,7 +415,7 @@ module leeway_kcal #(
 
                 // the first ramp runs at GCB 0
                 GCB0: begin
-                    cnt <= '0; ucum <= '0; ls_clear <= 1'b1;
+                    cnt <= '0; ucum <= '0; rcum <= '0; ramp_dn <= 1'b1; ls_clear <= 1'b1;
                     if (gcb != 4'd0) begin
                         upd <= 1'b1; gcb_o <= 4'd0; cap_o <= cap; aif_o <= aif; s_o <= s;
                         lock_clear <= 1'b1; after_wait <= RAMP; st <= WAIT;
@@ -402,17 +426,17 @@ module leeway_kcal #(
                 WAIT: begin
                     cnt <= cnt + 10'd1;
                     if ((locked && cnt > 10'd1) || cnt == 10'd1023) begin
-                        cnt <= '0; ucum <= '0; ls_clear <= 1'b1;
+                        cnt <= '0; ucum <= '0; rcum <= '0; ramp_dn <= 1'b1; ls_clear <= 1'b1;
                         st <= after_wait;
                     end
                 end
 
-                // FINE offset ramp, 48 cycles; samples 1 ... 49
+                // FINE offset ramp, 48 or 126 cycles; samples 1 ... 49 or 127
                 RAMP: begin
                     cnt <= cnt + 10'd1;
-                    if (cnt >= 10'd1)
-                        ucum <= ucum + (((cnt - 10'd1) < 10'd12 || (cnt - 10'd1) >= 10'd36) ? ramp_unit : -ramp_unit);
-                    if (cnt == 10'd49) st <= FIT1;
+                    ramp_dn <= down_now;
+                    if (cnt >= 10'd1) rcum <= rcum + (ramp_dn ? 8'sd1 : -8'sd1);
+                    if (cnt == ramp_len + 10'd1) st <= FIT1;
                 end
                 FIT1: begin ls_calc <= 1'b1; st <= FIT2; end
                 FIT2: st <= FIT3;
@@ -420,13 +444,14 @@ module leeway_kcal #(
                 FIT4: st <= FIT5;
                 FIT5: begin
                     // G, Q20: num3 / den3 in 1/16 TDC step per 16 LSB-cycles
-                    dv_num   <= (num3 <= 0) ? 64'd0 : 64'(num_mag) << 12;
+                    // (G·2^s in lock)
+                    dv_num   <= (num3 <= 0) ? 64'd0 : 64'(num_mag) << g_shift;
                     dv_den   <= den_mag;
                     dv_start <= 1'b1;
                     st <= RDIV;
                 end
                 RDIV: if (dv_done) begin
-                    if (verify) begin
+                    if (inlock) begin
                         g1 <= dv_q16; st <= CHECK;
                     end else begin
                         g0 <= dv_q16; gsel <= dv_q16; st <= SEL; cnt <= '0;
@@ -436,7 +461,8 @@ module leeway_kcal #(
                 // s, then the GCB whose k brings G0·2^s·k nearest G*
                 SEL: begin
                     if (cnt == 10'd0) begin
-                        s_o <= s_pick; gidx <= '0; err_best <= '1; gbest <= '0;
+                        if (!(inlock && k_in_table)) s_o <= s_pick;
+                        gidx <= '0; err_best <= '1; gbest <= '0;
                         cnt <= 10'd1;
                     end else begin
                         if (err_now < err_best) begin err_best <= err_now; gbest <= gidx; end
@@ -445,28 +471,30 @@ module leeway_kcal #(
                     end
                 end
                 SETG: begin
-                    upd <= 1'b1; gcb_o <= gbest; cap_o <= cap; aif_o <= aif;
-                    lock_clear <= 1'b1; cnt <= '0;
-                    if (!recomputed) begin verify <= 1'b1; after_wait <= RAMP; end
-                    else after_wait <= GMUL;
-                    st <= WAIT;
+                    cnt <= '0;
+                    if (!inlock) begin
+                        upd <= 1'b1; gcb_o <= gbest; cap_o <= cap; aif_o <= aif;
+                        lock_clear <= 1'b1; inlock <= 1'b1; after_wait <= RAMP;
+                        st <= WAIT;
+                    end else begin
+                        // the wait for lock before A covers this change too
+                        gcb_rail <= {gbest == 4'd15 && prod_k15 < tgt, gbest == 4'd0 && prod_k0 > tgt};
+                        upd <= 1'b1; gcb_o <= gbest; cap_o <= cap; aif_o <= aif;
+                        st <= GMUL;
+                    end
                 end
 
+                // the native in-lock gain G0' = G1·2^-s / k(GCB), from which
+                // SEL chooses again
                 CHECK: begin
-                    if (g_ok) begin
-                        g <= g1; st <= INV;
-                    end else begin
-                        // recompute once from the verified gain: G0' = G1 / k(GCB)
-                        recomputed <= 1'b1;
-                        dv_num <= 64'(g1) << 8; dv_den <= 48'(k_of[gcb]); dv_start <= 1'b1;
-                        st <= KDIV;
-                    end
+                    dv_num <= 64'(g1) << (4'd8 - 4'(s)); dv_den <= 48'(k_of[gcb]); dv_start <= 1'b1;
+                    st <= KDIV;
                 end
                 KDIV: if (dv_done) begin
                     gsel <= dv_q16; st <= SEL; cnt <= '0;
                 end
                 GMUL: begin
-                    g <= 16'((32'(gsel) * 32'(k_of[gcb])) >> 8);
+                    g <= 16'((32'(gsel) * 32'(k_of[gbest])) >> 8);
                     st <= INV;
                 end
 
@@ -662,12 +690,12 @@ module leeway_kcal #(
                    end
             RAMP:  begin
                        ls_add = (cnt >= 10'd1) && usable;
-                       ls_k = 7'(cnt) - 7'sd25; ls_x = ucum;
+                       ls_k = 7'(cnt - (inlock ? 10'd64 : 10'd25)); ls_x = rcum;
                    end
             STEP:  begin
                        ls_add = (cnt >= 10'd1) && usable;
                        ls_k = 7'(cnt) - 7'sd17;
-                       ls_x = ucum;
+                       ls_x = 8'(ucum);
                    end
             WMEAS: begin
                        ls_add = wusable && skip == 2'd0 && !look_end;
@@ -677,10 +705,10 @@ module leeway_kcal #(
         endcase
     end
 
-    assign force_fine = (st == RAMP && cnt < 10'd48) || st == STEP
+    assign force_fine = (st == RAMP && cnt < ramp_len) || st == STEP
                      || st == WMEAS || st == WCALC || st == WMUL || st == WPULSE
                      || (wake_mode && (st == RT1 || st == RT2)) || (st == IDLE && start_wake);
-    assign force_ofs  = (st == RAMP && cnt < 10'd48) ? 8'(ramp_ofs)
+    assign force_ofs  = (st == RAMP && cnt < ramp_len) ? 8'(ramp_ofs)
                       : ((st == IDLE && start_wake) || (wake_mode && (st == WMEAS || st == WCALC
                          || st == WMUL || st == RT1 || st == RT2 || st == WPULSE))) ? x_now : 8'sd0;
     assign mask       = (st != IDLE);

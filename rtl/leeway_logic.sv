@@ -107,7 +107,6 @@ module leeway_logic #(
     logic [15:0] status2;
     logic [7:0]  losses, recoveries;
     logic        lol_event;
-    assign gcb_rail = 2'b00;
     assign status2  = {14'd0, gcb_rail};
 
     leeway_regs #(
@@ -181,6 +180,7 @@ module leeway_logic #(
         .force_fine(force_fine), .force_ofs(force_ofs), .lock_clear(lock_clear),
         .mask(kcal_mask), .upd(k_upd), .cap_o(k_cap), .aif_o(k_aif), .gcb_o(k_gcb),
         .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done), .again(kcal_again), .none(kcal_none), .wake_begin(wake_begin), .pull_in(pulled), .fix_ok(fix_ok),
+        .gcb_rail(gcb_rail),
         .g0(g0), .g(g), .a(a), .c(c), .r(r)
     );
 

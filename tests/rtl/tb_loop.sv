@@ -23,13 +23,16 @@ module tb_loop #(
     real k_tab[16];
     string k_list = "";
     real dt_ps = 10.8, tdc_ofs_ps = 0.0, t0_ps = 0.0, dither_ratio = 1.0;
+    // each TDC threshold's offset from its place, in LSB
+    real thr_ofs[32];
+    string thr_list = "";
     real t_div_ps = 200.0, od_ps = 490.0, j_skew_ps = 0.0, j_bit_skew_ps = 0.0;
     real temp0 = 27.0, drift_a = 0.26, drift_b = -0.0074, gcb_shift = 0.0;
     real ramp_rate = 0.0, ramp_to = 27.0, ramp_back = 0.0, ramp_hold_us = 1.0;
     real standby_us = 1.0, wake_dtemp = 0.0, run_us = 400.0;
     real max_lock_us = 15.0, relock_us = 0.6, gain_tol = 0.10, a_tol = 3.0;
     real fine_step = 0.0;
-    int  expect_fail = 0, expect_gcb = -1, n_wakes = 0, seed = 1, expect_carry = 0;
+    int  expect_fail = 0, expect_gcb = -1, n_wakes = 0, seed = 1, expect_carry = 0, expect_rail = -1;
     int  fine_window = 48, expect_lol = 0, div_preset = 1, phases = 0;
 
     // DUT
@@ -183,6 +186,10 @@ module tb_loop #(
     function automatic real g_true(input int g);
         return kdco_at(aic, cap, aif, int'(fine_now), g, temp) * T_REF * 1.0e-12 / (F0 * dt_ps * 1.0e-12);
     endfunction
+    // ... and in lock, where the mean width of codes 15 and 16 takes Δt's place
+    function automatic real g_lock(input int g);
+        return g_true(g) / (1.0 + (thr_ofs[16] - thr_ofs[14]) / 2.0);
+    endfunction
 
     // CK2 phase psi (cycles) is linear in time within a segment
     real seg_t = 0.0, seg_psi = 0.0, seg_f = 0.0;     // f in CK2 cycles per ps
@@ -280,7 +287,7 @@ module tb_loop #(
             end
             if (best < 1.0e17) begin
                 for (int i = 0; i < 32; i++)
-                    if (lag > tdc_ofs_ps + (i - 15) * dt_ps) code++;
+                    if (lag > tdc_ofs_ps + (i - 15 + thr_ofs[i]) * dt_ps) code++;
             end
         end
         // the retiming edge switched while the divider runs: later edges move
@@ -395,6 +402,20 @@ module tb_loop #(
         void'($value$plusargs("cap_mismatch=%f", cap_mismatch));
         void'($value$plusargs("dt_ps=%f", dt_ps));
         void'($value$plusargs("tdc_ofs_ps=%f", tdc_ofs_ps));
+        void'($value$plusargs("tdc_thr_ofs=%s", thr_list));
+        for (int i = 0; i < 32; i++) thr_ofs[i] = 0.0;
+        if (thr_list != "") begin
+            int pos, t;
+            string item;
+            pos = 0; t = 0;
+            for (int i = 0; i <= thr_list.len(); i++)
+                if (i == thr_list.len() || thr_list[i] == ",") begin
+                    item = thr_list.substr(pos, i - 1);
+                    if (t < 32) thr_ofs[t] = item.atoreal();
+                    t++; pos = i + 1;
+                end
+            if (t != 32) $fatal(1, "tdc_thr_ofs holds %0d values, not 32", t);
+        end
         void'($value$plusargs("t0_ps=%f", t0_ps));
         void'($value$plusargs("dither_ratio=%f", dither_ratio));
         void'($value$plusargs("t_div_ps=%f", t_div_ps));
@@ -419,6 +440,7 @@ module tb_loop #(
         void'($value$plusargs("fine_step=%f", fine_step));
         void'($value$plusargs("expect_fail=%d", expect_fail));
         void'($value$plusargs("expect_gcb=%d", expect_gcb));
+        void'($value$plusargs("expect_rail=%d", expect_rail));
         void'($value$plusargs("expect_carry=%d", expect_carry));
         void'($value$plusargs("n_wakes=%d", n_wakes));
         void'($value$plusargs("seed=%d", seed));
@@ -491,11 +513,12 @@ module tb_loop #(
     task automatic check_calibration();
         real gt, s_val, ratio, tol_a, tol_r, win;
         s_val = 2.0 ** $signed(dut.s);
-        $display("case %s: codes AIC %0d CAP %0d AIF %0d GCB %0d s %0d FINE %0.0f; G0 %0.5f (true %0.5f) G1 %0.5f G %0.5f (true %0.5f); A %0.2f C %0.2f r %0.2f LSB",
+        $display("case %s: codes AIC %0d CAP %0d AIF %0d GCB %0d s %0d FINE %0.0f; G0 %0.5f (true %0.5f); G1 2^s read in lock %0.5f; G %0.5f, true in lock %0.5f; A %0.2f C %0.2f r %0.2f LSB; rail %b",
                  name, aic, cap, aif, gcb, $signed(dut.s), fine_now, real'(dut.g0) / 1048576.0, g_true(0),
-                 real'(dut.u_kcal.g1) / 1048576.0, real'(dut.g) / 1048576.0, g_true(gcb),
-                 real'(dut.a) / 16.0, real'(dut.c) / 16.0, real'(dut.r) / 16.0);
-        gt = g_true(gcb) * s_val;
+                 real'(dut.u_kcal.g1) / 1048576.0, real'(dut.g) / 1048576.0, g_lock(gcb),
+                 real'(dut.a) / 16.0, real'(dut.c) / 16.0, real'(dut.r) / 16.0, dut.gcb_rail);
+        // the tuned gain is the one lock sees
+        gt = g_lock(gcb) * s_val;
         ratio = gt / GSTAR;
         check(ratio > 1.0 - gain_tol && ratio < 1.0 + gain_tol,
               $sformatf("loop gain after tuning %0.3f of G* (GCB %0d, s %0d, native G0 %0.3f G*)",
@@ -504,11 +527,12 @@ module tb_loop #(
         check((real'(dut.g0) / 1048576.0 - g_true(0)) < 0.1 * g_true(0) + 0.0016
               && (g_true(0) - real'(dut.g0) / 1048576.0) < 0.1 * g_true(0) + 0.0016,
               $sformatf("G0 read %0.5f against %0.5f", real'(dut.g0) / 1048576.0, g_true(0)));
-        check((real'(dut.g) / 1048576.0) / g_true(gcb) > 1.0 - gain_tol
-              && (real'(dut.g) / 1048576.0) / g_true(gcb) < 1.0 + gain_tol,
-              $sformatf("G read %0.5f against %0.5f", real'(dut.g) / 1048576.0, g_true(gcb)));
+        check((real'(dut.g) / 1048576.0) / g_lock(gcb) > 1.0 - gain_tol
+              && (real'(dut.g) / 1048576.0) / g_lock(gcb) < 1.0 + gain_tol,
+              $sformatf("G read %0.5f against %0.5f in lock", real'(dut.g) / 1048576.0, g_lock(gcb)));
         a_true = aif_step_at(aic, cap, aif, gcb) / kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
         r_true = dut.n * a_true - cap_step_at(aic, cap, aif, gcb) / kdco_at(aic, cap, aif, int'(fine_now), gcb, temp);
+        $display("case %s: A true %0.2f, r true %0.2f LSB", name, a_true, r_true);
         // An I error of d LSB left by a tracking step moves the edge by about
         // d Δt / Kp, Kp = 8·2^s: A within a_tol·2^(s+1) LSB keeps that under
         // 3/4 Δt (a_tol = 3 LSB at s = -1, the typical tuning). The trade can
@@ -528,6 +552,10 @@ module tb_loop #(
               $sformatf("FINE %0.0f within 128 +- %0.0f after re-centring", fine_now, win));
         if (expect_gcb >= 0)
             check(int'(gcb) == expect_gcb, $sformatf("GCB %0d, expected %0d", gcb, expect_gcb));
+        if (expect_rail >= 0) begin
+            peek(6'd33, rd);
+            check(rd[1:0] == 2'(expect_rail), $sformatf("STATUS2 rail %b, expected %b", rd[1:0], 2'(expect_rail)));
+        end
     endtask
 
     // lock held for a while: no loss of lock, small DIV_RT lag

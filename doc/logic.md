@@ -82,12 +82,33 @@ a FINE LSB. The fit has a third term, linear in time, so a frequency error
 left by an I that has not settled after the first lock does not bias it (at
 the first lock I can still be 10 LSB off, which a two-term fit reads as a
 G0 more than twice too high). s is the largest value in −3 … 3 with
-G0·2^s ≤ G*, and GCB the code whose k brings G0·2^s·k nearest G*. A second
-ramp at the chosen GCB (32 LSB when s ≥ 0, so that it swings the TDC as far
-as the first one) checks the gain; if G·2^s is more than 4.7 % (6/128) from
-G* the choice is made once more from G0' = G1/k(GCB) and not checked again.
-The band is narrower than the 10 % the loop allows because the second ramp
-itself reads G only to about 3 %. 1/G is then formed for the later steps.
+G0·2^s ≤ G*, and GCB the code whose k brings G0·2^s·k nearest G*.
+
+That first ramp swings the error over several codes, while lock uses codes
+15 and 16, whose widths set the dithered detector's gain in lock. So once the loop has
+locked again at the chosen GCB, with the dither running, a second ramp reads
+the gain on those codes: for 126 cycles FINE = round(I) ∓ 16·2^s LSB (32 at
+most), stepped down until e reaches +2 codes, then up until it reaches −2,
+and so on. At G·2^s = G* the error moves about 0.22 codes a cycle, so with the
+two cycles' delay from FINE to the sample it turns about 2.4 codes from the
+lock point. A fixed pattern would not: after a
+GCB change I still carries a frequency error for a few hundred cycles, which
+moved a fixed ramp's samples up to 10 codes off the lock point in the logic
+bench. The same three-term fit over the 127 samples gives G1·2^s directly,
+to about 1.9 % (the dither's error; 2.3 % when it turns at 1.5 codes), and G0' = G1·2^−s/k(GCB) the native gain
+as lock sees it. GCB is chosen once more from G0' at the same s; only when the
+k it wants lies beyond the table is s chosen again. A k still below k(0) or
+above k(15) is reported in STATUS2 (01 or 10), and the code at that end is
+kept. G = G0'·k(GCB) and 1/G are then formed for the later steps.
+
+Note that the gain the model's 1 ps response reads in lock is not quite the
+one this ramp reads. Under a phase that moves less than a code, what counts
+is where the dither's eight start delays fall against the edges of codes 15
+and 16, not their mean width. At fast, code 16 (5.7 ps) is narrower than the
+dither's span (6.1 ps), so the first delay against code 16's upper edge falls
+inside the lock's phase spread, and the response reads 1.14 G* where the
+mean width of codes 15 and 16 gives 1.03 (model, bench `model` at fast with
+the cached transistor fits; bandwidth 3.53 MHz).
 
 The AIF step A comes from a second fit with FINE held: AIF +1, −1, +1 code
 for 8, 16 and 8 cycles about its code (moved one code off a rail first), so
@@ -97,10 +118,10 @@ AIF − n) between 8 at the base codes; C is read back as nA − r. Re-centring
 moves AIF by round((I − 128)/A), with one CAP trade when AIF would pass a
 rail, and I by the frequency moved. The calibration then waits for lock,
 sets codes_valid and cal_done, and lock is claimed. In the bench the search
-takes 6.1 µs, the aligned restart and acquisition 0.3 to 1.2 µs and the
-calibration 3.3 to 4.3 µs (tuning, A and C, re-centring and lock, which the
-architecture's budget puts at 3.7 µs), so a cold start locks in 10.4 to
-12.7 µs.
+takes 6.1 µs and the aligned restart and acquisition 0.3 to 1.2 µs. The
+in-lock ramp made the calibration 0.7 µs longer on average (up to 1.1 µs)
+than the verifying ramp it replaced, so a cold start now locks in 11.3 to
+13.6 µs.
 
 ## Loop filter and dither
 
@@ -225,6 +246,8 @@ status bit 6 until the next accepted write. Reset values are parameters of
 | 14 | C | CAP step, FINE LSB, Q4 (P_C) | read only |
 | 15 | GSTAR | G*, Q20 (P_GSTAR, 14156 = 0.0135) | ≥ 1024 |
 | 16–31 | K0 … K15 | k(GCB), Q8 (P_KTAB; 1 + 0.075 GCB until the DCO's figures are in) | 256 … 1023 |
+| 32 | EVENTS | [7:0] losses of lock, [15:8] recoveries | read only |
+| 33 | STATUS2 | [1:0] the in-lock gain wanted a k below k(0) (01) or above k(15) (10) at the last tuning | read only |
 
 With search and tuning off (P_CTRL 4'b1100 or 4'b0000) the logic starts as
 the first build did: bias, DCO on, release from the preset pre and psel,
@@ -277,15 +300,18 @@ one core):
 
 | item | figure |
 |---|---|
-| cold start to lock, 49 cases with search and tuning | 10.4 … 12.7 µs |
+| cold start to lock, 57 cases with search and tuning | 11.3 … 13.6 µs |
 | start from preset codes (P_CTRL 0, and 4'b1100) | 1.06 µs, 1.20 µs |
 | landing search from pre 0, psel 0 (DIV_RT 287, 436, 224 ps after ck2c) | tt 5, slow 8, fast 12 samples; cold start 11.0, 10.6, 11.1 µs |
-| loop gain after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.96 … 1.05 (0.90 with a k table whose first step is 50 %) |
+| loop gain in lock after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.99 … 1.03 (0.90 with a k table whose first step is 50 %) |
+| G·2^s read in lock against the model's, 57 cold starts | mean 1.00, 1.9 % rms |
+| loop gain in lock after tuning with code 15 or 16 0.3 LSB wide or narrow | 0.98 … 1.07 (A 9 % low with code 16 narrow: G is read on codes 15 and 16, A sweeps many) |
+| a k table ending at 1.3 with G0 = 0.55 G* | GCB 15, STATUS2 10 |
 | count error, every window of every case | ≤ 2 counts |
 | wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.35 … 0.50 µs, fast 0.25 … 0.59 µs, slow 0.39 … 0.49 µs |
 | wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.41 … 0.51 µs, fast 0.44 … 0.57 µs, slow 0.38 … 0.51 µs |
 | wake 40 °C away after the landing search, 8 start phases | tt 0.39 … 0.51 µs, fast 0.43 … 0.58 µs, slow 0.39 … 0.54 µs |
-| A, every cold start, error against the model | within 2.1 LSB at s = −1, 1.7 LSB at s = 0 |
+| A, every cold start with an even TDC, error against the model | within 1.4 LSB at s = −1, 1.6 LSB at s = 0 |
 | temperature ramp −40 → 125 → −40 °C at 2 °C/µs, tt | 51 AIF steps and 7 CAP trades, no loss of lock, edge within 17.7 ps of its 16-cycle mean |
 
 Swept over 24 start phases, each woken 40 °C up and down (the same cases
