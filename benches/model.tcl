@@ -104,6 +104,10 @@ set dith [dict get $tres dither]
 set sorted [lsort -real $thr]
 set dt_ps [expr {([lindex $sorted 28] - [lindex $sorted 2]) / 26.0}]
 sim::figure tdc_step_ps $dt_ps %.3f
+# lock uses codes 15 and 16, either side of the lock point: their mean width
+# sets the dithered detector's gain there
+set dt_lock_ps [expr {([lindex $sorted 16] - [lindex $sorted 14]) / 2.0}]
+sim::figure tdc_lock_step_ps $dt_lock_ps %.3f
 sim::figure dither_step_ps [expr {([lindex $dith 7] - [lindex $dith 0]) / 7.0}] %.3f
 if {[info commands logic::out_delay] eq ""} {
     note "the logic gives no logic::out_delay yet: d_cosim's output delay is 1 ns"
@@ -212,7 +216,7 @@ if {[llength $rel] == 0} {
         sim::figure cold_lock_us [expr {[model::edge $kc] * 1e6}] %.3f
         note "cold start, from the logic's outputs (us): [model::events $r $COLD_CYC $kc]"
         # breakdown from the outputs: DCO on, the search's release, the
-        # restart (second release), the tuning's GCB choice, the A
+        # restart (second release), the tuning's first GCB choice, the A
         # measurement's first AIF step, the C measurement's last CAP step
         # (the A step when there is none), cal_done or the criterion
         set kd [lsearch [dict get $r cal_done] 1]
@@ -228,7 +232,7 @@ if {[llength $rel] == 0} {
         }
         if {[llength $rel] >= 2 && $kg ne "" && $ka ne "" && $kd > 0} {
             set marks [list 0 [lsearch [dict get $r en_dco] 1] {*}[lrange $rel 0 1] $kg $ka $kt [expr {max($kd, $kc)}]]
-            set names {bias "DCO start" search "restart, acquisition and tuning" "tuning check" "A and C" "re-centre and lock"}
+            set names {bias "DCO start" search "restart, acquisition and tuning" "in-lock gain" "A and C" "re-centre and lock"}
             set parts {}
             foreach a [lrange $marks 0 end-1] b [lrange $marks 1 end] nm $names {
                 lappend parts [format "%s %.3f" $nm [expr {($b - $a) * $T_REF * 1e6}]]
@@ -266,7 +270,7 @@ if {$cold_ok && $worst ne ""} { sim::figure relock_us $worst %.3f }
 
 # ---------------------------------------------------------------------------
 # loop gain at the codes the tuning picked: KDCO and k on the transistor
-# DCO there, the TDC's step from its thresholds
+# DCO there, the TDC's gain on the codes lock uses (codes 15 and 16)
 if {$cold_ok} {
     set codes [dict create aic [dict get $lockcodes aic] cap [dict get $lockcodes cap] \
         aif [dict get $lockcodes aif] fine [dict get $lockcodes fine] gcb [dict get $lockcodes gcb]]
@@ -277,7 +281,7 @@ if {$cold_ok} {
         set kdg [fit::kdco_at [file join $dir dco] kdco_gcb[dict get $codes gcb] $codes]
     }
     spent kdco_at_lock $fit::points
-    set g [expr {$kdg * 2.0 ** $shift * $T_REF / ($F0 * $dt_ps * 1e-12)}]
+    set g [expr {$kdg * 2.0 ** $shift * $T_REF / ($F0 * $dt_lock_ps * 1e-12)}]
     note [format "transistor DCO at the lock codes: KDCO %.2f kHz/LSB at GCB 0, %.2f at GCB %d (k %.3f); the fit gives %.2f" \
         [expr {$kd0 / 1e3}] [expr {$kdg / 1e3}] [dict get $codes gcb] [expr {$kdg / $kd0}] [expr {[model::kdco $dfit $codes $tc] / 1e3}]]
     sim::figure loop_gain $g %.5f
@@ -334,6 +338,8 @@ if {$cold_ok} {
         lassign [response::bandwidth $geff $shift $late] f3 pk
         note [format "in-lock loop gain fitted to the %d points: G 2^s = %.5f (%.2f of G*)" [llength $pts] \
             [expr {$geff * 2.0 ** $shift}] [expr {$geff * 2.0 ** $shift / $G_STAR}]]
+        sim::figure loop_gain_inlock [expr {$geff * 2.0 ** $shift}] %.5f
+        sim::figure loop_gain_inlock_err_pct [expr {100 * ($geff * 2.0 ** $shift / $G_STAR - 1)}] %.2f
         sim::figure bw_mhz [expr {$f3 / 1e6}] %.3f
         sim::figure peaking_db $pk %.3f
     }

@@ -128,6 +128,10 @@ sequences and register map are in its own notes, `doc/logic.md`.
   codes, an ideal TDC of the nominal step) the fitted bandwidth was 2.80 MHz from the sum and
   2.61 MHz from single tones, and the points differed by 0.5 to 2.2 dB, the
   spread of the dithered detector's noise over 5,000 cycles.
+- The loop_gain figure takes KDCO on the transistor DCO at the lock codes and
+  the TDC's gain from the mean width of codes 15 and 16, the codes lock uses;
+  the gain fitted to the in-lock response is printed beside it as
+  loop_gain_inlock.
 - The ramp runs −40 → 125 → −40 °C at 2 °C/µs, faster than a die moves, so
   the tracking has less time between its steps than in use.
 - A wake that does not lock within its 2 µs span counts as 2 µs, a lower
