@@ -109,7 +109,6 @@ module leeway_logic #(
     logic [15:0] status2;
     logic [7:0]  losses, recoveries;
     logic        lol_event, recovering, acq_fail, s_fail;
-    assign gcb_rail = 2'b00;
     assign status2  = {12'd0, acq_fail, recovering, gcb_rail};
 
     leeway_regs #(
@@ -189,6 +188,7 @@ module leeway_logic #(
         .force_fine(k_force), .force_ofs(k_ofs), .lock_clear(lock_clear),
         .mask(kcal_mask), .upd(k_upd), .cap_o(k_cap), .aif_o(k_aif), .gcb_o(k_gcb),
         .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done),
+        .gcb_rail(gcb_rail),
         .g0(g0), .g(g), .ginv(ginv), .a(a), .c(c), .r(r)
     );
 
