@@ -192,6 +192,25 @@ module leeway_logic #(
         .g0(g0), .g(g), .ginv(ginv), .a(a), .c(c), .r(r)
     );
 
+    // Until a calibration has measured them, 1/G, A and C are the defaults
+    // taken at the s in use: s is chosen so that G·2^s is G*, so the native G
+    // is G*·2^-s, and A and C, in FINE LSB, scale with 1/G.
+    localparam logic [31:0] GINV0 = 32'd268435456 / {16'd0, P_G};
+    logic        cal_meas;
+    logic [15:0] ginv_use, c_use;
+    logic [11:0] a_use;
+    function automatic logic [15:0] by_s(input logic [31:0] v, input logic signed [2:0] sh);
+        logic [34:0] x;
+        x = (sh >= 0) ? (35'(v) << sh) : (35'(v) >> (-sh));
+        return (x > 35'd65535) ? 16'hFFFF : 16'(x);
+    endfunction
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)         cal_meas <= 1'b0;
+        else if (kcal_done) cal_meas <= 1'b1;
+    assign ginv_use = cal_meas ? ginv : by_s(GINV0, s);
+    assign a_use    = cal_meas ? a : 12'(by_s({20'd0, P_A}, s) > 16'd4095 ? 16'd4095 : by_s({20'd0, P_A}, s));
+    assign c_use    = cal_meas ? c : by_s({16'd0, P_C}, s);
+
     // wake, recovery and a saturated acquisition: frequency and phase
     logic               w_force, w_upd, w_move;
     logic signed [7:0]  w_ofs;
@@ -199,9 +218,9 @@ module leeway_logic #(
     logic [2:0]         w_aif;
     logic signed [19:0] w_delta;
     leeway_wake u_wake (
-        .clk(ref_clk), .rst_n(rst_n), .start(wake_go), .held(!div_rst_n), .quiet_ok(wake_quiet),
+        .clk(ref_clk), .rst_n(rst_n), .start(wake_go), .held(!div_rst_n), .quiet_ok(wake_quiet), .recentre(cal_meas),
         .abort(abort),
-        .e16(e16), .sat(sat), .adv(adv), .ginv(ginv), .a(a), .c(c), .aif_counts(aif_counts),
+        .e16(e16), .sat(sat), .adv(adv), .ginv(ginv_use), .a(a_use), .c(c_use), .aif_counts(aif_counts),
         .wake_n(wake_n), .cap(cap), .aif(aif), .i_acc(i_acc), .pre_reg(pre_reg), .psel_reg(psel_reg),
         .div_hold(w_div_hold), .pre(w_pre), .psel(w_psel), .force_fine(w_force),
         .force_ofs(w_ofs), .upd(w_upd), .cap_o(w_cap), .aif_o(w_aif), .i_move(w_move),

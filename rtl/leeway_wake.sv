@@ -14,6 +14,7 @@ module leeway_wake (
     input  logic               start,       // take over
     input  logic               held,        // the divider is held at its preset already
     input  logic               quiet_ok,    // a wake with stored codes: a small first offset moves nothing
+    input  logic               recentre,    // A and C are measured: the codes also take I's distance from 128
     input  logic               abort,
     input  logic signed [9:0]  e16,
     input  logic               sat,
@@ -207,7 +208,8 @@ module leeway_wake (
 
     // The move: AIF first, CAP codes where AIF would pass a rail, I the rest.
     // The codes also take I's distance from mid-scale, so that I ends near 128
-    // and tracking has no step to make right after the wake.
+    // and tracking has no step to make right after the wake; with A and C not
+    // yet measured (no calibration has run) they move only for the offset.
     logic signed [6:0]  qa, qc, q2;
     logic signed [7:0]  a1, a2, cnew;
     logic signed [23:0] d_plan, d_cap, d_rest;
@@ -216,7 +218,7 @@ module leeway_wake (
     logic signed [19:0] plan_i;
     logic               hold_codes;
     always_comb begin
-        d_plan = d_q4 + ((24'($signed({8'b0, i_acc})) - 24'sd32768) >>> 4);
+        d_plan = d_q4 + (recentre ? ((24'($signed({8'b0, i_acc})) - 24'sd32768) >>> 4) : 24'sd0);
         qa    = rdiv(d_plan, {4'b0, a});
         a1    = $signed({5'b0, aif}) + 8'(qa);
         qc    = '0;
