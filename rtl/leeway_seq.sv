@@ -250,10 +250,11 @@ module leeway_seq (
                           end
 
                     // Acquisition until the lock detector is satisfied. A TDC
-                    // saturated three samples running, or a loss of lock once the
-                    // schedule ends, goes back to leeway_wake (three times at most);
-                    // no lock within ACQ_MAX cycles is a new search, or after a
-                    // search search_fail.
+                    // saturated three samples running, a loss of lock once the
+                    // schedule ends, or no lock within ACQ_MAX cycles goes back to
+                    // leeway_wake (three times in all), which reads the offset
+                    // left; past that a new search, or after a search
+                    // search_fail.
                     ACQ: begin
                              cnt <= cnt + 8'd1;
                              sat_run <= sat ? ((sat_run != 2'd3) ? sat_run + 2'd1 : sat_run) : 2'd0;
@@ -273,7 +274,10 @@ module leeway_seq (
                                      new_search();
                                  end
                              end else if (cnt + 8'd1 >= ACQ_MAX) begin
-                                 if (after_search || !ctrl[0]) begin
+                                 if (facq_left != 2'd0) begin
+                                     facq_left <= facq_left - 2'd1;
+                                     hand_to_wake(1'b0);
+                                 end else if (after_search || !ctrl[0]) begin
                                      st <= FAIL; acq_fail <= 1'b1; run <= 1'b0;
                                  end else begin
                                      new_search();

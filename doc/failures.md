@@ -99,6 +99,78 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   Later wakes meet a window up to 250 ps off centre, and 40 °C away 8 of 48
   exceed 0.6 µs at fast (worst 0.92 µs), 3 at tt (0.92) and none at slow
   (0.58). (landing_typ, slow and fast, then wake sweeps)
+- **A loss of lock was final, and an acquisition could wait for ever.** The
+  lock detector claimed lock only after a clear, RUN had no way back, and an
+  acquisition held I on a saturated TDC with no bound (design review U4, U5,
+  U7). Fix: lock claimed again by its own criterion, a loss in RUN answered
+  by `leeway_wake` from the present codes, every acquisition bounded at 128
+  REF cycles, then the wake again (three times), then a new search or
+  search_fail. Cases upset_fine_fast, upset_temp_* and upset_ramp_* end
+  locked and print the recovery time. (logic bench)
+- **The wake's divide gave a wrong quotient under Icarus**, through a sized
+  cast of a signed expression. Fix: `leeway_div` rewritten on unsigned
+  operands of explicit width, with the bits a cycle as a parameter; one
+  division checked against its known quotient. (logic bench)
+- **The bench wrote the k table at the wrong addresses**: `5'(16 + g)` was
+  widened with its sign into the six-bit address. Fix: `6'(16 + g)`.
+  (logic bench)
+- **With G from the first ramp (G0·k) G read 19 % high at G0 = 0.3 G\***,
+  since that ramp swings only ±0.8 codes; "G read" and A failed in g0_0p3
+  and asbuilt_wake_tt. Fix: G from the in-lock reading. (logic bench)
+- **A fixed in-lock pattern left the lock codes.** After a GCB change, held I
+  was about 3 LSB off (0.08 codes a cycle), so a ±9/18-cycle pattern swept e
+  from 0 to +10 codes and read the same G whether or not code 16 was 0.3 LSB
+  wide. Fix: the pattern turns at ±2 codes and the fit's time term removes
+  the drift. Turning at 1.5 codes (2.3 % spread over 57 cold starts) left
+  ramp_full at 20.7 ps (20 asked) and wake_40c_slow at 0.672 µs in some
+  seeds; turning at 2 codes (1.9 %) passes both. (logic bench)
+- **Listed miss: inlock_code16_narrow reads A 9 % low.** G is read on codes
+  15 and 16, but A's measurement sweeps many codes, so a code 16 at its
+  0.3 LSB limit moves A by that much. Not fixed; on the model's TDC at the
+  three corners the two differ by at most 1.5 %. (logic bench)
+- **An acquisition still pulling in was cut off by its bound.** With native
+  G at 0.3 G\* (g0_0p3) the cold start's acquisition ran at a third of its
+  gain and did not lock within 128 cycles, and after a ramp of 20 °C/µs at
+  fast (upset_ramp_fast) the wake left I 60 LSB off, which the loop's
+  integral path takes about 1 µs to undo: both ended in a new search, the
+  second after 12.0 µs. Fix: a bound reached hands the loop back to the wake
+  (three times in all with the other causes), which reads the offset left;
+  g0_0p3 locks and upset_ramp_fast recovers in 1.24 µs. (logic bench)
+- **A preset start at fast never locked after the wake moved into its own
+  block**, so the model's in-lock response was not measured. With tuning
+  off no calibration measures 1/G, A and C, and their defaults (taken at s
+  = 0) were half the DCO's at s = −1; the wake's re-centring of I then moved
+  AIF a whole step the wrong size, and each look undid the last. Fix: the
+  defaults scaled by 2^s until measured, and no re-centring through the
+  codes before a calibration. (bench model, fast: bandwidth 3.586 MHz)
+- **Relock 40 °C away on the DCO as built.** The wake was rebuilt in
+  `leeway_wake` (looks repeated coarse then fine, two-sample slopes, the
+  count beyond the TDC, restarts aligned after a count move, a FINE pull for
+  the gap between the flops' ranges, G measured between looks, the last
+  offset into I alone). Model relock, worst of 16: 0.640 / 1.448 / 1.216 µs
+  (tt / slow / fast) with G from the first ramp, 0.528 / 0.576 / 0.920 with
+  G from the in-lock reading (5 of 16 over 0.6 µs at fast). The logic
+  bench's four asbuilt_wake cases (64 wakes on the transistor fits) leave 25
+  over 0.6 µs; the ten wake cases' 112 wakes average 0.55 µs. What the wake
+  meets at fast, read from the bench's +wprof lines: G 1.3 to 1.5 times the
+  calibration's 40 °C warmer, so a look's ΔF is that much too large; AIF's
+  carry from 3 to 4 half a step; a count blind below about 60 ps a cycle in
+  8 samples; landings in the 30 ps gap between the two flops' ranges. Tried
+  and dropped, counted as wakes over 0.6 µs in the wake cases against the
+  version kept (31, 28 after the in-lock G): a ±127 LSB pull (fast cases 21
+  against 15); a moving count asked to span two counts (38); a count that
+  steps both ways taken as still (31); a landing fix on one saturated sample
+  (32, and 48 failed checks in asbuilt_wake_fast); AIF kept within its half
+  (33); G measured across code moves from the moves' sum (32); the true G
+  given to the wake (29: the code moves, in FINE LSB, then carry G's error);
+  a straight-on look up to 30 steps off (41); the loop at nominal gains after
+  a settled hand-over (36), or Kp nominal (37) or Ki eight times (31) in its
+  schedule; a 24-sample count after both 250 ps fixes (31); 6 or 10 samples
+  a look (107, 40); after the in-lock G, the pull released once the edge is
+  in (30; model at fast worst 1.112 µs), with a ±127 LSB pull (30; one fast
+  model wake not relocked in 2 µs) and only under 1.5 steps a cycle (35;
+  1.768 µs). Open: relock at fast. (logic bench wake cases; the model bench
+  at each corner, run from a copy that reuses the corner's transistor fits)
 
 ## Model
 

@@ -4,9 +4,10 @@ The logic runs entirely in the REF domain (125 MHz). It samples the TDC's
 thermometer on the falling REF edge, holds the TDC in reset while REF is low,
 and changes every other output just after a rising edge. `leeway_logic` holds
 the sequencer (`leeway_seq`), the frequency count (`leeway_count`), the
-three-step search (`leeway_search`), the calibration and wake measurements
-(`leeway_kcal`, with `leeway_lsfit`, `leeway_div` and `leeway_retune`), the
-PI filter (`leeway_filter`), tracking (`leeway_track`), lock and loss of lock
+three-step search (`leeway_search`), the calibration (`leeway_kcal`, with
+`leeway_lsfit`, `leeway_div` and `leeway_retune`), the wake and recovery
+acquisition (`leeway_wake`, with `leeway_slope` and `leeway_div`), the PI
+filter (`leeway_filter`), tracking (`leeway_track`), lock and loss of lock
 (`leeway_lockdet`), the dither LFSR (`leeway_dither`), the TDC decode and the
 registers (`leeway_regs`). `leeway_logic_cosim` packs it for ngspice's
 d_cosim with one input and one output vector in ports of at most 8 bits.
@@ -156,10 +157,26 @@ filter, so a bench can step FINE by +64 LSB with a register write.
 
 In lock, when I stays beyond 128 ± 48 for 128 REF cycles, AIF steps one code
 toward the centre and I moves by A on the same edge. At an AIF rail the step
-is a CAP trade instead, and I takes r. Lock is claimed after 16 cycles with
-|e| ≤ 1.5 and only in the final state; loss of lock (outside acquisition and
-calibration) is 4 saturated samples in a row, or 64 cycles with FINE within
-8 of a rail while AIF and CAP are at their rails on the same side.
+is a CAP trade instead, and I takes r. Tracking runs whenever the loop is
+locked outside the calibration (RUN, and an acquisition with no calibration
+to follow).
+
+Lock is claimed after 16 cycles with |e| ≤ 1.5, and claimed again by the
+same criterion after a loss; a lost lock is never final. Loss of lock
+(outside acquisition and calibration) is 4 saturated samples in a row, or 64
+cycles with FINE within 8 of a rail while AIF and CAP are at their rails on
+the same side. EVENTS counts losses of lock and the recoveries that ended
+locked.
+
+Recovery. A loss of lock in RUN hands the loop to `leeway_wake` from the
+present codes (STATUS2[2] while it runs), as on a wake: it reads the offset,
+moves it into the codes and lands the edge in the centre, and the loop
+acquires again. Every acquisition is bounded: it ends locked within 128 REF
+cycles, or it goes back to the wake (on a TDC saturated three samples
+running, a loss once its schedule ends, or the bound; three times in all),
+which reads the offset left, and past that a new search starts. An acquisition after a search that does not lock
+sets search_fail and STATUS2[3], and the sequencer rests in FAIL until the
+next standby. No state of the sequencer waits without a bound.
 
 ## Standby and wake
 
@@ -171,54 +188,62 @@ the first lock) and cleared when a search starts and by reset; a wake
 without it runs the cold start.
 
 A wake with valid codes runs the DCO for `wake_len` cycles (64 ns) at the
-stored codes and I, and restarts the divider from the stored pre and psel.
-The landing falls anywhere in a 500 ps window (random DCO phase, ÷2 state),
-against a TDC range of ±112 ps at fast, and a wake 40 °C from the storing
-temperature moves the edge by up to 3.7 TDC steps a cycle (13.3 MHz, beyond
-FINE's reach at fast). The wake brings the edge into range, measures the
-frequency offset in two looks, moves it into the codes, places the edge in
-the centre and hands over to the loop at its nominal gains.
+stored codes and I, and `leeway_wake` restarts the divider from the stored
+pre and psel. The landing falls anywhere in a 500 ps window (the DCO's phase
+and the ÷2 state at the release), against a TDC span of 220 ps at fast and
+545 ps at slow. The DCO as built moves 40 to 90 MHz for 40 °C at fixed
+codes, up to 180 ps a cycle, so the edge may cross the TDC in one sample.
+The wake repeats looks, coarse then fine, until the offset is within FINE's
+reach, lands the edge in the centre and hands over to the loop.
 
-Landing. The edge moves in steps of 250 ps: by switching the retiming edge
-while the divider runs (DIV_RT is high from both flops when psel changes, so
-there is no runt), which goes one way only from each flop, or by a restart
-with the other flop and the preset one Johnson state on or back, which goes
-either way. A saturated first sample gets one more cycle, then the switch or
-the shifted restart. If the phase is still saturated on the same side after
-the switch, it has moved more than the TDC's span in two cycles and drifts
-away, so the divider is restarted (once). If it is saturated on the far
-side, it either drifted across meanwhile or sits in the gap between the two
-flops' ranges (at fast the TDC spans less than 250 ps), and the switch back
-tells which. A phase that stays in the gap, or near the end of the range, is
-pulled in by a look with FINE offset by 63 LSB toward the range, since a
-restart would land a static phase in the same place.
+A look. FINE is held at I + X. The TDC's samples with |e| ≤ 14 (every dither
+code leaves such a sample unsaturated) give a least-squares slope, from two
+samples on: a look ends when it has its samples (4 for the first, `wake_n`
+for the others, `wake_n` + 4 after a quiet first look) or when the edge
+leaves the range. Where the edge leaves within two samples or never enters,
+the count reads it: the Johnson advance, summed, gives the phase in CK2
+cycles, and its slope over 8 samples (after 3 skipped, which the hold is in)
+gives ΔF = −slope·256·A/aif_counts, if it moves 0.06 counts a cycle or more.
+A TDC look gives ΔF = slope/G + X.
 
-First look. With FINE held at the stored I, a least-squares slope of 4
-samples (|e| ≤ 14, where every dither code leaves the sample unsaturated)
-gives a coarse ΔF = slope/G. It ends early when the phase leaves the range;
-two samples are not used when a psel switch can bring the phase back for a
-fresh look instead. AIF moves by round(ΔF/A) at once (with a CAP trade past
-a rail) and I takes the rest. Under 0.3 TDC step a cycle no code moves
-(quiet), because at the storing temperature the stored I is exact.
+Landing. An edge saturated twice on one side is moved 250 ps toward the
+range: by switching the retiming flop while the divider runs (DIV_RT is high
+from both flops when psel changes, so there is no runt), which goes one way
+only from each flop, or by a restart with the other flop and the preset one
+Johnson state on or back. Twice at most on one side; saturated on the far
+side after that, the edge sits in the gap between the two flops' ranges (at
+fast the TDC spans less than 250 ps) and FINE pulls it in by 63 LSB; still
+out of range, it is landed again from the stored preset.
 
-Second look. FINE is held at I + X, where X = e·(1/G)/(n + 5) LSB pulls the
-phase e toward the centre over the n samples of the look and the cycles
-around it. Since X is known, the slope still gives the frequency, and the
-move is ΔF + X. The look runs straight on after the first move when the
-phase is within 11 steps of the centre (one sample skipped), and after a
-restart otherwise. It takes `wake_n` samples (8), or `wake_n` + 4 after a
-quiet first look; then a quiet wake keeps the stored I when the move is
-under 0.08 TDC step a cycle. A look cut short by the phase leaving the range
-gets one more. The later looks move AIF at most to its rail and never trade
-a CAP code.
+The move. AIF takes round(ΔF/A), CAP codes where AIF would pass a rail (AIF
+landing near its middle), and I the rest; the codes also take I's distance
+from 128, so that tracking has nothing to do right after the wake (only
+once a calibration has measured A and C: before it, 1/G, A and C are the
+defaults taken at the s in use, and the codes move for the offset alone). A
+move read from the count, or one that leaves the edge more than 15 steps
+from the centre, restarts the divider aligned to REF from the stored preset;
+otherwise the next look runs straight on, with X = e·(1/G)/(n + 5) pulling
+the phase to the centre over it. The last look is one of 8 samples or more
+whose offset is within 24 LSB and leaves I within 16 to 240: its offset
+goes into I alone, since a code step can miss its measured size (AIF's
+carry from 3 to 4 is about half a step on the DCO as built) while I's error
+is only G's. At the storing temperature a first look under one AIF step
+moves no code (quiet), and a quiet wake's last move under 0.08 TDC step a
+cycle keeps the stored I.
 
-Landing in the centre. The fitted line gives the phase where the move acts
-(the mean of e plus slope·(n − 1)/2, carried six cycles on), and FINE is
-offset by e·(1/G)/m for the shortest m of 2, 4, 8 or 16 cycles that keeps
-the offset within ±127 LSB. The loop then starts at its nominal gains, with
-no hold or doubled gain, since both I and the phase are in place. Seven
-restarts at most are made in a wake; a phase still out of range after the
-last move is landed again by a restart, and the loop takes what it has.
+G as the wake measures it. G moves with temperature by a third or more over
+40 °C on the DCO as built, and a look converts its slope with it. Two TDC
+looks in a row with only I and X between them give G again (the slope
+changes by G times the FINE change); the division runs while the next look
+samples, and the wake uses the result from then on, within half and twice
+the calibration's.
+
+Hand-over. The fitted line gives the phase where the last move acts (the
+mean of e plus slope·(n − 1)/2, carried six cycles on), and FINE is offset by
+e·(1/G)/m for the shortest m of 2, 4, 8 or 16 cycles that keeps the offset
+within ±127 LSB; the loop then acquires with Ki four times and Kp twice the
+nominal for its schedule. Seven looks at most are made in a wake; after the
+seventh the loop takes what it has, and the acquisition's own bound applies.
 
 ## Registers
 
@@ -247,7 +272,7 @@ status bit 6 until the next accepted write. Reset values are parameters of
 | 15 | GSTAR | G*, Q20 (P_GSTAR, 14156 = 0.0135) | ≥ 1024 |
 | 16–31 | K0 … K15 | k(GCB), Q8 (P_KTAB; 1 + 0.075 GCB until the DCO's figures are in) | 256 … 1023 |
 | 32 | EVENTS | [7:0] losses of lock, [15:8] recoveries | read only |
-| 33 | STATUS2 | [1:0] the in-lock gain wanted a k below k(0) (01) or above k(15) (10) at the last tuning | read only |
+| 33 | STATUS2 | [1:0] the in-lock gain wanted a k below k(0) (01) or above k(15) (10) at the last tuning, [2] a recovery from a loss of lock under way, [3] an acquisition after a search did not lock | read only |
 
 With search and tuning off (P_CTRL 4'b1100 or 4'b0000) the logic starts as
 the first build did: bias, DCO on, release from the preset pre and psel,
