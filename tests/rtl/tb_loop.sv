@@ -738,6 +738,7 @@ module tb_loop #(
         wait_for_lock(max_lock_us, took);
         if (expect_fail) begin
             check(search_fail === 1'b1, $sformatf("search_fail raised (%0.2f us)", took));
+            $display("case %s: search_fail after %0.2f us", name, took);
             repeat (int'(3.0 * 125.0)) @(posedge ref_clk);
             check(!lock_seen, "lock never claimed after a failed search");
             check(dut.u_seq.st == dut.u_seq.FAIL, "the sequencer rests in its failed state");
