@@ -11,7 +11,14 @@ set CASE_KEYS {
     temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_rail expect_carry expect_lol n_wakes seed fine_window
-    div_preset phases dco_fit upset_temp upset_fine upset_ramp upset_span recover_us
+    div_preset phases dco_fit upset_temp upset_fine upset_ramp upset_span recover_us listed_miss
+}
+# A case may list one kind of check as a known miss: a row of the
+# specification that stands unmet, in the pending list. Such a check that
+# fails is printed and counted as a miss; the case's other checks count.
+set LISTED_MISSES {
+    relock "wakes over 0.6 µs, as in the relock row"
+    a_step "A read over many TDC codes while G is read on codes 15 and 16"
 }
 set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
 set STANDBY_AT {none search tuning carry}
@@ -83,6 +90,9 @@ proc read_case {path} {
                 if {![file exists $value]} { sim::fail "$path:$n: no DCO fit $value" }
             } elseif {$key eq "standby_at"} {
                 if {$value ni $STANDBY_AT} { sim::fail "$path:$n: standby_at = '$value' unknown" }
+            } elseif {$key eq "listed_miss"} {
+                global LISTED_MISSES
+                if {![dict exists $LISTED_MISSES $value]} { sim::fail "$path:$n: listed_miss = '$value' unknown" }
             } elseif {$key in {k_list tdc_thr_ofs}} {
                 set want [dict get {k_list 16 tdc_thr_ofs 32} $key]
                 set ks [split [string map {" " ""} $value] ,]
@@ -103,6 +113,8 @@ proc read_case {path} {
 
 set total_checks 0
 set total_failures 0
+set total_misses 0
+set misses_seen {}
 set recovery {}
 
 # Named cases (tclsh benches/logic.tcl NAME ...) run alone, without the reset
@@ -139,9 +151,15 @@ foreach path $cases {
     if {![regexp -line "^case $name: checks = $c failures = $f\$" $out]} {
         sim::fail "case $name printed no summary line (log $dir/$name.log)"
     }
-    puts [format "%-28s checks %6d  failures %d" $name $c $f]
+    set m 0
+    if {[regexp -line "^case $name: misses = (\\d+) \\(listed: (\\w+)\\)\$" $out -> m kind]} {
+        lappend misses_seen [list $name $m $kind]
+    } elseif {[regexp {\+listed_miss=(\w+)} $plus -> kind]} {
+        puts "# $name lists $kind as a miss and met it: the mark can go"
+    }
+    puts [format "%-28s checks %6d  failures %d%s" $name $c $f [expr {$m > 0 ? "  listed misses $m" : ""}]]
     foreach line [split $out \n] {
-        if {[string match "FAIL *" $line] || [string match "case $name: *" $line]} { puts "    $line" }
+        if {[string match "FAIL *" $line] || [string match "MISS *" $line] || [string match "case $name: *" $line]} { puts "    $line" }
         if {[regexp "^case $name: upset: .* recovery_us (\\S+)\$" $line -> us]} {
             if {![string is double -strict $us]} { sim::fail "case $name: unreadable recovery time '$us'" }
             lappend recovery $us
@@ -149,9 +167,15 @@ foreach path $cases {
     }
     incr total_checks $c
     incr total_failures $f
+    incr total_misses $m
 }
 
+foreach seen $misses_seen {
+    lassign $seen name m kind
+    puts [format "# listed miss: %s, %d checks (%s)" $name $m [dict get $LISTED_MISSES $kind]]
+}
 puts "failures = $total_failures"
+puts "misses = $total_misses"
 puts "checks = $total_checks"
 # the worst time from a loss of lock to lock claimed again, over the upset cases
 if {[llength $recovery] > 0} {

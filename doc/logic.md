@@ -312,8 +312,15 @@ landing search's last landing inside the TDC's range, and tracking through
 temperature ramps. A case may set `div_preset = 0` to leave pre and psel at
 their reset values (otherwise the bench writes the ones that centre the
 landing window for its own delays), and `phases` to wake from that many
-start phases, each woken both ways. It prints `failures` and `checks` and a
-line for each case; a compile error, a missing case file, an unreadable line
+start phases, each woken both ways, and `dco_fit` to run a corner's
+transistor DCO (its fit from the model bench, with its drift and its gain's
+change over temperature). It prints `failures` and `checks` and a line for
+each case. A case may list one kind of check as a known miss
+(`listed_miss`, for a row that stands unmet in the pending list): such a
+check that fails is printed as a MISS and counted in `misses`, and the
+case's other checks count as usual. The upset cases print the time from a
+loss of lock to lock claimed again, and the bench prints the worst
+(`recovery_us`). A compile error, a missing case file, an unreadable line
 or a case that runs 300 s stops it with an error. The Icarus benches
 `tests/rtl/tb_filter.sv` and `tests/rtl/tb_logic.sv` check the filter
 against its equations and the preset start, registers (range checks
