@@ -11,7 +11,7 @@ set CASE_KEYS {
     temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_carry expect_lol n_wakes seed fine_window
-    div_preset phases dco_fit
+    div_preset phases dco_fit expect_aic
 }
 set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
 set STANDBY_AT {none search tuning carry}

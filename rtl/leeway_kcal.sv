@@ -34,6 +34,10 @@ module leeway_kcal #(
     input  logic               pull_in,      // start the look with FINE pulled toward the range
     input  logic               fix_ok,       // a psel switch can bring a saturated phase back
     input  logic [15:0]        i_acc,        // I, 8.8
+    input  logic               upd_steps,    // tracking's own A, C and r
+    input  logic [11:0]        a_new,
+    input  logic [15:0]        c_new,
+    input  logic signed [13:0] r_new,
     output logic               force_fine,
     output logic signed [7:0]  force_ofs,
     output logic               lock_clear,
@@ -366,6 +370,7 @@ module leeway_kcal #(
             xofs <= x_now;
             if (wake_begin) begin look <= '0; quiet <= 1'b0; end
             x_load <= wake_move;
+            if (upd_steps) begin a <= a_new; c <= c_new; r <= r_new; end
             x_pend <= final_look ? x_pulse : go_on ? pull(e_move, ginv, look_k, 5'd24) : 8'sd0;
             if (abort) begin
                 // a measurement step is undone; settled choices stay

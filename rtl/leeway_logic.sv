@@ -166,6 +166,12 @@ module leeway_logic #(
         .fail_slow(fail_slow)
     );
 
+    // tracking's updates of A, C and r
+    logic               t_steps;
+    logic [11:0]        t_a;
+    logic [15:0]        t_c;
+    logic signed [13:0] t_r;
+
     // calibration and wake
     logic               force_fine, lock_clear, kcal_mask, k_upd, k_move;
     logic signed [7:0]  force_ofs;
@@ -178,6 +184,7 @@ module leeway_logic #(
         .clk(ref_clk), .rst_n(rst_n), .start_cal(cal_start), .start_wake(wake_start),
         .abort(abort), .e16(e16), .sat(sat), .locked(lock_raw), .cap(cap), .aif(aif),
         .gcb(gcb), .s(s), .n(n), .gstar(gstar), .ktab(ktab), .wake_n(wake_n), .i_acc(i_acc),
+        .upd_steps(t_steps), .a_new(t_a), .c_new(t_c), .r_new(t_r),
         .force_fine(force_fine), .force_ofs(force_ofs), .lock_clear(lock_clear),
         .mask(kcal_mask), .upd(k_upd), .cap_o(k_cap), .aif_o(k_aif), .gcb_o(k_gcb),
         .s_o(k_s), .i_move(k_move), .i_delta(k_delta), .done(kcal_done), .again(kcal_again), .none(kcal_none), .wake_begin(wake_begin), .pull_in(pulled), .fix_ok(fix_ok),
@@ -186,13 +193,15 @@ module leeway_logic #(
 
     // tracking in lock
     logic               t_upd, t_move;
+    logic [1:0]         t_aic;
     logic [4:0]         t_cap;
     logic [2:0]         t_aif;
     logic signed [19:0] t_delta;
     leeway_track u_track (
-        .clk(ref_clk), .rst_n(rst_n), .enable(tracking), .i_acc(i_acc), .cap(cap), .aif(aif),
-        .n(n), .a(a), .r(r), .upd(t_upd), .cap_o(t_cap), .aif_o(t_aif), .i_move(t_move),
-        .i_delta(t_delta)
+        .clk(ref_clk), .rst_n(rst_n), .enable(tracking), .i_acc(i_acc), .e16(e16), .sat(sat),
+        .s(s), .aic(aic), .cap(cap), .aif(aif), .n(n), .a(a), .r(r), .upd(t_upd), .aic_o(t_aic),
+        .cap_o(t_cap), .aif_o(t_aif), .i_move(t_move), .i_delta(t_delta), .step_upd(t_steps),
+        .a_new(t_a), .c_new(t_c), .r_new(t_r)
     );
 
     // code updates: calibration, then search, then tracking
@@ -205,7 +214,7 @@ module leeway_logic #(
             upd_aic = s_aic; upd_cap = s_cap; upd_aif = s_aif;
             if (ctrl[1]) upd_gcb = 4'd0;
         end else if (t_upd) begin
-            upd_cap = t_cap; upd_aif = t_aif;
+            upd_aic = t_aic; upd_cap = t_cap; upd_aif = t_aif;
         end
     end
 

@@ -30,7 +30,7 @@ module tb_loop #(
     real max_lock_us = 15.0, relock_us = 0.6, gain_tol = 0.10, a_tol = 3.0;
     real fine_step = 0.0;
     int  expect_fail = 0, expect_gcb = -1, n_wakes = 0, seed = 1, expect_carry = 0;
-    int  fine_window = 48, expect_lol = 0, div_preset = 1, phases = 0;
+    int  fine_window = 48, expect_lol = 0, div_preset = 1, phases = 0, expect_aic = 0;
 
     // DUT
     logic ref_clk = 1'b0, rst_n = 1'b0, standby = 1'b0, we = 1'b0;
@@ -351,16 +351,17 @@ module tb_loop #(
     end
 
     // lock never claimed when the search must fail; loss of lock counted
-    int lock_seen = 0, lol_events = 0, carries = 0, cap_carries = 0;
+    int lock_seen = 0, lol_events = 0, carries = 0, cap_carries = 0, aic_carries = 0;
     logic lol_d = 0;
     always @(posedge ref_clk) begin
         #3;
         if (lock) lock_seen = 1;
         if (lol && !lol_d) lol_events++;
         lol_d = lol;
-        if (dut.tracking && dut.t_upd) begin
+        if (dut.tracking && dut.t_upd && dut.u_track.since == 8'd0) begin
             carries++;
             if (dut.t_cap != cap) cap_carries++;
+            if (dut.t_aic != aic) aic_carries++;
         end
     end
 
@@ -426,6 +427,7 @@ module tb_loop #(
         void'($value$plusargs("expect_lol=%d", expect_lol));
         void'($value$plusargs("div_preset=%d", div_preset));
         void'($value$plusargs("phases=%d", phases));
+        void'($value$plusargs("expect_aic=%d", expect_aic));
         temp = temp0;
         fork
             run_case();
@@ -738,8 +740,8 @@ module tb_loop #(
                 end
             end
             repeat (int'(ramp_hold_us * 125.0)) @(posedge ref_clk);
-            $display("case %s: ramp to %0.0f C: %0d tracking steps, %0d CAP trades; AIF %0d CAP %0d FINE %0.0f; edge within %0.1f ps of its mean",
-                     name, ramp_to, carries, cap_carries, aif, cap, fine_now, worst);
+            $display("case %s: ramp to %0.0f C: %0d tracking steps, %0d CAP trades, %0d AIC trades; AIC %0d AIF %0d CAP %0d FINE %0.0f; edge within %0.1f ps of its mean",
+                     name, ramp_to, carries, cap_carries, aic_carries, aic, aif, cap, fine_now, worst);
             if (expect_lol) begin
                 check(lol_events > lol_before && !lock,
                       $sformatf("loss of lock raised with AIF, CAP and FINE at their rails (AIF %0d CAP %0d FINE %0.0f)",
@@ -750,6 +752,7 @@ module tb_loop #(
             check(worst <= 20.0, $sformatf("edge within 20 ps of its mean through the ramp (%0.1f ps)", worst));
             check(carries >= expect_carry, $sformatf("%0d tracking steps (%0d CAP trades), at least %0d expected",
                                                     carries, cap_carries, expect_carry));
+            check(aic_carries >= expect_aic, $sformatf("%0d AIC trades, at least %0d expected", aic_carries, expect_aic));
             hold_lock(1.0);
         end
     endtask

@@ -133,12 +133,57 @@ filter, so a bench can step FINE by +64 LSB with a register write.
 
 ## Tracking, lock and loss of lock
 
-In lock, when I stays beyond 128 ± 48 for 128 REF cycles, AIF steps one code
-toward the centre and I moves by A on the same edge. At an AIF rail the step
-is a CAP trade instead, and I takes r. Lock is claimed after 16 cycles with
-|e| ≤ 1.5 and only in the final state; loss of lock (outside acquisition and
-calibration) is 4 saturated samples in a row, or 64 cycles with FINE within
-8 of a rail while AIF and CAP are at their rails on the same side.
+In lock, tracking keeps I inside 128 ± 48. Once I has stayed outside for 128
+REF cycles it takes one step toward the centre and moves I by the step's
+residual on the same edge, so the DCO's frequency does not jump, and while I
+stays outside a further step follows every 16 cycles. On each side the first
+of these that the codes allow is taken:
+
+| step | codes | I moves by |
+|---|---|---|
+| AIF | one code, within its half (0–3 or 4–7) | A |
+| CAP trade | CAP one code, AIF back by m codes within the half | C − mA, plus the carry's deviation at a carry into CAP bit 2, 3 or 4 |
+| AIC trade, at a CAP rail | AIC one code, CAP back by k codes | the learnt residual, 0 … C |
+| AIF across its half, with CAP and AIC at their rails | one code | A |
+
+AIF stays within its half because the bank's MSB is short of binary: at
+fast the 3-to-4 step is 3.5 MHz against 7.1 MHz for the others. Of the AIF
+counts whose steps fit within the CAP step, so that the trade moves I toward
+the centre and never against the drift, m is the one that brings I nearest
+128; at fast, where a CAP code is 1.24 AIF steps, that is usually none. The
+AIC trade is there for fast, whose DCO at fixed codes rises 162 MHz (18 CAP
+codes) from −40 to 125 °C: after a cold start at −40 °C on AIC 3, CAP
+reaches its rail near 65 °C. Once a burst runs, the steps follow the drift at 33 MHz/µs
+(slow, one AIF step every 16 cycles) to 55 MHz/µs (fast), ten times the
+worst drift at 2 °C/µs (3.3 MHz/µs, fast at −40 °C).
+
+Each residual is learnt. After a step with no other step in the 128 cycles
+before it, we compare I's change over the 64 cycles after it with its change
+over the 64 before, so the ramp's own slope drops out. I takes 64 % of a
+frequency error into itself within 64 cycles at the nominal gains, nearly
+whatever G is, so the difference is scaled by 25/16. An AIF step's error goes
+into A and a trade's into C, or into the deviation of the carry it took. A
+and C are both tank steps over KDCO, which rises by 60 % over the ramp, so an
+AIF step's error, or a lone CAP step's, scales the other register in
+proportion; the first of each after a calibration does not, because its
+error is the calibration's own. A, C and r = nA − C go back into the
+calibration's registers, where a wake finds them.
+
+A step never taken before is first probed in the dwell: one cycle at its
+codes with I moved by the predicted residual, and the TDC's kick read two and
+three samples later against the two before. Samples go in pairs because the
+dithered loop idles in a two-cycle wobble of up to 3/4 step, and a dwell
+holds up to 15 probes with falling weights. We probe every AIC trade
+(starting from 8 CAP codes and half a CAP step), a carry into CAP bit 3 or 4
+the first time (15 to 16 is 2.6 MHz longer than the other steps at slow), and
+C after a calibration or an AIC trade, whose KDCO change (up to a third) A
+then follows. No probe runs in the first 256 cycles of tracking, while a
+wake settles, or where its offset would take I within 24 LSB of FINE's ends.
+
+Lock is claimed after 16 cycles with |e| ≤ 1.5 and only in the final state;
+loss of lock (outside acquisition and calibration) is 4 saturated samples in
+a row, or 64 cycles with FINE within 8 of a rail while AIF and CAP are at
+their rails on the same side.
 
 ## Standby and wake
 
@@ -272,7 +317,7 @@ against its equations and the preset start, registers (range checks
 included), standby and wake.
 
 Figures (model: the behavioural loop of `tests/rtl/tb_loop.sv`; bench
-`tclsh benches/logic.tcl`, run folder `build/run/logic-tt`, 1.5 minutes of
+`tclsh benches/logic.tcl`, run folder `build/run/logic-tt`, 2.5 minutes of
 one core):
 
 | item | figure |
@@ -286,7 +331,9 @@ one core):
 | wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.41 … 0.51 µs, fast 0.44 … 0.57 µs, slow 0.38 … 0.51 µs |
 | wake 40 °C away after the landing search, 8 start phases | tt 0.39 … 0.51 µs, fast 0.43 … 0.58 µs, slow 0.39 … 0.54 µs |
 | A, every cold start, error against the model | within 2.1 LSB at s = −1, 1.7 LSB at s = 0 |
-| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, tt | 51 AIF steps and 7 CAP trades, no loss of lock, edge within 17.7 ps of its 16-cycle mean |
+| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 34 steps, 10 CAP trades, no loss of lock, edge within 18.5 ps of its 16-cycle mean |
+| the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 8.7, 11.2 and 8.6 ps of its 16-cycle mean |
+| the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade (3 to 2 at CAP 31, 75 °C), no loss of lock, edge within 9.4 ps |
 
 Swept over 24 start phases, each woken 40 °C up and down (the same cases
 with `n_wakes = 48` and `phases = 24`), the wake settles in a mean of 0.44
