@@ -38,7 +38,7 @@ module leeway_track (
     localparam logic [7:0]  BURST  = 8'd112;
     localparam logic [7:0]  MARK   = 8'd63;
     localparam logic [7:0]  READ   = 8'd66;
-    localparam logic [7:0]  CALM   = 8'd255;
+    localparam logic [7:0]  CALM   = 8'd64;
     localparam logic [4:0]  K_AIC0 = 5'd8;
 
     typedef enum logic [2:0] {K_NONE, K_A, K_C, K_DN, K_UP, K_X} kind_t;
@@ -181,14 +181,22 @@ module leeway_track (
     // Which probe a dwell runs: C after a calibration or an AIC trade (the
     // calibration's C was 1.5 MHz out at slow, KDCO moves by up to a third
     // with AIC), a major CAP carry not taken before, and every AIC trade.
-    // C is probed as a CAP step alone from wherever AIF stands, in every
-    // dwell until the first trade.
+    // C is probed in every dwell until the first trade, as a trade from
+    // wherever AIF stands with the AIF codes its half leaves room for.
     logic  fresh_c, follow_a, c_first, a_first;
     kind_t want;
     logic  c_ok;
-    logic [4:0] c_cap;
-    assign c_ok  = low ? cap != 5'd31 : cap != 5'd0;
-    assign c_cap = low ? cap + 5'd1 : cap - 5'd1;
+    logic [4:0]  c_cap;
+    logic [2:0]  c_aif;
+    logic [1:0]  c_m;
+    logic [15:0] c_pres;
+    always_comb begin
+        c_ok   = low ? cap != 5'd31 : cap != 5'd0;
+        c_cap  = low ? cap + 5'd1 : cap - 5'd1;
+        c_m    = low ? ((m > ~aif[1:0]) ? ~aif[1:0] : m) : ((m > aif[1:0]) ? aif[1:0] : m);
+        c_aif  = low ? aif + 3'(c_m) : aif - 3'(c_m);
+        c_pres = 16'(c_step) - 16'(a) * 16'(c_m);
+    end
     always_comb begin
         want = K_NONE;
         if ((kind == K_A || kind == K_C) && fresh_c && c_ok) want = K_C;
@@ -201,7 +209,8 @@ module leeway_track (
     logic signed [20:0] i_probe;
     logic               pr_ok;
     assign move    = low ? (20'($signed({1'b0, p_res})) <<< 4) : -(20'($signed({1'b0, p_res})) <<< 4);
-    assign pr_move = (want == K_C && fresh_c) ? (low ? (c_step <<< 4) : -(c_step <<< 4)) : move;
+    assign pr_move = (want == K_C && fresh_c) ? (low ? (20'($signed({1'b0, c_pres})) <<< 4) : -(20'($signed({1'b0, c_pres})) <<< 4))
+                   : move;
     assign i_probe = $signed({5'd0, i_acc}) + 21'(pr_move);
     assign pr_ok   = i_probe >= 21'sd6144 && i_probe <= 21'sd59392;
 
@@ -312,7 +321,7 @@ module leeway_track (
                 end
             end
 
-            // no probe in the first 255 cycles of tracking, while a wake settles
+            // no probe in the first 64 cycles of tracking, while a wake hands over
             if (!enable)           calm <= '0;
             else if (calm != CALM) calm <= calm + 8'd1;
             if (enable) begin a_kept <= a; c_kept <= c; end
@@ -348,7 +357,7 @@ module leeway_track (
                             // KDCO's move after an AIC trade outweighs the carry's own
                             pr_j <= (want == K_C && fresh_c) ? 3'd0 : j;
                             if (want == K_C && fresh_c) begin
-                                aic_o <= aic; cap_o <= c_cap; aif_o <= aif;
+                                aic_o <= aic; cap_o <= c_cap; aif_o <= c_aif;
                                 c_count <= c_count + 5'(c_count != 5'd31);
                             end
                         end

@@ -177,7 +177,7 @@ holds up to 15 probes with falling weights. We probe every AIC trade
 (starting from 8 CAP codes and half a CAP step), a carry into CAP bit 3 or 4
 the first time (15 to 16 is 2.6 MHz longer than the other steps at slow), and
 C after a calibration or an AIC trade, whose KDCO change (up to a third) A
-then follows. No probe runs in the first 256 cycles of tracking, while a
+then follows. No probe runs in the first 64 cycles of tracking, while a
 wake settles, or where its offset would take I within 24 LSB of FINE's ends.
 
 Lock is claimed after 16 cycles with |e| ≤ 1.5 and only in the final state;
@@ -331,9 +331,9 @@ one core):
 | wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.41 … 0.51 µs, fast 0.44 … 0.57 µs, slow 0.38 … 0.51 µs |
 | wake 40 °C away after the landing search, 8 start phases | tt 0.39 … 0.51 µs, fast 0.43 … 0.58 µs, slow 0.39 … 0.54 µs |
 | A, every cold start, error against the model | within 2.1 LSB at s = −1, 1.7 LSB at s = 0 |
-| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 34 steps, 10 CAP trades, no loss of lock, edge within 18.5 ps of its 16-cycle mean |
-| the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 8.7, 11.2 and 8.6 ps of its 16-cycle mean |
-| the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade (3 to 2 at CAP 31, 75 °C), no loss of lock, edge within 9.4 ps |
+| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 35 steps, 10 CAP trades, no loss of lock, edge within 18.7 ps of its 16-cycle mean |
+| the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 9.4, 6.5 and 8.5 ps of its 16-cycle mean |
+| the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade (3 to 2 at CAP 31, 75 °C), no loss of lock, edge within 11.7 ps |
 
 Swept over 24 start phases, each woken 40 °C up and down (the same cases
 with `n_wakes = 48` and `phases = 24`), the wake settles in a mean of 0.44
