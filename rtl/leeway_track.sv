@@ -172,7 +172,8 @@ module leeway_track (
     // two-cycle wobble of up to 3/4 step, and taken into Q4 LSB as
     // kick16 · 2^s / G* (G* = 0.0135). G·2^s is G* only near the calibration's
     // temperature, so a reading is a step toward the residual, and a run of
-    // probes, weighed 1, 1/2, 1/4 twice, then 1/8 and 1/16, converges on it.
+    // probes, weighed 1 (C's first 1/2), 1/2, 1/4 twice, 1/8 four times, then
+    // 1/16, converges on it.
     logic signed [10:0] kick16, base, first;
     logic signed [23:0] kick_q4;
     assign kick16  = 11'((12'(first) + 12'(e16)) >>> 1) - base;
@@ -214,7 +215,7 @@ module leeway_track (
     assign i_probe = $signed({5'd0, i_acc}) + 21'(pr_move);
     assign pr_ok   = i_probe >= 21'sd6144 && i_probe <= 21'sd59392;
 
-    // dwell and probes (up to 15 in a dwell, one every 8 cycles)
+    // dwell and probes (up to 16 in a dwell, one every 8 cycles)
     logic [7:0]  dwell, calm;
     logic        burst, side_high, probing, pr_on, pr_live;
     kind_t       pr_kind;

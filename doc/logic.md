@@ -173,7 +173,7 @@ A step never taken before is first probed in the dwell: one cycle at its
 codes with I moved by the predicted residual, and the TDC's kick read two and
 three samples later against the two before. Samples go in pairs because the
 dithered loop idles in a two-cycle wobble of up to 3/4 step, and a dwell
-holds up to 15 probes with falling weights. We probe every AIC trade
+holds up to 16 probes with falling weights. We probe every AIC trade
 (starting from 8 CAP codes and half a CAP step), a carry into CAP bit 3 or 4
 the first time (15 to 16 is 2.6 MHz longer than the other steps at slow), and
 C after a calibration or an AIC trade, whose KDCO change (up to a third) A
