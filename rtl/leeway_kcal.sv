@@ -367,10 +367,11 @@ module leeway_kcal #(
         end else begin
             upd <= 1'b0; i_move <= 1'b0; lock_clear <= 1'b0; done <= 1'b0;
             dv_start <= 1'b0; ls_clear <= 1'b0; ls_calc <= 1'b0;
+            // tracking's updates come only in lock, when no measurement runs
+            if (upd_steps) begin a <= a_new; c <= c_new; r <= r_new; end
             xofs <= x_now;
             if (wake_begin) begin look <= '0; quiet <= 1'b0; end
             x_load <= wake_move;
-            if (upd_steps) begin a <= a_new; c <= c_new; r <= r_new; end
             x_pend <= final_look ? x_pulse : go_on ? pull(e_move, ginv, look_k, 5'd24) : 8'sd0;
             if (abort) begin
                 // a measurement step is undone; settled choices stay
