@@ -12,6 +12,7 @@ set CASE_KEYS {
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_rail expect_carry expect_lol n_wakes seed fine_window
     div_preset phases dco_fit upset_temp upset_fine upset_ramp upset_span recover_us listed_miss
+    expect_aic
 }
 # A case may list one kind of check as a known miss: a row of the
 # specification that stands unmet, in the pending list. Such a check that

@@ -27,6 +27,10 @@ module leeway_kcal #(
     input  logic [15:0]        gstar,        // Q20
     input  logic [159:0]       ktab,         // k(GCB), Q8, 10 bits each
     input  logic [15:0]        i_acc,        // I, 8.8
+    input  logic               upd_steps,    // tracking's own A, C and r
+    input  logic [11:0]        a_new,
+    input  logic [15:0]        c_new,
+    input  logic signed [13:0] r_new,
     output logic               force_fine,
     output logic signed [7:0]  force_ofs,
     output logic               lock_clear,
@@ -218,6 +222,8 @@ module leeway_kcal #(
         end else begin
             upd <= 1'b0; i_move <= 1'b0; lock_clear <= 1'b0; done <= 1'b0;
             dv_start <= 1'b0; ls_clear <= 1'b0; ls_calc <= 1'b0;
+            // tracking's updates come only in lock, when no measurement runs
+            if (upd_steps) begin a <= a_new; c <= c_new; r <= r_new; end
             if (abort) begin
                 // a measurement step is undone; settled choices stay
                 if (st == STEP) begin

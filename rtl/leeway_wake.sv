@@ -243,6 +243,14 @@ module leeway_wake (
         plan_aif = 3'(a2);
         plan_cap = 5'(cnew);
         plan_i   = 20'(d_q4 - d_cap - 24'(a2 - $signed({5'b0, aif})) * 24'($signed({1'b0, a})));
+        // Before a calibration the search (or the preset) has left the offset
+        // within FINE's reach, and A and C are only defaults: I takes it all,
+        // and the looks' G, measured from the second on, corrects the first.
+        if (!recentre) begin
+            plan_aif = aif;
+            plan_cap = cap;
+            plan_i   = 20'(d_q4);
+        end
     end
 
     // After the last move FINE is offset by e·(1/G)/m for the shortest m of
