@@ -99,6 +99,52 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   Later wakes meet a window up to 250 ps off centre, and 40 °C away 8 of 48
   exceed 0.6 µs at fast (worst 0.92 µs), 3 at tt (0.92) and none at slow
   (0.58). (landing_typ, slow and fast, then wake sweeps)
+- **A tracking trade moved I against the drift, and tracking lost lock at tt
+  and fast on the DCO as built.** Cause: n = round(C/A) AIF codes a trade
+  (C − 2A < 0 at tt) and a step only every 129 cycles. Fix: the AIF count
+  that brings I nearest 128 among those within the CAP step, and a step
+  every 16 cycles after the first dwell. (asbuilt_ramp_*; bench model, tt
+  and fast)
+- **A tracking step across AIF's MSB left 3.6 MHz at fast**, since the 3 to
+  4 step is half the others. Fix: AIF stays within its half, with a trade at
+  the half's end.
+- **The CAP trade from 15 to 16 at slow was 2.6 MHz off** (34.6 ps in the
+  model's ramp), the CAP bank's MSB being 8 % heavy. Fix: an offset from C
+  for each carry into bits 2, 3 and 4, probed at first use and learnt by
+  reads.
+- **Tracking never stepped.** A probe's I offset was read as I back inside
+  the window, which reset the dwell. Fix: the window is judged on I without
+  the probe's offset.
+- **A read of −16 LSB came out as +32 LSB at slow (136 ps).** Cause: a
+  20-bit product overflowed in the read's scaling, and the proportional
+  scaling carried it into C. Fix: a 28-bit product, and no proportional
+  scaling on the first read of each kind after a calibration.
+- **Tracking lost lock at fast from AIC 3 in the logic bench**: an A probe
+  with I − A took I below 0, FINE clamped and I was corrupted. Fix: a probe
+  only where I plus its offset stays within 24 to 232.
+- **A went stale at tt (32 ps in the model's ramp)**: reads needed 192
+  cycles since the last step, so most were skipped. Fix: 128 cycles, and A
+  and C scaled together, both being tank steps over KDCO.
+- **Over-correction coupled A and C (22.7 ps at tt).** Cause: a read gain of
+  1.25. Fix: gain 1.
+- **Probes of A and C at the start of tracking read about 20 % low at tt and
+  lengthened a wake**, because the dithered loop idles in a two-cycle wobble
+  of about ±5 ps. Fix: samples read in pairs, no A probe at the start, and
+  no probe in tracking's first 64 cycles.
+- **The first trade at slow was 1.5 MHz off (19.98 ps)**, from the
+  calibration's C. Fix: C probed as the trade itself before the first trade.
+  A probe of a CAP step alone (224 LSB at slow) did not fit in FINE and broke
+  the first wake at slow.
+- **The carry from CAP 24 to 23 at fast was 17.7 ps off**: an offset learnt
+  at AIC 3 was used at AIC 2. Fix: offsets probed again after an AIC trade.
+- **Open, beyond the model: the AIC step's slow tail.** AIC and GCB steps
+  settle with a 12 to 14 ns time constant carrying 15 to 30 % of the step
+  (Model notes). At fast an AIC step is about 77 MHz, so the one AIC trade in
+  the ramp would move the edge about 28 to 62 ps against its 128-cycle mean
+  (a linear loop in Python), within the TDC's ±103 ps but over 20 ps. The
+  model does not carry the tail, and one-cycle probes miss part of it. The
+  remedy is the DCO's drift (162 MHz against ±20 MHz) or an AIC step that
+  settles faster.
 - **A loss of lock was final, and an acquisition could wait for ever.** The
   lock detector claimed lock only after a clear, RUN had no way back, and an
   acquisition held I on a saturated TDC with no bound (design review U4, U5,
@@ -143,6 +189,13 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   AIF a whole step the wrong size, and each look undid the last. Fix: the
   defaults scaled by 2^s until measured, and no re-centring through the
   codes before a calibration. (bench model, fast: bandwidth 3.586 MHz)
+- **Before a calibration the wake's looks diverged at fast.** With the
+  default 1/G (74 against 44 at a 7 ps TDC step) each look moved 1.7 to 2.5
+  times too far and the codes swung between AIF 0 and 5, so cap_step_fast_5
+  took three wakes and 14.84 µs to lock once the acquisition's bound handed
+  back to the wake. Fix: before a calibration the wake moves I alone (the
+  search or the preset has left the offset within FINE's reach), so its
+  second look measures G; 12.31 µs, and cold_fast 12.04 µs. (logic bench)
 - **Relock 40 °C away on the DCO as built.** The wake was rebuilt in
   `leeway_wake` (looks repeated coarse then fine, two-sample slopes, the
   count beyond the TDC, restarts aligned after a count move, a FINE pull for
