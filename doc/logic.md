@@ -369,38 +369,34 @@ against its equations and the preset start, registers (range checks
 included), standby and wake.
 
 Figures (model: the behavioural loop of `tests/rtl/tb_loop.sv`; bench
-`tclsh benches/logic.tcl`, run folder `build/run/logic-tt`, 2.5 minutes of
-one core):
+`tclsh benches/logic.tcl` at commit 15ebdbb, run folder `build/run/logic-tt`,
+2.5 minutes of one core):
 
 | item | figure |
 |---|---|
-| cold start to lock, 57 cases with search and tuning | 11.3 … 13.6 µs |
+| cold start to lock, 67 cases with search and tuning | 6.33 … 13.28 µs |
 | start from preset codes (P_CTRL 0, and 4'b1100) | 1.06 µs, 1.20 µs |
-| landing search from pre 0, psel 0 (DIV_RT 287, 436, 224 ps after ck2c) | tt 5, slow 8, fast 12 samples; cold start 11.0, 10.6, 11.1 µs |
-| loop gain in lock after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.99 … 1.03 (0.90 with a k table whose first step is 50 %) |
-| G·2^s read in lock against the model's, 57 cold starts | mean 1.00, 1.9 % rms |
-| loop gain in lock after tuning with code 15 or 16 0.3 LSB wide or narrow | 0.98 … 1.07 (A 9 % low with code 16 narrow: G is read on codes 15 and 16, A sweeps many) |
-| a k table ending at 1.3 with G0 = 0.55 G* | GCB 15, STATUS2 10 |
+| landing search from pre 0, psel 0 (DIV_RT 287, 436, 224 ps after ck2c) | tt 5, slow 8, fast 12 samples; cold start 11.44, 11.52, 11.60 µs |
+| loop gain in lock after tuning, G·2^s/G*, native G0 0.3 … 2.5 G* | 0.95 … 1.02 |
+| G read in lock against the model's, 67 cold starts | mean 1.00, 2.3 % rms |
+| loop gain in lock after tuning with code 15 or 16 0.3 LSB wide or narrow | 0.94 … 1.07 (A 9 % low with code 16 narrow, a listed miss) |
+| a k table ending at 1.3 with G0 = 0.55 G* | GCB 15, STATUS2 10, 0.72 G* |
 | count error, every window of every case | ≤ 2 counts |
-| wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.35 … 0.50 µs, fast 0.25 … 0.59 µs, slow 0.39 … 0.49 µs |
-| wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.41 … 0.51 µs, fast 0.44 … 0.57 µs, slow 0.38 … 0.51 µs |
-| wake 40 °C away after the landing search, 8 start phases | tt 0.39 … 0.51 µs, fast 0.43 … 0.58 µs, slow 0.39 … 0.54 µs |
-| A, every cold start with an even TDC, error against the model | within 1.4 LSB at s = −1, 1.6 LSB at s = 0 |
-| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 35 steps, 10 CAP trades, no loss of lock, edge within 18.7 ps of its 16-cycle mean |
-| the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 9.4, 6.5 and 8.5 ps of its 16-cycle mean |
-| the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade (3 to 2 at CAP 31, 75 °C), no loss of lock, edge within 11.7 ps |
+| A, error against the model, every cold start but the listed miss | within 2.4 LSB at s = −1 (44 cases), 4.3 LSB at s = 0 (15 cases) |
+| wake at the storing temperature, 16 start phases and both ÷2 states | tt 0.21 … 0.48 µs, slow 0.41 … 0.48 µs, fast 0.24 … 0.54 µs |
+| wake 40 °C away (13 MHz at fixed codes), 8 start phases | tt 0.37 … 0.46 µs, slow 0.35 … 0.46 µs, fast 0.41 … 0.74 µs (1 over 0.6) |
+| wake 40 °C away after the landing search, 8 start phases | tt 0.32 … 0.46 µs, slow 0.38 … 0.54 µs, fast 0.38 … 0.78 µs (2 over) |
+| wake 40 °C away on the transistor DCO's fits, 16 wakes each | tt up 0.41 … 0.82 µs (2 over), tt down 0.41 … 0.76 µs (7), slow 0.39 … 0.76 µs (4), fast 0.47 … 1.51 µs (11) |
+| loss of lock to lock again (FINE step, temperature step, ramp of 20 °C/µs) | 0.21 … 1.30 µs |
+| a target 2 MHz beyond FINE's reach, each end of the range | search_fail in 10.2 and 11.6 µs |
+| temperature ramp −40 → 125 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 34 steps, 10 CAP trades, no loss of lock, edge within 19.3 ps of its 16-cycle mean |
+| the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 8.7, 9.5 and 8.7 ps of its 16-cycle mean |
+| the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade, no loss of lock, edge within 7.4 ps |
 
-Swept over 24 start phases, each woken 40 °C up and down (the same cases
-with `n_wakes = 48` and `phases = 24`), the wake settles in a mean of 0.44
-µs at tt (worst 0.57 µs), 0.43 µs at slow (worst 0.55 µs) and 0.50 µs at
-fast (worst 0.78 µs, 5 of 48 over 0.6 µs). At fast the offset is 13.3 MHz
-against FINE's 11.8 MHz reach and the TDC spans 224 ps, so the phase often
-crosses it in two or three samples, and some landings take several
-restarts. At the storing temperature the means are 0.43, 0.42 and 0.46 µs
-(worst 0.47, 0.54 and 0.63 µs, the last the only one over 0.6 µs). After
-the landing search the stored window sits off centre: 40 °C away, 3 of 48
-wakes exceed 0.6 µs at tt (worst 0.92 µs), none at slow (0.58 µs) and 8 at
-fast (0.92 µs).
+The wakes over 0.6 µs are the bench's listed misses: they stand with the
+relock row, which is unmet at fast on the DCO as built. The sweeps of 48
+wakes over 24 start phases in the failure notes were made on the previous
+wake and have not been run on this one.
 
 A's error is the fit's noise and G's error together; the bench holds it to
 an error that moves the edge by less than 3/4 Δt at the next tracking step.
