@@ -389,7 +389,7 @@ Figures (model: the behavioural loop of `tests/rtl/tb_loop.sv`; bench
 | wake 40 °C away on the transistor DCO's fits, 16 wakes each | tt up 0.41 … 0.82 µs (2 over), tt down 0.41 … 0.76 µs (7), slow 0.39 … 0.76 µs (4), fast 0.47 … 1.51 µs (11) |
 | loss of lock to lock again (FINE step, temperature step, ramp of 20 °C/µs) | 0.21 … 1.30 µs |
 | a target 2 MHz beyond FINE's reach, each end of the range | search_fail in 10.2 and 11.6 µs |
-| temperature ramp −40 → 125 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 34 steps, 10 CAP trades, no loss of lock, edge within 19.3 ps of its 16-cycle mean |
+| temperature ramp −40 → 125 → −40 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 34 steps, 10 CAP trades, no loss of lock, edge within 19.3 ps of its 16-cycle mean |
 | the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 8.7, 9.5 and 8.7 ps of its 16-cycle mean |
 | the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade, no loss of lock, edge within 7.4 ps |
 
