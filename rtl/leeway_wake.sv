@@ -62,6 +62,7 @@ module leeway_wake (
     logic              first, quiet, pulled, restart_next, final_look, left, side0, sat_side;
     logic [1:0]        sat_n, fixes;
     logic signed [7:0] xofs;
+    logic              relanded;    // landed again from the stored preset once in this wake
 
     logic [15:0]        gw;          // 1/G, Q8, as the wake measures it
 
@@ -331,7 +332,7 @@ module leeway_wake (
             st <= IDLE; looks <= '0; cyc <= '0; skip <= '0; c_wait <= '0;
             first <= 1'b0; quiet <= 1'b0; fixes <= '0; pulled <= 1'b0; left <= 1'b0; side0 <= 1'b0;
             sat_n <= '0; sat_side <= 1'b0;
-            restart_next <= 1'b0; final_look <= 1'b0; xofs <= '0;
+            restart_next <= 1'b0; final_look <= 1'b0; xofs <= '0; relanded <= 1'b0;
             div_hold <= 1'b0; pre <= '0; psel <= 1'b0; upd <= 1'b0; cap_o <= '0; aif_o <= '0;
             i_move <= 1'b0; i_delta <= '0; done <= 1'b0; settled <= 1'b0;
             phi <= '0; slope_q <= '0; prod <= '0; d_q4 <= '0; e_move <= '0; cslope_q <= '0; cprod <= '0;
@@ -345,7 +346,7 @@ module leeway_wake (
             end else case (st)
                 IDLE: if (start) begin
                     looks <= '0; first <= 1'b1; quiet <= 1'b0; xofs <= '0; pulled <= 1'b0; fixes <= '0;
-                    gw <= ginv; prev_ok <= 1'b0;
+                    gw <= ginv; prev_ok <= 1'b0; relanded <= 1'b0;
                     pre <= pre_reg; psel <= psel_reg;
                     div_hold <= !held;
                     if (held) st <= REL;
@@ -458,8 +459,17 @@ module leeway_wake (
                         end else if (!pulled && !usable) begin
                             pulled <= 1'b1; xofs <= in_fine((e16 > 0) ? 8'sd63 : -8'sd63, i_now); st <= LOOK;
                         end else begin
-                            xofs <= '0; pre <= pre_reg; psel <= psel_reg; pulled <= 1'b0; fixes <= '0;
+                            // Landed again from the stored preset. The landing
+                            // repeats where the frequency has not changed, so a
+                            // second one starts 250 ps toward the range instead.
+                            xofs <= '0; pulled <= 1'b0; fixes <= '0; relanded <= 1'b1;
                             div_hold <= 1'b1; st <= HOLD;
+                            if (!relanded) begin
+                                pre <= pre_reg; psel <= psel_reg;
+                            end else begin
+                                pre  <= (e16 > 0) ? {pre_reg[6:0], !pre_reg[7]} : {!pre_reg[0], pre_reg[7:1]};
+                                psel <= !psel_reg;
+                            end
                         end
                     end
                 end
