@@ -255,7 +255,8 @@ only from each flop, or by a restart with the other flop and the preset one
 Johnson state on or back. Twice at most on one side; saturated on the far
 side after that, the edge sits in the gap between the two flops' ranges (at
 fast the TDC spans less than 250 ps) and FINE pulls it in by 63 LSB; still
-out of range, it is landed again from the stored preset.
+out of range, it is landed again from the stored preset, and the second time
+250 ps toward the range, since a landing at an unchanged frequency repeats.
 
 The move. AIF takes round(ΔF/A), CAP codes where AIF would pass a rail (AIF
 landing near its middle), and I the rest; the codes also take I's distance
