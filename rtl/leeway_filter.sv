@@ -1,14 +1,11 @@
 // The proportional-integral loop filter: I += Ki·e, FINE = clamp(I + Kp·e), with
 // Kp = 8·2^s and Ki = 2^-3·2^s, I in 8.8 fixed point, and one REF cycle from the
-// TDC sample to FINE. After a (re)start, I is held while the TDC is saturated,
-// then for hold_len cycles with Kp doubled, then acq_len cycles run with Kp
-// doubled before the nominal gains. After a search, whose offset I must take
-// up, those cycles also run with Ki four times the nominal (the loop's
-// bandwidth doubled, its damping kept). A start with the phase and I already
-// in place (after a wake's last look) skips the hold, and runs its acq_len
-// cycles in that gear too when asked, since I can still be off by G's change
-// with temperature. The calibration can hold FINE at I plus an offset, and
-// move I in the same edge as a code change.
+// TDC sample to FINE. After a (re)start I is held while the TDC is saturated
+// and for hold_len cycles more, and Kp is doubled through those and the acq_len
+// cycles after them (Ki four times the nominal too after a search or a wake);
+// a start with the phase and I already in place skips the hold. The
+// calibration and the wake can hold FINE at I plus an offset, and move I in
+// the same edge as a code change.
 `timescale 1ps/1ps
 module leeway_filter (
     input  logic               clk,

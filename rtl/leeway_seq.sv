@@ -2,7 +2,8 @@
 // acquisition, calibration, lock), the wake from standby with stored codes, and
 // the recovery from a loss of lock, whose frequency and phase acquisition is
 // leeway_wake's. Every acquisition is bounded: not locked within 128 REF cycles
-// it becomes a new search, and after a search it raises search_fail. Standby is
+// it goes back to leeway_wake, three times in all, then becomes a new search,
+// and after a search it raises search_fail. Standby is
 // taken from any state, and a wake trusts the stored codes only once a
 // calibration has finished since the last search started.
 `timescale 1ps/1ps
