@@ -265,16 +265,7 @@ module leeway_seq (
                                  end else begin
                                      st <= RUN;
                                  end
-                             end else if ((sat_run == 2'd2 && sat) || loss) begin
-                                 if (facq_left != 2'd0) begin
-                                     facq_left <= facq_left - 2'd1;
-                                     hand_to_wake(1'b0);
-                                 end else if (after_search || !ctrl[0]) begin
-                                     st <= FAIL; acq_fail <= 1'b1; run <= 1'b0;
-                                 end else begin
-                                     new_search();
-                                 end
-                             end else if (cnt + 8'd1 >= ACQ_MAX) begin
+                             end else if ((sat_run == 2'd2 && sat) || loss || cnt + 8'd1 >= ACQ_MAX) begin
                                  if (facq_left != 2'd0) begin
                                      facq_left <= facq_left - 2'd1;
                                      hand_to_wake(1'b0);
