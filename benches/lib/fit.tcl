@@ -542,18 +542,29 @@ proc fit::solve {m v} {
     return $x
 }
 
-# KDCO (Hz/LSB) of the transistor DCO at the codes: FINE 16 below the
-# codes' FINE from the kick, then 16 above (FINE alone settles within
-# 3 ns; AIC and GCB steps would not, so each setting has its own run).
+# KDCO (Hz/LSB) of the transistor DCO at the codes, from FINE 16 below and
+# 16 above the codes' FINE in one transient (AIC and GCB steps would not
+# settle within it, so each setting has its own run). After the kick the
+# frequency creeps by 1 to 3 MHz for 30 to 40 ns, and a FINE step settles
+# within 5 ns, so the first window waits 40 ns and FINE then steps lo, hi,
+# lo, hi, lo (fit::sandwich). Each window counts 8 ns, because the crossing
+# times carry some 50 fs of the time step's interpolation.
 proc fit::kdco_at {dir tag codes} {
-    variable start
     set fine [dict get $codes fine]
     set lo [expr {max($fine - 16, 0)}]
     set hi [expr {min($fine + 16, 255)}]
-    set wins [list [list [dict replace $codes fine $lo] $start 4e-9] [list [dict replace $codes fine $hi] 5e-9 4e-9]]
+    set wins [list [list [dict replace $codes fine $lo] 40e-9 8e-9]]
+    foreach f [list $hi $lo $hi $lo] { lappend wins [list [dict replace $codes fine $f] 6e-9 8e-9] }
     set logs [fit::run_all $dir [fit::dco_deck $dir $tag $wins]]
-    lassign [fit::window_freqs [dict get $logs $tag] 2 "([file join $dir $tag.log])"] flo fhi
-    return [expr {($fhi - $flo) / ($hi - $lo)}]
+    return [expr {[fit::sandwich [fit::window_freqs [dict get $logs $tag] 5 "([file join $dir $tag.log])"]] / ($hi - $lo)}]
+}
+
+# The step between hi and lo from five equally spaced windows lo, hi, lo,
+# hi, lo: the two hi windows against the lo windows weighted 1:4:1, whose
+# centres in time agree, so a linear drift cancels.
+proc fit::sandwich {fs} {
+    lassign $fs l0 h1 l2 h3 l4
+    return [expr {($h1 + $h3) / 2 - ($l0 + 4 * $l2 + $l4) / 6}]
 }
 
 # The TDC's thresholds and the dither's delays at the corner, from the TDC

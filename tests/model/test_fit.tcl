@@ -40,6 +40,12 @@ check {$a3 > 0 && [near $tau3 13.2e-9 0.11e-9]} "a start from above reads a posi
 check {[catch {fit::exp_fit {{1e-9 4e9} {2e-9 x} {3e-9 4e9}}}]} "a garbled window fails"
 check {[catch {fit::exp_fit {{1e-9 4e9} {2e-9 4e9}}}]} "two windows do not fit"
 
+# the FINE step from lo, hi, lo, hi, lo windows through a drift
+set fs {}
+foreach k {0 1 2 3 4} hi {0 1 0 1 0} { lappend fs [expr {4e9 + 2.2e6 * $hi + 0.4e6 * $k}] }
+check {[near [fit::sandwich $fs] 2.2e6 1e-3]} "a 2.2 MHz step through a drift of 0.4 MHz a window reads 2.2 MHz (got [format %.0f [fit::sandwich $fs]])"
+check {[near [expr {[lindex $fs 1] - [lindex $fs 0]}] 2.6e6 1e-3]} "a plain pair reads the drift with it"
+
 # the landing against a transistor run (settle deck at tt with the
 # retiming flop, dither and TDC, scratch mini deck): release on REF edge 4
 # with a 1 ns output delay and a 50 ps release edge, Johnson state 10,
