@@ -104,11 +104,16 @@ set dith [dict get $tres dither]
 set sorted [lsort -real $thr]
 set dt_ps [expr {([lindex $sorted 28] - [lindex $sorted 2]) / 26.0}]
 sim::figure tdc_step_ps $dt_ps %.3f
-# lock uses codes 15 and 16, either side of the lock point: their mean width
-# sets the dithered detector's gain there
+# lock uses codes 15 and 16, either side of the lock point
 set dt_lock_ps [expr {([lindex $sorted 16] - [lindex $sorted 14]) / 2.0}]
 sim::figure tdc_lock_step_ps $dt_lock_ps %.3f
 sim::figure dither_step_ps [expr {([lindex $dith 7] - [lindex $dith 0]) / 7.0}] %.3f
+# the dithered detector's gain K_TDC where the loop sits, printed as 1/K_TDC:
+# the mean code's rise over one dither period there, from the thresholds and
+# the dither step. A code 15 or 16 narrower than the dither's span lets the
+# loop reach code 14's or 17's edges too.
+lassign [response::detector_gain $thr $dith] k_tdc x_det
+sim::figure detector_step_ps [expr {1.0 / $k_tdc}] %.3f
 if {[info commands logic::out_delay] eq ""} {
     note "the logic gives no logic::out_delay yet: d_cosim's output delay is 1 ns"
 }
@@ -269,8 +274,10 @@ foreach w $wakes {
 if {$cold_ok && $worst ne ""} { sim::figure relock_us $worst %.3f }
 
 # ---------------------------------------------------------------------------
-# loop gain at the codes the tuning picked: KDCO and k on the transistor
-# DCO there, the TDC's gain on the codes lock uses (codes 15 and 16)
+# loop gain at the codes the tuning picked, on the transistor DCO and TDC:
+#   G 2^s = KDCO 2^s T_REF K_TDC / F0
+# with KDCO at the lock codes (FINE +-16) and K_TDC the dithered detector's
+# gain at its lock point
 if {$cold_ok} {
     set codes [dict create aic [dict get $lockcodes aic] cap [dict get $lockcodes cap] \
         aif [dict get $lockcodes aif] fine [dict get $lockcodes fine] gcb [dict get $lockcodes gcb]]
@@ -281,9 +288,11 @@ if {$cold_ok} {
         set kdg [fit::kdco_at [file join $dir dco] kdco_gcb[dict get $codes gcb] $codes]
     }
     spent kdco_at_lock $fit::points
-    set g [expr {$kdg * 2.0 ** $shift * $T_REF / ($F0 * $dt_lock_ps * 1e-12)}]
+    set g [expr {$kdg * 2.0 ** $shift * $T_REF * $k_tdc * 1e12 / $F0}]
     note [format "transistor DCO at the lock codes: KDCO %.2f kHz/LSB at GCB 0, %.2f at GCB %d (k %.3f); the fit gives %.2f" \
-        [expr {$kd0 / 1e3}] [expr {$kdg / 1e3}] [dict get $codes gcb] [expr {$kdg / $kd0}] [expr {[model::kdco $dfit $codes $tc] / 1e3}]]
+        [expr {$kd0 / 1e3}] [expr {$kdg / 1e3}] [dict get $codes gcb] [expr {$kdg / $kd0}] [expr {[model::kdco $dfit $codes $tc 16] / 1e3}]]
+    note [format "TDC at its lock point (%.1f ps behind REF): %.3f ps a code as the dithered detector sees it, %.3f ps the mean width of codes 15 and 16 (G %+.2f %% with that)" \
+        $x_det [expr {1.0 / $k_tdc}] $dt_lock_ps [expr {100 * ($g / ($k_tdc * $dt_lock_ps) / $G_STAR - 1)}]]
     sim::figure loop_gain $g %.5f
     sim::figure loop_gain_err_pct [expr {100 * ($g / $G_STAR - 1)}] %.2f
 } else {

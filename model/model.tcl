@@ -596,10 +596,10 @@ proc model::freq {fit codes temp} {
     return [expr {[dict get $fit f_fit] * sqrt(max($g, 1e-3) / $c) * (1 + [dict get $fit d1] * $dt + [dict get $fit d2] * $dt**2)}]
 }
 
-# KDCO (Hz/LSB) of a fit at the codes: the mean slope over FINE -1 ... +1.
-proc model::kdco {fit codes temp} {
-    set lo [dict replace $codes fine [expr {max([dict get $codes fine] - 1, 0)}]]
-    set hi [dict replace $codes fine [expr {min([dict get $codes fine] + 1, 255)}]]
+# KDCO (Hz/LSB) of a fit at the codes: the mean slope over FINE -span ... +span.
+proc model::kdco {fit codes temp {span 1}} {
+    set lo [dict replace $codes fine [expr {max([dict get $codes fine] - $span, 0)}]]
+    set hi [dict replace $codes fine [expr {min([dict get $codes fine] + $span, 255)}]]
     return [expr {([model::freq $fit $hi $temp] - [model::freq $fit $lo $temp]) / ([dict get $hi fine] - [dict get $lo fine])}]
 }
 

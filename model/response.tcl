@@ -67,6 +67,40 @@ proc response::loop {g s f {late 0.0}} {
     return [response::cdiv $lr $li [expr {1 + $lr}] $li]
 }
 
+# The dithered detector's gain at its lock point (codes/ps). The dither
+# delays the TDC's start by dith_0 + d h (h its measured step, d = 0 to 7),
+# so over a block the mean code has a riser of 1/8 code at every
+# thr_i + dith_0 + d h. The loop sits where the mean code is 15.5, midway
+# between the 124th and 125th riser. We draw the mean code as the line
+# through the risers' middles and take its rise over one dither period (8 h)
+# centred there: an even TDC with h a step over 8 gives 1/step, and a
+# narrow code 15 or 16 brings its neighbours' risers within the period.
+# Returns {gain lock_point_ps}.
+proc response::detector_gain {thr dith} {
+    if {[llength $thr] != 32 || [llength $dith] != 8} { error "response: 32 thresholds and 8 dither delays needed" }
+    set h [expr {([lindex $dith 7] - [lindex $dith 0]) / 7.0}]
+    if {$h <= 0} { error "response: the dither's delays do not rise" }
+    set risers {}
+    foreach t $thr {
+        for {set d 0} {$d < 8} {incr d} { lappend risers [expr {$t + [lindex $dith 0] + $d * $h}] }
+    }
+    set risers [lsort -real $risers]
+    set x [expr {([lindex $risers 123] + [lindex $risers 124]) / 2.0}]
+    set rise [expr {[response::mean_code $risers [expr {$x + 4 * $h}]] - [response::mean_code $risers [expr {$x - 4 * $h}]]}]
+    return [list [expr {$rise / (8 * $h)}] $x]
+}
+
+# The mean code at x on the line through the risers' middles: riser j
+# (sorted, from 0) has its middle at (j + 1/2)/8.
+proc response::mean_code {risers x} {
+    if {$x <= [lindex $risers 0] || $x >= [lindex $risers end]} { error "response: $x ps is outside the TDC's risers" }
+    set j 0
+    while {[lindex $risers [expr {$j + 1}]] <= $x} { incr j }
+    set a [lindex $risers $j]
+    set b [lindex $risers [expr {$j + 1}]]
+    return [expr {($j + 0.5 + ($x - $a) / ($b - $a)) / 8.0}]
+}
+
 proc response::cmul {a b c d} { return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]] }
 proc response::cdiv {a b c d} {
     set den [expr {$c * $c + $d * $d}]

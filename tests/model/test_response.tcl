@@ -92,6 +92,21 @@ set pts {}
 foreach f {0.5e6 1e6 2e6 3e6 4e6 6e6} { lappend pts [list $f {*}[response::loop 0.0081 0 $f]] }
 check {[near [response::fit_gain $pts 0] 0.0081 1e-5]} "fit recovers half of it"
 
+# the dithered detector's gain at its lock point
+set thr {}
+for {set i 0} {$i < 32} {incr i} { lappend thr [expr {($i + 0.5) * 12.0}] }
+set dith {}
+for {set d 0} {$d < 8} {incr d} { lappend dith [expr {40.0 + $d * 1.5}] }
+lassign [response::detector_gain $thr $dith] k x
+check {[near $k [expr {1 / 12.0}] 1e-12] && [near $x 231.25 1e-9]} "an even TDC with the dither step at its step over 8 reads 1/12 ps at 231.25 ps (got [format %.5f $k] at $x)"
+check {[near [lindex [response::detector_gain [lreplace $thr 16 16 192.0] $dith] 0] [expr {1 / 8.0}] 1e-12]} "code 16 narrowed to 6 ps brings half of its upper edge's risers into the period: 1/8 ps"
+set uneven [lreplace $dith 3 4 44.0 47.0]
+check {[near [lindex [response::detector_gain $thr $uneven] 0] [expr {1 / 12.0}] 1e-12]} "uneven middle delays leave it: the step is the first-to-last span over 7"
+set big [lmap t $thr {expr {1.5 * $t}}]
+check {[near [lindex [response::detector_gain $big [lmap d $dith {expr {1.5 * $d}}]] 0] [expr {1 / 18.0}] 1e-12]} "a TDC and dither 1.5 times slower read 1/18 ps"
+check {[catch {response::detector_gain [lrange $thr 0 30] $dith}]} "31 thresholds fail"
+check {[catch {response::detector_gain $thr [lreverse $dith]}]} "a falling dither fails"
+
 # garbled inputs fail
 check {[catch {response::transfer {1 2 x} {0 1 2} 1.0 2e6}]} "a non-number fails"
 check {[catch {response::transfer {1 2 3} {0 1 2} 1.0 2e6}]} "samples short of a period fail"

@@ -128,10 +128,25 @@ sequences and register map are in its own notes, `doc/logic.md`.
   codes, an ideal TDC of the nominal step) the fitted bandwidth was 2.80 MHz from the sum and
   2.61 MHz from single tones, and the points differed by 0.5 to 2.2 dB, the
   spread of the dithered detector's noise over 5,000 cycles.
-- The loop_gain figure takes KDCO on the transistor DCO at the lock codes and
-  the TDC's gain from the mean width of codes 15 and 16, the codes lock uses;
-  the gain fitted to the in-lock response is printed beside it as
-  loop_gain_inlock.
+- The loop_gain figure is G 2^s = KDCO 2^s T_REF K_TDC / F0, with both
+  factors from the transistors. KDCO is the DCO's slope over FINE ±16 at the
+  lock codes. After the kick the frequency creeps by 1 to 3 MHz over about
+  30 ns, so the first window starts 40 ns in and FINE steps lo, hi, lo, hi,
+  lo, which cancels a linear drift.
+- K_TDC is the dithered detector's gain where the loop sits. The dither
+  delays the start by its first delay plus d times its measured step, so
+  over a block the mean code rises by 1/8 code at every threshold plus each
+  of those delays. The loop holds the mean code at 15.5, and K_TDC is the
+  rise of the line through the risers' middles over one dither period (8
+  steps) centred there. For an even TDC with a dither step of Δt/8 this is
+  1/Δt. A code 15 or 16 narrower than the dither's span brings the risers
+  of its outer edge into that period, so at fast 1/K_TDC is 6.09 ps while
+  the two codes' mean width is 6.79 ps (bench `model`, schematic).
+- The gain fitted to the in-lock response is printed beside it as
+  loop_gain_inlock. The two can differ by a few percent. With 1 ps tones the
+  loop's phase swings by about ±3 ps, and the gain the loop sees depends on
+  which risers lie within that swing and on the dither's sequence against
+  the tones.
 - The ramp runs −40 → 125 → −40 °C at 2 °C/µs, faster than a die moves, so
   the tracking has less time between its steps than in use.
 - A wake that does not lock within its 2 µs span counts as 2 µs, a lower
