@@ -61,11 +61,11 @@ proc model::edge {k} {
     return [expr {$t_edge0 + $k * $t_ref}]
 }
 
-# The logic's output delay in d_cosim (s): the logic's own estimate. The name
-# is absolute, since a relative one would be looked up in this namespace.
+# The logic's output delay in d_cosim: the logic's own estimate once it
+# gives one (logic::out_delay, s), 1 ns until then.
 proc model::out_delay {} {
-    if {[info commands ::logic::out_delay] eq ""} { error "model: the logic gives no ::logic::out_delay" }
-    return [::logic::out_delay]
+    if {[info commands logic::out_delay] ne ""} { return [logic::out_delay] }
+    return 1e-9
 }
 
 # PWL of a level that steps at the given times: pairs {time value}, 20 ps edges.

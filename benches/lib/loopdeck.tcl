@@ -403,11 +403,10 @@ proc loopdeck::near_lock {dir header netlist {tstop 14e-9}} {
 }
 
 # The logic's output delay in the deck (d_cosim's `delay`), s: the logic's
-# own estimate. The name is absolute, since a relative one would be looked up
-# in this namespace.
+# own estimate when it gives one, else d_cosim's default of 1 ns.
 proc loopdeck::out_delay {} {
-    if {[info commands ::logic::out_delay] eq ""} { error "loopdeck: the logic gives no ::logic::out_delay" }
-    return [::logic::out_delay]
+    if {[info commands logic::out_delay] ne ""} { return [logic::out_delay] }
+    return 1e-9
 }
 
 # REF as a PWL with 20 ps edges and 50 % duty up to tstop. Every rising edge
