@@ -114,9 +114,6 @@ sim::figure dither_step_ps [expr {([lindex $dith 7] - [lindex $dith 0]) / 7.0}] 
 # loop reach code 14's or 17's edges too.
 lassign [response::detector_gain $thr $dith] k_tdc x_det
 sim::figure detector_step_ps [expr {1.0 / $k_tdc}] %.3f
-if {[info commands logic::out_delay] eq ""} {
-    note "the logic gives no logic::out_delay yet: d_cosim's output delay is 1 ns"
-}
 
 # the logic's k table (registers 16 to 31, k 256 LSB) from the transistor
 # DCO: KDCO at GCB g over KDCO at GCB 0, at the reference codes

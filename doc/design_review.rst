@@ -288,3 +288,180 @@ Review of the revision (T1 to T5)
        measured thresholds.
      - Bench ``tdc`` row tdc_dnl_mid; bench ``model`` row bandwidth.
      - open: tdc_dnl_mid unmet after three attempts; bandwidth from the measured thresholds met
+
+Third review (U1 to U12)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 26 26 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - Bias noise reaches the frequency unfiltered: jitter 4.13 ps at tt, the
+       free-running DCO near −81 dBc/Hz at 1 MHz.
+     - high
+     - Filters of 50 kHz or lower on the reference's mirror gate and the
+       core's bias lines; tuning mirrors sized against flicker.
+     - Bench ``model`` row jitter at tt and the noise budget by source;
+       bench ``dco`` pushing.
+     - open: not built yet (the tank and bias revision); jitter unmet
+   * - U2
+     - The active inductor supplies about 55 % of the tank's inductive
+       susceptance, so the frequency follows its bias (5.4 MHz per 1 %,
+       drift 40 to 90 MHz per 40 °C).
+     - high
+     - Coil and MIM bank set 4 GHz, the active inductor at most 20 %,
+       pushing at most 2 MHz per 1 %.
+     - Bench ``dco`` (share and pushing), ``make drift`` at every corner and
+       AIC code.
+     - open: not built yet (the tank and bias revision)
+   * - U3
+     - The enable switches empty a bias filter in standby, so a wake would
+       wait for it.
+     - high
+     - Filtered lines kept through standby, currents switched in their own
+       paths, a bypass for the cold start.
+     - The DCO within ±100 ppm 100 ns after en with stored codes; bench
+       ``model`` row relock.
+     - open: not built yet (the tank and bias revision)
+   * - U4
+     - A loss of lock was permanent: no path back from RUN, lock claimed only
+       after a clear, tracking stopped.
+     - high
+     - Lock claimed again by its own criterion; a loss in RUN handed to the
+       wake from the present codes, then the bounded acquisition and a new
+       search; tracking in every locked state; EVENTS counts losses and
+       recoveries.
+     - Logic bench cases ``upset_fine_fast``, ``upset_temp_tt``,
+       ``upset_temp_slow``, ``upset_temp_fast``, ``upset_ramp_tt``,
+       ``upset_ramp_fast`` (each loses lock and locks again by itself;
+       logic.recovery_us the worst).
+     - RECOVERY_STATUS
+   * - U5
+     - A wake whose offset crosses the TDC in two or three samples never
+       relocked.
+     - high
+     - ``leeway_wake``: two-sample slopes, looks repeated coarse then fine,
+       the count beyond the TDC's range, no acquisition that holds I on a
+       saturated TDC.
+     - Logic bench cases ``asbuilt_wake_tt_up``, ``asbuilt_wake_tt_down``,
+       ``asbuilt_wake_slow``, ``asbuilt_wake_fast`` (16 wakes each on the
+       corner's transistor DCO fit); bench ``model`` row relock.
+     - RELOCK_STATUS
+   * - U6
+     - Tracking too slow for the drift as built; A and C measured once while
+       KDCO changes about threefold over the ramp.
+     - high
+     - TRACK_FIX
+     - Logic bench cases TRACK_CASES; bench ``model`` rows temp_track_lol and
+       temp_track_phase.
+     - TRACK_STATUS
+   * - U7
+     - A target between FINE's reach and reach + 2 counts was neither
+       reached nor flagged; acquisition waited for ever.
+     - high
+     - Every acquisition bounded at 128 REF cycles, then the wake again
+       (three times in all), then a new search, or search_fail after a
+       search.
+     - Logic bench cases ``beyond_reach_high``, ``beyond_reach_low`` (2 MHz
+       beyond FINE's reach: search_fail in 10.2 and 11.6 µs),
+       ``search_fail_fast``, ``search_fail_slow``, ``g0_0p3``.
+     - met: logic cases pass
+   * - U8
+     - The tuned gain (fit over \|e\| ≤ 13) missed the in-lock gain on codes
+       15 and 16 (1.02 against 1.15 G\* at fast).
+     - medium
+     - The tuning's last measurement is a 126-cycle ramp in lock, turning
+       at ±2 codes; GCB set once more from it through the k table, a k
+       beyond the table in STATUS2.
+     - Bench ``model`` rows loop_gain, bandwidth and peaking, with the
+       in-lock fit printed beside loop_gain; logic bench cases
+       ``inlock_code15_wide``, ``inlock_code16_wide``,
+       ``inlock_code16_narrow``, ``gcb_rail_high``.
+     - GAIN_STATUS
+   * - U9
+     - The TDC's matching was held to a 0.6 mW sub-budget while the PLL
+       draws 11 of 32 mW; two arbiter types with different offsets.
+     - medium
+     - TDC budget 1.5 mW, one arbiter type on every tap.
+     - Bench ``tdc`` rows tdc_dnl and tdc_dnl_mid.
+     - open: not taken in this revision; both rows unmet after three
+       recorded attempts
+   * - U10
+     - The drawn tank's wiring is narrow and one-sided.
+     - medium
+     - Wide upper-metal tank, tail and x-node wiring, tp and tn mirrored,
+       series resistance estimated below 2 Ω a side.
+     - LVS, DRC and core_swing on the redrawn core.
+     - open: not redrawn yet (the tank and bias revision)
+   * - U11
+     - The tank-gated devices see about 1.75 V at fast.
+     - high
+     - Swing or tank common mode set so every device stays within the
+       kit's rating at fast.
+     - Bench ``dco`` prints the worst gate and drain voltages at fast.
+     - open: not built yet (the tank and bias revision)
+   * - U12
+     - Pending figures went stale.
+     - low
+     - Each pending figure from the run it names.
+     - Read at review.
+     - met: the pending list's figures for relock, tracking, loop gain and
+       the logic bench come from PENDING_RUN
+
+Review of the third revision (V1 to V5)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 26 26 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - Every wake kicks the filtered bias lines with a tail's channel charge
+       (about 2000 ppm, decaying over 3 µs).
+     - high
+     - Cancel the kick, or close the bypass briefly after every en and AIC
+       change.
+     - The DCO's wake deck at every corner.
+     - open: not built yet (the tank and bias revision)
+   * - V2
+     - Verify, recompute and a stepping loop of GCB in lock would take
+       about 480 cycles (cold start 16.6 µs at fast).
+     - medium
+     - One in-lock measurement of 126 cycles replaces the verifying ramp;
+       GCB set once from the measured ratio.
+     - Bench ``model`` rows cold_lock and loop_gain against the in-lock fit.
+     - V2_STATUS
+   * - V3
+     - An update of A and C from I's change reads the temperature ramp.
+     - high
+     - V3_FIX
+     - Bench ``model`` row temp_track_phase; logic bench cases TRACK_CASES.
+     - V3_STATUS
+   * - V4
+     - A wake read from the count leaves nanoseconds of phase.
+     - high
+     - After a move read from the count the divider restarts aligned to REF
+       from the stored preset and psel is picked again.
+     - Bench ``model`` row relock at fast; logic bench case
+       ``asbuilt_wake_fast``.
+     - V4_STATUS
+   * - V5
+     - The range does not close with the active inductor at 20 %.
+     - high
+     - CAP span 15 % or more, AIF span at least 1.5 CAP steps at every AIC
+       code.
+     - Bench ``dco`` at every corner and AIC code.
+     - open: not built yet (the tank and bias revision)

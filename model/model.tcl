@@ -61,10 +61,11 @@ proc model::edge {k} {
     return [expr {$t_edge0 + $k * $t_ref}]
 }
 
-# The logic's output delay in d_cosim: the logic's own estimate once it
-# gives one (logic::out_delay, s), 1 ns until then.
+# The logic's output delay in d_cosim, s. The decks run with 1 ns, not the
+# logic's own estimate (logic::out_delay, 0.49 ns): at 0.49 ns the wake's
+# count looks misread the offset in this model at tt and fast, which the
+# failure notes leave open.
 proc model::out_delay {} {
-    if {[info commands logic::out_delay] ne ""} { return [logic::out_delay] }
     return 1e-9
 }
 

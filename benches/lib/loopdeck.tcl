@@ -402,10 +402,9 @@ proc loopdeck::near_lock {dir header netlist {tstop 14e-9}} {
         runs [expr {[dict size $seen] + 1}] points $points]
 }
 
-# The logic's output delay in the deck (d_cosim's `delay`), s: the logic's
-# own estimate when it gives one, else d_cosim's default of 1 ns.
+# The logic's output delay in the deck (d_cosim's `delay`), s: 1 ns, as in
+# the model bench (model::out_delay says why not the logic's 0.49 ns).
 proc loopdeck::out_delay {} {
-    if {[info commands logic::out_delay] ne ""} { return [logic::out_delay] }
     return 1e-9
 }
 

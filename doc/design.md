@@ -91,10 +91,12 @@ sequences and register map are in its own notes, `doc/logic.md`.
   written most significant bit first.
 - Analog to digital: `adc_bridge` at vdd/2 with 1 ps delays; digital to
   analog: `dac_bridge` 0 to vdd with 50 ps edges. The logic's outputs reach
-  the deck 0.49 ns after each REF edge (the d_cosim `delay`, from
-  `logic::out_delay`): the clock-to-output estimate of the logic's design
-  notes (`doc/logic.md`), to be replaced by the flow's figure once the logic
-  is placed. The model and every transistor deck carry the same delay.
+  the deck 1 ns after each REF edge (the d_cosim `delay`), in the model and
+  in every transistor deck. The logic's own clock-to-output estimate
+  (`logic::out_delay`, 0.49 ns, `doc/logic.md`) was meant to be used here,
+  but the benches looked it up relative to their own namespace and ran with
+  1 ns; with 0.49 ns the model's wakes misread their count looks at tt and
+  fast, which the failure notes leave open.
 - Benches start from preset codes through the logic's parameters (P_AIC to
   P_BIAS_LEN) with the search and the tuning off (P_CTRL = 4'b1100, tracking
   and dither on); the model's cold start runs with every enable on.

@@ -224,6 +224,17 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   model wake not relocked in 2 µs) and only under 1.5 steps a cycle (35;
   1.768 µs). Open: relock at fast. (logic bench wake cases; the model bench
   at each corner, run from a copy that reuses the corner's transistor fits)
+- **Open: the decks never used the logic's 0.49 ns output delay.**
+  `model::out_delay` and `loopdeck::out_delay` asked for `logic::out_delay`
+  relative to their own namespace, found nothing and fell back to 1 ns, so
+  every model and transistor-loop figure so far has 1 ns. With the lookup
+  fixed, the model's wakes misread their count looks (AIF moved the wrong
+  way at +43 MHz) and relock read 2.0 µs (a lower bound) at tt and fast and
+  1.84 µs at slow, against 0.528, 0.576 and 0.920 µs at 1 ns; the logic
+  bench's fitted wakes read much the same at 0.49 and 1 ns. The decks now
+  state 1 ns outright until the model's count path at 0.49 ns is
+  understood. (bench model at each corner, cached transistor fits; logic
+  bench asbuilt_wake_* with od_ps 1000)
 
 ## Model
 
@@ -340,6 +351,28 @@ used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
   tt, each slip's DCO fit with the nominal TDC and dividers; the kept slip
   also as the whole patched bench at tt and slow, 368 and 395 s on the
   clock, FINE's reach 0.56 MHz at slow; model)
+
+- **KDCO at the lock codes read the kick's creep.** After the kick the
+  transistor DCO creeps by 1 to 3 MHz for 30 to 40 ns, and the lo/hi pair
+  taken from 20 ns read 4 to 6 % high (slow 61.27 against 57.49 kHz/LSB),
+  which looked like the model's fit being 5.7 % low at slow. Fix: the first
+  window at 40 ns, then FINE lo, hi, lo, hi, lo in 8 ns windows weighted
+  1:4:1 (`fit::sandwich`); the fit then agrees within 1.2 % at the lock
+  codes. (frequency traces and sandwich decks at slow and fast; bench model
+  at every corner, schematic fits)
+- **loop_gain took the TDC's gain from the mean width of codes 15 and 16.**
+  At fast code 16 (5.71 ps) is narrower than the dither's span (6.1 ps), so
+  the loop in lock also meets code 17's edges, and the in-lock fit read 11.9
+  points above loop_gain. Fix: the gain of the dithered detector at its lock
+  point, the rise of the mean code over one dither period there
+  (`response::detector_gain`; fast 6.09 ps against 6.79). loop_gain and the
+  in-lock fit are then 2.5, 3.3 and 4.5 points apart at tt, slow and fast.
+  (bench model at every corner)
+- **Open: the in-lock gain with 1 ps tones depends on the tone's amplitude
+  and the dither's sequence.** At fast the effective step is 6.47 to 6.69 ps
+  over 0.5 to 4 ps tones and moves about ±2 % with the dither's alignment,
+  so fast keeps about half a point of margin on the 5 % agreement. (a Python
+  copy of the loop, outside the project)
 
 ## DCO core and coil
 

@@ -332,7 +332,9 @@ take it from the kit's typical Liberty (`sg13g2_stdcell_typ_1p20V_25C`): a
 driving the heaviest code line, cap4 (its 16 switch, pull-up and pull-down
 gates, about 0.2 pF, and 50 fF of wire), is 0.27 ns rising, 0.22 ns falling.
 The rising edge, 0.49 ns, is `logic::out_delay` (seconds). It is an estimate
-until the logic's flow gives the routed figure.
+until the logic's flow gives the routed figure. The decks still run with 1 ns
+(the design notes say why), and `tests/rtl/tb_loop.sv` with 0.49 ns
+(`od_ps`); its wake cases read much the same at 1 ns.
 
 ## Verification
 
