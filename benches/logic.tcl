@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] lib logic.tcl]
 # tb_loop), and parameters of the logic (P_..., compiled in).
 set CASE_KEYS {
     about center_off aic_step cap_step aif_step kdco k_list k_scale cap_mismatch
-    dt_ps tdc_ofs_ps tdc_thr_ofs t0_ps dither_ratio t_div_ps od_ps j_skew_ps j_bit_skew_ps
+    dt_ps tdc_ofs_ps tdc_thr_ofs t0_ps land_ps dither_ratio t_div_ps od_ps j_skew_ps j_bit_skew_ps
     temp0 drift_a drift_b gcb_shift ramp_rate ramp_to ramp_back ramp_hold_us
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_rail expect_carry expect_lol n_wakes seed fine_window
@@ -181,6 +181,8 @@ puts "checks = $total_checks"
 # the worst time from a loss of lock to lock claimed again, over the upset cases
 if {[llength $recovery] > 0} {
     puts "recovery_us = [format %.3f [tcl::mathfunc::max {*}$recovery]]"
-} elseif {[llength $argv] == 0} {
+} elseif {[llength $argv] == 0 && $total_failures == 0} {
     sim::fail "no upset case printed a recovery time (run folder $dir)"
+} elseif {[llength $argv] == 0} {
+    puts "# no upset case recovered, so no recovery time: the failures above stand for it"
 }

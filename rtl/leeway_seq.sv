@@ -66,12 +66,20 @@ module leeway_seq (
     state_t     st;
     logic [7:0] cnt;
     logic       waking, checked, cal_pending, waited, after_search, w_owned;
-    logic [1:0] facq_left, sat_run;
+    logic [1:0] facq_left;
+    logic [4:0] sat_run;
+    logic       preset_acq;
     logic       div_rst_r;
 
     // bounds of an acquisition: REF cycles to lock, and hand-overs to leeway_wake
     localparam logic [7:0] ACQ_MAX  = 8'd128;
     localparam logic [1:0] FACQ_MAX = 2'd3;
+    // saturated samples running that end an acquisition: 3 after a landing or a
+    // wake, which centre the edge; 16 after a preset start, whose loop pulls in
+    // from wherever the preset lands (up to 250 ps outside the TDC's range at
+    // fast, at about 17 ps a cycle with FINE at its rail)
+    localparam logic [4:0] SAT_ACQ    = 5'd3;
+    localparam logic [4:0] SAT_PRESET = 5'd16;
 
     // I is preset on the edge that turns the DCO on (cold start), and restored
     // on the edge that wakes it with valid codes, so the DCO starts at its code.
@@ -131,7 +139,7 @@ module leeway_seq (
             acq_fast <= 1'b0;
             waking <= 1'b0; checked <= 1'b0; cal_pending <= 1'b0; waited <= 1'b0;
             after_search <= 1'b0; w_owned <= 1'b0; facq_left <= FACQ_MAX;
-            sat_run <= '0; acq_fail <= 1'b0; recovering <= 1'b0;
+            sat_run <= '0; preset_acq <= 1'b0; acq_fail <= 1'b0; recovering <= 1'b0;
             land_pre <= '0; land_psel <= 1'b0; landing <= 1'b0; land_late <= 1'b0; halved <= 1'b0;
             land_steps <= '0; land_upd <= 1'b0;
             refined <= 1'b0; backed <= 1'b0; land_psel1 <= 1'b0; land_pre1 <= '0; land_e1 <= '0;
@@ -201,6 +209,7 @@ module leeway_seq (
                     // by the preset, so the loop runs from the next edge on.
                     FIRST: if (checked) begin
                                st <= ACQ; acq_start <= 1'b1; run <= 1'b1; cnt <= '0; sat_run <= '0;
+                               preset_acq <= 1'b1;
                            end else begin
                                st <= CHK;
                            end
@@ -236,7 +245,7 @@ module leeway_seq (
                              // in range: the loop takes up the offset the search left
                              checked <= 1'b1; land_upd <= landing;
                              st <= ACQ; acq_start <= 1'b1; acq_fast <= 1'b1; run <= 1'b1;
-                             cnt <= '0; sat_run <= '0;
+                             cnt <= '0; sat_run <= '0; preset_acq <= 1'b0;
                          end
 
                     // leeway_wake's acquisition, then the loop
@@ -246,26 +255,26 @@ module leeway_seq (
                               end
                               if (w_done) begin
                                   st <= ACQ; acq_start <= 1'b1; acq_settled <= w_settled; acq_fast <= 1'b1;
-                                  cnt <= '0; sat_run <= '0;
+                                  cnt <= '0; sat_run <= '0; preset_acq <= 1'b0;
                               end
                           end
 
                     // Acquisition until the lock detector is satisfied. A TDC
-                    // saturated three samples running, a loss of lock once the
-                    // schedule ends, or no lock within ACQ_MAX cycles goes back to
-                    // leeway_wake (three times in all), which reads the offset
-                    // left; past that a new search, or after a search
-                    // search_fail.
+                    // saturated SAT_ACQ samples running (SAT_PRESET after a preset
+                    // start), a loss of lock once the schedule ends, or no lock
+                    // within ACQ_MAX cycles goes back to leeway_wake (three times
+                    // in all), which reads the offset left; past that a new
+                    // search, or after a search search_fail.
                     ACQ: begin
                              cnt <= cnt + 8'd1;
-                             sat_run <= sat ? ((sat_run != 2'd3) ? sat_run + 2'd1 : sat_run) : 2'd0;
+                             sat_run <= sat ? ((sat_run != 5'd31) ? sat_run + 5'd1 : sat_run) : 5'd0;
                              if (locked) begin
                                  if (cal_pending) begin
                                      st <= CAL; cal_start <= 1'b1;
                                  end else begin
                                      st <= RUN;
                                  end
-                             end else if ((sat_run == 2'd2 && sat) || loss || cnt + 8'd1 >= ACQ_MAX) begin
+                             end else if ((sat && sat_run + 5'd1 >= (preset_acq ? SAT_PRESET : SAT_ACQ)) || loss || cnt + 8'd1 >= ACQ_MAX) begin
                                  if (facq_left != 2'd0) begin
                                      facq_left <= facq_left - 2'd1;
                                      hand_to_wake(1'b0);

@@ -22,7 +22,7 @@ module tb_loop #(
     real kdco = 80.0e3, k_scale = 1.0, cap_mismatch = 0.0;
     real k_tab[16];
     string k_list = "";
-    real dt_ps = 10.8, tdc_ofs_ps = 0.0, t0_ps = 0.0, dither_ratio = 1.0;
+    real dt_ps = 10.8, tdc_ofs_ps = 0.0, t0_ps = 0.0, dither_ratio = 1.0, land_ps = 0.0;
     // each TDC threshold's offset from its place, in LSB
     real thr_ofs[32];
     string thr_list = "";
@@ -336,6 +336,7 @@ module tb_loop #(
 
     // what a wake spent its cycles on, printed with its settling time
     int pf_restarts, pf_tlooks, pf_clooks, pf_fixes, pf_hand;
+    int hand_overs = 0;    // leeway_wake's turns, from any cause
     int pf_rs_look, pf_rs_cnt, pf_rs_still, pf_rs_far;
     logic psel_run_prev = 1'b0;
     int wst_prev = 0;
@@ -354,6 +355,7 @@ module tb_loop #(
         if (dut.u_wake.st == dut.u_wake.LOOK && dut.u_wake.psel != psel_run_prev) pf_fixes++;
         psel_run_prev = dut.u_wake.psel;
         if (dut.u_seq.st == dut.u_seq.FACQ) pf_hand = kedge;
+        if (dut.u_seq.wake_go) hand_overs++;
     end
 
     // +wprof: each wake move against the DCO's true offset (for a designer)
@@ -507,6 +509,7 @@ module tb_loop #(
             if (t != 32) $fatal(1, "tdc_thr_ofs holds %0d values, not 32", t);
         end
         void'($value$plusargs("t0_ps=%f", t0_ps));
+        void'($value$plusargs("land_ps=%f", land_ps));
         void'($value$plusargs("dither_ratio=%f", dither_ratio));
         void'($value$plusargs("t_div_ps=%f", t_div_ps));
         void'($value$plusargs("od_ps=%f", od_ps));
@@ -570,7 +573,7 @@ module tb_loop #(
     endtask
 
     // the landing: pre and psel that put the first edge after a release
-    // nearest the middle of the TDC for a mid-window DCO phase
+    // nearest land_ps behind the middle of the TDC for a mid-window DCO phase
     task automatic align_presets();
         real lag, best;
         best = 1.0e9;
@@ -580,6 +583,7 @@ module tb_loop #(
                     - T_REF - t0_ps - 3.5 * dt_ps * dither_ratio / 8.0 - tdc_ofs_ps;
                 if (lag < -T_REF / 2) lag += T_REF;
                 if (lag > T_REF / 2) lag -= T_REF;
+                lag = lag - land_ps;
                 if ((lag < 0 ? -lag : lag) < best) begin best = (lag < 0 ? -lag : lag); pre_m = m; psel_v = p; end
             end
         write(5'd2, {7'b0, psel_v[0], johnson(pre_m)});
@@ -775,6 +779,11 @@ module tb_loop #(
         check(lock === 1'b1 && !search_fail, $sformatf("cold start locked in %0.2f us (limit %0.1f)", took, max_lock_us));
         $display("case %s: cold start locked in %0.2f us", name, took);
         if (!lock) return;
+        // a preset start landed outside the TDC's range: the loop pulls in
+        // by itself, without leeway_wake
+        if (land_ps != 0.0 && !P_CTRL[0])
+            check(hand_overs == 0, $sformatf("the loop pulls in from a landing %0.0f ps off the centre without the wake (%0d hand-overs)",
+                                             land_ps, hand_overs));
         // with pre and psel at their reset values the landing search must end
         // with the first DIV_RT edge inside the TDC's range
         if (!div_preset && P_CTRL[0]) begin

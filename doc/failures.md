@@ -235,6 +235,23 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   state 1 ns outright until the model's count path at 0.49 ns is
   understood. (bench model at each corner, cached transistor fits; logic
   bench asbuilt_wake_* with od_ps 1000)
+- **The settling run at fast ended 215.6 ppm and 42.0 ps off** (clean-clone
+  CI run of 2507eb2). Cause: its preset start lands the first edge 300 ps
+  behind REF, outside the TDC's range at fast (about 225 ps), and the
+  acquisition's bound sent a TDC saturated three samples running to
+  `leeway_wake`, while the loop was already pulling in at 17 ps a cycle;
+  the wake's looks took the rest of the 40 cycles. Fix: after a preset
+  start, which has no landing search, 16 saturated samples running end
+  the acquisition (250 ps outside the range at about 17 ps a cycle); after
+  a landing or a wake, which centre the edge, three as before. Logic bench
+  case `preset_landing_fast` (a preset start landed 200 ps late at fast
+  pulls in without a hand-over to the wake) fails on the old bound.
+- **The planted CAP-sense fault ended the logic bench in an error, not a
+  failure** (clean-clone CI run of 2507eb2): with the search walking CAP the
+  wrong way no upset case recovered, so no recovery time was printed and
+  the bench stopped on its own guard, and the fault's row had no value to
+  fail. Fix: the guard stops the bench only when no case failed; with
+  failures it says the failures stand for the missing time.
 
 ## Model
 

@@ -214,7 +214,8 @@ present codes (STATUS2[2] while it runs), as on a wake: it reads the offset,
 moves it into the codes and lands the edge in the centre, and the loop
 acquires again. Every acquisition is bounded: it ends locked within 128 REF
 cycles, or it goes back to the wake (on a TDC saturated three samples
-running, a loss once its schedule ends, or the bound; three times in all),
+running, or 16 after a preset start, whose loop pulls in from wherever the
+preset lands; a loss once its schedule ends; or the bound; three times in all),
 which reads the offset left, and past that a new search starts. An
 acquisition after a search that does not lock sets search_fail and
 STATUS2[3], and the sequencer rests in FAIL until the next standby. No state
