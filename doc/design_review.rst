@@ -342,7 +342,8 @@ Third review (U1 to U12)
        ``upset_temp_slow``, ``upset_temp_fast``, ``upset_ramp_tt``,
        ``upset_ramp_fast`` (each loses lock and locks again by itself;
        logic.recovery_us the worst).
-     - RECOVERY_STATUS
+     - met: each loses lock and locks again by itself, the worst in 1.296 µs (a
+       temperature step at slow; logic bench)
    * - U5
      - A wake whose offset crosses the TDC in two or three samples never
        relocked.
@@ -353,15 +354,22 @@ Third review (U1 to U12)
      - Logic bench cases ``asbuilt_wake_tt_up``, ``asbuilt_wake_tt_down``,
        ``asbuilt_wake_slow``, ``asbuilt_wake_fast`` (16 wakes each on the
        corner's transistor DCO fit); bench ``model`` row relock.
-     - RELOCK_STATUS
+     - open: relock met at tt and slow (0.528 and 0.576 µs, the worst of
+       16 wakes), unmet at fast (0.920 µs); the fitted wakes over 0.6 µs
+       are the logic bench's listed misses
    * - U6
      - Tracking too slow for the drift as built; A and C measured once while
        KDCO changes about threefold over the ramp.
      - high
-     - TRACK_FIX
-     - Logic bench cases TRACK_CASES; bench ``model`` rows temp_track_lol and
+     - A step every 16 cycles after the first dwell; AIF within its half;
+       trades that bring I nearest 128; an AIC trade at a CAP rail; each
+       step's residual learnt and probed where never taken; A, C and r back
+       into the calibration.
+     - Logic bench cases ``asbuilt_ramp_tt``, ``asbuilt_ramp_slow``, ``asbuilt_ramp_fast``,
+       ``asbuilt_ramp_fast_aic3``, ``ramp_full``; bench ``model`` rows temp_track_lol and
        temp_track_phase.
-     - TRACK_STATUS
+     - met: no loss of lock, edge within 15.5, 12.5 and 17.3 ps of
+       its running mean (tt, slow, fast); logic ramp cases pass
    * - U7
      - A target between FINE's reach and reach + 2 counts was neither
        reached nor flagged; acquisition waited for ever.
@@ -384,7 +392,10 @@ Third review (U1 to U12)
        in-lock fit printed beside loop_gain; logic bench cases
        ``inlock_code15_wide``, ``inlock_code16_wide``,
        ``inlock_code16_narrow``, ``gcb_rail_high``.
-     - GAIN_STATUS
+     - met: loop_gain 2.88, 2.44 and 10.64 % against the in-lock
+       fit's 0.36, -0.90 and 15.17 % (within 5 points at every
+       corner); bandwidth 3.05, 3.01 and 3.59 MHz; the logic
+       cases pass but inlock_code16_narrow's A, a listed miss
    * - U9
      - The TDC's matching was held to a 0.6 mW sub-budget while the PLL
        draws 11 of 32 mW; two arbiter types with different offsets.
@@ -413,7 +424,7 @@ Third review (U1 to U12)
      - Each pending figure from the run it names.
      - Read at review.
      - met: the pending list's figures for relock, tracking, loop gain and
-       the logic bench come from PENDING_RUN
+       the logic bench come from the clean-clone CI run of 2507eb2
 
 Review of the third revision (V1 to V5)
 ---------------------------------------
@@ -443,13 +454,17 @@ Review of the third revision (V1 to V5)
      - One in-lock measurement of 126 cycles replaces the verifying ramp;
        GCB set once from the measured ratio.
      - Bench ``model`` rows cold_lock and loop_gain against the in-lock fit.
-     - V2_STATUS
+     - met: cold_lock 11.66, 11.44 and 12.02 µs; loop_gain within 5
+       points of the in-lock fit at every corner
    * - V3
      - An update of A and C from I's change reads the temperature ramp.
      - high
-     - V3_FIX
-     - Bench ``model`` row temp_track_phase; logic bench cases TRACK_CASES.
-     - V3_STATUS
+     - The residual is the change of I's slope across the step (I's change
+       over the 64 cycles after it less that over the 64 before); a read
+       with another step in the 128 cycles before it is skipped.
+     - Bench ``model`` row temp_track_phase; logic bench cases ``asbuilt_ramp_tt``, ``asbuilt_ramp_slow``, ``asbuilt_ramp_fast``,
+       ``asbuilt_ramp_fast_aic3``, ``ramp_full``.
+     - met: temp_track_phase 15.5, 12.5 and 17.3 ps
    * - V4
      - A wake read from the count leaves nanoseconds of phase.
      - high
@@ -457,7 +472,7 @@ Review of the third revision (V1 to V5)
        from the stored preset and psel is picked again.
      - Bench ``model`` row relock at fast; logic bench case
        ``asbuilt_wake_fast``.
-     - V4_STATUS
+     - built; relock at fast unmet (0.920 µs, the worst of 16 wakes)
    * - V5
      - The range does not close with the active inductor at 20 %.
      - high

@@ -88,15 +88,17 @@ tt, slow and fast, at least 0.6 V; SIGNOFF PASS in the same clean-clone
 run), while the loop's benches still simulate its schematic (the failure
 notes say why). Met at every corner:
 the DCO's range and band overlap, the TDC's step, the model's loop gain
-after tuning, bandwidth, peaking and cold start, the settling run's lock
-(settle), and the inlock run's count and sign. Met at tt: the whole
-transistor loop's lock, phase, power, duty and reference spur, and the
-model's agreement with it on a FINE step. The logic bench passes every case.
-Not met: the TDC's DNL under mismatch (after three recorded attempts),
-relock, temperature tracking and jitter in the model. The logic's flow is
-not built yet. Each stands in `signoff/pending` with its figure and the run
-that gave it. The DCO's drift at fixed codes, several times its budget, is
-behind the relock and tracking misses.
+after tuning, bandwidth, peaking and cold start, temperature tracking
+through a −40 to 125 °C ramp, the settling run's lock (settle), and the
+inlock run's count and sign. Relock from standby is met at tt and slow.
+Met at tt: the whole transistor loop's lock, phase, power, duty and
+reference spur, and the model's agreement with it on a FINE step. The logic
+bench passes every check except its listed misses, which stand with the
+relock row. Not met: the TDC's DNL under mismatch (after three recorded
+attempts), relock at fast and jitter in the model. The logic's flow is not
+built yet. Each stands in `signoff/pending` with its figure and the run
+that gave it. The DCO's drift at fixed codes, several times its budget, and
+its gain's change with temperature are behind the relock miss at fast.
 
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `doc/plots/lock_transient.png` and
