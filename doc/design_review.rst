@@ -394,7 +394,7 @@ Third review (U1 to U12)
        ``inlock_code16_narrow``, ``gcb_rail_high``.
      - met: loop_gain 2.88, 2.44 and 10.64 % against the in-lock
        fit's 0.36, -0.90 and 15.17 % (within 5 points at every
-       corner); bandwidth 3.05, 3.01 and 3.59 MHz; the logic
+       corner); bandwidth 3.05, 3.01 and 3.53 MHz; the logic
        cases pass but inlock_code16_narrow's A, a listed miss
    * - U9
      - The TDC's matching was held to a 0.6 mW sub-budget while the PLL
@@ -424,7 +424,7 @@ Third review (U1 to U12)
      - Each pending figure from the run it names.
      - Read at review.
      - met: the pending list's figures for relock, tracking, loop gain and
-       the logic bench come from the clean-clone CI run of 2507eb2
+       the logic bench come from the clean-clone CI run of b1e3280
 
 Review of the third revision (V1 to V5)
 ---------------------------------------

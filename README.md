@@ -27,7 +27,7 @@ and wake.
 ## Results
 
 <!-- results:begin -->
-Figures of the last sign-off run (`make test in a clean clone of commit b065b8a (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
+Figures of the last sign-off run (`make test in a clean clone of commit b1e3280 (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
 tag: what was simulated (schematic: hand-written transistor blocks with
 estimated wire loads; model: the behavioural loop, fed by the schematic
 blocks measured at the same corner). A row not met, or with
@@ -41,13 +41,13 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | tdc_step | tdc.step_ps | 10.94 | 17.08 | 6.961 | — | ≤ 18 ps | schematic | met |
 | tdc_dnl | tdc.dnl_lsb | — | — | — | none of 30 | ≤ 0.5 LSB | — | not measured |
 | tdc_dnl_mid | tdc.dnl_mid_lsb | — | — | — | none of 30 | ≤ 0.3 LSB | — | not measured |
-| loop_gain | model.loop_gain_err_pct | 0.58 | 11.37 | 1.73 | — | -15 … 15 % | model | met |
-| bandwidth | model.bw_mhz | 3.149 | 3.37 | 3.533 | — | 2.25 … 3.75 MHz | model | met |
-| peaking | model.peaking_db | 0.872 | 0.835 | 0.81 | — | ≤ 2 dB | model | met |
-| cold_lock | model.cold_lock_us | 10.361 | 11.601 | 11.177 | — | ≤ 15 us | model | met |
-| relock | model.relock_us | 2.0 | 1.584 | 2.0 | — | ≤ 0.6 us | model | unmet |
-| jitter | model.jitter_ps | 4.131 | — | — | — | ≤ 2.5 ps | model | unmet |
-| jitter_stretch | model.jitter_ps | 4.131 | — | — | — | ≤ 2.0 ps, stretch | model | unmet (stretch) |
+| loop_gain | model.loop_gain_err_pct | 2.88 | 2.44 | 10.64 | — | -15 … 15 % | model | met |
+| bandwidth | model.bw_mhz | 3.051 | 3.008 | 3.533 | — | 2.25 … 3.75 MHz | model | met |
+| peaking | model.peaking_db | 0.89 | 0.899 | 0.81 | — | ≤ 2 dB | model | met |
+| cold_lock | model.cold_lock_us | 11.657 | 11.441 | 12.017 | — | ≤ 15 us | model | met |
+| relock | model.relock_us | 0.528 | 0.576 | 0.92 | — | ≤ 0.6 us | model | unmet |
+| jitter | model.jitter_ps | 4.195 | — | — | — | ≤ 2.5 ps | model | unmet |
+| jitter_stretch | model.jitter_ps | 4.195 | — | — | — | ≤ 2.0 ps, stretch | model | unmet (stretch) |
 | loop_lock_freq | loop.freq_err_ppm | 9.347 | — | — | — | ≤ 50 ppm | schematic | met |
 | loop_lock_phase | loop.phase_err_ps | 1.357 | — | — | — | ≤ 20 ps | schematic | met |
 | power | loop.power_mw | 11.06 | — | — | — | ≤ 32 mW | schematic | met |
@@ -58,10 +58,10 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | corner_lock_phase | settle.phase_err_ps | 0.794 | 0.463 | 2.319 | — | ≤ 20 ps | model with schematic TDC | met |
 | corner_count | inlock.count_err | 0.0 | 0.0 | 0.0 | — | ≤ 0 counts | schematic | met |
 | corner_sign | inlock.wrong_sign | 0.0 | 0.0 | 0.0 | — | ≤ 0 cycles | schematic | met |
-| temp_track_lol | model.track_lol | 1.0 | 0.0 | 1.0 | — | ≤ 0 events | model | unmet |
-| temp_track_phase | model.track_phase_ps | 6910.125 | 34.565 | 7486.189 | — | ≤ 20 ps | model | unmet |
+| temp_track_lol | model.track_lol | 0.0 | 0.0 | 0.0 | — | ≤ 0 events | model | met |
+| temp_track_phase | model.track_phase_ps | 15.496 | 12.465 | 17.272 | — | ≤ 20 ps | model | met |
 | logic_failures | logic.failures | 0.0 | — | — | — | ≤ 0 | RTL with the model | met |
-| logic_checks | logic.checks | 121437.0 | — | — | — | ≥ 100 | RTL with the model | met |
+| logic_checks | logic.checks | 122082.0 | — | — | — | ≥ 100 | RTL with the model | met |
 | logic_setup | flow.setup_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
 | logic_hold | flow.hold_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
 | logic_drc | flow.drc_violations | — | — | — | — | ≤ 0 | — | not measured |
