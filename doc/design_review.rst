@@ -85,7 +85,8 @@ First review of the architecture
      - At least 3.55 to 4.55 GHz at typical with wire loads; dividers over the
        whole range.
      - Bench ``dco`` (range_low, range_high, band_overlap) at every corner.
-     - met at every corner (schematic)
+     - met at every corner on the schematic; range_high unmet on the
+       extracted core at fast (3.97 GHz)
    * - R9
      - The cold-start budget summed to 16.1 µs.
      - medium
@@ -354,8 +355,9 @@ Third review (U1 to U12)
      - Logic bench cases ``asbuilt_wake_tt_up``, ``asbuilt_wake_tt_down``,
        ``asbuilt_wake_slow``, ``asbuilt_wake_fast`` (16 wakes each on the
        corner's transistor DCO fit); bench ``model`` row relock.
-     - open: relock met at tt and slow (0.528 and 0.576 µs, the worst of
-       16 wakes), unmet at fast (0.920 µs); the fitted wakes over 0.6 µs
+     - open: relock unmet at tt, slow and fast (logic bench wakes up to
+       0.82, 0.76 and 1.51 µs; the model bench's 0.528 and 0.576 µs at tt
+       and slow hold only with a 1 ns output delay); the wakes over 0.6 µs
        are the logic bench's listed misses
    * - U6
      - Tracking too slow for the drift as built; A and C measured once while

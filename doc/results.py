@@ -5,7 +5,10 @@ Generator of the block between `<!-- results:begin -->` and
 reads the sign-off's build/signoff/leeway/spec/values.csv and the locked
 limits, and writes one line per row: its figure at each corner (or the worst
 over the mismatch samples), the limit, the tag (schematic, extracted or
-model: the netlist the sign-off simulated) and the run that made it.
+model: the netlist the sign-off simulated) and the run that made it. A row
+that the sign-off judges on the schematic but that the drawn core misses
+stands in signoff/pending as extracted-ROW; its status reads unmet
+(extracted), with the pending reason under the table.
 
 Usage: python3 doc/results.py [values.csv] [README.md] [RUN]
 RUN names the run that wrote values.csv (default: the test command's).
@@ -62,8 +65,24 @@ def status(spec: dict, cells: dict, samples: list) -> str:
     return "met" + (" (stretch)" if spec.get("stretch") else "")
 
 
+def drawn_misses(pending: Path) -> dict:
+    """Rows unmet on the drawn core: pending keys extracted-ROW, with their reasons."""
+    misses = {}
+    for line in pending.read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key.startswith("extracted-"):
+            if not reason.strip():
+                sys.exit(f"results.py: pending row {key} has no reason")
+            misses[key.removeprefix("extracted-")] = reason.strip()
+    return misses
+
+
 def main(values: Path, readme: Path, run: str = RUN) -> None:
     limits = tomllib.loads(Path("signoff/leeway.limits.toml").read_text())
+    drawn = drawn_misses(Path("signoff/pending"))
+    unknown = set(drawn) - {spec["name"] for spec in limits["spec"]}
+    if unknown:
+        sys.exit(f"results.py: pending rows extracted-{', extracted-'.join(sorted(unknown))} name no row")
     seen = defaultdict(list)
     with open(values) as f:
         for r in csv.DictReader(f):
@@ -94,11 +113,18 @@ def main(values: Path, readme: Path, run: str = RUN) -> None:
             worst = f"{max(samples, key=abs):.4g} ({len(samples)} of {spec['samples']})"
         elif spec.get("samples"):
             worst = f"none of {spec['samples']}"
+        verdict = status(spec, cells, samples)
+        if spec["name"] in drawn:
+            verdict = "unmet (extracted)"
         lines.append(
             f"| {spec['name']} | {spec['figure']} | {cells['tt'] or '—'} | {cells['slow'] or '—'} | "
             f"{cells['fast'] or '—'} | {worst or '—'} | {limit_text(spec)} | {', '.join(tags) or '—'} | "
-            f"{status(spec, cells, samples)} |"
+            f"{verdict} |"
         )
+    if drawn:
+        lines.append("")
+        for name, reason in drawn.items():
+            lines.append(f"{name} on the drawn core (`signoff/pending`): {reason}.")
     text = readme.read_text()
     block = "<!-- results:begin -->\n" + "\n".join(lines) + "\n<!-- results:end -->"
     new, n = re.subn(r"<!-- results:begin -->.*?<!-- results:end -->", block, text, flags=re.S)

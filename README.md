@@ -36,7 +36,7 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | row | figure | tt | slow | fast | samples (worst) | limit | tag | status |
 |---|---|---|---|---|---|---|---|---|
 | range_low | dco.fmin_ghz | 3.689 | 3.6901 | 3.6962 | — | ≤ 3.9 GHz | schematic | met |
-| range_high | dco.fmax_ghz | 4.3108 | 4.2674 | 4.2284 | — | ≥ 4.1 GHz | schematic | met |
+| range_high | dco.fmax_ghz | 4.3108 | 4.2674 | 4.2284 | — | ≥ 4.1 GHz | schematic | unmet (extracted) |
 | band_overlap | dco.overlap_pct | 61.04 | 55.2 | 80.55 | — | ≥ 20 % | schematic | met |
 | tdc_step | tdc.step_ps | 10.94 | 17.08 | 6.961 | — | ≤ 18 ps | schematic | met |
 | tdc_dnl | tdc.dnl_lsb | — | — | — | none of 30 | ≤ 0.5 LSB | — | not measured |
@@ -69,6 +69,8 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | logic_antenna | flow.antenna_violations | — | — | — | — | ≤ 0 | — | not measured |
 | logic_electrical | flow.electrical_violations | — | — | — | — | ≤ 0 | — | not measured |
 | logic_power | flow.power_mw | — | — | — | — | measured, stretch | — | not measured |
+
+range_high on the drawn core (`signoff/pending`): unmet on the extracted core at fast: 3.97 GHz at the top of its range (3.53 to 3.97 GHz with the present 15.7 nH coil), at least 4.10; the sign-off's dco bench simulates the schematic, which reaches 4.2284 GHz there (bench dco, extracted; budget-layout_margin).
 <!-- results:end -->
 
 The sign-off keeps no figure for a row when any of its runs fails, so the
@@ -86,19 +88,26 @@ generators): its own configuration passes DRC and LVS and meets its swing
 row on the extracted netlist at every corner (0.985, 1.061 and 1.009 V at
 tt, slow and fast, at least 0.6 V; SIGNOFF PASS in the same clean-clone
 run), while the loop's benches still simulate its schematic (the failure
-notes say why). Met at every corner:
-the DCO's range and band overlap, the TDC's step, the model's loop gain
-after tuning, bandwidth, peaking and cold start, temperature tracking
-through a −40 to 125 °C ramp, the settling run's lock (settle), and the
-inlock run's count and sign. Relock from standby is met at tt and slow.
-Met at tt: the whole transistor loop's lock, phase, power, duty and
-reference spur, and the model's agreement with it on a FINE step. The logic
-bench passes every check except its listed misses, which stand with the
-relock row. Not met: the TDC's DNL under mismatch (after three recorded
-attempts), relock at fast and jitter in the model. The logic's flow is not
+notes say why). The DCO's range and band overlap are met at every corner
+on the schematic only: the drawn core reaches 3.97 GHz at fast with the
+present coil, short of 4.10 GHz (bench dco, extracted), and range_high
+stands unmet there in `signoff/pending`. Met at every corner: the TDC's
+step, the model's loop gain after tuning, bandwidth, peaking and cold
+start, temperature tracking through a −40 to 125 °C ramp, the settling
+run's lock (settle), and the inlock run's count and sign. Met at tt: the
+whole transistor loop's lock, phase, power, duty and reference spur, and
+the model's agreement with it on a FINE step. The logic bench passes every
+check except its listed misses, which stand with the relock row. Not met:
+the TDC's DNL under mismatch (after three recorded attempts), relock from
+standby at every corner, and jitter in the model. The model bench's relock
+figures above (0.528, 0.576 and 0.920 µs) hold only with the decks' 1 ns
+logic output delay; with the logic's own 0.49 ns it reads 2.0 µs (a lower
+bound) at tt and fast and 1.84 µs at slow. The logic bench's wakes on the
+transistor DCO's fits reach 0.82, 0.76 and 1.51 µs at tt, slow and fast
+(model; logic bench at commit 15ebdbb, the logic notes). The logic's flow is not
 built yet. Each stands in `signoff/pending` with its figure and the run
 that gave it. The DCO's drift at fixed codes, several times its budget, and
-its gain's change with temperature are behind the relock miss at fast.
+its gain's change with temperature are behind the relock misses.
 
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `doc/plots/lock_transient.png` and

@@ -398,7 +398,11 @@ Figures (model: the behavioural loop of `tests/rtl/tb_loop.sv`; bench
 | the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade, no loss of lock, edge within 7.4 ps |
 
 The wakes over 0.6 µs are the bench's listed misses: they stand with the
-relock row, which is unmet at fast on the DCO as built. The sweeps of 48
+relock row, which is unmet at tt, slow and fast on the DCO as built. The
+model bench's relock figures (0.528, 0.576 and 0.920 µs at tt, slow and
+fast, clean-clone CI run of b1e3280) hold only with the decks' 1 ns output
+delay; with the logic's own 0.49 ns it reads 2.0 µs at tt and fast (a lower
+bound) and 1.84 µs at slow. The sweeps of 48
 wakes over 24 start phases in the failure notes were made on the previous
 wake and have not been run on this one.
 
