@@ -7,7 +7,7 @@ PY      := $(VENV)/bin/python
 RTL     := $(sort $(wildcard rtl/*.sv))
 LOOPRUN := build/signoff/leeway.sim.loop/spec/loop/tt/loop
 
-.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff gds layout blocks drift logic-fits clean
+.PHONY: all main plots test rtl-test connectivity model-test noise-test loop-test signoff gds layout blocks crossings drift logic-fits clean
 
 all: main
 
@@ -113,9 +113,27 @@ blocks:
 	CORNER=$(CORNER) tclsh benches/outbuf.tcl
 
 # The transistor DCO's fit at each corner for the logic bench's cases
-# (tests/cases/logic/dco_CORNER.fit), the fit the model bench makes.
+# (tests/cases/logic/dco_CORNER.fit), the fit the model bench makes, and at
+# ss, 1.14 V, -40 C for case cold_slow_cold.
 logic-fits:
 	for c in tt slow fast; do CORNER=$$c tclsh benches/dcofit.tcl || exit 1; done
+	CORNER=slow VDD=1.14 TEMP_C=-40 tclsh benches/dcofit.tcl
+
+# The DCO, TDC and bias benches once at each crossing of the specification's
+# supply and temperature ranges with typical, slow and fast transistors and
+# passives (build/crossings/BENCH-CORNER_VDD_TEMP.log, each ending in its exit
+# status, kept when it fails). JOBS runs at once, one ngspice thread each.
+JOBS ?= 8
+CROSSINGS := $(foreach c,tt slow fast,$(foreach v,1.14 1.26,$(foreach t,-40 125,$(c)_$(v)_$(t))))
+CROSSING_BENCHES ?= dco tdc bias
+crossings:
+	mkdir -p build/crossings
+	$(MAKE) -k -j $(JOBS) $(foreach b,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(b)-%.log))
+
+build/crossings/%.log:
+	@stem=$*; IFS=_ read -r corner vdd temp <<< "$${stem#*-}"; \
+	CORNER=$$corner VDD=$$vdd TEMP_C=$$temp tclsh benches/$${stem%%-*}.tcl > $@ 2>&1; rc=$$?; \
+	echo "exit = $$rc" >> $@; echo "$* exit $$rc"
 
 # The second review's case 2: the DCO's drift with temperature at fixed codes
 # against FINE's reach (tt process; 27, 125 and -40 C).

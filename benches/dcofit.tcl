@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib sim.tcl]
 source [file join [file dirname [info script]] lib fit.tcl]
 source [file join [file dirname [info script]] .. model model.tcl]
 
-set corner [sim::corner]
+set corner [sim::where]
 set dir [sim::rundir dcofit]
 set r [fit::dco $dir]
 set path [sim::path tests/cases/logic/dco_$corner.fit]

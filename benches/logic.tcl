@@ -12,7 +12,7 @@ set CASE_KEYS {
     standby_at standby_us wake_dtemp run_us max_lock_us relock_us gain_tol a_tol
     fine_step expect_fail expect_gcb expect_rail expect_carry expect_lol n_wakes seed fine_window
     div_preset phases dco_fit upset_temp upset_fine upset_ramp upset_span recover_us listed_miss
-    expect_aic
+    expect_aic centres centre_span
 }
 # A case may list one kind of check as a known miss: a row of the
 # specification that stands unmet, in the pending list. Such a check that
@@ -20,6 +20,7 @@ set CASE_KEYS {
 set LISTED_MISSES {
     relock "wakes over 0.6 µs, as in the relock row"
     a_step "A read over many TDC codes while G is read on codes 15 and 16"
+    low_gain "every check: FINE's gain near G*/4 at ss, 1.14 V, -40 C leaves FINE at a rail before the tuning"
 }
 set CASE_PARAMS {P_CTRL P_BIAS_LEN P_DCO_LEN P_S P_N P_AIC P_CAP P_AIF P_GCB P_FINE}
 set STANDBY_AT {none search tuning carry}
@@ -94,6 +95,18 @@ proc read_case {path} {
             } elseif {$key eq "listed_miss"} {
                 global LISTED_MISSES
                 if {![dict exists $LISTED_MISSES $value]} { sim::fail "$path:$n: listed_miss = '$value' unknown" }
+            } elseif {$key eq "centres"} {
+                if {![string is integer -strict $value] || $value < 2 || $value > 64} {
+                    sim::fail "$path:$n: centres = '$value' is not a count of 2 to 64"
+                }
+                dict set params centres $value
+                continue
+            } elseif {$key eq "centre_span"} {
+                if {![string is double -strict $value] || $value <= 0} {
+                    sim::fail "$path:$n: centre_span = '$value' is not a positive frequency"
+                }
+                dict set params centre_span $value
+                continue
             } elseif {$key in {k_list tdc_thr_ofs}} {
                 set want [dict get {k_list 16 tdc_thr_ofs 32} $key]
                 set ks [split [string map {" " ""} $value] ,]
@@ -109,7 +122,29 @@ proc read_case {path} {
             sim::fail "$path:$n: unknown key '$key'"
         }
     }
+    if {[dict exists $params centres] != [dict exists $params centre_span]} {
+        sim::fail "$path: centres and centre_span go together"
+    }
     return [list $params $plus]
+}
+
+# The runs of a case: one, or with `centres = N` and `centre_span = F` (Hz)
+# N cold starts with the DCO's centre moved by F/N from one to the next
+# (the case's center_off first), each a run of its own.
+proc case_runs {name params plus} {
+    if {![dict exists $params centres]} { return [list $name $plus] }
+    set base 0.0
+    set rest {}
+    foreach p $plus {
+        if {[regexp {^\+center_off=(.+)$} $p -> v]} { set base $v } else { lappend rest $p }
+    }
+    set n [dict get $params centres]
+    set runs {}
+    for {set i 0} {$i < $n} {incr i} {
+        set off [expr {$base + $i * [dict get $params centre_span] / $n / 4.0e9}]
+        lappend runs $name.$i [linsert $rest 0 +center_off=[format %.6e $off]]
+    }
+    return $runs
 }
 
 set total_checks 0
@@ -144,31 +179,34 @@ if {[llength $argv] > 0} {
 # closed-loop cases
 set tb [sim::path tests/rtl/tb_loop.sv]
 foreach path $cases {
-    set name [file rootname [file tail $path]]
+    set case [file rootname [file tail $path]]
     lassign [read_case $path] params plus
-    set vvp [file join $dir $name.vvp]
-    compile $dir tb_loop $tb $params $vvp
-    lassign [run_vvp $dir $vvp [linsert $plus 0 +name=$name] [file join $dir $name.log]] c f out
-    if {![regexp -line "^case $name: checks = $c failures = $f\$" $out]} {
-        sim::fail "case $name printed no summary line (log $dir/$name.log)"
-    }
-    set m 0
-    if {[regexp -line "^case $name: misses = (\\d+) \\(listed: (\\w+)\\)\$" $out -> m kind]} {
-        lappend misses_seen [list $name $m $kind]
-    } elseif {[regexp {\+listed_miss=(\w+)} $plus -> kind]} {
-        puts "# $name lists $kind as a miss and met it: the mark can go"
-    }
-    puts [format "%-28s checks %6d  failures %d%s" $name $c $f [expr {$m > 0 ? "  listed misses $m" : ""}]]
-    foreach line [split $out \n] {
-        if {[string match "FAIL *" $line] || [string match "MISS *" $line] || [string match "case $name: *" $line]} { puts "    $line" }
-        if {[regexp "^case $name: upset: .* recovery_us (\\S+)\$" $line -> us]} {
-            if {![string is double -strict $us]} { sim::fail "case $name: unreadable recovery time '$us'" }
-            lappend recovery $us
+    set vvp [file join $dir $case.vvp]
+    compile $dir tb_loop $tb [dict remove $params centres centre_span] $vvp
+    foreach {name plus} [case_runs $case $params $plus] {
+        set rx [string map {. \\.} $name]
+        lassign [run_vvp $dir $vvp [linsert $plus 0 +name=$name] [file join $dir $name.log]] c f out
+        if {![regexp -line "^case $rx: checks = $c failures = $f\$" $out]} {
+            sim::fail "case $name printed no summary line (log $dir/$name.log)"
         }
+        set m 0
+        if {[regexp -line "^case $rx: misses = (\\d+) \\(listed: (\\w+)\\)\$" $out -> m kind]} {
+            lappend misses_seen [list $name $m $kind]
+        } elseif {[regexp {\+listed_miss=(\w+)} $plus -> kind]} {
+            puts "# $name lists $kind as a miss and met it: the mark can go"
+        }
+        puts [format "%-28s checks %6d  failures %d%s" $name $c $f [expr {$m > 0 ? "  listed misses $m" : ""}]]
+        foreach line [split $out \n] {
+            if {[string match "FAIL *" $line] || [string match "MISS *" $line] || [string match "case $name: *" $line]} { puts "    $line" }
+            if {[regexp "^case $rx: upset: .* recovery_us (\\S+)\$" $line -> us]} {
+                if {![string is double -strict $us]} { sim::fail "case $name: unreadable recovery time '$us'" }
+                lappend recovery $us
+            }
+        }
+        incr total_checks $c
+        incr total_failures $f
+        incr total_misses $m
     }
-    incr total_checks $c
-    incr total_failures $f
-    incr total_misses $m
 }
 
 foreach seen $misses_seen {

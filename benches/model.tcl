@@ -160,11 +160,11 @@ dict set p writes $kwrites
 
 # ---------------------------------------------------------------------------
 # cold start, then standby and wake, in one run: each wake 40 C from where
-# the codes were stored, over 8 start phases and both ÷2 states
-switch -- $corner {
-    slow { set away [list [expr {$tc - 40}]] }
-    fast { set away [list [expr {$tc + 40}]] }
-    default { set away [list [expr {$tc + 40}] [expr {$tc - 40}]] }
+# the codes were stored, each way that stays inside -40 ... 125 C, over 8
+# start phases and both ÷2 states
+set away {}
+foreach t [list [expr {$tc + 40}] [expr {$tc - 40}]] {
+    if {$t >= -40 && $t <= 125} { lappend away $t }
 }
 set starts [list 0.5 0]
 set standby {}

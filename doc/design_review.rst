@@ -482,3 +482,25 @@ Review of the third revision (V1 to V5)
        code.
      - Bench ``dco`` at every corner and AIC code.
      - open: not built yet (the tank and bias revision)
+
+Crossings of supply and temperature
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 26 26 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - X1
+     - At ss, 1.14 V, −40 °C FINE's gain is a third of nominal; the tuning
+       ended at up to 2.92 of G*.
+     - high
+     - Tuning reads a low G0 again at ± 64 LSB and keeps A under 120 LSB; the
+       DAC's law is open.
+     - Logic bench case ``cold_slow_cold``; ``make crossings``.
+     - open

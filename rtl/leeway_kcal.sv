@@ -1,11 +1,10 @@
 // Calibration after the first lock. With I held at GCB 0, a -16/+16/-16 LSB
-// FINE ramp and a least-squares fit of the TDC error give G0, from which s and
-// GCB are chosen. A second, longer ramp in lock keeps the error within about
-// two codes of the lock point, so it reads the gain on the codes that lock
-// uses, and GCB is set once more from it through the k table. The AIF step A
-// and the residual r = nA - C of trading one CAP code for n AIF codes come from
-// TDC slopes with FINE held, and re-centring moves round((I - 128)/A) AIF codes
-// out of I.
+// FINE ramp (64 LSB when G0 reads under 3/8 G*) and a least-squares fit of the
+// TDC error give G0, from which s and GCB are chosen, and a second ramp in lock
+// reads the gain on the codes that lock uses and sets GCB once more. The AIF
+// step A and the trade residual r = nA - C come from TDC slopes with FINE
+// held; an A beyond FINE's half range takes s one lower and twice the k, and
+// re-centring moves round((I - 128)/A) AIF codes out of I.
 `timescale 1ps/1ps
 module leeway_kcal #(
     parameter logic [15:0] P_G = 16'd14156,   // G, Q20, until measured
@@ -71,7 +70,9 @@ module leeway_kcal #(
     // FINE offset in ramp cycle cnt, dn LSB either way. rcum is the offset (in
     // steps, sign flipped) summed over the cycles that the sample read at this
     // edge has seen, and ucum the same for the step patterns. The first ramp
-    // steps 16 LSB down for 12 cycles, up for 24 and down for 12. The in-lock
+    // steps 16 LSB (64 when read again) down for 12 cycles, up for 24 and down
+    // for 12: at 16 LSB a G0 of G*/4 moves the edge by only 0.6 of a step,
+    // which the fit cannot read through the dither. The in-lock
     // ramp steps 16·2^s LSB (32 at most) for 126 cycles and turns whenever e
     // reaches 2 codes in the direction it moves, so e stays within about two
     // codes of the lock point: a fixed pattern would wander off it with the
@@ -79,12 +80,13 @@ module leeway_kcal #(
     localparam logic signed [9:0] TURN = 10'sd32;
     logic [9:0]        ramp_len;
     logic signed [2:0] dn_shift;
-    logic signed [6:0] dn, ramp_ofs, ucum;
+    logic signed [7:0] dn, ramp_ofs;
+    logic signed [6:0] ucum;
     logic signed [7:0] rcum;
-    logic              ramp_dn, down_now;
+    logic              ramp_dn, down_now, wide;
     assign ramp_len = inlock ? 10'd126 : 10'd48;
-    assign dn_shift = (!inlock) ? 3'sd0 : (s > 3'sd1) ? 3'sd1 : s;
-    assign dn       = (dn_shift >= 0) ? 7'sd16 <<< dn_shift : 7'sd16 >>> (-dn_shift);
+    assign dn_shift = (!inlock) ? (wide ? 3'sd2 : 3'sd0) : (s > 3'sd1) ? 3'sd1 : s;
+    assign dn       = (dn_shift >= 0) ? 8'sd16 <<< dn_shift : 8'sd16 >>> (-dn_shift);
     assign down_now = !inlock ? (cnt < 10'd12 || cnt >= 10'd36)
                     : ramp_dn ? !(e16 >= TURN) : (e16 <= -TURN);
     assign ramp_ofs = down_now ? -dn : dn;
@@ -141,8 +143,21 @@ module leeway_kcal #(
 
     // The in-lock ramp reads G·2^s directly: its steps scale with 2^s, except
     // above s = 1, where they stay at 32 LSB and the quotient takes the rest.
+    // The first ramp read again at 64 LSB divides by 4 more.
     logic [3:0] g_shift;
-    assign g_shift = inlock ? 4'd12 + 4'(s - dn_shift) : 4'd12;
+    assign g_shift = inlock ? 4'd12 + 4'(s - dn_shift) : 4'd12 - 4'(dn_shift);
+
+    // A G0 under 3/8 G* is read again with the wide ramp
+    logic g0_low;
+    assign g0_low = (35'(dv_q16) << 3) < 35'(gstar) * 35'd3;
+
+    // A beyond A_MAX (Q4) and the k table's room for s one lower
+    localparam logic [11:0] A_MAX = 12'd1920;
+    logic        a_high, lower_ok;
+    logic [32:0] prod_lower;
+    assign a_high     = dv_q > 17'(A_MAX);
+    assign prod_lower = 33'(scaled(gsel, s_o - 3'sd1)) * 33'(k_of[15]);
+    assign lower_ok   = s_o > -3'sd3 && prod_lower >= tgt;
 
     // The k wanted at s_o against the table's ends. The final choice keeps s
     // when the table holds that k, so GCB moves by the measured ratio alone;
@@ -213,7 +228,7 @@ module leeway_kcal #(
             ginv <= 16'd18962; a <= P_A; c <= P_C;
             r <= 14'($signed(32'(4 * 32'(P_A)) - 32'(P_C)));
             cap_base <= '0; aif_base <= '0; step_dir <= 2'sd1;
-            ucum <= '0; rcum <= '0; ramp_dn <= 1'b1; gsel <= P_G; gidx <= '0; gbest <= '0; err_best <= '1;
+            ucum <= '0; rcum <= '0; ramp_dn <= 1'b1; wide <= 1'b0; gsel <= P_G; gidx <= '0; gbest <= '0; err_best <= '1;
             upd <= 1'b0; cap_o <= '0; aif_o <= '0; gcb_o <= '0; s_o <= '0;
             i_move <= 1'b0; i_delta <= '0; lock_clear <= 1'b0; done <= 1'b0;
             dv_start <= 1'b0; dv_num <= '0; dv_den <= '0; ls_clear <= 1'b0; ls_calc <= 1'b0;
@@ -234,7 +249,7 @@ module leeway_kcal #(
                 IDLE: begin
                     cap_o <= cap; aif_o <= aif; gcb_o <= gcb; s_o <= s;
                     if (start_cal) begin
-                        inlock <= 1'b0; gcb_rail <= '0;
+                        inlock <= 1'b0; wide <= 1'b0; gcb_rail <= '0;
                         st <= GCB0;
                     end
                 end
@@ -279,6 +294,10 @@ module leeway_kcal #(
                 RDIV: if (dv_done) begin
                     if (inlock) begin
                         g1 <= dv_q16; st <= CHECK;
+                    end else if (!wide && g0_low) begin
+                        // the wide ramp starts where the first one ended, back at the lock point
+                        wide <= 1'b1; cnt <= '0; ucum <= '0; rcum <= '0; ramp_dn <= 1'b1; ls_clear <= 1'b1;
+                        st <= RAMP;
                     end else begin
                         g0 <= dv_q16; gsel <= dv_q16; st <= SEL; cnt <= '0;
                     end
@@ -386,6 +405,12 @@ module leeway_kcal #(
                         step_c <= 1'b1; cnt <= '0; lock_clear <= 1'b1;
                         if (step_c) after_wait <= RECEN; else after_wait <= STEP;
                         st <= WAIT;
+                        if (!step_c && num_neg && a_high && lower_ok) begin
+                            // A beyond FINE's half range: s one lower, GCB chosen
+                            // again for twice the k, then A measured again
+                            step_c <= 1'b0; s_o <= s_o - 3'sd1; cnt <= '0;
+                            st <= SEL;
+                        end
                     end
                 end
 

@@ -197,7 +197,12 @@ proc dco::crossings {file} {
         set v2 [lindex $vs [expr {$i + 1}]]
         if {!($v1 < 0 && $v2 >= 0)} continue
         set tc 0.0
-        for {set a [expr {$i - 1}]} {$a <= $i + 2} {incr a} {
+        # two equal values (a quiet tank written as exact zeros) leave no
+        # cubic through the four points: the linear estimate below stands
+        set four [lrange $vs [expr {$i - 1}] [expr {$i + 2}]]
+        set cubic [expr {[llength [lsort -unique -real $four]] == 4}]
+        if {!$cubic} { set tc -1.0 }
+        for {set a [expr {$i - 1}]} {$cubic && $a <= $i + 2} {incr a} {
             set w [lindex $ts $a]
             for {set b [expr {$i - 1}]} {$b <= $i + 2} {incr b} {
                 if {$a == $b} continue
@@ -291,6 +296,17 @@ proc dco::selftest {dir} {
         if {abs($th - $tref) > 0.5e-12} {
             sim::fail "dco::selftest: half amplitude of a $fref Hz sine at [format %.4e $th] s, not [format %.4e $tref] s ($dir)"
         }
+    }
+    # a quiet start written as exact zeros, then the 4.0 GHz sine
+    set f [open $file w]
+    for {set k 0} {$k < 40} {incr k} { puts $f "[format %.12e [expr {$k * 5e-12}]] [expr {$k % 3 == 1 ? -1e-30 : 0.0}]" }
+    for {set k 40} {$k < 1200} {incr k} {
+        set t [expr {$k * 5e-12}]
+        puts $f "[format %.12e $t] [format %.10e [expr {0.8 * sin(2 * acos(-1) * 4.0e9 * ($t - 0.2e-9))}]]"
+    }
+    close $f
+    if {[catch {dco::window_freq [dco::crossings $file] 1e-9 5.5e-9 8} fm] || abs($fm / 4.0e9 - 1) > 1e-6} {
+        sim::fail "dco::selftest: a sine after exact zeros measured '$fm' ($dir)"
     }
     if {![catch {dco::crossings [file join $dir no_such_file.txt]}]} {
         sim::fail "dco::selftest: a missing waveform file did not raise an error ($dir)"

@@ -15,6 +15,9 @@ namespace eval fit {
     variable base {aic 2 cap 16 aif 4 fine 128 gcb 0}
     # the tuning DAC's output node inside the core, read by .op
     variable dac_node xdco.xcore.vfg
+    # the reference codes' drift over the main run above which AIF's steps
+    # take the later reading (Hz)
+    variable creep 0.5e6
 }
 
 # Run several decks, at most fit::jobs at once, with sim::run's checks.
@@ -303,6 +306,7 @@ proc fit::dco {dir} {
     file mkdir $dir
     variable base
     variable start
+    variable creep
     set tc [sim::temp]
     set others {}
     foreach t {-40 27 125} { if {abs($t - $tc) > 1} { lappend others $t } }
@@ -336,7 +340,7 @@ proc fit::dco {dir} {
         [list [c cap 20] 6e-9 3e-9] [list [c cap 24] 8e-9 3e-9] \
         [list [c cap 0] 12e-9 3e-9] [list [c fine 255] 25e-9 3e-9] \
         [list [c aif 5] 20e-9 3e-9] [list [c aif 6] 10e-9 3e-9] [list [c aif 0] 12e-9 3e-9] \
-        [list [c aif 0 fine 255] 25e-9 3e-9]]
+        [list [c aif 0 fine 255] 25e-9 3e-9] [list $base 20e-9 3e-9]]
     lappend decks {*}[fit::dco_deck $dir fit_main $main]
     set gain [list [list [c gcb 15] $start 3e-9] [list [c gcb 15 fine 255] 20e-9 3e-9] \
         [list [c gcb 15 fine 0] 25e-9 3e-9]]
@@ -365,7 +369,7 @@ proc fit::dco {dir} {
     }
 
     # tank: every step relative to the reference codes, G and C = 1 there
-    lassign [dict get $fq fit_main] fb c17 c18 c20 c24 c0 f255 a5 a6 a0 a0f255
+    lassign [dict get $fq fit_main] fb c17 c18 c20 c24 c0 f255 a5 a6 a0 a0f255 fl
     dict set fit f_fit $fb
     set i 0
     foreach fc [list $c17 $c18 $c20 $c24] {
@@ -374,9 +378,19 @@ proc fit::dco {dir} {
     }
     dict set fit cc4 [expr {1 - ($fb / $c0) ** 2}]
     dict set fit c0 [expr {1 - [dict get $fit cc4]}]
-    dict set fit gf0 [expr {($a5 / $fb) ** 2 - 1}]
-    dict set fit gf1 [expr {($a6 / $fb) ** 2 - 1}]
-    dict set fit gf2 [expr {1 - ($a0 / $fb) ** 2}]
+    # AIF's steps against the reference codes. At ss and -40 C the frequency
+    # still creeps by about 2.6 MHz after the first window, half an AIF step,
+    # and has mostly settled by the AIF windows, so where the reference read
+    # again at the end has moved by more than fit::creep, AIF's steps are
+    # taken against that later reading.
+    set fa $fb
+    if {abs($fl - $fb) > $creep} {
+        set fa $fl
+        puts "# DCO fit: the reference codes moved [format %.2f [expr {($fl - $fb) / 1e6}]] MHz from the first window to the last; AIF's steps are taken against the last"
+    }
+    dict set fit gf0 [expr {($a5 / $fa) ** 2 - 1}]
+    dict set fit gf1 [expr {($a6 / $fa) ** 2 - 1}]
+    dict set fit gf2 [expr {1 - ($a0 / $fa) ** 2}]
     dict set fit g0 [expr {1 - [dict get $fit gf2]}]
     dict set fit ga2 0.0
     foreach a {0 1 3} { dict set fit ga$a [expr {([lindex [dict get $fq fit_aic$a] 0] / $fb) ** 2 - 1}] }
@@ -433,7 +447,7 @@ proc fit::dco {dir} {
 
     # every measured point against the fit
     set checks {}
-    set main_codes [list $base [c cap 17] [c cap 18] [c cap 20] [c cap 24] [c cap 0] [c fine 255] [c aif 5] [c aif 6] [c aif 0] [c aif 0 fine 255]]
+    set main_codes [list $base [c cap 17] [c cap 18] [c cap 20] [c cap 24] [c cap 0] [c fine 255] [c aif 5] [c aif 6] [c aif 0] [c aif 0 fine 255] $base]
     foreach cd $main_codes fm [dict get $fq fit_main] { lappend checks [list $cd $tc $fm] }
     foreach cd [list [c gcb 15] [c gcb 15 fine 255] [c gcb 15 fine 0]] fm [dict get $fq fit_gain] { lappend checks [list $cd $tc $fm] }
     foreach a {0 1 3} {

@@ -56,14 +56,36 @@ proc sim::corner_table {name} {
     sim::fail "corner '$name' is not in the specification's corner table"
 }
 
+# Outside signoff, VDD and TEMP_C move a corner's supply and temperature to a
+# crossing of the specification's ranges (make crossings); the process and
+# passives stay the corner's.
 proc sim::vdd {} {
     if {[info exists ::env(SIGNOFF_VDD)]} { return $::env(SIGNOFF_VDD) }
+    if {[info exists ::env(VDD)]} { return [sim::crossing VDD 1.14 1.26] }
     return [dict get [sim::corner_table [sim::corner]] vdd]
 }
 
 proc sim::temp {} {
     if {[info exists ::env(SIGNOFF_TEMP)]} { return $::env(SIGNOFF_TEMP) }
+    if {[info exists ::env(TEMP_C)]} { return [sim::crossing TEMP_C -40 125] }
     return [dict get [sim::corner_table [sim::corner]] temp]
+}
+
+proc sim::crossing {name lo hi} {
+    set v $::env($name)
+    if {![string is double -strict $v] || $v < $lo || $v > $hi} {
+        sim::fail "$name=$v is outside the specification's range $lo ... $hi"
+    }
+    return $v
+}
+
+# The run's corner as a folder name: the corner, and its crossing if any.
+proc sim::where {} {
+    set w [sim::corner]
+    if {![info exists ::env(SIGNOFF_DIR)] && ([info exists ::env(VDD)] || [info exists ::env(TEMP_C)])} {
+        append w _[sim::vdd]v_[sim::temp]c
+    }
+    return $w
 }
 
 # The run folder of this bench (one folder a run; emptied first).
@@ -72,7 +94,7 @@ proc sim::rundir {name} {
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set d [file join $::env(SIGNOFF_DIR) $name]
     } else {
-        set d [file join $root build run "$name-[sim::corner]"]
+        set d [file join $root build run "$name-[sim::where]"]
     }
     file delete -force $d
     file mkdir $d
@@ -91,7 +113,7 @@ proc sim::header {dir} {
     set m [file join $kit models]
     set h [file join $dir header.spice]
     set f [open $h w]
-    puts $f "* [sim::corner] (written by benches/lib/sim.tcl for a run outside signoff)"
+    puts $f "* [sim::where] (written by benches/lib/sim.tcl for a run outside signoff)"
     puts $f ".lib $m/cornerMOSlv.lib mos_$p"
     puts $f ".lib $m/cornerMOShv.lib mos_$p"
     puts $f ".lib $m/cornerRES.lib res_$rc"
@@ -163,20 +185,19 @@ proc sim::paused {lines n} {
 
 # Write a deck, run ngspice on it in its folder, and return the log.
 # maxpoints: the most time points the run may take (its cost, by count).
-proc sim::run {dir deckname text {maxpoints 0}} {
+# retry_options: .options lines that replace the deck's own when its
+# operating point fails, for one more run (the TDC's latches).
+proc sim::run {dir deckname text {maxpoints 0} {retry_options ""}} {
     sim::spiceinit $dir
-    set deck [file join $dir $deckname]
-    set f [open $deck w]
-    puts $f $text
-    close $f
-    set log [file join $dir [file rootname $deckname].log]
-    variable nice
-    set cmd [list ngspice -b $deck]
-    if {$nice > 0} { set cmd [linsert $cmd 0 nice -n $nice] }
-    set rc [catch {exec {*}$cmd >& $log} err]
-    set g [open $log]
-    set out [read $g]
-    close $g
+    lassign [sim::ngspice $dir $deckname $text] rc out err deck log
+    if {$retry_options ne "" && [regexp {operating point could not be simulated|Transient op failed} $out]} {
+        set again [regsub -all -line {^\.options .*$} $text $retry_options]
+        if {$again eq $text} { sim::fail "$deck has no .options line to replace for its retry" }
+        set first [file rootname $log].first.log
+        file rename -force $log $first
+        puts stderr "# $deck: operating point failed (log $first), run again with '$retry_options'"
+        lassign [sim::ngspice $dir $deckname $again] rc out err deck log
+    }
     if {$rc} { sim::fail "ngspice exited with an error on $deck (log $log): $err" }
     set lines [split $out \n]
     set n 0
@@ -194,6 +215,23 @@ proc sim::run {dir deckname text {maxpoints 0}} {
         }
     }
     return $out
+}
+
+# One ngspice run of a deck: {exit-code log-text message deck log}.
+proc sim::ngspice {dir deckname text} {
+    variable nice
+    set deck [file join $dir $deckname]
+    set f [open $deck w]
+    puts $f $text
+    close $f
+    set log [file join $dir [file rootname $deckname].log]
+    set cmd [list ngspice -b $deck]
+    if {$nice > 0} { set cmd [linsert $cmd 0 nice -n $nice] }
+    set rc [catch {exec {*}$cmd >& $log} err]
+    set g [open $log]
+    set out [read $g]
+    close $g
+    return [list $rc $out $err $deck $log]
 }
 
 # Accepted time points of the last transient, from `rusage all`.

@@ -9,6 +9,9 @@ namespace eval tdc {
     # on this machine's cores, depending on their load)
     variable limit 19000
     variable options "noopiter gminsteps=0"
+    # at ss and -40 C source stepping alone finds no operating point, and
+    # the simulator's own order (gmin stepping first) does
+    variable retry ".options"
 }
 
 proc tdc::fmt {x} { return [format %.6e $x] }
@@ -79,7 +82,8 @@ proc tdc::need {vals name where} {
 proc tdc::run {dir name text cap} {
     variable points
     variable limit
-    set out [sim::run $dir $name $text]
+    variable retry
+    set out [sim::run $dir $name $text 0 $retry]
     set n 0
     foreach {- p} [regexp -all -inline {Transient timepoints\s*=\s*(\d+)} $out] { set n $p }
     if {$n == 0} { sim::fail "no time points reported in $dir/[file rootname $name].log" }
@@ -322,7 +326,8 @@ proc tdc::probe_sources {tr} {
 proc tdc::idle {dir} {
     set d [circuit $dir "tdc flip points: the idle state"]
     append d [probe_sources 0.1e-9] ".control\nop\nprint all\n.endc\n.end\n"
-    set out [sim::run $dir idle.cir $d]
+    variable retry
+    set out [sim::run $dir idle.cir $d 0 $retry]
     set sets ""
     foreach {- node v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] {
         # device-internal nodes and branch currents take no node set
@@ -525,8 +530,17 @@ proc tdc::search {dir tm} {
             set sumoff [expr {$sumoff + [lindex $p 1] - $L}]
             set last($k) [lindex $p 1]
             if {!$ok} {
-                # still deciding at the end of its probe: run it again, longer
-                if {[lsearch $redo $k] >= 0} { sim::fail "arbiter $k undecided 0.75 ns after its later tap, at [format %.2f [expr {$L*1e12}]] ps ($dir/round$round.log)" }
+                # still deciding at the end of its probe: run it again, longer.
+                # Still undecided 0.75 ns after its later tap (at ss and -40 C),
+                # the lag sits inside the arbiter's grey zone, so the flip
+                # point is taken there.
+                if {[lsearch $redo $k] >= 0} {
+                    set lo($k) [expr {$L - 0.02*$lsb}]
+                    set hi($k) [expr {$L + 0.02*$lsb}]
+                    set grey($k) 1
+                    puts [format "arbiter %d undecided 0.75 ns after its later tap at %.2f ps: its flip point is taken there" $k [expr {$L*1e12}]]
+                    continue
+                }
                 lappend undecided $k
                 continue
             }

@@ -109,6 +109,16 @@ built yet. Each stands in `signoff/pending` with its figure and the run
 that gave it. The DCO's drift at fixed codes, several times its budget, and
 its gain's change with temperature are behind the relock misses.
 
+The crossings of supply and temperature that the corners leave out were run
+once (`make crossings`, schematic; the design notes' table). At ss, 1.14 V
+and −40 °C FINE's gain is a third of nominal (native KDCO 34.46 kHz/LSB,
+FINE reaching ±3.35 MHz against a 4.52 MHz AIF step), and the logic bench's
+cold starts there (case `cold_slow_cold`) still miss the loop gain after
+tuning at most centres. The tuning now reads a low G0 again with a wider
+ramp and keeps A within FINE's half range, while the DAC's law, the cause,
+stays open after three recorded attempts (failure notes, DCO core and
+coil). The crossing and the other findings there stand in `signoff/pending`.
+
 The lock transient of the whole transistor loop and its cycle table
 (schematic, tt) are in `doc/plots/lock_transient.png` and
 `doc/loop_results.md`; the phase noise by source at tt (model estimate) is
@@ -141,8 +151,10 @@ clean-clone CI run of commit b065b8a took 48 minutes on 8 cores (CI allows
 
 Longer sweeps are make targets whose results are recorded in the design
 notes, failures too: `make blocks CORNER=tt|slow|fast` (÷2, ÷16 and retime,
-bias, output buffer) and `make drift` (the DCO's temperature drift at fixed
-codes).
+bias, output buffer), `make drift` (the DCO's temperature drift at fixed
+codes) and `make crossings` (the dco, tdc and bias benches at each crossing
+of 1.14 and 1.26 V with −40 and 125 °C, for each process corner). A bench
+run alone takes such a crossing as `CORNER=slow VDD=1.14 TEMP_C=-40`.
 
 ## Tools the project needs
 

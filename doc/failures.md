@@ -253,6 +253,14 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   fail. Fix: the guard stops the bench only when no case failed; with
   failures it says the failures stand for the missing time.
 
+- **Open: at ss, 1.14 V and −40 °C the tuning missed the loop gain.** The
+  first ramp read G0 from an edge that moved 0.6 of a TDC step, and the
+  chosen s left A near 160 LSB. Fix (kept): a G0 under 3/8 G* is read again
+  at ± 64 LSB, and an A above 120 LSB takes s one lower with twice the k. No
+  case at the sign-off corners changes. Still open: at 6 of 8 centres the
+  acquisition leaves FINE at a rail before the tuning (case
+  `cold_slow_cold`, a listed miss; DCO core and coil below). (logic bench)
+
 ## Model
 
 Runs are the model bench and its fits at tt (`CORNER=tt tclsh
@@ -391,6 +399,25 @@ used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
   so fast keeps about half a point of margin on the 5 % agreement. (a Python
   copy of the loop, outside the project)
 
+- **The DCO fit read AIF's steps 1.6 times too large at ss, 1.14 V, −40 °C**
+  (7.25, 12.25 and 14.14 MHz against 4 to 5 MHz a code in static runs).
+  Cause: the frequency there still creeps by 2.6 MHz after the first window,
+  and every step was taken against it. Fix: the reference codes are read
+  again at the end of the run, and where they moved by more than 0.5 MHz
+  AIF's steps are taken against that later reading. A reference drawn
+  linearly in time between the two reads gave 5.6 MHz a code, since the
+  creep is nearly over by the AIF windows.
+  Tried first: AIF's steps against a late reading at every corner. The
+  corners' creep is only 0.1 to 0.26 MHz, yet the model's relock at tt and
+  slow went from 0.528 and 0.576 µs to 1.648 and 1.544 µs (two wakes of 16
+  each), and with the logic bench's fits made the same way a wake at fast
+  no longer locked within 1.6 µs. The wake is that sensitive to a 3 to 6 %
+  change of the AIF step, so the corners keep the fit as it was. (bench
+  `model` at tt, slow, fast and the crossing, model)
+- **The model bench stopped at ss, 1.14 V, −40 °C**: iverilog took the
+  crossing's temperature variable TEMP for its temporary folder. Fix: the
+  variable is TEMP_C. (bench `model` at the crossing)
+
 ## DCO core and coil
 
 Runs are `CORNER=... tclsh benches/dco.tcl` and separate decks on the core,
@@ -511,6 +538,35 @@ schematic.
   Not fixed.
 - **Open: the bench takes 13.5 to 14 core-minutes a corner** (tt 807 s, slow
   835 s), against 10. The 30 band runs and the 100 ns start-up dominate.
+
+- **Open: at ss, 1.14 V and −40 °C FINE's gain is a third of nominal.** The
+  DAC's voltage a LSB is its PTAT current times an rppd resistor: 0.444 mV
+  there against 0.833, 0.899 and 0.990 mV at tt, slow and fast. Native KDCO
+  reads 34.46 kHz/LSB (28.01 at mid-code), FINE reaches ±3.35 MHz against an
+  AIF step of 4.52 MHz, and A is about 160 LSB. Three attempts, none kept.
+  (1) Rt of rhigh, 1 × 1.63 µm: the resistor's −2300 ppm/K and its corner
+  spread bring the LSB to 0.66 to 1.11 mV over every crossing and KDCO at the
+  crossing to 56.56 (44.76 mid), but native KDCO at fast rises to 98.62, so
+  fast tunes at s −2 and GCB 12: loop gain +20.5 %, cold start 13.3 µs and no
+  lock before the ramp. The core's DRC, LVS and swing passed with nSD added
+  over Magic's rhigh. (2) rhigh at 1.45 µm, fast's LSB unchanged: KDCO at the
+  crossing +32 % but −12 % at slow, bandwidth at fast 3.777 MHz, relock at
+  slow 1.71 µs. (3) the tuning held to low gain (Logic above). The corners
+  that bound the design are ff at −40 °C (highest G0, 1.8 G*) and ss at
+  125 °C (lowest, 0.48), so any law that raises the cold end raises fast.
+  The DAC needs a voltage a LSB that follows the process (higher at ss) and
+  not the temperature. A Vgs/R reference was tried in a deck and needs more
+  headroom than 1.14 V leaves at ss and −40 °C. (bench `dco` at the
+  crossing and each corner, bench `model` at each corner, schematic)
+- **Open: crossings outside the corners** (`make crossings`, schematic): at
+  125 °C k(15) falls to 0.650 (ff, 1.14 V), 0.964 (tt, 1.14 V) and 1.028
+  (ff, 1.26 V), because Mt nears cut-off at GCB 15, and at ss, 1.14 V,
+  −40 °C the frequency 100 ns after en is 283.5 ppm off (±100 asked). Open
+  and in the pending list.
+- **The dco bench crashed at ff, 1.14 V, 125 °C** (a domain error) on a
+  quiet tank written as exact zeros before en: the crossings' cubic
+  interpolation divided 0 by 0. Fix: the linear estimate where two of the
+  four points are equal, and a known-answer case in the bench's self-test.
 
 ## DCO core layout
 
@@ -681,6 +737,11 @@ its first cut.
   alone removed the 0.3 V runt at slow but left 0.786 to 0.88 at 0.8 V, so
   en's window is not the only cause there (trial copy, slow). Not kept.
 
+- **Open, crossings: the bias outputs leave 35 … 65 µA** at 8 of 12
+  crossings (31.0 µA at ss, 1.14 V, −40 °C to 89.1 µA at ff, 1.26 V,
+  125 °C, the PTAT law), and the bias draws 0.41 and 0.48 mW at tt and
+  125 °C (0.4 mW asked at typical). (`make crossings`)
+
 ## TDC
 
 Runs are the bench `tdc` (`signoff sim signoff/leeway.toml tdc --corner
@@ -845,6 +906,19 @@ as short probe transients with bounded rounds.
   analysis message only right after a met condition or that transient's
   echoed line, and only with the transient reported interrupted. The dither
   runs met the same at slow, and no longer stop early (3 % of the points).
+
+- **No operating point at ss and −40 °C.** Source stepping alone (noopiter
+  gminsteps=0, which the latches need at the corners) failed on every deck.
+  Fix: a deck whose operating point fails runs once more with the
+  simulator's own order, gmin stepping first. (bench `tdc` at the crossing)
+- **An arbiter stayed undecided 0.75 ns after its tap at ss, 1.14 V,
+  −40 °C**, twice at the same lag, and the bench stopped. Fix: that lag is
+  inside the arbiter's grey zone, so it is taken as the flip point (DNL
+  0.343 LSB, step 16.27 ps there).
+- **Open, crossings**: at tt, 1.26 V, 125 °C the cycle after a +3.5 ns lag
+  reads one code higher than before it (the memory check), and at fast and
+  125 °C the dither step is 1.35 to 1.41 of Δt/8 (within 25 % asked).
+  (`make crossings`)
 
 ## Dither
 

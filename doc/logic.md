@@ -85,6 +85,12 @@ the first lock I can still be 10 LSB off, which a two-term fit reads as a
 G0 more than twice too high). s is the largest value in −3 … 3 with
 G0·2^s ≤ G*, and GCB the code whose k brings G0·2^s·k nearest G*.
 
+A G0 under 3/8 G* is read again with the same ramp at ± 64 LSB and that
+reading is used. At ± 16 LSB a G0 of G*/4 moves the edge by only 0.6 of a
+TDC step, which the fit cannot separate from the dither (the first build's
+ss, 1.14 V, −40 °C read 0.0008 for a true 0.0043). No corner of the sign-off
+reads a G0 that low, so there the calibration runs as before.
+
 That first ramp swings the error over several codes, while lock uses codes
 15 and 16, whose widths set the dithered detector's gain in lock. So once the loop has
 locked again at the chosen GCB, with the dither running, a second ramp reads
@@ -115,7 +121,12 @@ The AIF step A comes from a second fit with FINE held: AIF +1, −1, +1 code
 for 8, 16 and 8 cycles about its code (moved one code off a rail first), so
 the phase swings ±8 A·G steps and returns. The residual r = nA − C of a
 trade comes the same way from 16 cycles at CAP + 1 and AIF + n (or CAP − 1,
-AIF − n) between 8 at the base codes; C is read back as nA − r. Re-centring
+AIF − n) between 8 at the base codes; C is read back as nA − r. An A above
+120 LSB is more than FINE's half range, so neither tracking nor re-centring
+could move I by it. Because A·G·2^s is the AIF step in TDC steps, which
+GCB does not change, halving 2^s halves A: s goes one lower, GCB is chosen
+again for twice the k where k(15) allows it, and A is measured again. At the
+sign-off corners A reads 70 to 95 LSB and this never happens. Re-centring
 moves AIF by round((I − 128)/A), with one CAP trade when AIF would pass a
 rail, and I by the frequency moved. The calibration then waits for lock,
 sets codes_valid and cal_done, and lock is claimed. In the bench the search
@@ -360,11 +371,15 @@ their reset values (otherwise the bench writes the ones that centre the
 landing window for its own delays), and `phases` to wake from that many
 start phases, each woken both ways, and `dco_fit` to run a corner's
 transistor DCO (its fit from the model bench, with its drift and its gain's
-change over temperature). It prints `failures` and `checks` and a line for
-each case. A case may list one kind of check as a known miss
+change over temperature). `centres = N` with `centre_span = F` runs a case
+N times, the DCO's centre moved by F/N from one run to the next (case
+`cold_slow_cold` sweeps one AIF step at ss, 1.14 V and −40 °C). It prints
+`failures` and `checks` and a line for each case. A case may list one kind of check as a known miss
 (`listed_miss`, for a row that stands unmet in the pending list): such a
 check that fails is printed as a MISS and counted in `misses`, and the
-case's other checks count as usual. The upset cases print the time from a
+case's other checks count as usual. Under the kind `low_gain` (the cases
+`cold_slow_cold` and `g0_0p2`, for the crossing that stands unmet in the
+pending list) every check of the case is such a miss. The upset cases print the time from a
 loss of lock to lock claimed again, and the bench prints the worst
 (`recovery_us`). A compile error, a missing case file, an unreadable line
 or a case that runs 300 s stops it with an error. The Icarus benches
@@ -396,6 +411,14 @@ Figures (model: the behavioural loop of `tests/rtl/tb_loop.sv`; bench
 | temperature ramp −40 → 125 → −40 °C at 2 °C/µs, first build's typical DCO (`ramp_full`) | 34 steps, 10 CAP trades, no loss of lock, edge within 19.3 ps of its 16-cycle mean |
 | the same ramp on the transistor DCO's fits (`asbuilt_ramp_tt`, `_slow`, `_fast`) | no loss of lock; edge within 8.7, 9.5 and 8.7 ps of its 16-cycle mean |
 | the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade, no loss of lock, edge within 7.4 ps |
+
+At ss, 1.14 V and −40 °C (`cold_slow_cold`, the transistor DCO's fit
+there, eight centres across one AIF step; logic bench on the commit that
+added it, model) two of the eight cold starts pass every check. In the
+others FINE's span at GCB 0 barely covers an AIF step, so the acquisition
+ends with FINE near a rail and the first ramp runs against it: the tuning
+ends between 0.75 and 8.0 of G*, or A is misread (19 listed misses).
+`g0_0p2` shows the same on the linear DCO with G0 = 0.2 G*.
 
 The wakes over 0.6 µs are the bench's listed misses: they stand with the
 relock row, which is unmet at tt, slow and fast on the DCO as built. The
