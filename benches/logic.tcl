@@ -67,6 +67,7 @@ proc read_case {path} {
     close $f
     set plus {}
     set params {}
+    set sweep {}
     set seen {}
     set n 0
     foreach line [split $text \n] {
@@ -99,13 +100,13 @@ proc read_case {path} {
                 if {![string is integer -strict $value] || $value < 2 || $value > 64} {
                     sim::fail "$path:$n: centres = '$value' is not a count of 2 to 64"
                 }
-                dict set params centres $value
+                dict set sweep centres $value
                 continue
             } elseif {$key eq "centre_span"} {
                 if {![string is double -strict $value] || $value <= 0} {
                     sim::fail "$path:$n: centre_span = '$value' is not a positive frequency"
                 }
-                dict set params centre_span $value
+                dict set sweep centre_span $value
                 continue
             } elseif {$key in {k_list tdc_thr_ofs}} {
                 set want [dict get {k_list 16 tdc_thr_ofs 32} $key]
@@ -122,26 +123,24 @@ proc read_case {path} {
             sim::fail "$path:$n: unknown key '$key'"
         }
     }
-    if {[dict exists $params centres] != [dict exists $params centre_span]} {
-        sim::fail "$path: centres and centre_span go together"
-    }
-    return [list $params $plus]
+    if {[dict size $sweep] == 1} { sim::fail "$path: centres and centre_span go together" }
+    return [list $params $plus $sweep]
 }
 
 # The runs of a case: one, or with `centres = N` and `centre_span = F` (Hz)
 # N cold starts with the DCO's centre moved by F/N from one to the next
 # (the case's center_off first), each a run of its own.
-proc case_runs {name params plus} {
-    if {![dict exists $params centres]} { return [list $name $plus] }
+proc case_runs {name sweep plus} {
+    if {[dict size $sweep] == 0} { return [list $name $plus] }
     set base 0.0
     set rest {}
     foreach p $plus {
         if {[regexp {^\+center_off=(.+)$} $p -> v]} { set base $v } else { lappend rest $p }
     }
-    set n [dict get $params centres]
+    set n [dict get $sweep centres]
     set runs {}
     for {set i 0} {$i < $n} {incr i} {
-        set off [expr {$base + $i * [dict get $params centre_span] / $n / 4.0e9}]
+        set off [expr {$base + $i * [dict get $sweep centre_span] / $n / 4.0e9}]
         lappend runs $name.$i [linsert $rest 0 +center_off=[format %.6e $off]]
     }
     return $runs
@@ -180,10 +179,10 @@ if {[llength $argv] > 0} {
 set tb [sim::path tests/rtl/tb_loop.sv]
 foreach path $cases {
     set case [file rootname [file tail $path]]
-    lassign [read_case $path] params plus
+    lassign [read_case $path] params plus sweep
     set vvp [file join $dir $case.vvp]
-    compile $dir tb_loop $tb [dict remove $params centres centre_span] $vvp
-    foreach {name plus} [case_runs $case $params $plus] {
+    compile $dir tb_loop $tb $params $vvp
+    foreach {name plus} [case_runs $case $sweep $plus] {
         set rx [string map {. \\.} $name]
         lassign [run_vvp $dir $vvp [linsert $plus 0 +name=$name] [file join $dir $name.log]] c f out
         if {![regexp -line "^case $rx: checks = $c failures = $f\$" $out]} {

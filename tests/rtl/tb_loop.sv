@@ -631,13 +631,23 @@ module tb_loop #(
         end
     end
 
+    // the tuning's branches for low gain: the first ramp read again at 64 LSB,
+    // and s lowered for an A beyond FINE's half range
+    int a_lowered = 0;
+    logic [4:0] kcal_prev;
+    always @(posedge ref_clk) begin
+        if (dut.u_kcal.st == dut.u_kcal.SEL && kcal_prev == dut.u_kcal.SDIV) a_lowered++;
+        kcal_prev = dut.u_kcal.st;
+    end
+
     task automatic check_calibration();
         real gt, s_val, ratio, tol_a, tol_r, win;
         s_val = 2.0 ** $signed(dut.s);
-        $display("case %s: codes AIC %0d CAP %0d AIF %0d GCB %0d s %0d FINE %0.0f; G0 %0.5f (true %0.5f); G1 2^s read in lock %0.5f; G %0.5f, true in lock %0.5f; A %0.2f C %0.2f r %0.2f LSB; rail %b",
+        $display("case %s: codes AIC %0d CAP %0d AIF %0d GCB %0d s %0d FINE %0.0f; G0 %0.5f (true %0.5f); G1 2^s read in lock %0.5f; G %0.5f, true in lock %0.5f; A %0.2f C %0.2f r %0.2f LSB; rail %b; first ramp %0d LSB, s lowered for A %0d times",
                  name, aic, cap, aif, gcb, $signed(dut.s), fine_now, real'(dut.g0) / 1048576.0, g_true(0),
                  real'(dut.u_kcal.g1) / 1048576.0, real'(dut.g) / 1048576.0, g_lock(gcb),
-                 real'(dut.a) / 16.0, real'(dut.c) / 16.0, real'(dut.r) / 16.0, dut.gcb_rail);
+                 real'(dut.a) / 16.0, real'(dut.c) / 16.0, real'(dut.r) / 16.0, dut.gcb_rail,
+                 dut.u_kcal.wide ? 64 : 16, a_lowered);
         // the tuned gain is the one lock sees
         gt = g_lock(gcb) * s_val;
         ratio = gt / GSTAR;

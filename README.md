@@ -111,10 +111,9 @@ its gain's change with temperature are behind the relock misses.
 
 The crossings of supply and temperature that the corners leave out were run
 once (`make crossings`, schematic; the design notes' table). At ss, 1.14 V
-and −40 °C FINE's gain is a third of nominal (native KDCO 34.46 kHz/LSB,
-FINE reaching ±3.35 MHz against a 4.52 MHz AIF step), and the logic bench's
-cold starts there (case `cold_slow_cold`) still miss the loop gain after
-tuning at most centres. The tuning now reads a low G0 again with a wider
+and −40 °C FINE's gain is a third of nominal and its reach falls short of
+an AIF step, and the logic bench's cold starts there (case
+`cold_slow_cold`) still miss the loop gain after tuning at most centres. The tuning now reads a low G0 again with a wider
 ramp and keeps A within FINE's half range, while the DAC's law, the cause,
 stays open after three recorded attempts (failure notes, DCO core and
 coil). The crossing and the other findings there stand in `signoff/pending`.

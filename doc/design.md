@@ -170,8 +170,8 @@ The sign-off's corners pair ss with 125 °C and ff with −40 °C.
 `make crossings` runs the dco, tdc and bias benches once at each crossing
 of 1.14 and 1.26 V with −40 and 125 °C, for each process corner with its
 own passives, and keeps each log with its exit status in `build/crossings/`
-(schematic, on the commit that added this section; KDCO is native, GCB 0,
-with the mid-code slope in brackets).
+(schematic, the circuits of commit 52f0074; KDCO is native, GCB 0, with
+the mid-code slope in brackets).
 
 | corner, V, °C | fmin, fmax (GHz) | KDCO (kHz/LSB) | FINE reach (MHz) | AIF step (MHz) | k(15) | f 100 ns after en (ppm) | TDC step (ps) | dither / (Δt/8) | bias output (µA) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -259,7 +259,8 @@ their corner's figures. Sweeps are the wake cases with n_wakes 48 and phases
   at ± 64 LSB, and an A above 120 LSB takes s one lower with twice the k. No
   case at the sign-off corners changes. Still open: at 6 of 8 centres the
   acquisition leaves FINE at a rail before the tuning (case
-  `cold_slow_cold`, a listed miss; DCO core and coil below). (logic bench)
+  `cold_slow_cold`, a listed miss; DCO core and coil below). (logic bench,
+  model)
 
 ## Model
 
@@ -414,6 +415,10 @@ used a stand-in for the TDC (thr_i = 45 + (i+1) dt, dt from the TDC bench).
   no longer locked within 1.6 µs. The wake is that sensitive to a 3 to 6 %
   change of the AIF step, so the corners keep the fit as it was. (bench
   `model` at tt, slow, fast and the crossing, model)
+- **A model bench run at −40 °C off the fast corner woke at −80 °C**: the
+  wake's direction came from the corner's name. Fix: each wake goes the ways
+  of ± 40 °C that stay inside −40 … 125 °C, which leaves tt, slow and fast as
+  they were. (bench `model` at ss, 1.14 V, −40 °C)
 - **The model bench stopped at ss, 1.14 V, −40 °C**: iverilog took the
   crossing's temperature variable TEMP for its temporary folder. Fix: the
   variable is TEMP_C. (bench `model` at the crossing)

@@ -87,9 +87,10 @@ G0·2^s ≤ G*, and GCB the code whose k brings G0·2^s·k nearest G*.
 
 A G0 under 3/8 G* is read again with the same ramp at ± 64 LSB and that
 reading is used. At ± 16 LSB a G0 of G*/4 moves the edge by only 0.6 of a
-TDC step, which the fit cannot separate from the dither (the first build's
-ss, 1.14 V, −40 °C read 0.0008 for a true 0.0043). No corner of the sign-off
-reads a G0 that low, so there the calibration runs as before.
+TDC step, which the fit cannot separate from the dither (ss, 1.14 V, −40 °C
+read 0.0008 for a true 0.0043). No corner of the sign-off reads a G0 that
+low, so there the calibration runs as before; case `g0_0p3` takes this
+branch and passes.
 
 That first ramp swings the error over several codes, while lock uses codes
 15 and 16, whose widths set the dithered detector's gain in lock. So once the loop has
@@ -126,7 +127,9 @@ AIF − n) between 8 at the base codes; C is read back as nA − r. An A above
 could move I by it. Because A·G·2^s is the AIF step in TDC steps, which
 GCB does not change, halving 2^s halves A: s goes one lower, GCB is chosen
 again for twice the k where k(15) allows it, and A is measured again. At the
-sign-off corners A reads 70 to 95 LSB and this never happens. Re-centring
+sign-off corners A reads 70 to 95 LSB and this never happens; in the bench
+only one run of `cold_slow_cold` reaches it, and `g0_0p22_a_high`, written
+for it, does not get past the acquisition yet. Re-centring
 moves AIF by round((I − 128)/A), with one CAP trade when AIF would pass a
 rail, and I by the frequency moved. The calibration then waits for lock,
 sets codes_valid and cal_done, and lock is claimed. In the bench the search
@@ -378,7 +381,7 @@ N times, the DCO's centre moved by F/N from one run to the next (case
 (`listed_miss`, for a row that stands unmet in the pending list): such a
 check that fails is printed as a MISS and counted in `misses`, and the
 case's other checks count as usual. Under the kind `low_gain` (the cases
-`cold_slow_cold` and `g0_0p2`, for the crossing that stands unmet in the
+`cold_slow_cold`, `g0_0p2` and `g0_0p22_a_high`, for the crossing that stands unmet in the
 pending list) every check of the case is such a miss. The upset cases print the time from a
 loss of lock to lock claimed again, and the bench prints the worst
 (`recovery_us`). A compile error, a missing case file, an unreadable line
@@ -413,12 +416,14 @@ Figures (model: the behavioural loop of `tests/rtl/tb_loop.sv`; bench
 | the same ramp at fast from AIC 3, CAP 17 (`asbuilt_ramp_fast_aic3`) | one AIC trade, no loss of lock, edge within 7.4 ps |
 
 At ss, 1.14 V and −40 °C (`cold_slow_cold`, the transistor DCO's fit
-there, eight centres across one AIF step; logic bench on the commit that
-added it, model) two of the eight cold starts pass every check. In the
+there, eight centres across one AIF step; logic bench at commit 52f0074,
+model) two of the eight cold starts pass every check. In the
 others FINE's span at GCB 0 barely covers an AIF step, so the acquisition
 ends with FINE near a rail and the first ramp runs against it: the tuning
-ends between 0.75 and 8.0 of G*, or A is misread (19 listed misses).
-`g0_0p2` shows the same on the linear DCO with G0 = 0.2 G*.
+ends between 0.75 and 8.0 of G*, or A is misread (16 listed misses).
+`g0_0p2` and `g0_0p22_a_high` show the same on the linear DCO with G0 of
+0.2 and 0.22 G* and an AIF step of 162 to 171 LSB: the acquisition, still
+using the 48 LSB A it has before a calibration, leaves FINE at a rail.
 
 The wakes over 0.6 µs are the bench's listed misses: they stand with the
 relock row, which is unmet at tt, slow and fast on the DCO as built. The
