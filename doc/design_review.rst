@@ -498,9 +498,11 @@ Crossings of supply and temperature
      - Status
    * - X1
      - At ss, 1.14 V, −40 °C FINE's gain is a third of nominal; the tuning
-       ended at up to 2.92 of G*.
+       ended at up to 2.92 of G*. With G0 0.22 G* and A 162 LSB a cold
+       start ends in search_fail.
      - high
      - Tuning reads a low G0 again at ± 64 LSB and keeps A under 120 LSB; the
        DAC's law is open.
-     - Logic bench case ``cold_slow_cold``; ``make crossings``.
+     - Logic bench cases ``cold_slow_cold``, ``g0_0p22_a_high``;
+       ``make crossings``.
      - open

@@ -791,8 +791,11 @@ module tb_loop #(
             return;
         end
         $display("case %s: search AIC %0d CAP %0d AIF %0d, count %0d", name, aic, cap, aif, dut.count);
-        check(lock === 1'b1 && !search_fail, $sformatf("cold start locked in %0.2f us (limit %0.1f)", took, max_lock_us));
-        $display("case %s: cold start locked in %0.2f us", name, took);
+        check(lock === 1'b1 && !search_fail, $sformatf("cold start locks within %0.1f us (%s after %0.2f us)", max_lock_us,
+              search_fail ? "search_fail" : (lock ? "lock" : "no lock"), took));
+        if (lock) $display("case %s: cold start locked in %0.2f us", name, took);
+        else if (search_fail) $display("case %s: search_fail after %0.2f us, lock not claimed", name, took);
+        else $display("case %s: no lock within %0.2f us", name, took);
         if (!lock) return;
         // a preset start landed outside the TDC's range: the loop pulls in
         // by itself, without leeway_wake

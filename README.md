@@ -113,7 +113,10 @@ The crossings of supply and temperature that the corners leave out were run
 once (`make crossings`, schematic; the design notes' table). At ss, 1.14 V
 and −40 °C FINE's gain is a third of nominal and its reach falls short of
 an AIF step, and the logic bench's cold starts there (case
-`cold_slow_cold`) still miss the loop gain after tuning at most centres. The tuning now reads a low G0 again with a wider
+`cold_slow_cold`) still miss the loop gain after tuning at most centres.
+A cold start with G0 at 0.22 G* and A at 162 LSB (case `g0_0p22_a_high`)
+ends in search_fail and never locks: there is no clock until a standby and
+a wake start a new search. The tuning now reads a low G0 again with a wider
 ramp and keeps A within FINE's half range, while the DAC's law, the cause,
 stays open after three recorded attempts (failure notes, DCO core and
 coil). The crossing and the other findings there stand in `signoff/pending`.

@@ -129,7 +129,7 @@ GCB does not change, halving 2^s halves A: s goes one lower, GCB is chosen
 again for twice the k where k(15) allows it, and A is measured again. At the
 sign-off corners A reads 70 to 95 LSB and this never happens; in the bench
 only one run of `cold_slow_cold` reaches it, and `g0_0p22_a_high`, written
-for it, does not get past the acquisition yet. Re-centring
+for it, ends in search_fail before the calibration (below). Re-centring
 moves AIF by round((I − 128)/A), with one CAP trade when AIF would pass a
 rail, and I by the frequency moved. The calibration then waits for lock,
 sets codes_valid and cal_done, and lock is claimed. In the bench the search
@@ -421,9 +421,13 @@ model) two of the eight cold starts pass every check. In the
 others FINE's span at GCB 0 barely covers an AIF step, so the acquisition
 ends with FINE near a rail and the first ramp runs against it: the tuning
 ends between 0.75 and 8.0 of G*, or A is misread (16 listed misses).
-`g0_0p2` and `g0_0p22_a_high` show the same on the linear DCO with G0 of
-0.2 and 0.22 G* and an AIF step of 162 to 171 LSB: the acquisition, still
-using the 48 LSB A it has before a calibration, leaves FINE at a rail.
+On the linear DCO, `g0_0p2` (G0 0.2 G*, an AIF step of 171 LSB) locks in
+14.15 µs and misreads G in lock (3 listed misses). `g0_0p22_a_high` (G0
+0.22 G*, A 162 LSB) ends in search_fail 11.88 µs after reset and never
+locks: the acquisition, still using the 48 LSB A it has before a
+calibration, leaves FINE at a rail, and the sequencer rests in its failed
+state until a standby and a wake start a new search (`tclsh
+benches/logic.tcl g0_0p2 g0_0p22_a_high`, model).
 
 The wakes over 0.6 µs are the bench's listed misses: they stand with the
 relock row, which is unmet at tt, slow and fast on the DCO as built. The
