@@ -773,8 +773,15 @@ module tb_loop #(
         end
 
         wait_for_lock(max_lock_us, took);
-        if (expect_fail) begin
-            check(search_fail === 1'b1, $sformatf("search_fail raised (%0.2f us)", took));
+        if (expect_fail) check(search_fail === 1'b1, $sformatf("search_fail raised (%0.2f us)", took));
+        else begin
+            $display("case %s: search AIC %0d CAP %0d AIF %0d, count %0d", name, aic, cap, aif, dut.count);
+            check(lock === 1'b1 && !search_fail, $sformatf("cold start locks within %0.1f us (%s after %0.2f us)", max_lock_us,
+                  search_fail ? "search_fail" : (lock ? "lock" : "no lock"), took));
+        end
+        // a failed search, expected or not: the failed state holds, and a
+        // standby and wake leave it for a new cold start
+        if (expect_fail || search_fail) begin
             $display("case %s: search_fail after %0.2f us", name, took);
             repeat (int'(3.0 * 125.0)) @(posedge ref_clk);
             check(!lock_seen, "lock never claimed after a failed search");
@@ -782,7 +789,6 @@ module tb_loop #(
             check(rdata === rdata, "registers readable");
             peek(5'd8, rd);
             check((rd & 16'h0004) != 0, "status shows search_fail");
-            // standby and wake from the failed state: a new cold start
             #100 standby = 1'b1;
             repeat (4) @(posedge ref_clk);
             #100 standby = 1'b0;
@@ -790,11 +796,7 @@ module tb_loop #(
             check(!search_fail && dut.u_seq.st == dut.u_seq.SRCH, "wake after a failed search starts a new search");
             return;
         end
-        $display("case %s: search AIC %0d CAP %0d AIF %0d, count %0d", name, aic, cap, aif, dut.count);
-        check(lock === 1'b1 && !search_fail, $sformatf("cold start locks within %0.1f us (%s after %0.2f us)", max_lock_us,
-              search_fail ? "search_fail" : (lock ? "lock" : "no lock"), took));
         if (lock) $display("case %s: cold start locked in %0.2f us", name, took);
-        else if (search_fail) $display("case %s: search_fail after %0.2f us, lock not claimed", name, took);
         else $display("case %s: no lock within %0.2f us", name, took);
         if (!lock) return;
         // a preset start landed outside the TDC's range: the loop pulls in

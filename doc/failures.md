@@ -984,6 +984,15 @@ Figures: schematic, from the block benches named.
   `SIGNOFF_VDD` when set); under the sign-off its own header is used, as
   before.
 
+- **The loop bench called a failed cold start locked.** Case
+  `g0_0p22_a_high` printed "cold start locked in 11.88 us" although the
+  search had failed and lock was never claimed. Cause: the line printed the
+  time at which the wait for lock ended, whether it ended in lock or in
+  search_fail, and the failed state was checked only in the cases that
+  expect a failed search. Fix: the line says search_fail or no lock, and a
+  search_fail that a case does not expect gets the same checks of the
+  failed state, its status and the wake out of it (logic bench, model).
+
 ## Whole loop
 
 Runs are `CORNER=tt tclsh benches/loop.tcl` and `CORNER=... tclsh

@@ -426,8 +426,9 @@ On the linear DCO, `g0_0p2` (G0 0.2 G*, an AIF step of 171 LSB) locks in
 0.22 G*, A 162 LSB) ends in search_fail 11.88 µs after reset and never
 locks: the acquisition, still using the 48 LSB A it has before a
 calibration, leaves FINE at a rail, and the sequencer rests in its failed
-state until a standby and a wake start a new search (`tclsh
-benches/logic.tcl g0_0p2 g0_0p22_a_high`, model).
+state (with search_fail in STATUS, 3 µs checked) until a standby and a wake
+start a new search (`tclsh benches/logic.tcl g0_0p2 g0_0p22_a_high`,
+model).
 
 The wakes over 0.6 µs are the bench's listed misses: they stand with the
 relock row, which is unmet at tt, slow and fast on the DCO as built. The
