@@ -27,7 +27,7 @@ and wake.
 ## Results
 
 <!-- results:begin -->
-Figures of the last sign-off run (`make test in a clean clone of commit 0d39966 (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
+Figures of the last sign-off run (`make test in a clean clone of commit 66d30d2 (.ci/run; signoff run signoff/leeway.toml -j 40)`), written by doc/results.py;
 tag: what was simulated (schematic: hand-written transistor blocks with
 estimated wire loads; model: the behavioural loop, fed by the schematic
 blocks measured at the same corner). A row not met, or with
@@ -61,7 +61,7 @@ no figure, stands in `signoff/pending` with its reason and best figure.
 | temp_track_lol | model.track_lol | 0.0 | 0.0 | 0.0 | — | ≤ 0 events | model | met |
 | temp_track_phase | model.track_phase_ps | 15.496 | 12.465 | 17.272 | — | ≤ 20 ps | model | met |
 | logic_failures | logic.failures | 0.0 | — | — | — | ≤ 0 | RTL with the model | met |
-| logic_checks | logic.checks | 122273.0 | — | — | — | ≥ 100 | RTL with the model | met |
+| logic_checks | logic.checks | 122281.0 | — | — | — | ≥ 100 | RTL with the model | met |
 | logic_setup | flow.setup_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
 | logic_hold | flow.hold_slack_ns | — | — | — | — | ≥ 0 ns | — | not measured |
 | logic_drc | flow.drc_violations | — | — | — | — | ≤ 0 | — | not measured |
@@ -148,7 +148,7 @@ inlock with its FINE step) at normal priority and every other run at the
 lowest, so that the two longest keep a core each from the start (no figure
 depends on it). `.ci/run` installs the Debian packages the tests use,
 prints the pending list, calls `make test` and prints its own time. The
-clean-clone CI run of commit 0d39966 took 41 minutes on 8 cores (CI allows
+clean-clone CI run of commit 66d30d2 took 41 minutes on 8 cores (CI allows
 120); its cost is the pending item `ci-time`.
 
 Longer sweeps are make targets whose results are recorded in the design
